@@ -1,0 +1,33 @@
+* Donqs start-up: supply and reference ramp from zero, then the first two data windows
+.include ip/channel.spice
+.include bench/sensor.spice
+
+* reset released at 2.0 us, so R0 = 5.05 us
+.param r0=5.05u pitch=6.5u cinj=50f
+.param cal_step=0.12 reset_release=2u supply_start=0 supply_ramp=1u
+.param vcall_move=0 vcall_move_time=100u
+
+* supply, reference and levels ramp over 1 us from zero; no operating point is solved
+.include bench/stimulus.spice
+
+* 4.5 fC in data window 1, nothing in data window 2
+Vevent1 vq 0 pwl(0 0 {r0 + 1*pitch + 1.5u} 0 {r0 + 1*pitch + 1.5u + 1n} {4.5f/cinj})
+Xsensor in 0 vq sensor cinj={cinj} leak_on=0
+
+.control
+save v(vdd) v(hit) v(valid)
+tran 2n 23.1u 0 20n uic
+
+let vhalf = 0.5 * v(vdd)[length(v(vdd)) - 1]
+let t1 = 5.05u + 1 * 6.5u + 4.85u
+let t2 = 5.05u + 2 * 6.5u + 4.85u
+meas tran hit1 find v(hit) at=$&t1
+meas tran hit2 find v(hit) at=$&t2
+meas tran valid1 find v(valid) at=$&t1
+meas tran valid2 find v(valid) at=$&t2
+let first_ok = (hit1 gt vhalf and valid1 gt vhalf) and (hit2 lt vhalf and valid2 gt vhalf)
+echo "hit1 = $&hit1"
+echo "hit2 = $&hit2"
+echo "first_ok = $&first_ok"
+.endc
+.end

@@ -1,0 +1,23 @@
+* Donqs bench drive: supply, reference, calibration levels, clock and reset
+* A deck sets cal_step (V across Ccal), reset_release, supply_start (1, or 0 for a ramp
+* from zero over supply_ramp), and vcall_move at vcall_move_time (0 for none).
+
+Vdd vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
+Iref vdd iref pwl(0 {5u*supply_start} {supply_ramp} 5u)
+
+* calibration levels through 1 kohm
+Vcalh vcalh_source 0 pwl(0 {(0.5*vdd - 0.06 + cal_step)*supply_start} {supply_ramp} {0.5*vdd - 0.06 + cal_step})
+Rcalh vcalh_source vcalh 1k
+Vcall vcall_source 0 pwl(0 {(0.5*vdd - 0.06)*supply_start} {supply_ramp} {0.5*vdd - 0.06}
++ {vcall_move_time} {0.5*vdd - 0.06} {vcall_move_time + 1u} {0.5*vdd - 0.06 + vcall_move})
+Rcall vcall_source vcall 1k
+
+* clock and reset through 50 ohm, 1 ns edges
+Vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Rclk clk_source clk 50
+Vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
+Rrst rst_source rst_n 50
+
+Xdut vdd 0 in iref vcalh vcall clk rst_n hit valid channel
+Chit hit 0 5f
+Cvalid valid 0 5f

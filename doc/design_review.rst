@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and hand
+calculation against the specification and the locked rows. A second reading
+of the plan added cases A1 to A4. Each row gives the failing case, its
+severity, what the design does about it, and the bench or run that exercises
+the case. "Open" means the covering run does not exist yet and the item is on
+the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A 100 fC event clips the gain stage; its summing node drifts about
+       115 mV, and a 200 ns reset returns that charge through C1 into the
+       integrator, so the next empty window reads about +6 fC.
+     - Serious
+     - The gain stage is held in reset for 1.8 us before every release
+       (see A1), so the returned charge settles first.
+     - decide bench: the judged 0 fC window follows a 100 fC window.
+   * - 2
+     - A sampling capacitor rejoins vamp still holding its last sample, which
+       steps vamp and, through C1, the integrator.
+     - Serious
+     - C2, Cs and Cd are precharged to the separate tap vpre before every
+       reconnection.
+     - decide (100 fC and 40 fC ahead of judged windows), leakage (one
+       unmeasured window first), startup (first two windows after power-up).
+   * - 3
+     - The preamplifier's input devices couple the held C2 to what Cs held
+       when C2 was sampled, moving a whole period's threshold by up to
+       0.75 fC after a 20 fC event.
+     - Serious
+     - Cs samples the threshold level together with C2, and the dummy Cd
+       takes C2's place in data windows.
+     - ``make history`` (two master periods, a 20 fC event in the last data
+       window) and the threshold bench.
+   * - 4
+     - S1 has little overdrive at ss_cold; sized for low resistance it
+       injects several fC, which was still settling when the threshold
+       window opened.
+     - Serious
+     - S1 is sized for its resistance at ss_cold and the first release comes
+       2.0 us after S1 opens.
+     - stability bench in the reset state at every corner, threshold bench
+       at ss_cold.
+   * - 5
+     - An NMOS input pair's 1/f noise takes most of the noise row's margin.
+     - Serious
+     - The integrator has a PMOS (pfet_01v8_lvt) input pair, with its gate
+       capacitance counted at the input.
+     - noise bench at every corner.
+   * - 6
+     - The leakage bench's first window follows a different history.
+     - Minor
+     - One unmeasured 3.0 fC window comes first.
+     - leakage bench.
+   * - 7
+     - The error rows judged data window 1 only and missed the C2 droop.
+     - Minor
+     - The threshold bench adds the droop from data window 1 to the last and
+       reports the worse window.
+     - threshold bench.
+   * - 8
+     - An event between the sample and the next release spills into the next
+       window.
+     - Minor
+     - Stated in the datasheet as outside the acceptance interval.
+     - None in CI.
+   * - 9
+     - The master period was misstated.
+     - Minor
+     - The period is counted in clocks (46.7 us with six data windows) and
+       no window can end after 50 us.
+     - Sequencer self-checking bench (open).
+   * - 10
+     - A stopped clock or a held reset leaves the integrator unreset.
+     - Minor
+     - While rst_n is low, mr, mr_ref, gsr and both precharges are high. The
+       clock must run.
+     - Icarus reset test (open).
+   * - 11
+     - With no iref, or with vcalh below vcall, the channel still gives
+       confident outputs.
+     - Minor
+     - Stated in the datasheet; a bias-present flag is later work.
+     - None.
+   * - 12
+     - The integrator's range left out leakage and calibration charge.
+     - Minor
+     - Plus or minus 200 fC covers events, leakage and calibration together.
+     - Linearity make target (open).
+   * - 13
+     - The CI time estimate counted only the main runs.
+     - Minor
+     - The estimate counts the build and the faults; no fault is aimed at a
+       sampled row.
+     - CI time in the README.
+   * - 14
+     - The C2 droop line was twenty times too high.
+     - Minor
+     - The line is 0.02 fC.
+     - threshold bench, droop to the last data window.
+   * - A1
+     - A -100 fC packet clips the gain stage low; with the short reset that
+       only a hit lengthened, about 9 mV is left in the integrator at the
+       next release and a 4.5 fC event reads as zero.
+     - Serious
+     - gsr is high for 1.8 us before every release, hit or not. The window
+       pitch is 6.5 us, so a master period holds six data windows.
+     - decide bench: the judged 4.5 fC window follows a -100 fC window.
+   * - A2
+     - Reprogramming the threshold by moving vcalh during a data window
+       injects Ccal times the change as a false event.
+     - Serious
+     - vcalh is specified as a fixed level and the threshold is programmed
+       through vcall, which is disconnected from Ccal in data windows.
+     - Open: a bench case that changes vcall during a data window.
+   * - A3
+     - A window-timing register written during a master period separates the
+       data windows from the threshold stored on C2.
+     - Serious
+     - Timing and mode registers are copied into the sequencer only at the
+       start of a master period.
+     - Open: the register interface and its self-checking bench case are not
+       built yet.
+   * - A4
+     - The power row left out the sequencer, so it could pass above 360 uW.
+     - Serious
+     - decide.power_uw adds the budgeted 20 uW of the sequencer to the
+       measured channel power until the flow reports its own figure.
+     - decide bench.

@@ -1,0 +1,59 @@
+* Gain-of-eight stage
+
+.subckt gain8_ota vdd vss inp inn out ib
+
+* Bias from ib
+* 5 uA diode, L = 4 to match the folding sinks
+xnbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xntail vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xptaild vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xpncas vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xncasd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xnpcas vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
+* Narrow diode keeps 0.32 V across the top mirror at ss_cold
+xpcasd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
+* Tail, 16 uA
+xptail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 as=9.28 ad=4.64 ps=65.16 pd=32.58
+
+* Input pair, 8 uA a side near weak inversion
+xpinp fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=8 as=36.25 ad=29 ps=252.9 pd=202.3
+xpinn fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=8 as=36.25 ad=29 ps=252.9 pd=202.3
+
+* Folding sinks, 10 uA each
+xnfold1 fold1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xnfold2 fold2 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* Cascodes and mirror load, 2 uA a branch
+xncas1 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xncas2 out vbnc fold2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcas1 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpcas2 out vbpc top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xptop1 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xptop2 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.ends gain8_ota
+
+.subckt gain8_network vdd vss vint sum vamp gsr gsr_b
+
+* Input capacitor, eight units matched to Cfb
+xc1a sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xc1b sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xc1c sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xc1d sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xc1e sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xc1f sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xc1g sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xc1h sum vint sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+
+* Feedback capacitor and reset switch
+* S2 is a wide TG because its nfet has no overdrive at vmid at ss_cold, and the reset loop needs it below about 10 kohm
+xcfb sum vamp sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xns2 vamp gsr sum vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xps2 vamp gsr_b sum vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+.ends gain8_network
+
+.subckt gain8 vdd vss vint vamp vmid ib gsr gsr_b
+xota vdd vss vmid sum vamp ib gain8_ota
+xnetwork vdd vss vint sum vamp gsr gsr_b gain8_network
+.ends gain8
