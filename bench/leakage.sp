@@ -20,7 +20,7 @@ Xsensor in 0 vq sensor cinj={cinj}
 
 .control
 save v(xdut.xcore.c2) v(xdut.xcore.cs)
-tran 2n 46.2u 0 20n
+tran 2n 46.9u 0 20n
 
 * V(Cs) - V(C2) as the latch rises, R + 4.6 us
 let r = 3.25u + vector(7) * 6.5u + 4.6u
@@ -39,10 +39,14 @@ let gain_mv_fc = (difference[6] - difference[3]) * 1e3
 let shifts = difference[2,5] / (gain_mv_fc * 1e-3)
 let shift_fc = vecmax(shifts) - vecmin(shifts)
 echo "gain_mv_fc = $&gain_mv_fc"
-echo "shift_0us_fc = $&shifts[0]"
-echo "shift_1us_fc = $&shifts[1]"
-echo "shift_2us_fc = $&shifts[2]"
-echo "shift_3us_fc = $&shifts[3]"
+let shift_0us_fc = shifts[0]
+let shift_1us_fc = shifts[1]
+let shift_2us_fc = shifts[2]
+let shift_3us_fc = shifts[3]
+echo "shift_0us_fc = $&shift_0us_fc"
+echo "shift_1us_fc = $&shift_1us_fc"
+echo "shift_2us_fc = $&shift_2us_fc"
+echo "shift_3us_fc = $&shift_3us_fc"
 echo "shift_fc = $&shift_fc"
 .endc
 .end

@@ -19,5 +19,10 @@ Vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
 Rrst rst_source rst_n 50
 
 Xdut vdd 0 in iref vcalh vcall clk rst_n hit valid channel
-Chit hit 0 5f
-Cvalid valid 0 5f
+
+* The analog chain starts in its reset state, where the last master period left it. At the
+* operating point every phase is low, so S1, S2 and mr_ref are open and these nodes float;
+* starting them at 0 V would kick vmid, which takes microseconds to recover.
+.ic v(xdut.xintegrator.vhold)={0.5*vdd*supply_start} v(in)={0.5*vdd*supply_start}
++ v(xdut.vint)={0.5*vdd*supply_start} v(xdut.xgain8.sum)={0.5*vdd*supply_start}
++ v(xdut.vamp)={0.5*vdd*supply_start}

@@ -12,11 +12,9 @@ xrn iref ngate vss sky130_fd_pr__res_high_po w=0.35 l=39.5
 xmn_cas ngate iref nmid vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmn_ref nmid ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* NMOS outputs, one unit each
+* NMOS output to the PMOS master
 xmn_pm_cas pgate iref nmid_pm vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn_pm nmid_pm ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn_fs_cas vpre iref nmid_fs vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn_fs nmid_fs ngate vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS master, wide-swing cascode at 1.25 uA
 * 160 kohm sets 0.2 V between mirror and cascode gates
@@ -32,32 +30,37 @@ xmp_gain_cas ib_gain pgate pmid_gain vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 a
 xmp_core pmid_core pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xmp_core_cas ib_core pgate pmid_core vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* vmid divider, 12 units of 200 kohm
-xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm4 vm3 vm4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm5 vm4 vm5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm6 vm5 vmid vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm7 vmid vm7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm8 vm7 vm8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm9 vm8 vm9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm10 vm9 vm10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm11 vm10 vm11 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrm12 vm11 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
-* 4 pF
-xcm vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* vmid divider, 12 units of 15 kohm, 10 uA
+* A 45 kohm tap on 12 pF settles in 0.54 us, so vmid is at its level within a few
+* microseconds of power-up and recovers from every kick before the next release
+xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm4 vm3 vm4 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm5 vm4 vm5 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm6 vm5 vmid vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm7 vmid vm7 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm8 vm7 vm8 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm9 vm8 vm9 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm10 vm9 vm10 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm11 vm10 vm11 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm12 vm11 vss vss sky130_fd_pr__res_high_po w=0.35 l=15
+* 12 pF in three units: the gain stage carries vmid to vamp times nine, and the kicks
+* that mr_ref and the gain stage's pair put on vmid must drift less than 10 uV in a window
+xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcm2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+xcm3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * vpre reference divider
-* The replica current below flows into this tap and lifts it by about
-* 80 mV, so the upper leg has one unit more than the lower one.
+* The replica current below is drawn from this tap and pulls it down by
+* about 90 mV, so the lower leg has one unit more than the upper one.
 xrp1 vdd vp1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp2 vp1 vp2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp3 vp2 vp3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp4 vp3 vp4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrp5 vp4 vp5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrp6 vp5 vtap vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrp7 vtap vp7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp5 vp4 vtap vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp6 vtap vp6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp7 vp6 vp7 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp8 vp7 vp8 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp9 vp8 vp9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp10 vp9 vp10 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -67,17 +70,23 @@ xctap vtap vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
 * vpre follower
 * A plain divider would need over 12 uA to recover from a 1 pF kick in
-* 1 us, so vpre is a source follower whose gate sits one replica Vgs above
-* the tap. Replica and follower run at the same current density and source
-* voltage, so vpre lands on the tap.
-* 1/8 of a PMOS unit, 0.16 uA
-xmp_rep vgate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmn_rep vgate vgate vtap vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 1 us, so vpre is driven by a PMOS source follower whose gate sits one
+* replica Vsg below the tap. Replica and follower have their wells tied to
+* their sources and run at the same current density, so vpre lands on the
+* tap without body effect. Both are lvt because a regular pfet needs about
+* 0.9 V of Vsg here and would leave no room below a 0.85 V tap.
+xmp_rep vtap vgate vgate vtap sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1/8 of an NMOS unit, 0.17 uA
+xmn_rep vgate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.363 as=0.363 pd=3.08 ps=3.08
 * 0.5 pF
 xcgate vgate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* eight replica widths at 1.25 uA, short and narrow to keep Cgs small
-xmn_fol vdd vgate vpre vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-* 2 pF, recovery is faster with less decoupling
-xcpre vpre vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* eight replica widths, short and narrow to keep Cgs small
+xmp_fol vss vgate vpre vpre sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+* one PMOS unit, 1.25 uA
+xmp_fs pmid_fs pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp_fs_cas vpre pgate pmid_fs vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 1 pF. The follower sets the recovery time constant, so more decoupling
+* only slows it (2 pF took 1.2 us to settle a 0.4 V kick at ss_cold).
+xcpre vpre vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends bias

@@ -25,7 +25,8 @@ xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.2
 
 .subckt core vdd vss vamp vpre ib sthr sthr_b ssig ssig_b sdum sdum_b pre2 pre2_b pres pres_b latch latch_b dec
 
-* Sampling capacitors, 250 fF units
+* Sampling capacitors
+* 1 pF each as four 250 fF units for the common-centroid array, kT/C 64 uV
 xc2_1 c2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xc2_2 c2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xc2_3 c2 vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
@@ -57,23 +58,27 @@ xp_cd vpre cd pres pres_b vdd vss core_tg
 
 * Bias diode and preamp tail
 xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* two units for 10 uA, wide so the tail keeps 0.2 V of headroom at ss_cold
+* two units for 10 uA, wide for a low saturation voltage (ptail is 0.12 V at 0.78 V in, ss_cold)
 xtail_1 ptail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtail_2 ptail ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * Preamp input quad
-* 25 um2 a side for 1 mV sigma, about 60 fF of gate on each 1 pF capacitor
+* 25 um2 a side for 1 mV sigma. Through the tail node its gate capacitance couples 5.5% of
+* a Cs step into the floating C2. That is reversible, so only the balanced state at the
+* decision matters, and C2 and Cs must see identical gates.
 xin_thr_1 pre_p c2 ptail vss sky130_fd_pr__nfet_01v8 w=10 l=1.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xin_thr_2 pre_p c2 ptail vss sky130_fd_pr__nfet_01v8 w=10 l=1.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xin_sig_1 pre_n cs ptail vss sky130_fd_pr__nfet_01v8 w=10 l=1.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xin_sig_2 pre_n cs ptail vss sky130_fd_pr__nfet_01v8 w=10 l=1.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * Preamp loads
-* gain of 8 with the pair's gm near 100 uS
+* 80 kohm for a gain of 8 at tt (9.8 at ss_cold, 6.4 at ff_hot)
 xload_n vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=170
 xload_p vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=170
 
 * StrongARM
+* latch_b is not used, the StrongARM needs one clock phase only.
+* inputs 4/0.5 for about 3.5 mV sigma, 0.45 mV at the preamp input
 xsa_tail stail latch vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xsa_in_set xset pre_p stail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xsa_in_rst xrst pre_n stail vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58

@@ -27,7 +27,7 @@ xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1
 .subckt drivers_pair in x x_b vdd vss wnx=0.42 wpx=0.84 wnb=0.42 wpb=0.84 wmid=0.42 wpass=0.42
 xin in in_b vdd vss drivers_inv wn=0.42 wp=0.84
 xmid in_b mid_true vdd vss drivers_inv wn={wmid} wp={2*wmid}
-xpass in_b mid_comp vdd vss drivers_pass wn={wpass} wp={wpass}
+xpass in_b mid_comp vdd vss drivers_pass wn={wpass} wp={3*wpass}
 xkeep1 mid_true mid_comp vdd vss drivers_inv wn=0.42 wp=0.42 l=0.5
 xkeep2 mid_comp mid_true vdd vss drivers_inv wn=0.42 wp=0.42 l=0.5
 xout mid_comp x vdd vss drivers_inv wn={wnx} wp={wpx}
@@ -39,7 +39,7 @@ xout_b mid_true x_b vdd vss drivers_inv wn={wnb} wp={wpb}
 + sthr sthr_b ssig ssig_b sdum sdum_b latch latch_b
 
 * S1 gate, 150 fF
-xmr mr_i mr mr_b vdd vss drivers_pair wnx=3 wpx=6 wnb=0.5 wpb=1 wmid=0.42 wpass=1.5
+xmr mr_i mr mr_b vdd vss drivers_pair wnx=3 wpx=7 wnb=0.42 wpb=0.84 wmid=0.42 wpass=1.5
 * 15 fF each
 xmr_ref mr_ref_i mr_ref mr_ref_b vdd vss drivers_pair wnx=0.42 wpx=0.84 wnb=0.42 wpb=0.84
 * 20 fF each
@@ -60,10 +60,14 @@ xcal_in cal_i cal_n vdd vss drivers_inv
 xcal_buf cal_n cal_p vdd vss drivers_inv
 xnor_high cal_n low_late high_set vdd vss drivers_nor2
 xnor_low cal_p high_late low_set vdd vss drivers_nor2
-xhigh_delay1 calh high_delay vdd vss drivers_inv wn=0.42 wp=0.84 l=2
-xhigh_delay2 high_delay high_late vdd vss drivers_inv wn=0.42 wp=0.84 l=2
-xlow_delay1 call low_delay vdd vss drivers_inv wn=0.42 wp=0.84 l=2
-xlow_delay2 low_delay low_late vdd vss drivers_inv wn=0.42 wp=0.84 l=2
+xhigh_sense calh high_delay1 vdd vss drivers_inv
+xhigh_delay2 high_delay1 high_delay2 vdd vss drivers_inv wn=0.42 wp=0.84 l=2
+xhigh_delay3 high_delay2 high_delay3 vdd vss drivers_inv wn=0.42 wp=0.84 l=2
+xhigh_delay4 high_delay3 high_late vdd vss drivers_inv
+xlow_sense call low_delay1 vdd vss drivers_inv
+xlow_delay2 low_delay1 low_delay2 vdd vss drivers_inv wn=0.42 wp=0.84 l=2
+xlow_delay3 low_delay2 low_delay3 vdd vss drivers_inv wn=0.42 wp=0.84 l=2
+xlow_delay4 low_delay3 low_late vdd vss drivers_inv
 * 15 fF each
 xcalh high_set calh calh_b vdd vss drivers_pair wnx=0.42 wpx=0.84 wnb=0.42 wpb=0.84
 xcall low_set call call_b vdd vss drivers_pair wnx=0.42 wpx=0.84 wnb=0.42 wpb=0.84

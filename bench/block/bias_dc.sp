@@ -15,12 +15,14 @@ vm_int ib_int load 0
 vm_gain ib_gain load 0
 vm_core ib_core load 0
 
-* vpre kick, a 1 pF MIM precharged above or below vpre, then shared through a TG
+* vpre kicks
+* Each 1 pF MIM is precharged 0.4 V above or below vpre, then shared with
+* it through a TG. The levels are set from the operating point.
 vhigh high 0 1.3
 vlow low 0 0.5
-vpre_on pre_on 0 pwl(0 1.8 1.9u 1.8 1.901u 0)
-vshare_up share_up 0 pwl(0 0 2u 0 2.001u 1.8 4u 1.8 4.001u 0)
-vshare_dn share_dn 0 pwl(0 0 7u 0 7.001u 1.8 9u 1.8 9.001u 0)
+vpre_on pre_on 0 pwl(0 {vdd} 1.9u {vdd} 1.901u 0)
+vshare_up share_up 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0)
+vshare_dn share_dn 0 pwl(0 0 7u 0 7.001u {vdd} 9u {vdd} 9.001u 0)
 rg1 pre_on pre_on_g 1k
 rg2 share_up share_up_g 1k
 rg3 share_dn share_dn_g 1k
@@ -31,17 +33,15 @@ xinv4 share_up_b share_up_g 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as
 xinv5 share_dn_b share_dn_g vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv6 share_dn_b share_dn_g 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* precharge switches
-xsn1 high pre_on_g kick_up 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp1 high pre_on_b kick_up vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn2 low pre_on_g kick_dn 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp2 low pre_on_b kick_dn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* sharing switches
-xsn3 kick_up share_up_g vpre 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp3 kick_up share_up_b vpre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsn4 kick_dn share_dn_g vpre 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp4 kick_dn share_dn_b vpre vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* precharge and sharing switches, sized like the core's precharge TGs
+xsn1 high pre_on_g kick_up 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp1 high pre_on_b kick_up vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn2 low pre_on_g kick_dn 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp2 low pre_on_b kick_dn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn3 kick_up share_up_g vpre 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp3 kick_up share_up_b vpre vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsn4 kick_dn share_dn_g vpre 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp4 kick_dn share_dn_b vpre vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1 pF each
 xckick_up kick_up 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -49,6 +49,7 @@ xckick_dn kick_dn 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .control
 * resistor noise, each divider at its own tap
+* Per-device contributions need the trailing points-per-summary argument.
 noise v(vmid) vsup dec 10 1 100meg 1
 setplot noise2
 let vmid_noise_uv = onoise_total*1e6
@@ -83,8 +84,8 @@ let vmid_noise_uv = noise2.vmid_noise_uv
 print vmid_noise_uv vpre_noise_uv noisy_resistors silent_resistors
 
 * measured nodes only
-
 save v(vmid) v(vpre) v(load) v(vdd) i(vm_int) i(vm_gain) i(vm_core) i(vblock) i(vsup)
+
 * operating point
 op
 let vsupply = v(vdd)

@@ -85,6 +85,8 @@ set half = 0.9
 * Full sequence
 tran 1n 35.4u
 let held = v(xcore.cs) - v(xcore.c2)
+compose expected values 1 0 1 0 1 0
+let correct = 0
 let k = 1
 foreach name plus2mv minus2mv plus0p5mv minus0p5mv plus400mv after400mv
   let tread = $tr1 + k*$tw + 4.8u
@@ -95,8 +97,10 @@ foreach name plus2mv minus2mv plus0p5mv minus0p5mv plus400mv after400mv
   let held_mv = vheld*1e3
   echo "dec_$name = $&bit"
   echo "held_$name = $&held_mv"
+  let correct = correct + (bit eq expected[k - 1])
   let k = k + 1
 end
+echo "decisions_correct = $&correct"
 
 * C2 droop between windows 4 and 6, which hold the same difference
 let tlatch4 = $tr1 + 4*$tw + 4.6u

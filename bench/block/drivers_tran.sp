@@ -63,7 +63,7 @@ xc_call_b call_b 0 sky130_fd_pr__cap_mim_m3_1 w=2.59 l=2.59
 save v(vdd) i(vblock) v(mr) v(mr_b) v(mr_ref) v(mr_ref_b) v(gsr) v(gsr_b) v(calh) v(calh_b)
 + v(call) v(call_b) v(pre2) v(pre2_b) v(pres) v(pres_b) v(sthr) v(sthr_b) v(ssig) v(ssig_b)
 + v(sdum) v(sdum_b) v(latch) v(latch_b)
-tran 10p 5.2u
+tran 0.1n 5.2u
 let supply = v(vdd)[0]
 let low = 0.1*supply
 let half = 0.5*supply
