@@ -3,13 +3,17 @@
 .subckt gain8_ota vdd vss inp inn out ib
 
 * Bias from ib
-* 5 uA diode, L = 4 to match the folding sinks
-xnbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xntail vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+* NMOS mirrors from ib carry 0.15 V of poly degeneration, as in the integrator
+* 5 uA diode at the folding sinks' density
+xnbias ib ib rbias vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xrbias rbias vss vss sky130_fd_pr__res_high_po w=0.35 l=29.1
+xntail vbp ib rtail vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+xrtail rtail vss vss sky130_fd_pr__res_high_po w=0.35 l=59.3
 xptaild vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xpncas vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xncasd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xnpcas vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 nf=1 as=0.3625 ad=0.3625 ps=3.08 pd=3.08
+xnpcas vbpc ib rpcas vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xrpcas rpcas vss vss sky130_fd_pr__res_high_po w=0.35 l=119.4
 * Narrow diode keeps 0.32 V across the top mirror at ss_cold
 xpcasd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
@@ -20,9 +24,11 @@ xptail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=2 as=9.28 ad=4.64 ps
 xpinp fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=8 as=36.25 ad=29 ps=252.9 pd=202.3
 xpinn fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 nf=8 as=36.25 ad=29 ps=252.9 pd=202.3
 
-* Folding sinks, 10 uA each
-xnfold1 fold1 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xnfold2 fold2 ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* Folding sinks, 10 uA each, with 15 kohm degeneration for their noise
+xnfold1 fold1 ib sink1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+xnfold2 fold2 ib sink2 vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+xrsink1 sink1 vss vss sky130_fd_pr__res_high_po w=0.35 l=14.1
+xrsink2 sink2 vss vss sky130_fd_pr__res_high_po w=0.35 l=14.1
 
 * Cascodes and mirror load, 2 uA a branch
 xncas1 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -2,53 +2,83 @@
 
 .subckt integrator_ota vdd vss inp inn out ib
 
-* Bias from ib
-* 5 uA diode, L = 4 to match the folding sinks
-xnbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xntail vbp ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xptaild vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* NMOS bias from ib
+* Every NMOS mirror from ib has 0.15 V of poly degeneration, scaled to its current, so the
+* sinks copy ib through the resistor ratio and their own noise is cut about five times.
+* 5 uA, same density as the folding sinks
+xnbias ib ib rbias vss sky130_fd_pr__nfet_01v8 w=11.4 l=2 nf=1 as=3.306 ad=3.306 ps=23.38 pd=23.38
+xrbias rbias vss vss sky130_fd_pr__res_high_po w=0.35 l=29.1
+* 2.5 uA each
+xntail vbp ib rtail vss sky130_fd_pr__nfet_01v8 w=5.7 l=2 nf=1 as=1.653 ad=1.653 ps=11.98 pd=11.98
+xrtail rtail vss vss sky130_fd_pr__res_high_po w=0.35 l=59.3
+xnpcas vbpc ib rpcas vss sky130_fd_pr__nfet_01v8 w=5.7 l=2 nf=1 as=1.653 ad=1.653 ps=11.98 pd=11.98
+xrpcas rpcas vss vss sky130_fd_pr__res_high_po w=0.35 l=59.3
+
+* Tail bias and cascode gates
+xptaild vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xpncas vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xncasd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xnpcas vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=4 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xpcasd vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4 nf=1 as=0.435 ad=0.435 ps=3.58 pd=3.58
+* vbnc puts the folding nodes near 0.3 V, so vint stays linear down to vhold - 0.4 V at ss_cold
+xncasd vbnc vbnc rncas vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78
+xrncas rncas vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+* vbpc replicates the top degeneration drop and leaves about 0.2 V across the top mirror
+xpcasd vbpc vbpc rpcasd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 nf=1 as=0.696 ad=0.696 ps=5.38 pd=5.38
+xrpcasd vdd rpcasd vss sky130_fd_pr__res_high_po w=0.35 l=53
 
-* Tail, 66 uA, no cascode because it has only 0.28 V at ss_cold
-xptail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=132 l=1 nf=12 as=22.33 ad=19.14 ps=158.1 pd=135.5
+* Tail, 92 uA, no cascode because it has only 0.28 V at ss_cold
+xptail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=16 as=36.54 ad=32.48 ps=257.22 pd=228.64
 
-* Input pair, 700 um2 a device for flicker noise, W/L = 1430 for gm/Id near 18
+* Input pair, 46 uA a side, 700 um2 a device for flicker noise, gm/Id near 20
 * The bulk is tied to the tail to keep the headroom at ss_cold
-xpinp fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=40 as=152.2 ad=145 ps=1062 pd=1012
-xpinn fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.7 nf=40 as=152.2 ad=145 ps=1062 pd=1012
+xpinp fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.5 nf=56 as=210.25 ad=203 ps=1466.82 pd=1416.24
+xpinn fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.5 nf=56 as=210.25 ad=203 ps=1466.82 pd=1416.24
 
-* Folding sinks, 42 uA each, vdsat 0.17 V at tt
-xnfold1 fold1 ib vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 nf=4 as=9.135 ad=6.09 ps=64.74 pd=43.16
-xnfold2 fold2 ib vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 nf=4 as=9.135 ad=6.09 ps=64.74 pd=43.16
+* Folding sinks, 52 uA each
+* Wide and near weak inversion so that most of their 0.3 V headroom drops on the 2.9 kohm
+* degeneration, whose noise is far below that of a plain sink with the same headroom.
+xnfold1 fold1 ib sink1 vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 as=20.3 ad=17.4 ps=144.06 pd=123.48
+xnfold2 fold2 ib sink2 vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 as=20.3 ad=17.4 ps=144.06 pd=123.48
+xrsink1 sink1 vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xrsink2 sink2 vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 
-* Cascodes and mirror load, 9 uA a branch
-xncas1 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xncas2 out vbnc fold2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-* Low-voltage cascode load, standard-Vt top so that its Vsg exceeds the cascode headroom at ff_hot
+* Cascodes, 6 uA a branch, L = 1 for their flicker noise
+xncas1 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+xncas2 out vbnc fold2 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
 xpcas1 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
 xpcas2 out vbpc top2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xptop1 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xptop2 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+* Low-voltage cascode mirror load with 13 kohm degeneration
+* Low-Vt top because a standard-Vt gate would pull the mirror node below the folding cascode's
+* headroom at ss_cold. Vov of 0.15 V keeps its Vsg above the cascode's Vdsat at ff_hot.
+xptop1 top1 mirror rtop1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xptop2 top2 mirror rtop2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+xrtop1 vdd rtop1 vss sky130_fd_pr__res_high_po w=0.35 l=12
+xrtop2 vdd rtop2 vss sky130_fd_pr__res_high_po w=0.35 l=12
 .ends integrator_ota
 
 .subckt integrator_network vdd vss in vint vhold vmid mr mr_b mr_ref mr_ref_b calh calh_b call call_b vcalh vcall
 
 * Feedback, reset switch and load
 xcf in vint sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* S1 is 1.9 kohm at ss_cold (gate 1.7 V, source 0.85 V), so the reset loop keeps 80 degrees
+* S1 is 1.9 kohm at ss_cold (gate 1.7 V, source 0.85 V), so the reset loop keeps 62 degrees
 * The half-width dummy on mr_b takes back most of the channel charge S1 dumps on in
 xs1 vint mr in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xs1dummy in mr_b in vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* 3 pF load sets the amplifying-state time constant to 0.31 us at tt
-xcl1 vint vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcl2 vint vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-xcl3 vint vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* 5.5 pF load sets the amplifying-state time constant to 0.28 us at tt and 0.32 us at ff_hot
+xcl1 vint vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcl2 vint vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcl3 vint vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcl4 vint vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcl5 vint vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
+xcl6 vint vss sky130_fd_pr__cap_mim_m3_1 w=21.5 l=21.5
 
 * Reference hold
-xcref vhold vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
+* Cref matches what in sees besides the pair (10 pF sensor and Cf), so the tail and bias noise
+* that the pair's gate-to-bulk capacitance couples onto both inputs stays common mode.
+* With 2 pF this coupling was most of the integrator noise.
+xcref1 vhold vss sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
+xcref2 vhold vss sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
+xcref3 vhold vss sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
+xcref4 vhold vss sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 xnref vhold mr_ref vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpref vhold mr_ref_b vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 

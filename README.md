@@ -78,6 +78,28 @@ valid high for one clock. Events are accepted from R to R + 3.0 us of each
 data window. The calibration step comes at R + 3.0 us in the threshold window
 and is removed at the next master reset.
 
+## Programming the threshold
+
+The threshold charge is Ccal x (vcalh - vcall), with Ccal = 25 fF, so 3.0 fC
+needs a 0.12 V step. vcalh must be held fixed and the threshold programmed
+through vcall. Ccal's bottom plate sits on vcalh through every data window and
+on vcall only during the master reset, so a change of vcall takes effect at
+the next master period and injects nothing, while a change of vcalh during a
+data window would be read as an event of Ccal times the change. A vcall
+change during the first 3.0 us of the threshold window moves that period's
+threshold. The decide bench moves vcall by 0.1 V during a judged data window.
+
+## Limitations
+
+- An event is guaranteed only between R and R + 3.0 us of a data window. An
+  event inside the threshold window moves that period's threshold. An event
+  after R + 3.0 us, during the gain stage's reset or during the master reset
+  is not guaranteed, and a large one after the sample may be reported, reduced,
+  in the next window.
+- The clock must run. A stopped clock lengthens a window and adds leakage.
+- With no iref the comparator still latches its own offset and valid keeps
+  pulsing. With vcalh below vcall every window is a hit.
+
 ## Files
 
 | Folder | Contents |
