@@ -2,9 +2,9 @@
 .include ip/channel.spice
 .include bench/sensor.spice
 
-* reset released at 2.0 us, so R0 = 5.05 us
-.param r0=5.05u pitch=6.5u cinj=50f
-.param cal_step=0.12 reset_release=2u supply_start=0 supply_ramp=1u
+* reset held 9 us after the ramp ends, as the datasheet asks, so R0 = 13.05 us
+.param r0=13.05u pitch=6.5u cinj=50f
+.param cal_step=0.12 reset_release=10u supply_start=0 supply_ramp=1u
 .param vcall_move=0 vcall_move_time=100u
 
 * supply, reference and levels ramp over 1 us from zero; no operating point is solved
@@ -16,11 +16,11 @@ Xsensor in 0 vq sensor cinj={cinj} leak_on=0
 
 .control
 save v(vdd) v(hit) v(valid)
-tran 2n 23.1u 0 20n uic
+tran 2n 31.1u 0 20n uic
 
 let vhalf = 0.5 * v(vdd)[length(v(vdd)) - 1]
-let t1 = 5.05u + 1 * 6.5u + 4.85u
-let t2 = 5.05u + 2 * 6.5u + 4.85u
+let t1 = 13.05u + 1 * 6.5u + 4.85u
+let t2 = 13.05u + 2 * 6.5u + 4.85u
 meas tran hit1 find v(hit) at=$&t1
 meas tran hit2 find v(hit) at=$&t2
 meas tran valid1 find v(valid) at=$&t1

@@ -24,6 +24,9 @@ WINDOW = 4.5e-6          # release to sample
 LATEST_EVENT = 3.0e-6    # latest accepted event, and the calibration step
 HOLD = 40e-6             # C2 hold to the last data window
 
+SENSOR_LEAKAGE = 1e-9
+WINDOW_LENGTH_DIFFERENCE = 0.0  # both windows are SAMPLE clocks long
+
 # Kit
 CAP_MATCHING = 0.0047    # relative sigma of cap_mim_m3_1 for 1 um2
 
@@ -64,12 +67,30 @@ def mean_error():
         "settling of an event against the calibration step": SETTING * 1e15
         * math.exp(-(WINDOW - LATEST_EVENT) / SETTLING_TAU),
         "C2 droop over 40 us": volts_to_fc(C2_LEAKAGE * HOLD / C_SAMPLE),
+        # both windows are counted in clocks from release to sample, so the leakage they hold is equal
+        "sensor leakage over unequal windows": SENSOR_LEAKAGE * WINDOW_LENGTH_DIFFERENCE * 1e15,
         # a tenth of the loop gain lost between the threshold level and the event level
         "integrator gain against its output level": SETTING * 1e15 / INTEGRATOR_LOOP_GAIN * 0.1,
         "systematic comparator offset": volts_to_fc(COMPARATOR_SYSTEMATIC),
         "S1 injection left at the first release": S1_RESIDUE * 1e15,
     }
     return terms, sum(terms.values())
+
+
+# Noise terms from the noise bench at tt (signoff sim signoff/donqs.toml noise --corner tt)
+NOISE_QUAD = 0.123e-15      # both amplifiers, amplifying state, through the quad difference
+NOISE_RESET = 0.070e-15     # gain stage reset sample, times C1/Cfb, in both windows
+LEAKAGE_SHOT = math.sqrt(2 * 1.602176634e-19 * 1e-9 * WINDOW)
+
+
+def noise():
+    """Input-referred noise, root sum of squares; the sensor's shot noise is stated apart."""
+    terms = {
+        "integrator and gain stage through the quad difference": NOISE_QUAD * 1e15,
+        "gain stage reset sample": NOISE_RESET * 1e15,
+        "kT/C on C2 and Cs": volts_to_fc(math.sqrt(2 * KT / C_SAMPLE)),
+    }
+    return terms, math.sqrt(sum(value**2 for value in terms.values()))
 
 
 def table(title, unit, terms, total, total_name):
@@ -87,9 +108,12 @@ def main():
     print()
     print(table("Mean threshold error (worst corner)", "fC", error_terms, error, "total, linear (limit 0.4)"))
     print()
+    noise_terms, enc = noise()
+    print(table("Noise (tt, 10 pF)", "fC rms", noise_terms, enc, "total, root sum of squares (limit 0.25)"))
+    print(f"shot noise of 1 nA of sensor leakage over both windows, beside the total: {LEAKAGE_SHOT * 1e15:.3f} fC")
+    print()
     print(f"charge gain at the comparator: {CHARGE_GAIN * 1e-15 * 1e3:.1f} mV/fC")
-    print("noise is estimated by the noise bench, bench/noise.sp with bench/noise_estimate.py")
-    return 0 if sigma <= 0.45 and error <= 0.4 else 1
+    return 0 if sigma <= 0.45 and error <= 0.4 and enc <= 0.25 else 1
 
 
 if __name__ == "__main__":

@@ -10,8 +10,8 @@ Integrator
 
 **Too slow with CL = 8 pF.** The lvt pair's gm/Id stops near 18 to 20 in the
 kit's model, so 100 uA gave a 0.6 us closed-loop time constant with 8 pF of
-load. CL is 3 pF, which gives 0.31 us at tt (bench/block/amps_tran.sp). White
-noise rises by about 1.4 in return.
+load. The first cut cut CL to 3 pF (0.31 us at tt, bench/block/amps_tran.sp);
+the noise redesign below settled on 5.5 pF with more current in the pair.
 
 **S1 injection.** At W = 24 um, S1 dumped about 12 fC onto ``in`` when it
 opened, a 23 mV step on vint, and 0.025 fC was still settling at the first
@@ -26,10 +26,33 @@ the gate at 1.7 V and the source at 0.85 V.
 cascode load went into triode at ff_hot. The top mirror is standard-Vt.
 
 **Noise four times the budget.** The first cut gave 0.72 fC from the noise
-bench at tt. The integrator OTA is about 30 nV/rtHz white at its input. About
-half came from the tail bias, converted to differential because the two gates
-see 2 pF (vhold) and 12 pF (``in``), and a third from the folding sinks. The
-pair itself gave less than a tenth.
+bench at tt. The integrator OTA was about 30 nV/rtHz white at its input, and
+the pair itself gave less than a tenth of that. The pair's bulk is tied to the
+tail, so each gate has about 1.3 pF to the tail, and with 2 pF on vhold
+against about 12 pF on ``in`` the tail and bias noise reached the two inputs
+unequally and became differential. Cref is 10.7 pF, matching what ``in`` sees
+besides the pair, which alone took the quad-weighted term from 0.71 to
+0.28 fC. The folding sinks, then 70% of what was left, are wide devices near
+weak inversion over poly resistors (120/2 over 2.9 kohm in the integrator,
+20/2 over 15 kohm in the gain stage), and the integrator's pair carries 46 uA
+a side. The noise bench gives 0.142 fC at tt, 0.141 at ss_cold and 0.159 at
+ff_hot (block runs of bench/noise.sp).
+
+**Telescopic OTA dropped.** At ff_hot the lvt pair has only about 0.1 V of
+Vsg, so the tail sits 0.1 V above vhold and a telescopic cascode has no room
+for vint to rise above vhold. The folded cascode stayed.
+
+**Mirror branch collapsed at ss_cold.** A degenerated standard-Vt top mirror
+needed about 1.2 V of Vsg and pulled the mirror node below the NMOS cascode's
+headroom, a 25 mV offset. The top mirror is lvt 16/2 with its resistor copied
+into the vbpc diode.
+
+**Sink current 20% high.** The ``ib`` diode ran at a different current
+density from the sinks and pushed the top mirror into triode. The diode is
+sized at the sinks' density.
+
+**Load capacitor.** With 7 pF the time constant was 0.38 us at ff_hot. CL is
+5.5 pF, 0.28 us at tt and 0.32 us at ff_hot.
 
 Gain stage
 ----------
@@ -57,6 +80,21 @@ which left Cs 2.5 mV short at the sample. Each TG has an lvt NMOS.
 clipped at 1.65 V at ff_hot and moved C2 by 1.5 mV. The PMOS of each TG is
 standard-Vt, about 4 pA in the same case.
 
+Channel
+-------
+
+**A low mismatch outlier, not yet understood.** In the spread run at tt,
+sample 9 (seed 9) has its threshold at 2.06 fC against 2.59 to 3.20 fC for
+the other 23. The comparator is not the cause, since the analog difference
+V(Cs) - V(C2) alone puts the crossing at 2.11 fC. In that sample the
+integrator's output moves 1.4 mV less in the threshold window than in data
+window 1 for the same charge: it recovers from S1's opening more slowly than
+leakage alone would give (0.9 mV from 1.5 to 3.0 us instead of about 3 mV),
+and the calibration step 1.5 us before the sample comes out about 15% short.
+That points to a slow settling tail in the integrator whose size depends on
+mismatch. The sigma row is met (0.236 fC over 24 samples), and the cause is
+still open.
+
 Bias and drivers
 ----------------
 
@@ -75,6 +113,14 @@ drifting through the threshold window (-1.9 mV) and much less through data
 window 1 (-0.2 mV). The 3.0 fC threshold came out at 2.02 fC (threshold
 bench, tt). vmid has 12 pF of decoupling, and the benches start the analog
 chain in its reset state (next note); vmid then stays within 0.1 mV.
+
+**Slow start of the bias.** With rst_n released 1 us after the supply ramp,
+the integrator was still coming up when S1 opened (``in`` at 0.56 V against
+vhold at 0.83 V), and vint ran to the rail for the whole first period. The
+vpre follower needs about 5 us to reach its level from zero. While rst_n is
+low the sequencer holds S1, mr_ref and the gain stage in reset, so the
+datasheet asks for rst_n to stay low for 9 us after vdd and iref reach their
+levels, and the start-up bench releases it there.
 
 Benches
 -------

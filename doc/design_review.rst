@@ -41,7 +41,8 @@ the pending list.
      - Cs samples the threshold level together with C2, and the dummy Cd
        takes C2's place in data windows.
      - ``make history`` (two master periods, a 20 fC event in the last data
-       window) and the threshold bench.
+       window): the threshold moved by 0.0004 fC at tt, schematic. Also the
+       threshold bench.
    * - 4
      - S1 has little overdrive at ss_cold; sized for low resistance it
        injects several fC, which was still settling when the threshold

@@ -68,14 +68,14 @@ def test_charge_gain_refuses_a_sign_error_and_equal_charges():
 
 
 def test_parse_figures_reads_meas_and_echo_lines():
-    figures = parse_figures((CASES / "ngspice_figures.log").read_text())
+    figures = parse_figures((CASES / "ngspice_figures.txt").read_text())
     assert figures["c2_1"] == pytest.approx(0.9012345)
     assert figures["difference_1"] == pytest.approx(2.4e-3)
     assert figures["decision_1"] == 1
 
 
 def test_garbled_log_fails():
-    figures = parse_figures((CASES / "ngspice_garbled.log").read_text())
+    figures = parse_figures((CASES / "ngspice_garbled.txt").read_text())
     with pytest.raises(BenchError):
         require(figures, ["difference_1", "decision_1"], "garbled")
 

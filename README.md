@@ -25,9 +25,9 @@ on-chip sequencer.
  vcalh/vcall --TG--||--+     +------||------+
                        |     |              |
  sensor ---- in -------+-----+--(-)         |
- 10 pF, 1 nA                     OTA1 ------+---- vint --+-- CL 3p
+ 10 pF, 1 nA                     OTA1 ------+---- vint --+-- CL 5.5p
                vhold -----------(+)                     |
-      (Cref, tied to vmid by mr_ref)                  C1 2p   Cfb 0.25p, S2 (gsr)
+      (Cref 10.7p, tied to vmid by mr_ref)            C1 2p   Cfb 0.25p, S2 (gsr)
                                                         |  +----||----+
                                                         +--+--(-)     |
                                                vmid --------(+) OTA2 +---- vamp
@@ -42,9 +42,62 @@ on-chip sequencer.
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet), from
-the run named beside it, with the command `signoff sim signoff/donqs.toml
-BENCH --corner CORNER` on the committed sources. RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads (no layout
+is extracted yet). Each comes from a run of `signoff sim signoff/donqs.toml
+BENCH --corner CORNER` on 2026-12-21, on the sources of this commit, one bench
+at one corner. The limits are the specification's.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
+| Mean threshold error at 1.5 fC | within 0.4 fC | -0.040 fC | -0.057 fC | -0.044 fC | threshold |
+| Mean threshold error at 3.0 fC | within 0.4 fC | -0.071 fC | -0.118 fC | -0.082 fC | threshold |
+| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.236 fC | (tt only) | (tt only) | spread |
+| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.142 fC | 0.141 fC | 0.159 fC | noise |
+| Threshold shift, 1 nA, event 0 to 3 us after release | at most 0.15 fC | 0.070 fC | 0.085 fC | 0.095 fC | leakage |
+| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.7 uW | 311.4 uW | 371.0 uW | decide |
+| Integrator phase margin, worst state | at least 60 deg | 74.9 deg | 62.7 deg | 76.3 deg | stability |
+| Gain stage phase margin, worst state | at least 60 deg | 86.1 deg | 80.6 deg | 86.4 deg | stability |
+| First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
+
+The noise estimate does not include the shot noise of the sensor's 1 nA
+leakage, 0.038 fC over both windows, which belongs to the sensor. The noise
+stretch row is missed at ff_hot (0.159 fC). Power is judged at tt only; the
+ff_hot figure is given for information.
+
+The spread of the 24 samples runs from 2.06 to 3.20 fC. The lowest sample
+(seed 9) is an outlier whose analog crossing alone is 0.9 fC low (see the
+design notes).
+
+A 20 fC event in the last data window moved the next master period's
+threshold by 0.0004 fC (`make history`, which runs `signoff sim
+signoff/donqs.toml history --corner tt`, schematic). The model, the logic's
+own benches, the flow, the drawn core and the planted faults are not built
+yet, and signoff/pending lists them.
+
+### Benches
+
+CPU time is the user time of one `signoff sim` run of the bench at that
+corner, single-threaded ngspice, on this machine.
+
+| Bench | What it runs | CPU at tt | CPU at ss_cold |
+|---|---|---|---|
+| decide | one master period, six data windows | 3.5 min | 1.9 min |
+| threshold | about nine short master periods and one full one | 9.5 min | 8.1 min |
+| spread | the 3.0 fC search for each of 24 mismatch samples | 150 min in all (24 samples) | not run |
+| leakage | one master period | 3.4 min | 1.9 min |
+| noise | two .noise runs and one AC point | 6 s | 4 s |
+| stability | loop gain of each amplifier in both states | 5 s | 4 s |
+| startup | supply ramp, 9 us of reset, two data windows | 1.5 min | 1.2 min |
+| history | two master periods | 3.3 min | not run |
+
+The whole channel runs at about 4.5 s of CPU per simulated microsecond at tt,
+about twice the 2 s the plan assumed, because the threshold search runs the
+full channel with the sequencer in the loop. Most runs were made with other
+simulations sharing the cores, so the times are upper bounds. The threshold
+bench is the longest single run and is over the 5 minutes the plan aimed for,
+so its search starts from the analog crossing of the first two trials and
+needs only two or three more to bracket the comparator's own offset.
 
 ## Using it
 
@@ -97,6 +150,8 @@ threshold. The decide bench moves vcall by 0.1 V during a judged data window.
   is not guaranteed, and a large one after the sample may be reported, reduced,
   in the next window.
 - The clock must run. A stopped clock lengthens a window and adds leakage.
+- rst_n must stay low for at least 9 us after vdd and iref reach their
+  levels, so that the bias taps and the integrator settle in reset.
 - With no iref the comparator still latches its own offset and valid keeps
   pulsing. With vcalh below vcall every window is a hit.
 
