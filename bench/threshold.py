@@ -246,6 +246,11 @@ def droop_shift(channel, setting_fc, charge_fc, gain):
     return (first - last) / gain
 
 
+def worse(first, second):
+    """The error of larger magnitude; the first on a tie."""
+    return first if abs(first) >= abs(second) else second
+
+
 def ccal_at_corner(channel, width, length):
     """Ccal read from a lone copy of the device in an AC run, in farads."""
     body = (
@@ -292,7 +297,7 @@ def main(argv):
         for name, setting, threshold in (("1p5", 1.5, threshold_1p5), ("3p0", 3.0, threshold_3p0)):
             target = ccal * (setting * 1e-15 / CCAL_NOMINAL) * 1e15
             window1, last = threshold - target, threshold + shift - target
-            errors[name] = window1 if abs(window1) >= abs(last) else last
+            errors[name] = worse(window1, last)
             print(f"threshold_{name}_fc = {threshold:.5g}")
             print(f"target_{name}_fc = {target:.5g}")
         print(f"ccal_ff = {ccal * 1e15:.5g}")

@@ -72,3 +72,18 @@ def test_short_and_garbled_spectra_fail():
         ne.read_spectrum(CASES / "noise_spectrum_garbled.txt")
     with pytest.raises(OSError):
         ne.read_spectrum(CASES / "no_such_spectrum.txt")
+
+
+def test_worst_separation_is_taken_in_both_orders(monkeypatch):
+    frequencies = [10.0 * (1.002**k) for k in range(6000)]
+    densities = [1e-6 / math.sqrt(f) for f in frequencies]
+    results = []
+    for order in ((6.5e-6, 39e-6), (39e-6, 6.5e-6)):
+        monkeypatch.setattr(ne, "SEPARATIONS", order)
+        terms, _ = ne.estimate(frequencies, densities, 16e12, 0.0, 27)
+        results.append(terms["quad_fc"])
+    assert results[0] == pytest.approx(results[1])
+    short = ne.weighted_variance(frequencies, densities, 4.5e-6, 6.5e-6)
+    long = ne.weighted_variance(frequencies, densities, 4.5e-6, 39e-6)
+    assert short != pytest.approx(long)
+    assert results[0] == pytest.approx(math.sqrt(max(short, long)) / 16e12 * 1e15)

@@ -109,3 +109,8 @@ def test_stimulus_stacks_event_steps():
     assert "Vevent0 vq q1 pwl(0 0 1e-06 0 1.001e-06 0.06)" in text
     assert "Vevent1 q1 0 pwl(0 0 2e-06 0 2.001e-06 -0.02)" in text
     assert math.isclose(float(text.split("cal_step=")[1].split()[0]), 0.12)
+
+
+@pytest.mark.parametrize("first, second, expected", [(0.1, -0.3, -0.3), (-0.3, 0.1, -0.3), (0.25, 0.05, 0.25), (0.05, 0.25, 0.25)])
+def test_worse_window_in_both_orders(first, second, expected):
+    assert threshold.worse(first, second) == expected

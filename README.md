@@ -99,6 +99,45 @@ bench is the longest single run and is over the 5 minutes the plan aimed for,
 so its search starts from the analog crossing of the first two trials and
 needs only two or three more to bracket the comparator's own offset.
 
+## Error budget
+
+`make budget` prints the budget that splits the threshold error at the 3.0 fC
+setting. Its comparator, droop, settling and noise inputs are the block and
+channel figures at tt named in budget/error_budget.py, on the schematic; the
+rest is computed from the sizes.
+
+```
+Threshold sigma under mismatch (tt)               fC
+comparator offset (preamp and StrongARM)       0.069
+injection mismatch of the C2 and Cs switches   0.005
+Ccal mismatch                                  0.004
+integrator and gain-stage offsets (cancel)     0.000
+total, root sum of squares (limit 0.45)        0.070
+
+Mean threshold error (worst corner)                    fC
+settling of an event against the calibration step   0.115
+C2 droop over 40 us                                 0.001
+sensor leakage over unequal windows                 0.000
+integrator gain against its output level            0.003
+systematic comparator offset                        0.002
+S1 injection left at the first release              0.009
+total, linear (limit 0.4)                           0.130
+
+Noise (tt, 10 pF)                                      fC rms
+integrator and gain stage through the quad difference   0.123
+gain stage reset sample                                 0.070
+kT/C on C2 and Cs                                       0.006
+total, root sum of squares (limit 0.25)                 0.142
+shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.038 fC
+
+charge gain at the comparator: 16.0 mV/fC
+```
+
+The measured sigma (0.236 fC, spread bench) is larger than the budget's
+0.070 fC, which counts only the comparator and the capacitors. Without the
+outlier at seed 9 the other 23 samples give 0.154 fC, so the budget misses a
+mismatch-dependent term in the analog chain, which is still open.
+
 ## Using it
 
 The project needs, on the machine:
@@ -118,7 +157,12 @@ The project needs, on the machine:
 | `make history` | two master periods with a 20 fC event ahead of the next threshold window |
 | `make budget` | prints the error budget |
 
-`.ci/run` installs what is missing and calls `make test`.
+`.ci/run` installs what is missing and calls `make test`. On a clean clone
+with an empty HOME on this 8-core machine it took about 33 minutes on
+2026-12-21, of which the specification check took 1775 s, and ended
+`SIGNOFF OPEN` with every open item on the pending list. The 24 mismatch
+samples of the spread bench are the largest part, at about 150 CPU minutes.
+That is over the 30 minutes the project aims at.
 
 ## Sequence
 
