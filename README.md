@@ -83,7 +83,7 @@ corner, single-threaded ngspice, on this machine.
 | Bench | What it runs | CPU at tt | CPU at ss_cold |
 |---|---|---|---|
 | decide | one master period, six data windows | 3.5 min | 1.9 min |
-| threshold | about nine short master periods and one full one | 9.5 min | 8.1 min |
+| threshold | about nine short master periods and one full one | 9.5 to 13.5 min | 8.1 min |
 | spread | the 3.0 fC search for each of 24 mismatch samples | 150 min in all (24 samples) | not run |
 | leakage | one master period | 3.4 min | 1.9 min |
 | noise | two .noise runs and one AC point | 6 s | 4 s |
@@ -94,7 +94,8 @@ corner, single-threaded ngspice, on this machine.
 The whole channel runs at about 4.5 s of CPU per simulated microsecond at tt,
 about twice the 2 s the plan assumed, because the threshold search runs the
 full channel with the sequencer in the loop. Most runs were made with other
-simulations sharing the cores, so the times are upper bounds. The threshold
+simulations sharing the cores, and two runs of the same bench at tt differed
+by 40% in CPU time, so the figures are only a guide. The threshold
 bench is the longest single run and is over the 5 minutes the plan aimed for,
 so its search starts from the analog crossing of the first two trials and
 needs only two or three more to bracket the comparator's own offset.
