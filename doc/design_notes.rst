@@ -112,7 +112,11 @@ time constant was 2.4 us, so a kick early in the master period was still
 drifting through the threshold window (-1.9 mV) and much less through data
 window 1 (-0.2 mV). The 3.0 fC threshold came out at 2.02 fC (threshold
 bench, tt). vmid has 12 pF of decoupling, and the benches start the analog
-chain in its reset state (next note); vmid then stays within 0.1 mV.
+chain in its reset state (see Benches); vmid then stays within 0.1 mV. The
+start-up bench still missed its first window with the 600 kohm tap, whose
+time constant with 12 pF is 7.2 us by calculation. The divider is now 12 units of 15 kohm (10 uA, a 45 kohm tap),
+and the start-up bench passed at tt with rst_n released 1 us after the ramp,
+until the noise redesign slowed the start-up again (next note).
 
 **Slow start of the bias.** With rst_n released 1 us after the supply ramp,
 the integrator was still coming up when S1 opened (``in`` at 0.56 V against

@@ -97,7 +97,7 @@ the pending list.
      - The integrator's range left out leakage and calibration charge.
      - Minor
      - Plus or minus 200 fC covers events, leakage and calibration together.
-     - Linearity make target (open).
+     - Linearity make target (open, on the pending list).
    * - 13
      - The CI time estimate counted only the main runs.
      - Minor
@@ -123,7 +123,8 @@ the pending list.
      - Serious
      - vcalh is specified as a fixed level and the threshold is programmed
        through vcall, which is disconnected from Ccal in data windows.
-     - Open: a bench case that changes vcall during a data window.
+     - decide bench: vcall rises 0.1 V during the judged 0 fC window 2,
+       which stays a miss at every corner.
    * - A3
      - A window-timing register written during a master period separates the
        data windows from the threshold stored on C2.

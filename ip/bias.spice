@@ -31,8 +31,8 @@ xmp_core pmid_core pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96
 xmp_core_cas ib_core pgate pmid_core vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * vmid divider, 12 units of 15 kohm, 10 uA
-* A 45 kohm tap on 12 pF settles in 0.54 us, so vmid is at its level within a few
-* microseconds of power-up and recovers from every kick before the next release
+* A 45 kohm tap on 12 pF has a 0.54 us time constant, so vmid comes up within a few
+* microseconds of power-up and a kick dies out before the next release
 xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=15
