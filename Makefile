@@ -3,12 +3,17 @@
 PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/donqs.toml
+CORE     := signoff/donqs_core.toml
+# the layout scripts need the klayout module
+PYTHON_EXE ?= python3
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELLS    := sky130_fd_sc_hd__buf_2
 
-.PHONY: all sim test history budget pytest signoff pending clean
+.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean
 
-all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice
+all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/gds/core.gds
 
 build/cosim/sequencer.vvp: rtl/sequencer.sv bench/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
@@ -18,6 +23,16 @@ build/cosim/sequencer.vvp: rtl/sequencer.sv bench/sequencer_cosim.sv
 build/kit/sc_hd_cells.spice: $(KIT_CELLS)
 	@mkdir -p $(dir $@)
 	$(PYTHON) tools/kit_cells.py $< $(CELLS) > $@
+
+# the drawn core: Magic's generators give the devices, core.py places and wires them
+build/devices/load.gds: layout/devices.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl
+
+build/gds/core.gds: layout/core.py build/devices/load.gds
+	$(PYTHON_EXE) layout/core.py
+
+layout-png: build/gds/core.gds
+	$(PYTHON_EXE) layout/png.py doc/core_layout.png
 
 sim: all
 	$(SIGNOFF) sim $(CONFIG) decide --corner tt
@@ -31,12 +46,16 @@ pytest:
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
+signoff-core: all
+	$(SIGNOFF) run $(CORE)
+
 pending:
 	@echo "signoff/pending (open items):"
 	@cat signoff/pending
 
 test: all pytest
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	$(SIGNOFF) run $(CORE); core=$$?; $(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(MAKE) --no-print-directory pending; [ $$core -eq 0 ] && exit $$status; exit $$core
 
 # two master periods: a 20 fC event in the last data window ahead of the next threshold window
 history: all

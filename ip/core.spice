@@ -40,12 +40,6 @@ xcd_2 cd vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcd_3 cd vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 xcd_4 cd vss sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
-* Estimated wire loads of the array routing, removed once the core is drawn
-cw_c2 c2 vss 10f
-cw_cs cs vss 10f
-cw_cd cd vss 10f
-cw_vamp vamp vss 20f
-
 * Sample switches
 xs_thr vamp c2 sthr sthr_b vdd vss core_tg
 xs_sig vamp cs ssig ssig_b vdd vss core_tg
@@ -72,9 +66,24 @@ xin_sig_1 pre_n cs ptail vss sky130_fd_pr__nfet_01v8 w=10 l=1.25 as=2.9 ad=2.9 p
 xin_sig_2 pre_n cs ptail vss sky130_fd_pr__nfet_01v8 w=10 l=1.25 as=2.9 ad=2.9 ps=20.58 pd=20.58
 
 * Preamp loads
-* 80 kohm for a gain of 8 at tt (9.8 at ss_cold, 6.4 at ff_hot)
-xload_n vdd pre_n vss sky130_fd_pr__res_high_po w=0.69 l=170
-xload_p vdd pre_p vss sky130_fd_pr__res_high_po w=0.69 l=170
+* 80 kohm for a gain of 8 at tt (9.8 at ss_cold, 6.4 at ff_hot), 170 um a side.
+* Each is drawn as eight 21.25 um pieces in series, interleaved with the other side's.
+xload_p_1 vdd load_p1 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_p_2 load_p1 load_p2 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_p_3 load_p2 load_p3 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_p_4 load_p3 load_p4 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_p_5 load_p4 load_p5 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_p_6 load_p5 load_p6 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_p_7 load_p6 load_p7 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_p_8 load_p7 pre_p vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_1 vdd load_n1 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_2 load_n1 load_n2 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_3 load_n2 load_n3 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_4 load_n3 load_n4 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_5 load_n4 load_n5 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_6 load_n5 load_n6 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_7 load_n6 load_n7 vss sky130_fd_pr__res_high_po w=0.69 l=21.25
+xload_n_8 load_n7 pre_n vss sky130_fd_pr__res_high_po w=0.69 l=21.25
 
 * StrongARM
 * latch_b is not used, the StrongARM needs one clock phase only.

@@ -1,0 +1,489 @@
+"""Draws the Donqs core (ip/core.spice, subcircuit core) into build/gds/core.gds."""
+
+import os
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DEVICES = os.path.join(ROOT, "build", "devices")
+OUT = os.path.join(ROOT, "build", "gds", "core.gds")
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+
+
+def layer(number, purpose=20):
+    return layout.layer(number, purpose)
+
+
+NWELL, TAP, LICON, LI, MCON = layer(64), layer(65, 44), layer(66, 44), layer(67), layer(67, 44)
+NSDM, PSDM, CAPM, BOUNDARY = layer(93, 44), layer(94), layer(89, 44), layer(235, 4)
+METAL = {1: layer(68), 2: layer(69), 3: layer(70), 4: layer(71), 5: layer(72)}
+VIA = {1: layer(68, 44), 2: layer(69, 44), 3: layer(70, 44), 4: layer(71, 44)}
+SPACE = {1: 0.14, 2: 0.14, 3: 0.3, 4: 0.3, 5: 1.6}
+
+# via size, lower and upper landing pad
+VIA_RULES = {1: (0.15, 0.32, 0.32), 2: (0.2, 0.37, 0.5), 3: (0.2, 0.5, 0.5), 4: (0.8, 1.18, 1.6)}
+
+nets = {}
+
+
+def box(target, x0, y0, x1, y1, net=None):
+    shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    top.shapes(target).insert(shape)
+    if net is not None:
+        level = next((k for k, v in METAL.items() if v == target), None)
+        if level:
+            nets.setdefault((level, net), db.Region()).insert(shape.to_itype(layout.dbu))
+    return shape
+
+
+def square(target, x, y, size, net=None):
+    return box(target, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+
+def via(level, x, y, net):
+    size, lower, upper = VIA_RULES[level]
+    square(VIA[level], x, y, size)
+    square(METAL[level], x, y, lower, net)
+    square(METAL[level + 1], x, y, upper, net)
+
+
+def stack(x, y, low, high, net):
+    for level in range(low, high):
+        via(level, x, y, net)
+
+
+def label(level, x, y, text):
+    top.shapes(layer(67 + level, 5)).insert(db.DText(text, x, y))
+
+
+# Kit devices from Magic's generators
+
+def load_device(name):
+    source = db.Layout()
+    source.read(os.path.join(DEVICES, name + ".gds"))
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.top_cell())
+    metal1 = [shape.dbox for shape in cell.shapes(METAL[1]).each()]
+    return cell, metal1
+
+
+device_cells = {}
+
+
+class Pin:
+    def __init__(self, net, x, y, side):
+        self.net, self.x, self.y, self.side = net, x, y, side
+
+
+def mos(kind, cx, cy, left, gate, right, sides):
+    """One transistor: its source/drain strips are left and right, its gate has a pad top and bottom.
+    sides gives, for left, gate and right, whether the pin goes up (u) or down (d)."""
+    if kind not in device_cells:
+        device_cells[kind] = load_device(kind)
+    cell, metal1 = device_cells[kind]
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(cx, cy)))
+    strips = sorted((b for b in metal1 if b.bottom < 0 < b.top), key=lambda b: b.left)
+    pads = {("u" if b.bottom > 0 else "d"): b for b in metal1 if not b.bottom < 0 < b.top}
+    pins = []
+    for strip, net, side, outward in ((strips[0], left, sides[0], -1), (strips[1], right, sides[2], 1)):
+        strip = strip.moved(cx, cy)
+        box(METAL[1], strip.left, strip.bottom, strip.right, strip.top, net)
+        edge = strip.left if outward < 0 else strip.right
+        x = edge + outward * 0.45
+        y = strip.top - 0.16 if side == "u" else strip.bottom + 0.16
+        box(METAL[1], x + 0.16 * outward, y - 0.16, strip.right if outward < 0 else strip.left, y + 0.16, net)
+        via(1, x, y, net)
+        pins.append(Pin(net, x, y, side))
+    # the unused pad is widened too, as the generator's alone is under the met1 minimum area
+    for side, pad in pads.items():
+        pad = pad.moved(cx, cy)
+        y = pad.bottom + 0.16 if side == "u" else pad.top - 0.16
+        box(METAL[1], pad.left, pad.bottom, pad.right, pad.top, gate)
+        box(METAL[1], cx - 0.16, y - 0.16, cx + 0.16, y + 0.16, gate)
+        if side == sides[1]:
+            via(1, cx, y, gate)
+            pins.append(Pin(gate, cx, y, side))
+    return pins
+
+
+def resistor(cx, cy, top_net, bottom_net, sides):
+    if "load" not in device_cells:
+        device_cells["load"] = load_device("load")
+    cell, metal1 = device_cells["load"]
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(cx, cy)))
+    pins = []
+    for pad in metal1:
+        pad = pad.moved(cx, cy)
+        upper = pad.bottom > cy
+        net = top_net if upper else bottom_net
+        box(METAL[1], pad.left, pad.bottom, pad.right, pad.top, net)
+        side = sides[0] if upper else sides[1]
+        if side:
+            y = pad.top - 0.3 if upper else pad.bottom + 0.3
+            via(1, cx, y, net)
+            pins.append(Pin(net, cx, y, side))
+    return pins
+
+
+# Channels: horizontal met3 tracks (or a tap strip's met1) that the met2 stubs of the rows land on
+
+class Channel:
+    def __init__(self, y, rows, strip=None):
+        """rows: track names top to bottom, each a net or nets that share a track (a|b)."""
+        self.tracks = {}
+        for index, row in enumerate(rows):
+            for net in row.split("|"):
+                self.tracks[net] = y - 0.4 - 0.8 * index
+        self.bottom = y - 0.8 * len(rows)
+        self.extent = {}
+        self.strip = strip
+
+    def land(self, net, x):
+        if self.strip and net == self.strip[0]:
+            return self.strip[1], 1
+        if net not in self.tracks:
+            sys.exit(f"core.py: no track for {net}")
+        low, high = self.extent.get(net, (x, x))
+        self.extent[net] = (min(low, x), max(high, x))
+        return self.tracks[net], 2
+
+    def draw(self, ports=()):
+        for net, (low, high) in self.extent.items():
+            if high - low < 1.6:
+                low, high = (low + high) / 2 - 0.8, (low + high) / 2 + 0.8
+            box(METAL[3], low - 0.3, self.tracks[net] - 0.2, high + 0.3, self.tracks[net] + 0.2, net)
+            if net in ports:
+                label(3, (low + high) / 2, self.tracks[net], net)
+
+
+def stub(pin, channel):
+    y, level = channel.land(pin.net, pin.x)
+    box(METAL[2], pin.x - 0.16, pin.y, pin.x + 0.16, y, pin.net)
+    via(level, pin.x, y, pin.net)
+
+
+def route(pins, above, below):
+    for pin in pins:
+        stub(pin, above if pin.side == "u" else below)
+
+
+def trunk(net, x, channels, top_y=None, bottom_y=None):
+    """A vertical met4 wire joining the net's tracks in several channels."""
+    ys = []
+    for channel in channels:
+        y, _ = channel.land(net, x)
+        via(3, x, y, net)
+        ys.append(y)
+    ys += [value for value in (top_y, bottom_y) if value is not None]
+    box(METAL[4], x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25, net)
+
+
+# Taps and wells
+
+EDGE = 50.0
+
+
+def tap_strip(y, kind):
+    """A 0.6 um tap across the block, met1 on top, tied to the power trunk at its end."""
+    net = "vss" if kind == "p" else "vdd"
+    box(TAP, -EDGE, y - 0.3, EDGE, y + 0.3)
+    box(PSDM if kind == "p" else NSDM, -EDGE - 0.125, y - 0.425, EDGE + 0.125, y + 0.425)
+    box(LI, -EDGE, y - 0.3, EDGE, y + 0.3)
+    x = -EDGE + 0.2
+    while x + 0.17 < EDGE - 0.2:
+        box(LICON, x, y - 0.085, x + 0.17, y + 0.085)
+        box(MCON, x, y - 0.085, x + 0.17, y + 0.085)
+        x += 0.5
+    end = -EDGE - 1.5 if kind == "p" else EDGE + 1.5
+    box(METAL[1], -EDGE, y - 0.3, EDGE, y + 0.3, net)
+    box(METAL[1], end, y - 0.3, -EDGE if kind == "p" else EDGE, y + 0.3, net)
+    stack(end, y, 1, 4, net)
+    power_taps[net].append(y)
+    return net, y
+
+
+power_taps = {"vdd": [], "vss": []}
+
+
+# Capacitor array: C2 (a), Cs (b) and Cd (d) as four 250 fF units each, in a ring of dummies.
+# Both C2 and Cs are centred on the array, and a mirror about x = 0 turns one into the other.
+
+UNIT = 11.03
+COLUMNS = [-41.09, -27.06, -13.03, 2.0, 16.03, 30.06]
+ROWS = [52.12, 39.09, 26.06, 13.03, 0.0]
+PLAN = ["......", ".abab.", ".dddd.", ".baba.", "......"]
+NAMES = {"a": "c2", "b": "cs", "d": "cd", ".": "vss"}
+
+# channel lines: x, net, the unit rows they start from
+LINES = [(-28.56, "c2", 1), (-14.53, "cs", 1), (-0.8, "c2", 3), (0.8, "cs", 3), (14.53, "c2", 1), (28.56, "cs", 1)]
+C2_BUS, CS_BUS = -3.5, -7.0
+C2_DROP, CS_DROP, CD_DROP = -24.0, 24.0, -47.0
+
+
+def unit(x0, y0, net):
+    box(CAPM, x0, y0, x0 + UNIT, y0 + UNIT)
+    box(METAL[4], x0 + 0.195, y0 + 0.195, x0 + UNIT - 0.195, y0 + UNIT - 0.195, net)
+    for i in range(26):
+        for j in range(26):
+            square(VIA[3], x0 + 0.515 + 0.4 * i, y0 + 0.515 + 0.4 * j, 0.2)
+
+
+def tie(x0, y0, side):
+    """A dummy's top plate onto the bottom plate, just outside the unit."""
+    if side in "ud":
+        outer = y0 + UNIT + 1.6 if side == "u" else y0 - 1.6
+        box(METAL[4], x0 + 0.195, y0 + UNIT / 2, x0 + UNIT - 0.195, outer, "vss")
+        for offset in (0.7, 1.1):
+            y = y0 + UNIT + offset if side == "u" else y0 - offset
+            for i in range(24):
+                square(VIA[3], x0 + 0.915 + 0.4 * i, y, 0.2)
+    else:
+        outer = x0 + UNIT + 1.6 if side == "r" else x0 - 1.6
+        box(METAL[4], x0 + UNIT / 2, y0 + 0.195, outer, y0 + UNIT - 0.195, "vss")
+        for offset in (0.7, 1.1):
+            x = x0 + UNIT + offset if side == "r" else x0 - offset
+            for j in range(24):
+                square(VIA[3], x, y0 + 0.915 + 0.4 * j, 0.2)
+
+
+for row, y0 in enumerate(ROWS):
+    for column, x0 in enumerate(COLUMNS):
+        kind = PLAN[row][column]
+        unit(x0, y0, NAMES[kind])
+        if kind == ".":
+            side = "u" if row == 0 else "d" if row == 4 else "l" if column == 0 else "r"
+            tie(x0, y0, side)
+
+box(METAL[3], COLUMNS[0] - 1.8, ROWS[-1] - 1.8, COLUMNS[-1] + UNIT + 1.8, ROWS[0] + UNIT + 1.8, "vss")
+
+# each active unit reaches its channel line with a met4 stub at its middle
+for row in (1, 3):
+    for column in range(1, 5):
+        net = NAMES[PLAN[row][column]]
+        x0, y0 = COLUMNS[column], ROWS[row]
+        line = min((l for l in LINES if l[1] == net and l[2] <= row), key=lambda l: abs(l[0] - (x0 + UNIT / 2)))
+        near = x0 + 0.195 if line[0] < x0 else x0 + UNIT - 0.195
+        box(METAL[4], line[0], y0 + UNIT / 2 - 1.0, near, y0 + UNIT / 2 + 1.0, net)
+
+for x, net, row in LINES:
+    bus = C2_BUS if net == "c2" else CS_BUS
+    box(METAL[4], x - 0.3, bus, x + 0.3, ROWS[row] + UNIT / 2 + 1.0, net)
+    via(4, x, bus, net)
+
+# Cd changes between C2's sample and the decision, so C2 must not see it: vss shields in met4
+# fill the gaps around the Cd row and flank the channel lines that pass it.
+CHANNELS = [-28.56, -14.53, 14.53, 28.56]
+gaps = [ROWS[2] + UNIT + 1.0, ROWS[3] + UNIT + 1.0]
+for y in gaps:
+    for left, right in ((CHANNELS[0], CHANNELS[1]), (CHANNELS[1], CHANNELS[2]), (CHANNELS[2], CHANNELS[3])):
+        box(METAL[4], left + 0.65, y - 0.3, right - 0.65, y + 0.3, "vss")
+        x = left + 1.2
+        while x < right - 1.1:
+            square(VIA[3], x, y, 0.2)
+            x += 2.0
+for x in CHANNELS:
+    for side in (-1, 1):
+        box(METAL[4], x + side * 0.65, gaps[1], x + side * 1.05, gaps[0], "vss")
+        for j in range(6):
+            square(VIA[3], x + side * 0.85, gaps[1] + 1.0 + 2.0 * j, 0.2)
+
+box(METAL[5], -28.56 - 0.8, C2_BUS - 0.8, 14.53 + 0.8, C2_BUS + 0.8, "c2")
+box(METAL[5], -14.53 - 0.8, CS_BUS - 0.8, 28.56 + 0.8, CS_BUS + 0.8, "cs")
+via(4, C2_DROP, C2_BUS, "c2")
+via(4, CS_DROP, CS_BUS, "cs")
+
+# Cd along its row on met5, out over the left dummy and down the side
+cd_y = ROWS[2] + UNIT / 2
+for column in range(1, 5):
+    for i in range(4):
+        via(4, COLUMNS[column] + 1.8 + 2.5 * i, cd_y, "cd")
+box(METAL[5], CD_DROP - 0.8, cd_y - 1.5, COLUMNS[4] + UNIT - 0.5, cd_y + 1.5, "cd")
+box(METAL[5], CD_DROP - 0.8, -12.8, CD_DROP + 0.8, cd_y, "cd")
+via(4, CD_DROP, -12.0, "cd")
+
+# the bottom plate sheet reaches the vss trunk
+VSS_X, VDD_X = -EDGE - 1.5, EDGE + 1.5
+box(METAL[3], VSS_X - 0.25, -1.8, COLUMNS[0], -0.8, "vss")
+via(3, VSS_X, -1.3, "vss")
+power_taps["vss"].append(-1.3)
+
+
+def nwell(y0, y1):
+    box(NWELL, -EDGE - 0.3, y0, EDGE + 0.3, y1)
+
+
+# Sample and precharge switches, C2's left of the axis and Cs's mirrored on the right, Cd's far left.
+# Each is a transmission gate: PMOS in the upper row, NMOS below, a on the left strip for C2's side.
+
+SWITCHES = [  # x, a, b, on, on_b
+    (-36.0, "vpre", "cd", "pres", "pres_b"),
+    (-30.0, "vamp", "cd", "sdum", "sdum_b"),
+    (-18.0, "vpre", "c2", "pre2", "pre2_b"),
+    (-10.0, "vamp", "c2", "sthr", "sthr_b"),
+    (10.0, "vamp", "cs", "ssig", "ssig_b"),
+    (18.0, "vpre", "cs", "pres", "pres_b"),
+]
+
+ch_s0 = Channel(-9.0, ["pres_b", "sdum_b|pre2_b|sthr_b|ssig_b"], tap_strip(-11.5, "n"))
+nwell(-17.3, -10.9)
+ch_s1 = Channel(-17.5, ["vamp", "vpre", "c2|cs|cd"])
+ch_s2 = Channel(-24.2, ["sdum|pre2|sthr|ssig", "pres"], tap_strip(-23.6, "p"))
+for x, a, b, on, on_b in SWITCHES:
+    left, right = (a, b) if x < 0 else (b, a)
+    route(mos("tg_p", x, -14.7, left, on_b, right, "dud"), ch_s0, ch_s1)
+    route(mos("tg_n", x, -21.5, left, on, right, "udu"), ch_s1, ch_s2)
+
+# Preamp input quad, cross-coupled: thr_1 and sig_1 above, sig_2 and thr_2 below
+
+ch_q0 = Channel(-26.0, ["c2|cs", "pre_p|pre_n"])
+ch_q1 = Channel(-38.9, ["ptail"], tap_strip(-39.35, "p"))
+ch_q2 = Channel(-51.0, ["pre_p", "pre_n", "c2", "cs", "ptail"])
+route(mos("quad", -2.5, -33.3, "pre_p", "c2", "ptail", "uud"), ch_q0, ch_q1)
+route(mos("quad", 2.5, -33.3, "ptail", "cs", "pre_n", "duu"), ch_q0, ch_q1)
+route(mos("quad", -2.5, -45.4, "pre_n", "cs", "ptail", "ddu"), ch_q1, ch_q2)
+route(mos("quad", 2.5, -45.4, "ptail", "c2", "pre_p", "udd"), ch_q1, ch_q2)
+
+# Tail pair either side of the axis, bias diode to the left
+
+ch_t = Channel(-61.6, ["ib"], tap_strip(-61.1, "p"))
+route(mos("mirror", -3.0, -58.0, "vss", "ib", "ptail", "ddu"), ch_q2, ch_t)
+route(mos("mirror", 3.0, -58.0, "ptail", "ib", "vss", "udd"), ch_q2, ch_t)
+route(mos("mirror", -10.0, -58.0, "vss", "ib", "ib", "ddd"), ch_q2, ch_t)
+
+# Preamp loads: eight 21.25 um pieces a side, interleaved P N N P so that both share a centroid.
+# load_p runs from vdd at piece 15 to pre_p at piece 0, load_n from vdd at piece 1 to pre_n at 14.
+# Neighbours of one load are joined at their tops in met1, the rest at the bottom in a channel.
+
+ORDER = "pnnppnnppnnppnnp"
+ch_rt = Channel(-62.6, ["pre_p", "vdd"])
+ch_rb = Channel(-90.4, ["p_b0|p_b1|p_b2|p_b3", "n_b0|n_b1|n_b2", "pre_n", "latch"], tap_strip(-94.3, "n"))
+chains = {
+    "p": [0, 3, 4, 7, 8, 11, 12, 15],
+    "n": [14, 13, 10, 9, 6, 5, 2, 1],
+}
+tops = {}
+for kind, chain in chains.items():
+    for k, piece in enumerate(chain):
+        if kind == "p":
+            top_net = "pre_p" if k == 0 else "vdd" if k == 7 else f"p_t{(k - 1) // 2}"
+            bottom_net = f"p_b{k // 2}"
+            sides = ("u" if k in (0, 7) else None, "d")
+        else:
+            top_net = f"n_t{k // 2}"
+            bottom_net = "pre_n" if k == 0 else "vdd" if k == 7 else f"n_b{(k - 1) // 2}"
+            sides = (None, "d")
+        x = (piece - 7.5) * 2.5
+        route(resistor(x, -77.3, top_net, bottom_net, sides), ch_rt, ch_rb)
+        tops.setdefault(top_net, []).append(x)
+pad_y = -77.3 + 11.62
+for net, xs in tops.items():
+    if len(xs) == 2:
+        box(METAL[1], min(xs), pad_y - 0.3, max(xs), pad_y + 0.3, net)
+
+# StrongARM: PMOS resets and cross-coupled pair above, NMOS below, set half left of the axis.
+# The SR latch's input inverters and NOR gates follow the same halves.
+
+ch_sa1 = Channel(-98.5, ["xset|xrst", "set_b", "rst_b"])
+ch_sa2 = Channel(-107.8, ["stail", "pre_p|pre_n", "latch"], tap_strip(-107.2, "p"))
+nwell(-98.2, -93.7)
+route(mos("small_p", -10.0, -96.5, "vdd", "latch", "xset", "uud"), ch_rb, ch_sa1)
+route(mos("small_p", -6.5, -96.5, "vdd", "latch", "set_b", "uud"), ch_rb, ch_sa1)
+route(mos("sa_p", -3.0, -96.5, "set_b", "rst_b", "vdd", "ddu"), ch_rb, ch_sa1)
+route(mos("sa_p", 3.0, -96.5, "vdd", "set_b", "rst_b", "udd"), ch_rb, ch_sa1)
+route(mos("small_p", 6.5, -96.5, "rst_b", "latch", "vdd", "duu"), ch_rb, ch_sa1)
+route(mos("small_p", 10.0, -96.5, "xrst", "latch", "vdd", "duu"), ch_rb, ch_sa1)
+route(mos("sa_n", -7.0, -104.0, "set_b", "rst_b", "xset", "uuu"), ch_sa1, ch_sa2)
+route(mos("sa_in", -3.5, -104.0, "xset", "pre_p", "stail", "udd"), ch_sa1, ch_sa2)
+route(mos("sa_tail", 0.0, -104.0, "stail", "latch", "vss", "ddd"), ch_sa1, ch_sa2)
+route(mos("sa_in", 3.5, -104.0, "stail", "pre_n", "xrst", "ddu"), ch_sa1, ch_sa2)
+route(mos("sa_n", 7.0, -104.0, "xrst", "set_b", "rst_b", "uuu"), ch_sa1, ch_sa2)
+
+ch_lp = Channel(-110.2, [], tap_strip(-110.8, "n"))
+ch_l1 = Channel(-113.6, ["set_b|rst_b|dec", "set|rst", "q", "q_b"])
+ch_ln = Channel(-120.0, [], tap_strip(-119.4, "p"))
+nwell(-113.4, -110.2)
+LOGIC = [  # x, PMOS (left, gate, right, sides), NMOS
+    (-7.5, ("vdd", "set_b", "set", "udd"), ("vss", "set_b", "set", "duu")),
+    (-5.0, ("vdd", "set", "m_set", "udu"), ("vss", "set", "q_b", "duu")),
+    (-2.5, ("m_set", "q", "q_b", "udd"), ("q_b", "q", "vss", "uud")),
+    (2.5, ("q", "q_b", "m_rst", "ddu"), ("vss", "q_b", "q", "duu")),
+    (5.0, ("m_rst", "rst", "vdd", "udu"), ("q", "rst", "vss", "uud")),
+    (7.5, ("rst", "rst_b", "vdd", "ddu"), ("rst", "rst_b", "vss", "uud")),
+    (10.5, ("vdd", "q_b", "dec", "udd"), ("vss", "q_b", "dec", "duu")),
+]
+inner = {}
+for x, p, n in LOGIC:
+    for pin in mos("small_p", x, -112.3, *p):
+        if pin.net.startswith("m_"):
+            inner.setdefault(pin.net, []).append(pin)
+        else:
+            route([pin], ch_lp, ch_l1)
+    route(mos("small_n", x, -118.0, *n), ch_l1, ch_ln)
+for net, (first, second) in inner.items():
+    box(METAL[1], first.x, first.y - 0.16, second.x, second.y + 0.16, net)
+
+# Long vertical joints in met4
+
+trunk("c2", C2_DROP, [ch_s1, ch_q0, ch_q2], top_y=C2_BUS)
+trunk("cs", CS_DROP, [ch_s1, ch_q0, ch_q2], top_y=CS_BUS)
+trunk("cd", CD_DROP, [ch_s1], top_y=-12.0)
+trunk("pre_p", -7.0, [ch_q0, ch_q2, ch_rt, ch_sa2])
+trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
+trunk("ptail", 0.0, [ch_q1, ch_q2])
+trunk("latch", 0.0, [ch_rb, ch_sa2])
+trunk("set_b", -9.0, [ch_sa1, ch_l1])
+trunk("rst_b", 9.0, [ch_sa1, ch_l1])
+
+# Power trunks at the sides
+
+y_vdd, _ = ch_rt.land("vdd", VDD_X)
+via(3, VDD_X, y_vdd, "vdd")
+power_taps["vdd"].append(y_vdd)
+for net, x in (("vss", VSS_X), ("vdd", VDD_X)):
+    ys = power_taps[net]
+    box(METAL[4], x - 0.5, min(ys) - 0.25, x + 0.5, max(ys) + 0.25, net)
+    label(4, x, (min(ys) + max(ys)) / 2, net)
+
+# Tracks and port labels
+
+PORTS = {"vamp", "vpre", "ib", "sthr", "sthr_b", "ssig", "ssig_b", "sdum", "sdum_b",
+         "pre2", "pre2_b", "pres", "pres_b", "latch", "dec"}
+for channel in (ch_s0, ch_s1, ch_s2, ch_q0, ch_q1, ch_q2, ch_t, ch_rt, ch_rb, ch_sa1, ch_sa2, ch_l1):
+    channel.draw(PORTS if channel is not ch_rb else ())
+
+# latch_b reaches nothing inside the core, it only needs a pin of its own
+latch_b_y = ch_sa2.tracks["latch"]
+box(METAL[3], -16.0, latch_b_y - 0.2, -14.0, latch_b_y + 0.2, "latch_b")
+label(3, -15.0, latch_b_y, "latch_b")
+
+
+# Own check: metal of two nets closer than the spacing rule is a short or a DRC error
+
+def check():
+    faults = []
+    for level in METAL:
+        half = int(SPACE[level] / 2 / layout.dbu)
+        grown = [(net, region.merged().sized(half)) for (lvl, net), region in nets.items() if lvl == level]
+        for i, (net, region) in enumerate(grown):
+            for other, region2 in grown[i + 1:]:
+                touch = region & region2
+                if not touch.is_empty():
+                    where = touch.bbox().to_dtype(layout.dbu)
+                    faults.append(f"met{level}: {net} and {other} at {where.center()}")
+    return faults
+
+
+faults = check()
+if faults:
+    print("\n".join(faults))
+    sys.exit(f"core.py: {len(faults)} places where two nets come too close")
+
+bounds = top.dbbox()
+box(BOUNDARY, bounds.left, bounds.bottom, bounds.right, bounds.top)
+os.makedirs(os.path.dirname(OUT), exist_ok=True)
+layout.write(OUT)
+print(f"core.py: {OUT}, {bounds.width():.2f} x {bounds.height():.2f} um")
