@@ -80,6 +80,17 @@ which left Cs 2.5 mV short at the sample. Each TG has an lvt NMOS.
 clipped at 1.65 V at ff_hot and moved C2 by 1.5 mV. The PMOS of each TG is
 standard-Vt, about 4 pA in the same case.
 
+**C2 coupled to Cd in the drawn array.** The first layout had nothing between
+the Cd row and its C2 and Cs neighbours, and the Cd strap crossed C2's lines,
+which gave 3.8 fF from C2 to Cd (extracted). Cd moves from vpre to the data
+level after C2 is held, so with C2 at vdd/2 + 0.4 V the held C2 rose by 1.5 to
+2 mV at ff_hot (levels 1.5 mV apart were misread, 2 mV apart were not) and
+core_decide got 3 of 4 there (core bench, extracted).
+Grounded met4 now fills the gaps around the Cd row and flanks the channel lines
+beside it, which brings C2 to Cd down to 0.67 fF, and all four decisions are
+right at every corner even with levels 0.5 mV apart. Cs's coupling to Cd does
+no harm, because Cs and Cd are sampled together.
+
 Channel
 -------
 

@@ -42,10 +42,12 @@ on-chip sequencer.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout
-is extracted yet). Each comes from a run of `signoff sim signoff/donqs.toml
-BENCH --corner CORNER` on 2026-12-21, on the sources of this commit, one bench
-at one corner. The limits are the specification's.
+Every figure below is from the schematic, with the core's estimated wire loads
+(10 fF on each of C2, Cs and Cd, 20 fF on vamp) that were taken out when the
+core was drawn. The channel benches have not been rerun since. Each comes from
+a run of `signoff sim signoff/donqs.toml BENCH --corner CORNER` on 2026-12-21,
+one bench at one corner. The limits are the specification's. The drawn core
+has its own results below.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -72,8 +74,47 @@ design notes).
 A 20 fC event in the last data window moved the next master period's
 threshold by 0.0004 fC (`make history`, which runs `signoff sim
 signoff/donqs.toml history --corner tt`, schematic). The model, the logic's
-own benches, the flow, the drawn core and the planted faults are not built
-yet, and signoff/pending lists them.
+own benches, the flow and the circuit and logic faults are not built yet, and
+signoff/pending lists them.
+
+### Drawn core
+
+The core (C2, Cs and Cd with their switches, the preamplifier, the StrongARM
+and the SR latch) is drawn by layout/core.py and signed off on its own with
+signoff/donqs_core.toml. It is 104.0 x 184.8 um (19217 um2). The twelve
+capacitor units sit in a ring of eighteen dummies whose top plates are tied to
+vss:
+
+```
+ .   .   .   .   .   .
+ .   C2  Cs  C2  Cs  .
+ .   Cd  Cd  Cd  Cd  .
+ .   Cs  C2  Cs  C2  .
+ .   .   .   .   .   .
+```
+
+C2 and Cs share the array's centre, and a mirror about the vertical axis turns
+one into the other, together with their lines, switches, preamplifier halves
+(the cross-coupled quad), StrongARM halves and latch halves. The Cd row is
+shielded from C2 by grounded met4 (see the design notes). Each 170 um load is
+drawn as eight 21.25 um pieces in series, interleaved with the other load's.
+
+![Core layout](doc/core_layout.png)
+
+| Check | Result |
+|---|---|
+| DRC, KLayout deck and Magic full rules | 0 errors |
+| LVS (Magic, netgen) | match |
+| Wiring capacitance between C2 and Cd, extracted | 0.67 fF (C2 to sthr 0.11 fF, Cs to ssig 0.11 fF) |
+| core_decide, extracted: levels 1.5 mV apart, C2 at vdd/2 and vdd/2 + 0.4 V | 4 of 4 at tt, ss_cold and ff_hot |
+| The same with levels 0.5 mV apart | 4 of 4 at tt, ss_cold and ff_hot |
+| Planted fault tests/faults/sthr_beside_c2.patch (5.3 fF from C2 to sthr) | 2 of 4 at tt, ss_cold and ff_hot, caught |
+
+The 0.5 mV line comes from `signoff sim signoff/donqs_core.toml core --corner
+CORNER --at dv=0.5m`. `signoff run signoff/donqs_core.toml`, the fault
+included, ended `SIGNOFF PASS` in 28 s of wall time (69 s of CPU) on
+2026-12-21. The core bench is one 11.6 us transient of the extracted core and
+takes about 10 s at a corner.
 
 ### Benches
 
@@ -149,12 +190,16 @@ The project needs, on the machine:
 - ngspice 45 with XSPICE's d_cosim and its Icarus interface (ivlng), Icarus
   Verilog 13 built with libvvp, Python 3 with pytest, and the SKY130 PDK
   (sky130A) under `$PDK_ROOT`.
+- Magic with the kit's technology, and a Python with the klayout module in
+  `$PYTHON_EXE`, to draw the core.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for d_cosim and copies the kit's buffer cell netlist into build/ |
+| `make` | builds the sequencer for d_cosim, copies the kit's buffer cell netlist and draws the core into build/gds/core.gds |
 | `make sim` | runs the whole channel at typical and prints its decisions and power |
-| `make test` | the CI test: pytest, then `signoff run signoff/donqs.toml`, then prints signoff/pending |
+| `make test` | the CI test: pytest, then `signoff run signoff/donqs_core.toml` and `signoff run signoff/donqs.toml`, then prints signoff/pending |
+| `make signoff-core` | signs off the drawn core alone |
+| `make layout-png` | renders the core's layout to doc/core_layout.png |
 | `make history` | two master periods with a 20 fC event ahead of the next threshold window |
 | `make budget` | prints the error budget |
 
@@ -208,6 +253,7 @@ threshold. The decide bench moves vcall by 0.1 V during a judged data window.
 | rtl/ | the sequencer in SystemVerilog |
 | bench/ | the benches, the sensor model, the bench drive and the d_cosim wrapper |
 | budget/ | the error budget |
+| layout/ | the core's layout script, the Magic script that draws its devices, and the PNG renderer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the design notes |
-| tests/ | pytest for the project's measurement code, with its inputs in tests/cases |
+| tests/ | pytest for the project's measurement code, with its inputs in tests/cases, and the planted faults in tests/faults |
