@@ -4,6 +4,7 @@
 
 * window starts: R0 = 3.25 us after t = 0, windows every 6.5 us
 .param r0=3.25u pitch=6.5u cinj=50f
+* cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
 .param cal_step=0.12 reset_release=200n supply_start=1 supply_ramp=1u
 
 * vcall rises 0.1 V during judged window 2; Ccal is on vcalh then, so nothing is injected
@@ -21,6 +22,15 @@ Vevent6 q5 0 pwl(0 0 {r0 + 6*pitch + 1.5u} 0 {r0 + 6*pitch + 1.5u + 1n} {1.5f/ci
 Xsensor in 0 vq sensor cinj={cinj}
 
 .control
+* calibration step for 3.0 fC at the corner, from the lone Ccal
+let ccal = @c.xccal_lone.xdevice.c1[capacitance]
+let cal_step_v = 3.0e-15 / ccal
+let cal_step_start = cal_step_v * supply_start
+alter @Vcal_step[pwl] = [ 0 $&cal_step_start $&supply_ramp $&cal_step_v ]
+let ccal_ff = ccal * 1e15
+echo "ccal_ff = $&ccal_ff"
+echo "cal_step_v = $&cal_step_v"
+
 save v(vdd) v(hit) v(valid) i(Vdd) v(in) v(xdut.vamp) v(xdut.vint)
 tran 2n 47.3u 0 20n
 

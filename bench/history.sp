@@ -4,6 +4,7 @@
 
 * the second master period starts 46.7 us after the first
 .param r0=3.25u pitch=6.5u period=46.7u cinj=50f
+* cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
 .param cal_step=0.12 reset_release=200n supply_start=1 supply_ramp=1u
 .param vcall_move=0 vcall_move_time=100u
 
@@ -18,6 +19,15 @@ Vevent8 q7 0 pwl(0 0 {period + r0 + 2*pitch + 1.0u} 0 {period + r0 + 2*pitch + 1
 Xsensor in 0 vq sensor cinj={cinj}
 
 .control
+* calibration step for 3.0 fC at the corner, from the lone Ccal
+let ccal = @c.xccal_lone.xdevice.c1[capacitance]
+let cal_step_v = 3.0e-15 / ccal
+let cal_step_start = cal_step_v * supply_start
+alter @Vcal_step[pwl] = [ 0 $&cal_step_start $&supply_ramp $&cal_step_v ]
+let ccal_ff = ccal * 1e15
+echo "ccal_ff = $&ccal_ff"
+echo "cal_step_v = $&cal_step_v"
+
 save v(xdut.xcore.c2) v(xdut.xcore.cs)
 tran 2n 67.9u 0 20n
 

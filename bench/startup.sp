@@ -4,6 +4,7 @@
 
 * reset held 9 us after the ramp ends, as the datasheet asks, so R0 = 13.05 us
 .param r0=13.05u pitch=6.5u cinj=50f
+* cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
 .param cal_step=0.12 reset_release=10u supply_start=0 supply_ramp=1u
 .param vcall_move=0 vcall_move_time=100u
 
@@ -15,6 +16,15 @@ Vevent1 vq 0 pwl(0 0 {r0 + 1*pitch + 1.5u} 0 {r0 + 1*pitch + 1.5u + 1n} {4.5f/ci
 Xsensor in 0 vq sensor cinj={cinj} leak_on=0
 
 .control
+* calibration step for 3.0 fC at the corner, from the lone Ccal
+let ccal = @c.xccal_lone.xdevice.c1[capacitance]
+let cal_step_v = 3.0e-15 / ccal
+let cal_step_start = cal_step_v * supply_start
+alter @Vcal_step[pwl] = [ 0 $&cal_step_start $&supply_ramp $&cal_step_v ]
+let ccal_ff = ccal * 1e15
+echo "ccal_ff = $&ccal_ff"
+echo "cal_step_v = $&cal_step_v"
+
 save v(vdd) v(hit) v(valid)
 tran 2n 31.1u 0 20n uic
 

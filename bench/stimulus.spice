@@ -1,16 +1,29 @@
 * Donqs bench drive: supply, reference, calibration levels, clock and reset
-* A deck sets cal_step (V across Ccal), reset_release, supply_start (1, or 0 for a ramp
-* from zero over supply_ramp), and vcall_move at vcall_move_time (0 for none).
+* A deck sets cal_step (V across Ccal, vcalh - vcall), reset_release, supply_start (1, or 0
+* for a ramp from zero over supply_ramp), and vcall_move at vcall_move_time (0 for none).
 
 Vdd vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 Iref vdd iref pwl(0 {5u*supply_start} {supply_ramp} 5u)
 
 * calibration levels through 1 kohm
-Vcalh vcalh_source 0 pwl(0 {(0.5*vdd - 0.06 + cal_step)*supply_start} {supply_ramp} {0.5*vdd - 0.06 + cal_step})
+* vcalh stays put and the threshold is programmed on vcall. At 1.25 V the 0.8 V step of
+* the 20 fC setting leaves vcall at 0.45 V, inside the rails at 1.7 V.
+.param vcalh_level=1.25
+Vcalh vcalh_source 0 pwl(0 {vcalh_level*supply_start} {supply_ramp} {vcalh_level})
 Rcalh vcalh_source vcalh 1k
-Vcall vcall_source 0 pwl(0 {(0.5*vdd - 0.06)*supply_start} {supply_ramp} {0.5*vdd - 0.06}
-+ {vcall_move_time} {0.5*vdd - 0.06} {vcall_move_time + 1u} {0.5*vdd - 0.06 + vcall_move})
+Vcall vcall_level 0 pwl(0 {vcalh_level*supply_start} {supply_ramp} {vcalh_level}
++ {vcall_move_time} {vcalh_level} {vcall_move_time + 1u} {vcalh_level + vcall_move})
+Vcal_step vcall_level vcall_source pwl(0 {cal_step*supply_start} {supply_ramp} {cal_step})
 Rcall vcall_source vcall 1k
+
+* Lone copy of Ccal. A deck that means a given threshold reads Ccal at the corner from
+* @c.xccal_lone.xdevice.c1[capacitance] and alters Vcal_step's pwl before its transient.
+* An ac run with alterparam and reset would restart the sequencer's VVP, which can run only
+* once in an ngspice process, and the instance value equals what an ac run reads.
+.csparam supply_start={supply_start}
+.csparam supply_ramp={supply_ramp}
+.include ../build/bench/ccal.spice
+Xccal_lone 0 0 ccal_lone
 
 * clock and reset through 50 ohm, 1 ns edges
 Vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)

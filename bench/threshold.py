@@ -2,7 +2,9 @@
 
 Each trial is a short master period judged in data window 1. The first two
 trials give the analog crossing from V(Cs) - V(C2); the comparator's own
-offset is then bracketed by decisions and bisected to RESOLUTION_FC.
+offset is then bracketed by decisions and bisected to RESOLUTION_FC. The
+step on vcall that sets each threshold comes from the corner's Ccal, read
+from a lone copy of the device in an AC run.
 """
 
 import math
@@ -13,8 +15,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ccal import CcalError, lone_copy
+
 ROOT = Path(__file__).resolve().parent.parent
-CCAL_NOMINAL = 25e-15
 RESOLUTION_FC = 0.05
 GAIN_STEP_FC = 0.5
 MAX_TRIALS = 12
@@ -128,12 +131,13 @@ class Channel:
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.count = 0
+        self.ccal = None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise BenchError(f"missing {path}")
-        cosim = ROOT / "build" / "cosim" / "sequencer.vvp"
-        if not cosim.is_file():
-            raise BenchError(f"missing {cosim}: run make first")
+        for built in (ROOT / "build" / "cosim" / "sequencer.vvp", ROOT / "build" / "bench" / "ccal.spice"):
+            if not built.is_file():
+                raise BenchError(f"missing {built}: run make first")
         self.workdir.mkdir(parents=True, exist_ok=True)
         (self.workdir / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -206,10 +210,17 @@ def window_control(windows, stop):
     return "\n".join(lines)
 
 
+def cal_step(setting_fc, ccal):
+    """Step across Ccal, in volts, that sets setting_fc at the corner."""
+    if ccal is None or not ccal > 0:
+        raise BenchError(f"Ccal of {ccal} F is not positive")
+    return setting_fc * 1e-15 / ccal
+
+
 def trial(channel, setting_fc, charge_fc, tag):
     """One short master period; the event sits in data window 1."""
     events = [(R0 + PITCH + EVENT_DELAY, charge_fc * 1e-15)]
-    body = stimulus(setting_fc * 1e-15 / CCAL_NOMINAL, events)
+    body = stimulus(cal_step(setting_fc, channel.ccal), events)
     figures = channel.run(tag, body, window_control([1], R0 + PITCH + 4.95e-6))
     difference, decision = require(figures, ["difference_1", "decision_1"], tag)
     if decision < 0:
@@ -240,7 +251,7 @@ def search_threshold(channel, setting_fc, gain=None, label="s"):
 def droop_shift(channel, setting_fc, charge_fc, gain):
     """Threshold shift from data window 1 to the last, from one full master period."""
     events = [(R0 + window * PITCH + EVENT_DELAY, charge_fc * 1e-15) for window in (1, 6)]
-    body = stimulus(setting_fc * 1e-15 / CCAL_NOMINAL, events)
+    body = stimulus(cal_step(setting_fc, channel.ccal), events)
     figures = channel.run("droop", body, window_control([1, 6], R0 + 6 * PITCH + 4.95e-6))
     first, last = require(figures, ["difference_1", "difference_6"], "droop")
     return (first - last) / gain
@@ -251,29 +262,19 @@ def worse(first, second):
     return first if abs(first) >= abs(second) else second
 
 
-def ccal_at_corner(channel, width, length):
-    """Ccal read from a lone copy of the device in an AC run, in farads."""
-    body = (
-        f"Vac top 0 dc 0 ac 1\n"
-        f"Xlone top 0 sky130_fd_pr__cap_mim_m3_1 w={width} l={length}\n"
-    )
-    control = 'ac lin 1 1meg 1meg\nlet ccal_ff = abs(i(Vac)) / (2 * pi * 1e6) * 1e15\necho "ccal_ff = $&ccal_ff"'
+def ccal_at_corner(channel, integrator_text):
+    """Ccal read from a lone copy of the integrator's instances in an AC run, in farads."""
+    try:
+        subcircuit = lone_copy(integrator_text)
+    except CcalError as error:
+        raise BenchError(str(error)) from error
+    body = f"{subcircuit}Vac top 0 dc 0 ac 1\nXlone top 0 ccal_lone\n"
+    control = 'ac lin 1 1e6 1e6\nlet ccal_ff = abs(i(Vac)) / (2 * pi * 1e6) * 1e15\necho "ccal_ff = $&ccal_ff"'
     figures = channel.run("ccal", body, control)
     (value,) = require(figures, ["ccal_ff"], "ccal")
+    if not value > 0:
+        raise BenchError(f"ccal: {value} fF is not positive")
     return value * 1e-15
-
-
-def ccal_geometry(text):
-    """W and L of the calibration capacitor in the integrator's netlist."""
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        if "ccal" in words[0].lower() and any("cap_mim_m3_1" in word for word in words):
-            params = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", line))
-            if "w" in params and "l" in params:
-                return float(params["w"]), float(params["l"])
-    raise BenchError("no calibration capacitor (an X instance named *ccal* of cap_mim_m3_1) in the integrator")
 
 
 def main(argv):
@@ -282,20 +283,21 @@ def main(argv):
     try:
         workdir = os.environ["SIGNOFF_DIR"]
         channel = Channel(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        ccal = ccal_at_corner(channel, (ROOT / "ip" / "integrator.spice").read_text())
+        channel.ccal = ccal
         if argv[1] == "spread":
             threshold, gain, _ = search_threshold(channel, 3.0, label="s3p0")
+            print(f"ccal_ff = {ccal * 1e15:.5g}")
             print(f"gain_mv_fc = {gain * 1e3:.5g}")
             print(f"trials = {channel.count}")
             print(f"threshold_fc = {threshold:.5g}")
             return 0
-        width, length = ccal_geometry((ROOT / "ip" / "integrator.spice").read_text())
-        ccal = ccal_at_corner(channel, width, length)
         threshold_3p0, gain, _ = search_threshold(channel, 3.0, label="s3p0")
         threshold_1p5, _, _ = search_threshold(channel, 1.5, gain=gain, label="s1p5")
         shift = droop_shift(channel, 3.0, threshold_3p0, gain)
         errors = {}
         for name, setting, threshold in (("1p5", 1.5, threshold_1p5), ("3p0", 3.0, threshold_3p0)):
-            target = ccal * (setting * 1e-15 / CCAL_NOMINAL) * 1e15
+            target = ccal * cal_step(setting, ccal) * 1e15
             window1, last = threshold - target, threshold + shift - target
             errors[name] = worse(window1, last)
             print(f"threshold_{name}_fc = {threshold:.5g}")

@@ -140,3 +140,21 @@ start-up bench ramps from zero with no operating point and uses neither.
 **Comparisons in a control section.** ``<`` and ``>`` in an ngspice control
 line redirect output, so ``let correct = (hit2 < vhalf ...)`` tried to read a
 file. The decks use ``lt`` and ``gt``.
+
+**The threshold followed the capacitor corner.** The benches programmed a
+0.12 V step at every corner, but Ccal is 29.47 fF at ss_cold and 21.13 fF at
+ff_hot (lone copy in an AC run), so the decide bench judged 0, 1.5 and
+4.5 fC against 3.54 and 2.54 fC there. The step is now set from Ccal at the
+corner, read from a lone copy of the integrator's xccal instance that ``make``
+generates. The benches also stepped vcalh, which the README's section on
+programming the threshold says must be held fixed. vcalh is held at 1.25 V
+and the step is taken off vcall.
+
+**A second analysis restarts the sequencer.** An ``ac`` run on the lone copy
+followed by ``alterparam`` and ``reset``, or by the transient alone, made
+d_cosim print "This VVP simulation has already run and can not be reused"
+and report zero inputs and outputs for the sequencer. libvvp runs once in a
+process. The decks read the lone copy's capacitance from the instance
+(``@c.xccal_lone.xdevice.c1[capacitance]``) before their only analysis and
+``alter`` the pwl of the step source. A pytest shows that the value equals the
+AC run's at tt, ss and ff.

@@ -92,11 +92,16 @@ def test_bracket_is_unbracketed_until_both_sides_are_seen():
         found.threshold()
 
 
-def test_ccal_geometry_reads_the_instance():
-    text = "Xccal in bottom sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.6\n"
-    assert threshold.ccal_geometry(text) == (3.5, 3.6)
+def test_cal_step_follows_the_corner_ccal():
+    assert threshold.cal_step(3.0, 25e-15) == pytest.approx(0.12)
+    assert threshold.cal_step(3.0, 29.47e-15) == pytest.approx(0.10180, rel=1e-4)
+    assert threshold.cal_step(1.5, 21.13e-15) == pytest.approx(0.07099, rel=1e-4)
+
+
+@pytest.mark.parametrize("ccal", [None, 0.0, -25e-15])
+def test_cal_step_refuses_a_missing_ccal(ccal):
     with pytest.raises(BenchError):
-        threshold.ccal_geometry("Xcf in vint sky130_fd_pr__cap_mim_m3_1 w=15 l=15\n")
+        threshold.cal_step(3.0, ccal)
 
 
 def test_channel_needs_its_files(tmp_path):

@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import records  # noqa: E402
+from records import RecordError, parse_sim, read_threshold, spread, verdict_lines  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+LIMITED = {"decide_tt": ["tt"], "power": ["tt"]}
+STRETCH = {"noise_stretch"}
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_met_rows_pass_and_typical_rows_are_for_information():
+    run = parse_sim(case("sim_decide_met.txt"), "decide", "tt", 0)
+    assert not run.fault
+    assert run.summary.startswith("hit2=0.014369") and "correct=3" in run.summary
+    assert [(row.name, row.status) for row in run.rows] == [("decide_tt", "met"), ("decide", "met"), ("power", "met")]
+    assert verdict_lines(run, LIMITED, STRETCH) == [
+        "PASS  decide_tt: 3 (at least 3) at tt",
+        "PASS  decide: 3 (at least 3) at tt",
+        "PASS  power: 339.677 uW (at most 360) at tt",
+    ]
+    away = parse_sim(case("sim_decide_met.txt").replace(" at tt", " at ff_hot_lv").replace("decide tt:", "decide ff_hot_lv:"),
+                     "decide", "ff_hot_lv", 0)
+    words = [line.split()[0] for line in verdict_lines(away, LIMITED, STRETCH)]
+    assert words == ["INFO", "PASS", "INFO"]
+
+
+def test_missed_row_fails_and_stretch_is_printed_only():
+    run = parse_sim(case("sim_noise_missed.txt"), "noise", "ss_cold_hv", 1)
+    assert not run.fault
+    lines = verdict_lines(run, LIMITED, STRETCH)
+    assert lines[0] == "FAIL  noise: 0.26013 fC (at most 0.25) at ss_cold_hv"
+    assert lines[1].startswith("INFO  noise_stretch") and "stretch" in lines[1]
+
+
+def test_broken_run_is_a_failure_not_a_figure():
+    run = parse_sim(case("sim_stability_broken.txt"), "stability", "ff_hot_lv", 1)
+    assert run.fault and "no such vector" in run.fault
+    assert verdict_lines(run, LIMITED, STRETCH)[0].startswith("RUN FAILED")
+
+
+def test_broken_block_bench_without_rows_fails_by_its_exit_code():
+    run = parse_sim(case("sim_block_broken.txt"), "core_tran", "ss_hot_lv", 1)
+    assert "timestep too small" in run.fault
+    clean = parse_sim(case("sim_block_broken.txt"), "core_tran", "ss_hot_lv", 0)
+    assert not clean.fault
+
+
+@pytest.mark.parametrize("text, code", [("", 1), ("Traceback (most recent call last):\n  boom\n", 2),
+                                        ("decide tt: correct=3\n", 2)])
+def test_missing_or_crashed_sim_fails(text, code):
+    run = parse_sim(text, "decide", "tt", code)
+    assert run.fault
+    assert verdict_lines(run, LIMITED, STRETCH)[0].startswith("RUN FAILED")
+
+
+def test_garbled_row_line_fails():
+    with pytest.raises(RecordError):
+        parse_sim("decide tt: correct=3\nrow decide met 3\n", "decide", "tt", 0)
+    with pytest.raises(RecordError):
+        parse_sim("decide tt: correct=3\nrow decide, passed: 3\n", "decide", "tt", 0)
+
+
+def test_rows_limited_to_typical_are_read_from_the_limits():
+    text = (ROOT / "signoff" / "donqs.limits.toml").read_text()
+    limited = records.typical_only_rows(text)
+    assert limited["power"] == ["tt"] and "noise" not in limited
+    assert "noise_stretch" in records.stretch_rows(text)
+
+
+def test_threshold_is_read_from_a_spread_log():
+    assert read_threshold(case("spread_command.log")) == pytest.approx(2.7125)
+
+
+@pytest.mark.parametrize("text", [case("spread_command_garbled.log"), "", "threshold_fc = 2.7\nthreshold_fc = 2.8\n",
+                                  "threshold_fc = nan\n"])
+def test_missing_or_garbled_threshold_fails(text):
+    with pytest.raises(RecordError):
+        read_threshold(text)
+
+
+def test_spread_known_answer():
+    samples = {1: 2.0, 2: 3.0, 3: 4.0, 4: 3.0}
+    found = spread(samples)
+    assert found["mean"] == pytest.approx(3.0)
+    assert found["sigma"] == pytest.approx((2 / 3) ** 0.5)
+    assert found["min"] == (1, 2.0) and found["max"] == (3, 4.0)
+    assert found["outliers"] == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_names_the_outlier_and_extremes_in_both_orders(order):
+    values = [3.0 + 0.01 * (seed % 5) for seed in range(1, 31)]
+    values[8] = 2.0
+    values[20] = 3.3
+    samples = dict(list(zip(range(1, 31), values))[::order])
+    found = spread(samples)
+    assert found["outliers"] == [9]
+    assert found["min"] == (9, 2.0)
+    assert found["max"] == (21, 3.3)
+    assert any("seed 9 is -" in line for line in records.spread_lines("tt", samples))
+
+
+def test_spread_needs_two_samples():
+    with pytest.raises(RecordError):
+        spread({1: 3.0})
+
+
+def test_sample_folder_matches_signoffs_naming():
+    assert records.sample_folder("tt", 25) == "tt_sample_25"
+
+
+def test_corner_count_argument():
+    assert records.corner_count("tt:72") == ("tt", 72)
+    for word in ("tt", "tt:1", ":24", "tt:x"):
+        with pytest.raises(Exception):
+            records.corner_count(word)

@@ -1,0 +1,352 @@
+"""Runs too long for CI, written into records/*.txt: crossings, mismatch and range."""
+
+import argparse
+import datetime
+import math
+import re
+import statistics
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import range_fit  # noqa: E402
+
+MAIN_CONFIG = "signoff/donqs.toml"
+RECORDS_CONFIG = "records/records.toml"
+LIMITS = ROOT / "signoff" / "donqs.limits.toml"
+RUNS = ROOT / "build" / "records"
+SIGNOFF = "signoff"
+
+CROSSING_CORNERS = ["ss_cold_hv", "ss_hot_lv", "ff_cold_hv", "ff_hot_lv", "ss_cold_rc_low", "ff_hot_rc_high"]
+CROSSING_BENCHES = ["stability", "noise", "amps_tran", "bias_dc", "core_tran", "drivers_tran", "decide"]
+MISMATCH_RUNS = [("ss_cold", 24), ("ff_hot", 24), ("tt", 72)]
+ROW_SAMPLES = 24
+RANGE_CORNERS = ["ss_cold", "ff_hot"]
+
+ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[a-z ]+?)(?: on the schematic)?: (?P<rest>.*)$")
+STATUSES = ("met", "missed", "measured", "not measured")
+NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
+THRESHOLD_LINE = re.compile(rf"^threshold_fc = ({NUMBER})\s*$")
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+# Reading signoff sim's output
+
+
+@dataclass
+class Row:
+    name: str
+    status: str
+    text: str
+
+
+@dataclass
+class Run:
+    """One signoff sim of one bench at one corner."""
+
+    bench: str
+    corner: str
+    returncode: int
+    summary: str = ""
+    rows: list = field(default_factory=list)
+    fault: str = ""
+
+
+def parse_sim(text, bench, corner, returncode):
+    """Summary and row verdicts of signoff sim's output for one bench at one corner."""
+    run = Run(bench, corner, returncode)
+    prefix = f"{bench} {corner}: "
+    summaries = [line[len(prefix):] for line in text.splitlines() if line.startswith(prefix)]
+    for line in text.splitlines():
+        if line.startswith("row "):
+            match = ROW_LINE.match(line)
+            if not match or match["status"] not in STATUSES:
+                raise RecordError(f"unreadable row line: '{line}'")
+            run.rows.append(Row(match["name"], match["status"], match["rest"]))
+    if len(summaries) != 1:
+        run.fault = f"signoff sim printed {len(summaries)} summary lines for {bench} at {corner}" + (
+            f" (exit {returncode}): {last_words(text)}" if not summaries else ""
+        )
+        return run
+    run.summary = summaries[0]
+    if returncode not in (0, 1):
+        run.fault = f"signoff sim exited with {returncode}: {last_words(text)}"
+    elif any(row.status == "not measured" for row in run.rows):
+        run.fault = "; ".join(f"{row.name}: {row.text}" for row in run.rows if row.status == "not measured")
+    elif returncode == 1 and not any(row.status == "missed" for row in run.rows):
+        # a run that broke, with no row to say so; its summary holds the cause
+        run.fault = run.summary
+    return run
+
+
+def last_words(text):
+    lines = [line for line in text.strip().splitlines() if line.strip()]
+    return lines[-1] if lines else "no output"
+
+
+def typical_only_rows(limits_text):
+    """Rows that the specification limits at some corners only, with those corners."""
+    table = tomllib.loads(limits_text)
+    return {row["name"]: row["corners"] for row in table.get("spec", []) if "corners" in row}
+
+
+def stretch_rows(limits_text):
+    return {row["name"] for row in tomllib.loads(limits_text).get("spec", []) if row.get("stretch")}
+
+
+def verdict_lines(run, limited, stretch):
+    """PASS, FAIL or INFO for each row of a run, or the run's failure."""
+    if run.fault:
+        return [f"RUN FAILED  {run.fault}"]
+    lines = []
+    for row in run.rows:
+        if row.name in limited and run.corner not in limited[row.name]:
+            word = "INFO"
+            note = f"  (the specification's limit applies at {', '.join(limited[row.name])} only)"
+        elif row.name in stretch:
+            word, note = "INFO", "  (stretch row, printed only)"
+        elif row.status == "met":
+            word, note = "PASS", ""
+        elif row.status == "missed":
+            word, note = "FAIL", ""
+        else:
+            word, note = "INFO", "  (no limit)"
+        lines.append(f"{word:<5} {row.name}: {row.text}{note}")
+    return lines or ["INFO  no row of the specification uses this bench"]
+
+
+# Mismatch samples
+
+
+def sample_folder(corner, seed):
+    return f"{corner}_sample_{seed}"
+
+
+def read_threshold(text):
+    """The one threshold_fc a spread run printed."""
+    values = [float(match[1]) for match in map(THRESHOLD_LINE.match, text.splitlines()) if match]
+    if len(values) != 1:
+        raise RecordError(f"{len(values)} lines 'threshold_fc = number', one was expected")
+    if math.isnan(values[0]) or math.isinf(values[0]):
+        raise RecordError("threshold_fc is not finite")
+    return values[0]
+
+
+def spread(samples):
+    """Statistics of {seed: threshold}; samples more than 3 sigma from the mean are named."""
+    if len(samples) < 2:
+        raise RecordError(f"{len(samples)} samples, a sigma needs at least 2")
+    values = list(samples.values())
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    low = min(samples, key=lambda seed: (samples[seed], seed))
+    high = max(samples, key=lambda seed: (samples[seed], -seed))
+    outliers = sorted(seed for seed, value in samples.items() if sigma > 0 and abs(value - mean) > 3 * sigma)
+    return {"count": len(values), "mean": mean, "sigma": sigma, "min": (low, samples[low]),
+            "max": (high, samples[high]), "outliers": outliers}
+
+
+def spread_lines(label, samples):
+    found = spread(samples)
+    lines = [
+        f"{label}: {found['count']} samples, mean {found['mean']:.4f} fC, sigma {found['sigma']:.4f} fC, "
+        f"minimum {found['min'][1]:.4f} fC (seed {found['min'][0]}), maximum {found['max'][1]:.4f} fC (seed {found['max'][0]})"
+    ]
+    for seed in found["outliers"]:
+        distance = (samples[seed] - found["mean"]) / found["sigma"]
+        lines.append(f"  seed {seed} is {distance:+.2f} sigma from the mean ({samples[seed]:.4f} fC)")
+    if not found["outliers"]:
+        lines.append("  no sample is more than 3 sigma from the mean")
+    return lines
+
+
+# Running
+
+
+def header(target, command):
+    commit = git("rev-parse", "HEAD")
+    changed = [line for line in git("status", "--porcelain", "--untracked-files=no").splitlines()
+               if not line[3:].startswith("records/") or not line.endswith(".txt")]
+    when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    return [
+        f"# Generated by make {target} ({command}); rerun the target rather than edit this file.",
+        f"date: {when}",
+        f"commit: {commit}" + (" with uncommitted changes" if changed else ""),
+        "netlists: schematic",
+        "",
+    ]
+
+
+def git(*words):
+    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True, text=True, check=False)
+    if done.returncode != 0:
+        raise RecordError(f"git {' '.join(words)} failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def simulate(config, bench, corner, out, samples=None, cores=1):
+    command = [SIGNOFF, "sim", config, bench, "--corner", corner, "--out", str(out), "-j", str(cores)]
+    if samples:
+        command += ["--samples", str(samples)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+    (Path(out).parent / f"{Path(out).name}.out").write_text(done.stdout + done.stderr)
+    return done.stdout + done.stderr, done.returncode
+
+
+def write(path, lines):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}")
+
+
+def crossings(args):
+    limits = LIMITS.read_text()
+    limited, stretch = typical_only_rows(limits), stretch_rows(limits)
+    corners = tomllib.loads((ROOT / RECORDS_CONFIG).read_text())["corner"]
+    described = {corner["name"]: corner for corner in corners}
+    jobs = [(bench, corner) for corner in args.corners for bench in args.benches]
+    RUNS.mkdir(parents=True, exist_ok=True)
+
+    def one(job):
+        bench, corner = job
+        out = RUNS / "crossings" / f"{bench}_{corner}"
+        text, code = simulate(RECORDS_CONFIG, bench, corner, out)
+        try:
+            return parse_sim(text, bench, corner, code)
+        except RecordError as error:
+            return Run(bench, corner, code, fault=str(error))
+
+    with ThreadPoolExecutor(max_workers=args.cores) as pool:
+        runs = list(pool.map(one, jobs))
+    lines = header("crossings", "tools/records.py crossings")
+    failed = 0
+    for corner in args.corners:
+        entry = described[corner]
+        lines.append(f"== {corner}: {entry['process']}, {entry['vdd']} V, {entry['temp']} C, "
+                     f"res {entry['res']}, cap {entry['cap']}")
+        for run in (run for run in runs if run.corner == corner):
+            verdicts = verdict_lines(run, limited, stretch)
+            failed += sum(line.startswith(("FAIL", "RUN FAILED")) for line in verdicts)
+            lines.append(f"{run.bench}: {run.summary or '(no figures)'}")
+            lines += [f"  {line}" for line in verdicts]
+        lines.append("")
+    lines.append(f"{failed} failures" if failed else "no failures")
+    write(ROOT / "records" / "crossings.txt", lines)
+    return 1 if failed else 0
+
+
+def mismatch(args):
+    lines = header("mismatch", "tools/records.py mismatch")
+    lines.append("The threshold is the 3.0 fC search of the spread bench, one sample a seed.")
+    lines.append("")
+    failed = 0
+    for corner, count in args.runs:
+        out = RUNS / "mismatch" / corner
+        text, code = simulate(MAIN_CONFIG, "spread", corner, out, samples=count, cores=args.cores)
+        samples, failures = {}, []
+        for seed in range(1, count + 1):
+            log = out / "spec" / "spread" / sample_folder(corner, seed) / "command.log"
+            try:
+                samples[seed] = read_threshold(log.read_text())
+            except (RecordError, OSError) as error:
+                failures.append(f"seed {seed}: {error}")
+        lines.append(f"== {corner}, seeds 1 to {count}, signoff sim exit {code}")
+        lines += [f"seed {seed:3d}  {value:.4f} fC" for seed, value in sorted(samples.items())]
+        lines += [f"RUN FAILED  {failure}" for failure in failures]
+        failed += len(failures) + (code not in (0, 1))
+        try:
+            lines += spread_lines(f"{corner}, all", samples)
+            if count > ROW_SAMPLES:
+                lines += spread_lines(f"{corner}, seeds 1 to {ROW_SAMPLES} (the row's samples)",
+                                      {seed: value for seed, value in samples.items() if seed <= ROW_SAMPLES})
+                lines += spread_lines(f"{corner}, seeds {ROW_SAMPLES + 1} to {count} (the tail)",
+                                      {seed: value for seed, value in samples.items() if seed > ROW_SAMPLES})
+        except RecordError as error:
+            lines.append(f"RUN FAILED  statistics: {error}")
+            failed += 1
+        if failures:
+            lines.append(f"  {len(failures)} of {count} samples gave no threshold; the statistics above leave them out")
+        lines.append("")
+    lines.append(f"{failed} failures" if failed else "no failures")
+    write(ROOT / "records" / "mismatch.txt", lines)
+    return 1 if failed else 0
+
+
+def range_record(args):
+    lines = header("range", "tools/records.py range")
+    lines.append("vint is read 2 us after a charge step into the released integrator (bench/range.sp); the move is")
+    lines.append("vint less its level just before the step, and the line is the least-squares fit of the move.")
+    lines.append("")
+    RUNS.mkdir(parents=True, exist_ok=True)
+
+    def one(corner):
+        out = RUNS / "range" / corner
+        text, code = simulate(RECORDS_CONFIG, "range", corner, out)
+        return corner, text, code, out
+
+    failed = 0
+    with ThreadPoolExecutor(max_workers=args.cores) as pool:
+        results = list(pool.map(one, args.corners))
+    for corner, text, code, out in results:
+        lines.append(f"== {corner}, signoff sim exit {code}")
+        try:
+            run = parse_sim(text, "range", corner, code)
+            if run.fault:
+                raise RecordError(run.fault)
+            points = range_fit.read_points((out / "spec" / "range" / corner / "run.log").read_text())
+            figures = range_fit.fit(points)
+        except (RecordError, range_fit.RangeError, OSError) as error:
+            lines += [f"RUN FAILED  {error}", ""]
+            failed += 1
+            continue
+        slope, intercept = range_fit.line_fit([point[0] for point in points], [point[3] for point in points])
+        lines.append(f"{'charge fC':>10} {'vint V':>10} {'before V':>10} {'move mV':>10} {'off line mV':>12}")
+        for charge, vint, baseline, move in points:
+            lines.append(f"{charge:10.1f} {vint:10.5f} {baseline:10.5f} {move:10.3f} {move - (slope * charge + intercept):12.3f}")
+        lines.append(f"gain near zero (within {range_fit.NEAR_ZERO_FC:g} fC): {figures['gain_mv_fc']:.4f} mV/fC")
+        lines.append(f"gain of the line over the range: {figures['line_gain_mv_fc']:.4f} mV/fC")
+        lines.append(f"worst deviation from the line: {figures['deviation_mv']:.3f} mV, "
+                     f"{figures['deviation_fc']:.3f} fC, at {figures['deviation_at_fc']:g} fC")
+        lines.append("")
+    lines.append(f"{failed} failures" if failed else "no failures")
+    write(ROOT / "records" / "range.txt", lines)
+    return 1 if failed else 0
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="records.py")
+    parser.add_argument("-j", dest="cores", type=int, default=2, help="cores to use")
+    targets = parser.add_subparsers(dest="target", required=True)
+    crossing = targets.add_parser("crossings")
+    crossing.add_argument("--corners", nargs="+", default=CROSSING_CORNERS, choices=CROSSING_CORNERS)
+    crossing.add_argument("--benches", nargs="+", default=CROSSING_BENCHES, choices=CROSSING_BENCHES)
+    spread_parser = targets.add_parser("mismatch")
+    spread_parser.add_argument("--runs", nargs="+", type=corner_count, default=MISMATCH_RUNS,
+                               help="CORNER:SAMPLES, for example tt:72")
+    ranged = targets.add_parser("range")
+    ranged.add_argument("--corners", nargs="+", default=RANGE_CORNERS)
+    args = parser.parse_args(argv[1:])
+    try:
+        return {"crossings": crossings, "mismatch": mismatch, "range": range_record}[args.target](args)
+    except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"records: {error}", file=sys.stderr)
+        return 1
+
+
+def corner_count(word):
+    corner, _, count = word.partition(":")
+    if not corner or not count.isdigit() or int(count) < 2:
+        raise argparse.ArgumentTypeError(f"'{word}' is not CORNER:SAMPLES with 2 or more samples")
+    return corner, int(count)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -59,6 +59,20 @@ at one corner. The limits are the specification's.
 | Integrator phase margin, worst state | at least 60 deg | 74.9 deg | 62.7 deg | 76.3 deg | stability |
 | Gain stage phase margin, worst state | at least 60 deg | 86.1 deg | 80.6 deg | 86.4 deg | stability |
 | First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
+| Inputs of 0.95 and 1.05 of the threshold at the 20 fC setting decided right | 2 of 2 | 2 | 2 | 2 | top |
+
+The benches now set the calibration step from Ccal at the corner (see
+Programming the threshold). Before that they programmed 0.12 V everywhere,
+which is 3.54 fC at ss_cold and 2.54 fC at ff_hot. The decide, leakage,
+startup and threshold figures at ss_cold and ff_hot above come from those
+earlier runs and have not been repeated. At tt the change moved nothing that
+a row reads. The decide bench gave 3 of 3 and 339.68 uW both before and after,
+and the leakage bench gave 0.0696 fC both times, with each of its four shifts
+0.007 fC higher, because the threshold went from 3.008 to 3.000 fC. The top
+bench reads V(Cs) - V(C2) of -8.7 and +20.9 mV at tt, -10.3 and +20.7 mV at
+ss_cold and -5.9 and +22.3 mV at ff_hot for 0.95 and 1.05 of the threshold
+(20.05, 23.57 and 16.90 fC), so at ff_hot the channel's threshold at the
+20 fC setting sits about 0.5 fC low.
 
 The noise estimate does not include the shot noise of the sensor's 1 nA
 leakage, 0.038 fC over both windows, which belongs to the sensor. The noise
@@ -90,6 +104,8 @@ corner, single-threaded ngspice, on this machine.
 | stability | loop gain of each amplifier in both states | 5 s | 4 s |
 | startup | supply ramp, 9 us of reset, two data windows | 1.5 min | 1.2 min |
 | history | two master periods | 3.3 min | not run |
+| top | the threshold window and two data windows at the 20 fC setting | 1.5 min | 1.1 min |
+| range | the integrator alone, 25 charge steps of up to 200 fC (records/records.toml) | not run | 1.3 min |
 
 The whole channel runs at about 4.5 s of CPU per simulated microsecond at tt,
 about twice the 2 s the plan assumed, because the threshold search runs the
@@ -157,6 +173,9 @@ The project needs, on the machine:
 | `make test` | the CI test: pytest, then `signoff run signoff/donqs.toml`, then prints signoff/pending |
 | `make history` | two master periods with a 20 fC event ahead of the next threshold window |
 | `make budget` | prints the error budget |
+| `make crossings` | each block's shortest bench and the decide bench at the crossings of the ranges, into records/crossings.txt |
+| `make mismatch` | the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), into records/mismatch.txt |
+| `make range` | the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone
 with an empty HOME on this 8-core machine it took about 33 minutes on
@@ -164,6 +183,53 @@ with an empty HOME on this 8-core machine it took about 33 minutes on
 `SIGNOFF OPEN` with every open item on the pending list. The 24 mismatch
 samples of the spread bench are the largest part, at about 150 CPU minutes.
 That is over the 30 minutes the project aims at.
+
+## Records
+
+Runs too long for CI are make targets. Each writes records/TARGET.txt, whose
+first line names the target, with the date, the commit, every result and every
+failure. A failed run is written as RUN FAILED with its cause, never as a
+figure, and the target then exits non-zero. `RECORD_CORES` (default 2) sets
+the cores, and `CASES` narrows a target, for example `make crossings
+CASES="--corners ss_hot_lv --benches decide"`. The corners and benches that
+only the records use are in records/records.toml, outside signoff/, so that
+CI does not run them.
+
+`make crossings` runs stability, noise, the four block benches in
+bench/block/ and the decide bench at six corners. Each row of the
+specification is marked PASS or FAIL against its limit. A row limited to tt
+(power) and the stretch rows are marked INFO.
+
+| Corner | Process | Supply | Temperature | Res and cap |
+|---|---|---|---|---|
+| ss_cold_hv | ss | 1.9 V | -40 C | high |
+| ss_hot_lv | ss | 1.7 V | 85 C | high |
+| ff_cold_hv | ff | 1.9 V | -40 C | low |
+| ff_hot_lv | ff | 1.7 V | 85 C | low |
+| ss_cold_rc_low | ss | 1.7 V | -40 C | low |
+| ff_hot_rc_high | ff | 1.9 V | 85 C | high |
+
+The first four keep the passives that the locked corners pair with each
+process. The last two are ss_cold and ff_hot with only the passives flipped,
+so a difference from the locked corner comes from the passives alone. They
+keep the supply and temperature of the locked corner because those are
+already the worst ends for that process (ss at 1.7 V and -40 C for headroom
+and speed, ff at 1.9 V and 85 C for leakage and power).
+
+`make mismatch` runs the spread bench with `signoff sim --samples N`, whose
+samples are seeds 1 to N (`--seed S` would draw seeds from S x 10000 + 1
+instead, and `-j` defaults to every core, so the script always passes it). It
+lists each sample's threshold, the mean, sigma, minimum and maximum, and names
+any sample more than 3 sigma from the mean. At tt it also gives seeds 1 to 24,
+the row's samples, and 25 to 72 apart.
+
+`make range` runs bench/range.sp, the integrator alone with its bias, the gain
+stage held in reset as its load, the core and the phase drivers. Each of 25
+charges from -200 to +200 fC is its own transient: master reset, release,
+one step through the sensor's injection capacitor, and vint 2 us later. The
+record gives vint against charge, the gain within 10 fC of zero and the worst
+deviation from the least-squares line. The model can take its gain curve from
+it.
 
 ## Sequence
 
@@ -179,13 +245,29 @@ and is removed at the next master reset.
 ## Programming the threshold
 
 The threshold charge is Ccal x (vcalh - vcall), with Ccal = 25 fF, so 3.0 fC
-needs a 0.12 V step. vcalh must be held fixed and the threshold programmed
-through vcall. Ccal's bottom plate sits on vcalh through every data window and
+needs a 0.12 V step and 20 fC a 0.8 V step. vcalh must be held fixed and the
+threshold programmed through vcall. The benches hold vcalh at 1.25 V, which
+leaves vcall at 0.45 V for the 20 fC setting and keeps it inside the rails at
+1.7 V. Ccal's bottom plate sits on vcalh through every data window and
 on vcall only during the master reset, so a change of vcall takes effect at
 the next master period and injects nothing, while a change of vcalh during a
 data window would be read as an event of Ccal times the change. A vcall
 change during the first 3.0 us of the threshold window moves that period's
 threshold. The decide bench moves vcall by 0.1 V during a judged data window.
+
+Ccal follows the kit's capacitor corner. It is 25.06 fF at tt, 29.47 fF at
+ss_cold (cap high) and 21.13 fF at ff_hot (cap low), so a fixed 0.12 V step
+means 3.54 fC at ss_cold and 2.54 fC at ff_hot. A bench that means a given
+threshold therefore sets its step from Ccal at the corner. `make` writes a
+lone copy of the integrator's xccal instance into build/bench/ccal.spice, and
+bench/stimulus.spice places it. The decide, leakage, startup and history decks
+read its value before their transient and alter the step on vcall to give
+3.0 fC, and the top deck sets its injection capacitor to it, so its inputs are
+0.95 and 1.05 of Ccal x 0.8 V. The threshold and spread benches read the same
+copy in an AC run. The decks can't use an AC run with alterparam and reset,
+because the sequencer's VVP runs only once in an ngspice process. A pytest
+checks that the value they read equals the AC run's at three corners, and
+`make` fails if the integrator holds no single Ccal instance.
 
 ## Limitations
 
@@ -211,3 +293,5 @@ threshold. The decide bench moves vcall by 0.1 V during a judged data window.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table and the design notes |
 | tests/ | pytest for the project's measurement code, with its inputs in tests/cases |
+| records/ | the records of runs too long for CI, with the configuration of their corners |
+| tools/ | the kit cell copy and the record targets' script |
