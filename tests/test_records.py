@@ -124,3 +124,10 @@ def test_corner_count_argument():
     for word in ("tt", "tt:1", ":24", "tt:x"):
         with pytest.raises(Exception):
             records.corner_count(word)
+
+
+@pytest.mark.parametrize("porcelain", [" M records/range.txt\n M bench/top.sp\n", " M bench/top.sp\n M records/range.txt\n"])
+def test_source_changes_leave_out_the_records(porcelain):
+    assert records.source_changes(porcelain) == ["bench/top.sp"]
+    assert records.source_changes(" M records/range.txt\n") == []
+    assert records.source_changes(" M records/records.toml\n") == ["records/records.toml"]
