@@ -232,6 +232,7 @@ def crossings(args):
     with ThreadPoolExecutor(max_workers=args.cores) as pool:
         runs = list(pool.map(one, jobs))
     lines = header("crossings", "tools/records.py crossings")
+    lines += [f"benches: {', '.join(args.benches)}", f"corners: {', '.join(args.corners)}", ""]
     failed = 0
     for corner in args.corners:
         entry = described[corner]
