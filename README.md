@@ -44,14 +44,15 @@ on-chip sequencer.
 
 Every figure below is from the schematic with estimated wire loads (no layout
 is extracted yet). Each comes from a run of `signoff sim signoff/donqs.toml
-BENCH --corner CORNER` on 2026-12-21, on the sources of this commit, one bench
-at one corner. The limits are the specification's.
+BENCH --corner CORNER` on 2026-12-21, one bench at one corner. The paragraph
+below the table names the figures that predate the benches' present
+calibration step. The limits are the specification's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
-| Mean threshold error at 1.5 fC | within 0.4 fC | -0.040 fC | -0.057 fC | -0.044 fC | threshold |
-| Mean threshold error at 3.0 fC | within 0.4 fC | -0.071 fC | -0.118 fC | -0.082 fC | threshold |
+| Mean threshold error at 1.5 fC | within 0.4 fC | -0.040 fC | -0.043 fC | -0.044 fC | threshold |
+| Mean threshold error at 3.0 fC | within 0.4 fC | -0.071 fC | -0.087 fC | -0.082 fC | threshold |
 | Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.236 fC | (tt only) | (tt only) | spread |
 | Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.142 fC | 0.141 fC | 0.159 fC | noise |
 | Threshold shift, 1 nA, event 0 to 3 us after release | at most 0.15 fC | 0.070 fC | 0.085 fC | 0.095 fC | leakage |
@@ -63,16 +64,22 @@ at one corner. The limits are the specification's.
 
 The benches now set the calibration step from Ccal at the corner (see
 Programming the threshold). Before that they programmed 0.12 V everywhere,
-which is 3.54 fC at ss_cold and 2.54 fC at ff_hot. The decide, leakage,
-startup and threshold figures at ss_cold and ff_hot above come from those
-earlier runs and have not been repeated. At tt the change moved nothing that
-a row reads. The decide bench gave 3 of 3 and 339.68 uW both before and after,
-and the leakage bench gave 0.0696 fC both times, with each of its four shifts
-0.007 fC higher, because the threshold went from 3.008 to 3.000 fC. The top
-bench reads V(Cs) - V(C2) of -8.7 and +20.9 mV at tt, -10.3 and +20.7 mV at
-ss_cold and -5.9 and +22.3 mV at ff_hot for 0.95 and 1.05 of the threshold
-(20.05, 23.57 and 16.90 fC), so at ff_hot the channel's threshold at the
-20 fC setting sits about 0.5 fC low.
+which is 3.54 fC at ss_cold and 2.54 fC at ff_hot. The decide, leakage and
+startup figures at ss_cold and ff_hot, the threshold figures at tt and
+ff_hot and the spread at tt come from those earlier runs and have not been
+repeated. The threshold
+bench at ss_cold was run again, and its errors went from -0.057 to -0.043 fC
+at 1.5 fC and from -0.118 to -0.087 fC at 3.0 fC (the settings had been 1.77
+and 3.54 fC). At tt the change moved nothing that a row reads. The decide
+bench gave 3 of 3 and 339.68 uW both before and after, and the leakage bench
+gave 0.0696 fC both times, with each of its four shifts 0.007 fC higher
+because the threshold went from 3.008 to 3.000 fC.
+
+The top bench reads V(Cs) - V(C2) of -8.7 and +20.9 mV at tt, -10.3 and +20.7
+mV at ss_cold and -5.9 and +22.3 mV at ff_hot for 0.95 and 1.05 of the
+threshold (20.05, 23.57 and 16.90 fC). Interpolated between the two, the
+analog crossing sits 0.41, 0.40 and 0.49 fC below the threshold, 2 to 3% of
+the setting, so the 0.95 input at ff_hot has the least margin.
 
 The noise estimate does not include the shot noise of the sensor's 1 nA
 leakage, 0.038 fC over both windows, which belongs to the sensor. The noise
@@ -97,7 +104,7 @@ corner, single-threaded ngspice, on this machine.
 | Bench | What it runs | CPU at tt | CPU at ss_cold |
 |---|---|---|---|
 | decide | one master period, six data windows | 3.5 min | 1.9 min |
-| threshold | about nine short master periods and one full one | 9.5 to 13.5 min | 8.1 min |
+| threshold | about nine short master periods and one full one | 9.5 to 13.5 min | 8.1 to 10.1 min |
 | spread | the 3.0 fC search for each of 24 mismatch samples | 150 min in all (24 samples) | not run |
 | leakage | one master period | 3.4 min | 1.9 min |
 | noise | two .noise runs and one AC point | 6 s | 4 s |
@@ -230,6 +237,13 @@ one step through the sensor's injection capacitor, and vint 2 us later. The
 record gives vint against charge, the gain within 10 fC of zero and the worst
 deviation from the least-squares line. The model can take its gain curve from
 it.
+
+The committed records are smoke runs of one case each, on the schematic, and
+the full runs are still to be made. records/crossings.txt holds the stability
+bench at ss_cold_rc_low (both margins met, 62.9 and 80.1 deg).
+records/mismatch.txt holds two samples at ss_cold. records/range.txt holds
+ss_cold, where the integrator gives -1.761 mV/fC near zero and stays within
+0.125 mV (0.071 fC) of a straight line from -200 to +200 fC.
 
 ## Sequence
 
