@@ -11,7 +11,10 @@ xntail vbp ib rtail vss sky130_fd_pr__nfet_01v8 w=5 l=2 nf=1 as=1.45 ad=1.45 ps=
 xrtail rtail vss vss sky130_fd_pr__res_high_po w=0.35 l=59.3
 xptaild vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xpncas vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
-xncasd vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* 75 mV under the diode lifts the folding nodes to 0.32 V, so the degenerated sinks keep their
+* margin under mismatch (vbnc comes from a small diode)
+xncasd vbnc vbnc rncas vss sky130_fd_pr__nfet_01v8 w=0.42 l=5.6 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xrncas rncas vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 xnpcas vbpc ib rpcas vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xrpcas rpcas vss vss sky130_fd_pr__res_high_po w=0.35 l=119.4
 * Narrow diode keeps 0.32 V across the top mirror at ss_cold

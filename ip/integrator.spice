@@ -11,23 +11,24 @@ xrbias rbias vss vss sky130_fd_pr__res_high_po w=0.35 l=29.1
 * 2.5 uA each
 xntail vbp ib rtail vss sky130_fd_pr__nfet_01v8 w=5.7 l=2 nf=1 as=1.653 ad=1.653 ps=11.98 pd=11.98
 xrtail rtail vss vss sky130_fd_pr__res_high_po w=0.35 l=59.3
-xnpcas vbpc ib rpcas vss sky130_fd_pr__nfet_01v8 w=5.7 l=2 nf=1 as=1.653 ad=1.653 ps=11.98 pd=11.98
-xrpcas rpcas vss vss sky130_fd_pr__res_high_po w=0.35 l=59.3
 
-* Tail bias and cascode gates
-xptaild vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xpncas vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 as=1.45 ad=1.45 ps=10.58 pd=10.58
+* Tail diode and NMOS cascode bias
+* Degenerated like the tail (0.11 V), because the bare 5/1 diode's mismatch moved the tail by
+* 5% sigma, which a folded branch carries eight times over
+xptaild vbp vbp rtaild vdd sky130_fd_pr__pfet_01v8 w=7 l=1 nf=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xrtaild vdd rtaild vss sky130_fd_pr__res_high_po w=0.35 l=45
+xpncas vbnc vbp rpncas vdd sky130_fd_pr__pfet_01v8 w=7 l=1 nf=1 as=2.03 ad=2.03 ps=14.58 pd=14.58
+xrpncas vdd rpncas vss sky130_fd_pr__res_high_po w=0.35 l=45
 * vbnc puts the folding nodes near 0.3 V, so vint stays linear down to vhold - 0.4 V at ss_cold
 xncasd vbnc vbnc rncas vss sky130_fd_pr__nfet_01v8 w=0.6 l=4 nf=1 as=0.174 ad=0.174 ps=1.78 pd=1.78
-xrncas rncas vss vss sky130_fd_pr__res_high_po w=0.35 l=20
-* vbpc replicates the top degeneration drop and leaves about 0.2 V across the top mirror
-xpcasd vbpc vbpc rpcasd vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=2 nf=1 as=0.696 ad=0.696 ps=5.38 pd=5.38
-xrpcasd vdd rpcasd vss sky130_fd_pr__res_high_po w=0.35 l=53
+xrncas rncas vss vss sky130_fd_pr__res_high_po w=0.35 l=28
 
-* Tail, 92 uA, no cascode because it has only 0.28 V at ss_cold
-xptail tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=224 l=1 nf=16 as=36.54 ad=32.48 ps=257.22 pd=228.64
+* Tail, 81 uA at tt, 34 times the diode through both the widths and the resistors
+* 0.11 V of degeneration is what the tail can spare at ss_cold (0.13 V margin left)
+xptail tail vbp rtailp vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=16 as=39.15 ad=34.8 ps=275.2 pd=244.6
+xrtailp vdd rtailp vss sky130_fd_pr__res_high_po w=3.02 l=11.2
 
-* Input pair, 46 uA a side, 700 um2 a device for flicker noise, gm/Id near 20
+* Input pair, 41 uA a side, 700 um2 a device for flicker noise, gm/Id near 20
 * The bulk is tied to the tail to keep the headroom at ss_cold
 xpinp fold1 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.5 nf=56 as=210.25 ad=203 ps=1466.82 pd=1416.24
 xpinn fold2 inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1400 l=0.5 nf=56 as=210.25 ad=203 ps=1466.82 pd=1416.24
@@ -40,19 +41,28 @@ xnfold2 fold2 ib sink2 vss sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 as=20.3 ad=17
 xrsink1 sink1 vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 xrsink2 sink2 vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 
-* Cascodes, 6 uA a branch, L = 1 for their flicker noise
-xncas1 mirror vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
+* Cascodes, 11 uA a branch
+* The branch is the sink less half the tail, so an error in either comes back four times
+* larger here. With 46 uA against 52 it came back eight times larger and one mismatch sample
+* left 0.4 uA in the branch, with the cascode load in triode.
+xncas1 cascode vbnc fold1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
 xncas2 out vbnc fold2 vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 as=5.8 ad=2.9 ps=41.16 pd=20.58
-xpcas1 mirror vbpc top1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xpcas2 out vbpc top2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
+* Small gate area, because rself isolates these gates and their pole must stay well above
+* the reset loop's crossover at ss_cold
+xpcas1 mirror cascode top1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
+xpcas2 out cascode top2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 ad=5.8 ps=61.74 pd=41.16
 
-* Low-voltage cascode mirror load with 13 kohm degeneration
-* Low-Vt top because a standard-Vt gate would pull the mirror node below the folding cascode's
-* headroom at ss_cold. Vov of 0.15 V keeps its Vsg above the cascode's Vdsat at ff_hot.
-xptop1 top1 mirror rtop1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
-xptop2 top2 mirror rtop2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
-xrtop1 vdd rtop1 vss sky130_fd_pr__res_high_po w=0.35 l=12
-xrtop2 vdd rtop2 vss sky130_fd_pr__res_high_po w=0.35 l=12
+* Self-biased cascode mirror load
+* The branch current through rself puts the cascode gates 0.14 V below the mirror gates, so
+* the split of the mirror's Vsg between the two devices follows the branch current and no
+* separate bias can drift apart from it.
+xrself mirror cascode vss sky130_fd_pr__res_high_po w=0.35 l=12
+* Strong inversion, because Vsg - Vdsat of the top must cover both devices' Vdsat at ff_hot
+xptop1 top1 mirror rtop1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
+xptop2 top2 mirror rtop2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
+* 70 mV of degeneration; more would cost the output's upper swing at ss_cold
+xrtop1 vdd rtop1 vss sky130_fd_pr__res_high_po w=0.35 l=6
+xrtop2 vdd rtop2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 .ends integrator_ota
 
 .subckt integrator_network vdd vss in vint vhold vmid mr mr_b mr_ref mr_ref_b calh calh_b call call_b vcalh vcall
