@@ -37,14 +37,58 @@ SWITCH_CHARGE = 1.5e-15        # channel charge each sampling TG returns to its 
 SWITCH_CHARGE_MISMATCH = 0.05  # relative, between the C2 and Cs switches
 C2_LEAKAGE = 0.375e-12         # 0.015 mV of droop over 40 us on 1 pF at ff_hot (bench/block/core_tran.sp)
 SETTLING_TAU = 0.46e-6         # chain settling after an event (bench/leakage.sp, 0.11 fC at 3.0 us)
+SETTLING_TAU_TT = 0.39e-6      # the same at tt after the branch change (bench/leakage.sp, 0.065 fC)
 S1_RESIDUE = 0.009e-15         # S1 step left at the first release, ff_hot (bench/block/amps_tran.sp)
-INTEGRATOR_LOOP_GAIN = 10 ** (39.6 / 20)  # amplifying state at low frequency (bench/stability.sp)
+INTEGRATOR_LOOP_GAIN = 10 ** (39.4 / 20)  # amplifying state at low frequency, ff_hot (bench/stability.sp)
+
+# Integrator under mismatch, small-signal figures at tt from the margins bench's device lines
+# (signoff sim signoff/donqs.toml margins --corner tt) and current spreads from its 24 samples
+PAIR_GM = 0.809e-3             # one side of the input pair
+CASCODE_GM = 0.215e-3          # NMOS cascode at the branch current
+FOLD_CONDUCTANCE = 34.9e-6     # pair output conductance and degenerated sink at a folding node
+TAIL_SIGMA = 0.040             # relative sigma of the tail current over the 24 samples
+BRANCH_SIGMA = 0.069           # relative sigma of the folded branch current, same samples
+SEARCH_RESOLUTION = 0.05e-15   # bracket that the threshold search stops at (bench/threshold.py)
+
+# Spread bench at tt, seeds 1 to 24 (signoff sim signoff/donqs.toml spread --corner tt). The
+# analog crossing of each sample is 3.0 fC less its first trial's V(Cs) - V(C2) over the charge
+# gain, and the comparator's part is the decided threshold less that crossing.
+MEASURED_SIGMA = 0.131e-15
+MEASURED_ANALOG_SIGMA = 0.011e-15
+MEASURED_COMPARATOR_SIGMA = 0.127e-15
+ANALOG_TERMS = (
+    "injection mismatch of the C2 and Cs switches",
+    "Ccal mismatch",
+    "integrator settling, tail and branch currents",
+)
 
 CHARGE_GAIN = (C1 / CFB) / CF  # V/C at the comparator
 
 
 def volts_to_fc(volts):
     return volts / CHARGE_GAIN * 1e15
+
+
+def cascode_share():
+    """Part of the integrator's transconductance change that follows the branch current.
+
+    The pair's signal current divides at the folding node between the cascode (gm) and the
+    node's own conductance, so gm_eff = gm_pair x gm / (gm + G) and a relative change x of the
+    cascode's gm (weak inversion, so of its current) moves gm_eff by x x G / (gm + G).
+    """
+    return FOLD_CONDUCTANCE / (CASCODE_GM + FOLD_CONDUCTANCE)
+
+
+def settling_mismatch():
+    """Threshold sigma, in coulombs, from the calibration step's settling under mismatch.
+
+    The step at R + 3.0 us is short by exp(-T/tau) at the sample and the event at R + 1.0 us is
+    not, so the threshold moves with tau. tau follows 1/gm_eff: the tail current through the
+    pair's gm, and the branch current through the cascode share.
+    """
+    span = WINDOW - LATEST_EVENT
+    relative_tau = math.hypot(TAIL_SIGMA, cascode_share() * BRANCH_SIGMA)
+    return SETTING * math.exp(-span / SETTLING_TAU_TT) * (span / SETTLING_TAU_TT) * relative_tau
 
 
 def threshold_sigma():
@@ -56,6 +100,8 @@ def threshold_sigma():
         ),
         "Ccal mismatch": SETTING * CAP_MATCHING / math.sqrt(CCAL_AREA_UM2) * 1e15,
         "integrator and gain-stage offsets (cancel)": 0.0,
+        "integrator settling, tail and branch currents": settling_mismatch() * 1e15,
+        "search resolution (uniform over the bracket)": SEARCH_RESOLUTION / math.sqrt(12) * 1e15,
     }
     return terms, math.sqrt(sum(value**2 for value in terms.values()))
 
@@ -78,7 +124,7 @@ def mean_error():
 
 
 # Noise terms from the noise bench at tt (signoff sim signoff/donqs.toml noise --corner tt)
-NOISE_QUAD = 0.123e-15      # both amplifiers, amplifying state, through the quad difference
+NOISE_QUAD = 0.132e-15      # both amplifiers, amplifying state, through the quad difference
 NOISE_RESET = 0.070e-15     # gain stage reset sample, times C1/Cfb, in both windows
 LEAKAGE_SHOT = math.sqrt(2 * 1.602176634e-19 * 1e-9 * WINDOW)
 
@@ -93,6 +139,18 @@ def noise():
     return terms, math.sqrt(sum(value**2 for value in terms.values()))
 
 
+def analog_sigma(terms):
+    """Root sum of squares of the terms that act before the comparator."""
+    return math.sqrt(sum(terms[name] ** 2 for name in ANALOG_TERMS))
+
+
+def unexplained(measured, budget):
+    """Root difference of a measured sigma over the budget's, zero when the budget covers it."""
+    if measured < 0 or budget < 0:
+        raise ValueError("a sigma can't be negative")
+    return math.sqrt(max(measured**2 - budget**2, 0.0))
+
+
 def table(title, unit, terms, total, total_name):
     width = max(len(name) for name in list(terms) + [total_name, title])
     lines = [f"{title:<{width}}  {unit:>6}"]
@@ -105,6 +163,17 @@ def main():
     sigma_terms, sigma = threshold_sigma()
     error_terms, error = mean_error()
     print(table("Threshold sigma under mismatch (tt)", "fC", sigma_terms, sigma, "total, root sum of squares (limit 0.45)"))
+    print()
+    print(f"spread bench (tt, 24 seeds): {MEASURED_SIGMA * 1e15:.3f} fC in all")
+    print(
+        f"  analog crossing alone {MEASURED_ANALOG_SIGMA * 1e15:.3f} fC,"
+        f" against {analog_sigma(sigma_terms):.3f} fC from the analog terms above"
+    )
+    print(
+        f"  comparator's part {MEASURED_COMPARATOR_SIGMA * 1e15:.3f} fC,"
+        f" against {sigma_terms['comparator offset (preamp and StrongARM)']:.3f} fC from its block bench"
+    )
+    print(f"  not covered by the budget: {unexplained(MEASURED_SIGMA * 1e15, sigma):.3f} fC")
     print()
     print(table("Mean threshold error (worst corner)", "fC", error_terms, error, "total, linear (limit 0.4)"))
     print()

@@ -44,8 +44,9 @@ for vint to rise above vhold. The folded cascode stayed.
 
 **Mirror branch collapsed at ss_cold.** A degenerated standard-Vt top mirror
 needed about 1.2 V of Vsg and pulled the mirror node below the NMOS cascode's
-headroom, a 25 mV offset. The top mirror is lvt 16/2 with its resistor copied
-into the vbpc diode.
+headroom, a 25 mV offset. The top mirror was made lvt 16/2 with its resistor
+copied into the vbpc diode. The self-biased load below has since replaced the
+vbpc diode.
 
 **Sink current 20% high.** The ``ib`` diode ran at a different current
 density from the sinks and pushed the top mirror into triode. The diode is
@@ -53,6 +54,79 @@ sized at the sinks' density.
 
 **Load capacitor.** With 7 pF the time constant was 0.38 us at ff_hot. CL is
 5.5 pF, 0.28 us at tt and 0.32 us at ff_hot.
+
+**Folded branch lost under mismatch.** Seed 9 of the spread run at tt had its
+threshold at 2.06 fC against 2.59 to 3.20 fC for the other samples. Each
+folded branch carried 6 uA, the difference of a 52 uA sink and a 46 uA half of
+the pair. The tail was copied from a bare 5/1 diode at 2.5 uA, whose mismatch
+gave the tail a 4.5% sigma, and the branch carries an error in either current
+about eight times over. Over the 24 seeds of the margins bench the branch ran
+from 0.4 to 9 uA (37% sigma), and seed 9 had 0.42 uA. At that current the
+cascode's 1/gm is about 85 kohm (weak inversion, by calculation) against the
+folding node's own 27 kohm, so three quarters of the pair's signal current
+stayed in the folding node and the OTA's transconductance fell to about a
+quarter. The calibration step, 1.5 us before the sample, then came out short. The low-voltage cascode load went into triode on
+top of it (``mirror`` at 1.346 V, ``top1`` at 1.379 V, the same levels as in
+the spread run).
+
+The tail is now 81 uA against the same 52 uA sinks, so the branch carries
+11 uA and an error in either current comes back only four times larger. The
+tail and its diode have 0.11 V of matched poly degeneration, which is what the
+tail can spare at ss_cold. The load is a self-biased cascode mirror. A
+resistor between the mirror gates and the cascode gates carries the branch
+current, so the split of the mirror's Vsg between the two devices follows the
+branch current and there is no separate cascode bias to drift away from it.
+The top devices run in strong inversion (lvt 12/2), because their Vsg - Vdsat
+must cover both devices' Vdsat at ff_hot. The cascodes are lvt 40/0.5, wide
+for a low Vdsat and short for a small gate area, since the resistor isolates
+their gates and that pole must stay well above the reset loop's crossover at
+ss_cold. Over the same 24 seeds the branch now runs from 9.7 to 12.6 uA (6.9%
+sigma), and every OTA device keeps at least 50 mV of margin (table below).
+
+**Saturation margins.** The margins bench prints vds - vdsat of every OTA
+device, in the device's own polarity, a few microseconds into the threshold
+window with the channel in its usual drive. The table gives the smallest
+margin of each group in mV as before / after the change above and the gain
+stage's fold level below (schematic; margins bench, nominal at each corner and
+seed 9 of its 24 samples at tt). Every one of the 24 samples now keeps 53 mV
+or more, the least in the gain stage's folding sinks (seed 6).
+Note that seed 9 after the change is another draw for most devices, because
+the kit draws mismatch in netlist order and the netlist changed. The project
+rows ask for 50 mV at every corner and in every sample. That is about two
+thermal voltages past the model's vdsat, where the drain current no longer
+depends strongly on vds, and it leaves room for the small swing of the
+internal nodes.
+
+========================  =========  ===========  =========  ==========
+Group                     tt         ss_cold      ff_hot     seed 9, tt
+========================  =========  ===========  =========  ==========
+Integrator tail           498 / 401  236 / 132    738 / 651  483 / 402
+Integrator input pair     794 / 794  1017 / 1010  610 / 617  689 / 801
+Integrator folding sinks  108 / 103  87 / 88      121 / 110  216 / 98
+Integrator NMOS cascodes  478 / 406  379 / 156    500 / 496  390 / 442
+Integrator PMOS cascodes  287 / 306  481 / 379    42 / 108   -33 / 308
+Integrator top mirror     87 / 121   58 / 136     90 / 92    350 / 114
+Integrator bias devices   464 / 339  263 / 130    302 / 497  455 / 342
+Gain stage tail           503 / 500  240 / 238    744 / 741  499 / 503
+Gain stage input pair     883 / 812  1096 / 1019  703 / 637  869 / 808
+Gain stage folding sinks  9 / 82     -1 / 76      20 / 87    22 / 89
+Gain stage NMOS cascodes  323 / 243  148 / 63     497 / 423  303 / 233
+Gain stage PMOS cascodes  207 / 207  274 / 274    154 / 154  216 / 197
+Gain stage top mirror     310 / 304  252 / 245    361 / 355  299 / 309
+Gain stage bias devices   461 / 461  254 / 254    355 / 355  453 / 458
+Smallest                  9 / 82     -1 / 63      20 / 87    -33 / 89
+========================  =========  ===========  =========  ==========
+
+**Loop gain.** The integrator's low-frequency loop gain is 42.3 dB at tt,
+44.8 dB at ss_cold and 39.4 dB at ff_hot (stability bench), against 43.1 dB at
+tt before. The OTA's output resistance is set by the folding node, where the
+lvt pair (L = 0.5, gm/gds about 26) loads the NMOS cascode. A longer pair or a
+gain-boosted NMOS cascode would raise it, at a cost in input capacitance
+(noise) or in a settling doublet. Neither was tried.
+
+**Noise after the branch change.** The pair's 41 uA a side against 46 uA
+before raised the noise bench's figure at tt from 0.142 to 0.150 fC
+(0.148 fC at ss_cold, 0.169 fC at ff_hot).
 
 Gain stage
 ----------
@@ -63,6 +137,12 @@ transmission gate, which gives 84 degrees there.
 
 **Top mirror in triode at ss_cold.** Fixed with a wider mirror and a narrower
 cascode-bias diode.
+
+**Folding sinks at the edge of saturation.** The margins bench found the gain
+stage's degenerated sinks 9 mV into saturation at tt and 1 mV into triode at
+ss_cold, with their drains about 0.25 V above ground. 75 mV of poly under the
+cascode-bias diode lifts the folding nodes to about 0.32 V, so the sinks keep
+76 mV or more at every corner.
 
 Core
 ----
@@ -83,17 +163,24 @@ standard-Vt, about 4 pA in the same case.
 Channel
 -------
 
-**A low mismatch outlier, not yet understood.** In the spread run at tt,
-sample 9 (seed 9) has its threshold at 2.06 fC against 2.59 to 3.20 fC for
-the other 23. The comparator is not the cause, since the analog difference
-V(Cs) - V(C2) alone puts the crossing at 2.11 fC. In that sample the
-integrator's output moves 1.4 mV less in the threshold window than in data
-window 1 for the same charge: it recovers from S1's opening more slowly than
-leakage alone would give (0.9 mV from 1.5 to 3.0 us instead of about 3 mV),
-and the calibration step 1.5 us before the sample comes out about 15% short.
-That points to a slow settling tail in the integrator whose size depends on
-mismatch. The sigma row is met (0.236 fC over 24 samples), and the cause is
-still open.
+**A low mismatch outlier.** In the spread run at tt, sample 9 (seed 9) had
+its threshold at 2.06 fC against 2.59 to 3.20 fC for the other 23, with the
+analog difference V(Cs) - V(C2) alone putting the crossing at 2.11 fC. In
+that sample the integrator's output moved 1.4 mV less in the threshold window
+than in data window 1 for the same charge, and the calibration step 1.5 us
+before the sample came out about 15% short. The cause was a starved folded
+branch in the integrator (see Integrator). After the fix the spread run gives
+a sigma of 0.131 fC over the same 24 seeds, from 2.73 to 3.27 fC, and the
+charge gain runs from 14.91 to 15.00 mV/fC (schematic, ``signoff sim
+signoff/donqs.toml spread --corner tt``).
+
+**What the spread is made of.** Each sample's first trial gives its analog
+crossing, 3.0 fC less V(Cs) - V(C2) over the charge gain. Over the 24 samples
+the crossing has a sigma of 0.011 fC and the rest, between the crossing and
+the decided threshold, has 0.127 fC. The analog chain now agrees with the
+error budget's analog terms (0.012 fC), and nearly all of the spread is the
+comparator, whose offset in the channel is about twice the 1.11 mV that the
+core's block bench gave over 10 seeds. The budget prints both figures.
 
 Bias and drivers
 ----------------

@@ -44,30 +44,37 @@ on-chip sequencer.
 
 Every figure below is from the schematic with estimated wire loads (no layout
 is extracted yet). Each comes from a run of `signoff sim signoff/donqs.toml
-BENCH --corner CORNER` on 2026-12-21, on the sources of this commit, one bench
-at one corner. The limits are the specification's.
+BENCH --corner CORNER` on 2026-12-21, one bench at one corner. The limits are
+the specification's, except the OTA margin rows, which are the project's.
+After the integrator's branch change (see the design notes) the decide,
+threshold, leakage and startup benches were rerun at tt only, so their
+ss_cold and ff_hot figures, marked (p), are from the previous integrator.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
-| Mean threshold error at 1.5 fC | within 0.4 fC | -0.040 fC | -0.057 fC | -0.044 fC | threshold |
-| Mean threshold error at 3.0 fC | within 0.4 fC | -0.071 fC | -0.118 fC | -0.082 fC | threshold |
-| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.236 fC | (tt only) | (tt only) | spread |
-| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.142 fC | 0.141 fC | 0.159 fC | noise |
-| Threshold shift, 1 nA, event 0 to 3 us after release | at most 0.15 fC | 0.070 fC | 0.085 fC | 0.095 fC | leakage |
-| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.7 uW | 311.4 uW | 371.0 uW | decide |
-| Integrator phase margin, worst state | at least 60 deg | 74.9 deg | 62.7 deg | 76.3 deg | stability |
-| Gain stage phase margin, worst state | at least 60 deg | 86.1 deg | 80.6 deg | 86.4 deg | stability |
-| First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
+| Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 (p) | 3 (p) | decide |
+| Mean threshold error at 1.5 fC | within 0.4 fC | -0.037 fC | -0.057 fC (p) | -0.044 fC (p) | threshold |
+| Mean threshold error at 3.0 fC | within 0.4 fC | -0.067 fC | -0.118 fC (p) | -0.082 fC (p) | threshold |
+| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.131 fC | (tt only) | (tt only) | spread |
+| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.150 fC | 0.148 fC | 0.169 fC | noise |
+| Threshold shift, 1 nA, event 0 to 3 us after release | at most 0.15 fC | 0.065 fC | 0.085 fC (p) | 0.095 fC (p) | leakage |
+| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 335.7 uW | 311.4 uW (p) | 371.0 uW (p) | decide |
+| Integrator phase margin, worst state | at least 60 deg | 77.5 deg | 65.2 deg | 78.6 deg | stability |
+| Gain stage phase margin, worst state | at least 60 deg | 87.2 deg | 81.6 deg | 87.4 deg | stability |
+| First two data windows right after a cold start | 1 | 1 | 1 (p) | 1 (p) | startup |
+| Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 82 mV | 63 mV | 87 mV | margins |
+| The same, every one of 24 fixed seeds (project row) | at least 50 mV | 53 mV | (tt only) | (tt only) | margins |
 
 The noise estimate does not include the shot noise of the sensor's 1 nA
 leakage, 0.038 fC over both windows, which belongs to the sensor. The noise
-stretch row is missed at ff_hot (0.159 fC). Power is judged at tt only; the
-ff_hot figure is given for information.
+stretch row is missed at ff_hot (0.169 fC). Power is judged at tt only; the
+ff_hot figure is given for information. The integrator's low-frequency loop
+gain is 42.3 dB at tt, 44.8 dB at ss_cold and 39.4 dB at ff_hot (stability
+bench), about what it was before the branch change.
 
-The spread of the 24 samples runs from 2.06 to 3.20 fC. The lowest sample
-(seed 9) is an outlier whose analog crossing alone is 0.9 fC low (see the
-design notes).
+The spread of the 24 samples runs from 2.73 to 3.27 fC. Their analog
+crossings alone have a sigma of 0.011 fC, so nearly all of the spread is the
+comparator's (see the design notes and the error budget).
 
 A 20 fC event in the last data window moved the next master period's
 threshold by 0.0004 fC (`make history`, which runs `signoff sim
@@ -83,8 +90,9 @@ corner, single-threaded ngspice, on this machine.
 | Bench | What it runs | CPU at tt | CPU at ss_cold |
 |---|---|---|---|
 | decide | one master period, six data windows | 3.5 min | 1.9 min |
-| threshold | about nine short master periods and one full one | 9.5 to 13.5 min | 8.1 min |
-| spread | the 3.0 fC search for each of 24 mismatch samples | 150 min in all (24 samples) | not run |
+| threshold | about nine short master periods and one full one | 9.5 to 13.7 min | 8.1 min |
+| spread | the 3.0 fC search for each of 24 mismatch samples | 137 min in all (24 samples) | not run |
+| margins | the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device | 0.4 min (10.6 min with its 24 samples) | about 0.4 min |
 | leakage | one master period | 3.4 min | 1.9 min |
 | noise | two .noise runs and one AC point | 6 s | 4 s |
 | stability | loop gain of each amplifier in both states | 5 s | 4 s |
@@ -108,12 +116,19 @@ channel figures at tt named in budget/error_budget.py, on the schematic; the
 rest is computed from the sizes.
 
 ```
-Threshold sigma under mismatch (tt)               fC
-comparator offset (preamp and StrongARM)       0.069
-injection mismatch of the C2 and Cs switches   0.005
-Ccal mismatch                                  0.004
-integrator and gain-stage offsets (cancel)     0.000
-total, root sum of squares (limit 0.45)        0.070
+Threshold sigma under mismatch (tt)                fC
+comparator offset (preamp and StrongARM)        0.069
+injection mismatch of the C2 and Cs switches    0.005
+Ccal mismatch                                   0.004
+integrator and gain-stage offsets (cancel)      0.000
+integrator settling, tail and branch currents   0.010
+search resolution (uniform over the bracket)    0.014
+total, root sum of squares (limit 0.45)         0.072
+
+spread bench (tt, 24 seeds): 0.131 fC in all
+  analog crossing alone 0.011 fC, against 0.012 fC from the analog terms above
+  comparator's part 0.127 fC, against 0.069 fC from its block bench
+  not covered by the budget: 0.110 fC
 
 Mean threshold error (worst corner)                    fC
 settling of an event against the calibration step   0.115
@@ -125,19 +140,21 @@ S1 injection left at the first release              0.009
 total, linear (limit 0.4)                           0.130
 
 Noise (tt, 10 pF)                                      fC rms
-integrator and gain stage through the quad difference   0.123
+integrator and gain stage through the quad difference   0.132
 gain stage reset sample                                 0.070
 kT/C on C2 and Cs                                       0.006
-total, root sum of squares (limit 0.25)                 0.142
+total, root sum of squares (limit 0.25)                 0.150
 shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.038 fC
 
 charge gain at the comparator: 16.0 mV/fC
 ```
 
-The measured sigma (0.236 fC, spread bench) is larger than the budget's
-0.070 fC, which counts only the comparator and the capacitors. Without the
-outlier at seed 9 the other 23 samples give 0.154 fC, so the budget misses a
-mismatch-dependent term in the analog chain, which is still open.
+The analog crossings of the spread run scatter by 0.011 fC, which the
+budget's analog terms cover (0.012 fC, of which 0.010 fC is the integrator's
+settling as its tail and branch currents move under mismatch). The part
+between the crossing and the decision is 0.127 fC, about twice the
+comparator offset that the core's block bench gave over 10 seeds, and that
+difference (0.110 fC) is what the budget leaves out.
 
 ## Using it
 
@@ -162,8 +179,10 @@ The project needs, on the machine:
 with an empty HOME on this 8-core machine it took about 33 minutes on
 2026-12-21, of which the specification check took 1775 s, and ended
 `SIGNOFF OPEN` with every open item on the pending list. The 24 mismatch
-samples of the spread bench are the largest part, at about 150 CPU minutes.
-That is over the 30 minutes the project aims at.
+samples of the spread bench are the largest part, at about 140 CPU minutes.
+That is over the 30 minutes the project aims at. That CI run predates the
+margins bench, whose three corners and 24 samples add about 12 CPU minutes
+(a clean-clone CI run was not repeated).
 
 ## Sequence
 
