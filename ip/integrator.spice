@@ -69,7 +69,7 @@ xrtop2 vdd rtop2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 
 * Feedback, reset switch and load
 xcf in vint sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* S1 is 1.9 kohm at ss_cold (gate 1.7 V, source 0.85 V), so the reset loop keeps 62 degrees
+* S1 is 1.9 kohm at ss_cold (gate 1.7 V, source 0.85 V), so the reset loop keeps 65 degrees
 * The half-width dummy on mr_b takes back most of the channel charge S1 dumps on in
 xs1 vint mr in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 xs1dummy in mr_b in vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
