@@ -131,3 +131,17 @@ def test_source_changes_leave_out_the_records(porcelain):
     assert records.source_changes(porcelain) == ["bench/top.sp"]
     assert records.source_changes(" M records/range.txt\n") == []
     assert records.source_changes(" M records/records.toml\n") == ["records/records.toml"]
+
+
+def test_netlists_name_the_drawn_block_and_the_schematics():
+    text = (ROOT / "signoff" / "donqs.toml").read_text()
+    line = records.netlists(text)
+    assert line.startswith("netlists: core extracted from its layout (capacitance only)")
+    assert "integrator, gain8, bias, drivers from the schematic" in line
+    assert records.netlists(case("records_config_schematic.toml")) == "netlists: integrator, core from the schematic"
+
+
+@pytest.mark.parametrize("text", ["", "[library]\ncells = []\n", "[library\ncells = ['core']\n"])
+def test_netlists_of_a_missing_or_garbled_configuration_fail(text):
+    with pytest.raises(Exception):
+        records.netlists(text)

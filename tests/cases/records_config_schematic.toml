@@ -1,0 +1,3 @@
+[library]
+cells = ["integrator", "core"]
+schematic = "ip/{cell}.spice"
