@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the specification and the locked rows. A second reading
-of the plan added cases A1 to A4. Each row gives the failing case, its
+of the plan added cases A1 to A4. Cases B1 to B6 come from running the first
+landed channel, and each was run again on that channel before it was mended.
+Each row gives the failing case, its
 severity, what the design does about it, and the bench or run that exercises
 the case. "Open" means the covering run does not exist yet and the item is on
 the pending list.
@@ -97,7 +99,8 @@ the pending list.
      - The integrator's range left out leakage and calibration charge.
      - Minor
      - Plus or minus 200 fC covers events, leakage and calibration together.
-     - Linearity make target (open, on the pending list).
+     - ``make range`` (records/range.txt): the integrator alone over plus
+       and minus 200 fC at ss_cold and ff_hot.
    * - 13
      - The CI time estimate counted only the main runs.
      - Minor
@@ -139,3 +142,58 @@ the pending list.
      - decide.power_uw adds the budgeted 20 uW of the sequencer to the
        measured channel power until the flow reports its own figure.
      - decide bench.
+   * - B1
+     - Mismatch outlier: seed 9 of the spread run at tt had its threshold at
+       2.06 fC against 2.59 to 3.20 fC for the other 23 samples. Each
+       integrator folding branch carried 6 uA, the difference of a 52 uA
+       sink and a 46 uA half of a tail copied from a bare diode, so a few
+       percent of mismatch took it to 0.42 uA (seed 9), the OTA's
+       transconductance fell to a quarter and the PMOS cascode went into
+       triode (``mirror`` 1.346 V, ``top1`` 1.379 V, reproduced by the
+       margins bench before the change).
+     - Serious
+     - The tail is 81 uA against the same 52 uA sinks (11 uA a branch), the
+       tail and its diode are degenerated, and the load is a self-biased
+       cascode mirror. The gain stage's folding nodes are lifted 75 mV. The
+       error budget gains the integrator's settling term and prints the part
+       of the measured sigma it does not explain.
+     - margins bench, project rows ota_margin (every corner) and
+       ota_margin_mismatch (24 seeds at tt); spread bench; ``make mismatch``
+       (records/mismatch.txt, 24 seeds at ss_cold and ff_hot, 72 at tt).
+   * - B2
+     - The decide bench programmed 0.12 V at every corner. Ccal is 29.47 fF
+       at ss_cold and 21.13 fF at ff_hot (lone copy), so it judged 0, 1.5 and
+       4.5 fC against 3.54 and 2.54 fC there.
+     - Medium
+     - Every deck that means the 3.0 fC setting (decide, leakage, startup,
+       history) reads Ccal at the corner from a lone copy of the
+       integrator's xccal and sets the step from it.
+     - decide bench at every corner (it prints ccal_ff and cal_step_v).
+   * - B3
+     - The benches programmed the threshold by stepping vcalh, which the
+       datasheet says must stay fixed.
+     - Minor
+     - bench/stimulus.spice holds vcalh at 1.25 V and takes the step off
+       vcall. At tt no figure that a row reads moved (decide and leakage run
+       before and after).
+     - every channel bench.
+   * - B4
+     - The run costs in the README did not reproduce.
+     - Minor
+     - Measured again, with the date, commit and load (README, Using it).
+     - CI time in the README.
+   * - B5
+     - The integrator's phase margin was 62.7 degrees at ss_cold, 2.7
+       degrees over the row, with the crossings and the drawn core still to
+       come.
+     - Minor
+     - The branch change above raised it. The project target is 65 degrees
+       at the three corners and at every crossing.
+     - stability bench at every corner; ``make crossings``
+       (records/crossings.txt).
+   * - B6
+     - No bench exercised the top of the range, the 20 fC setting.
+     - Minor
+     - The top bench programs the 0.8 V step and judges inputs of 0.95 and
+       1.05 of the corner's threshold, a project row.
+     - top bench, project row decide_20fc at every corner.

@@ -119,9 +119,15 @@ def test_sample_folder_matches_signoffs_naming():
     assert records.sample_folder("tt", 25) == "tt_sample_25"
 
 
+def test_sample_seeds_follow_signoffs_draws():
+    assert records.sample_seeds(3) == [1, 2, 3]
+    assert records.sample_seeds(2, 25) == [250001, 250002]
+
+
 def test_corner_count_argument():
-    assert records.corner_count("tt:72") == ("tt", 72)
-    for word in ("tt", "tt:1", ":24", "tt:x"):
+    assert records.corner_count("tt:72") == ("tt", 72, 0)
+    assert records.corner_count("tt:24:2") == ("tt", 24, 2)
+    for word in ("tt", "tt:1", ":24", "tt:x", "tt:24:x", "tt:24:1:2"):
         with pytest.raises(Exception):
             records.corner_count(word)
 

@@ -25,7 +25,7 @@ SIGNOFF = "signoff"
 
 CROSSING_CORNERS = ["ss_cold_hv", "ss_hot_lv", "ff_cold_hv", "ff_hot_lv", "ss_cold_rc_low", "ff_hot_rc_high"]
 CROSSING_BENCHES = ["stability", "noise", "amps_tran", "bias_dc", "core_tran", "drivers_tran", "decide"]
-MISMATCH_RUNS = [("ss_cold", 24), ("ff_hot", 24), ("tt", 72)]
+MISMATCH_RUNS = [("ss_cold", 24, 0), ("ff_hot", 24, 0), ("tt", 72, 0)]
 ROW_SAMPLES = 24
 RANGE_CORNERS = ["ss_cold", "ff_hot"]
 
@@ -131,6 +131,12 @@ def sample_folder(corner, seed):
     return f"{corner}_sample_{seed}"
 
 
+def sample_seeds(count, draw=0):
+    """The seeds of signoff sim --samples COUNT [--seed DRAW]: 1 to COUNT, or DRAW x 10000 + 1 on."""
+    first = draw * 10000 + 1 if draw else 1
+    return list(range(first, first + count))
+
+
 def read_threshold(text):
     """The one threshold_fc a spread run printed."""
     values = [float(match[1]) for match in map(THRESHOLD_LINE.match, text.splitlines()) if match]
@@ -216,10 +222,12 @@ def git(*words):
     return done.stdout
 
 
-def simulate(config, bench, corner, out, samples=None, cores=1):
+def simulate(config, bench, corner, out, samples=None, cores=1, draw=0):
     command = [SIGNOFF, "sim", config, bench, "--corner", corner, "--out", str(out), "-j", str(cores)]
     if samples:
         command += ["--samples", str(samples)]
+    if draw:
+        command += ["--seed", str(draw)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
     (Path(out).parent / f"{Path(out).name}.out").write_text(done.stdout + done.stderr)
     return done.stdout + done.stderr, done.returncode
@@ -269,39 +277,43 @@ def crossings(args):
 
 
 def mismatch(args):
-    lines = header("mismatch", "tools/records.py mismatch", MAIN_CONFIG)
-    lines.append("The threshold is the 3.0 fC search of the spread bench, one sample a seed.")
-    lines.append("")
     failed = 0
-    for corner, count in args.runs:
-        out = RUNS / "mismatch" / corner
-        text, code = simulate(MAIN_CONFIG, "spread", corner, out, samples=count, cores=args.cores)
+    for corner, count, draw in args.runs:
+        name = f"{corner}_draw{draw}" if draw else corner
+        lines = header("mismatch", f"tools/records.py mismatch --runs {corner}:{count}" + (f":{draw}" if draw else ""),
+                       MAIN_CONFIG)
+        lines.append("The threshold is the 3.0 fC search of the spread bench, one sample a seed.")
+        lines.append("")
+        out = RUNS / "mismatch" / name
+        text, code = simulate(MAIN_CONFIG, "spread", corner, out, samples=count, cores=args.cores, draw=draw)
+        seeds = sample_seeds(count, draw)
         samples, failures = {}, []
-        for seed in range(1, count + 1):
+        for seed in seeds:
             log = out / "spec" / "spread" / sample_folder(corner, seed) / "command.log"
             try:
                 samples[seed] = read_threshold(log.read_text())
             except (RecordError, OSError) as error:
                 failures.append(f"seed {seed}: {error}")
-        lines.append(f"== {corner}, seeds 1 to {count}, signoff sim exit {code}")
-        lines += [f"seed {seed:3d}  {value:.4f} fC" for seed, value in sorted(samples.items())]
+        lines.append(f"== {corner}, seeds {seeds[0]} to {seeds[-1]}, signoff sim exit {code}")
+        lines += [f"seed {seed:6d}  {value:.4f} fC" for seed, value in sorted(samples.items())]
         lines += [f"RUN FAILED  {failure}" for failure in failures]
-        failed += len(failures) + (code not in (0, 1))
+        run_failed = len(failures) + (code not in (0, 1))
         try:
             lines += spread_lines(f"{corner}, all", samples)
-            if count > ROW_SAMPLES:
+            if not draw and count > ROW_SAMPLES:
                 lines += spread_lines(f"{corner}, seeds 1 to {ROW_SAMPLES} (the row's samples)",
                                       {seed: value for seed, value in samples.items() if seed <= ROW_SAMPLES})
                 lines += spread_lines(f"{corner}, seeds {ROW_SAMPLES + 1} to {count} (the tail)",
                                       {seed: value for seed, value in samples.items() if seed > ROW_SAMPLES})
         except RecordError as error:
             lines.append(f"RUN FAILED  statistics: {error}")
-            failed += 1
+            run_failed += 1
         if failures:
             lines.append(f"  {len(failures)} of {count} samples gave no threshold; the statistics above leave them out")
         lines.append("")
-    lines.append(f"{failed} failures" if failed else "no failures")
-    write(ROOT / "records" / "mismatch.txt", lines)
+        lines.append(f"{run_failed} failures" if run_failed else "no failures")
+        write(ROOT / "records" / f"mismatch_{name}.txt", lines)
+        failed += run_failed
     return 1 if failed else 0
 
 
@@ -355,7 +367,7 @@ def main(argv):
     crossing.add_argument("--benches", nargs="+", default=CROSSING_BENCHES, choices=CROSSING_BENCHES)
     spread_parser = targets.add_parser("mismatch")
     spread_parser.add_argument("--runs", nargs="+", type=corner_count, default=MISMATCH_RUNS,
-                               help="CORNER:SAMPLES, for example tt:72")
+                               help="CORNER:SAMPLES[:DRAW], for example tt:72, or tt:24:1 for seeds 10001 to 10024")
     ranged = targets.add_parser("range")
     ranged.add_argument("--corners", nargs="+", default=RANGE_CORNERS)
     args = parser.parse_args(argv[1:])
@@ -367,10 +379,10 @@ def main(argv):
 
 
 def corner_count(word):
-    corner, _, count = word.partition(":")
-    if not corner or not count.isdigit() or int(count) < 2:
-        raise argparse.ArgumentTypeError(f"'{word}' is not CORNER:SAMPLES with 2 or more samples")
-    return corner, int(count)
+    words = word.split(":")
+    if len(words) not in (2, 3) or not words[0] or not all(part.isdigit() for part in words[1:]) or int(words[1]) < 2:
+        raise argparse.ArgumentTypeError(f"'{word}' is not CORNER:SAMPLES[:DRAW] with 2 or more samples")
+    return words[0], int(words[1]), int(words[2]) if len(words) == 3 else 0
 
 
 if __name__ == "__main__":

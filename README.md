@@ -220,7 +220,7 @@ The project needs, on the machine:
 | `make history` | two master periods with a 20 fC event ahead of the next threshold window |
 | `make budget` | prints the error budget |
 | `make crossings` | each block's shortest bench and the decide bench at the crossings of the ranges, into records/crossings.txt |
-| `make mismatch` | the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), into records/mismatch.txt |
+| `make mismatch` | the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), one record a run, into records/mismatch_CORNER.txt |
 | `make range` | the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone
