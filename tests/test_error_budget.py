@@ -89,3 +89,12 @@ def test_analog_sigma_takes_only_the_analog_terms():
     assert budget.analog_sigma(terms) == pytest.approx(0.05)
     with pytest.raises(KeyError):
         budget.analog_sigma({"comparator offset (preamp and StrongARM)": 1.0})
+
+
+def test_ccal_area_follows_the_integrator():
+    sys.path.insert(0, str(ROOT / "bench"))
+    import ccal
+
+    ((_, parameters),) = ccal.ccal_instances((ROOT / "ip" / "integrator.spice").read_text())
+    sizes = dict(word.lower().split("=") for word in parameters.split())
+    assert budget.CCAL_AREA_UM2 == pytest.approx(float(sizes["w"]) * float(sizes["l"]), rel=1e-9)

@@ -265,11 +265,14 @@ already the worst ends for that process (ss at 1.7 V and -40 C for headroom
 and speed, ff at 1.9 V and 85 C for leakage and power).
 
 `make mismatch` runs the spread bench with `signoff sim --samples N`, whose
-samples are seeds 1 to N (`--seed S` would draw seeds from S x 10000 + 1
-instead, and `-j` defaults to every core, so the script always passes it). It
-lists each sample's threshold, the mean, sigma, minimum and maximum, and names
-any sample more than 3 sigma from the mean. At tt it also gives seeds 1 to 24,
-the row's samples, and 25 to 72 apart.
+samples are seeds 1 to N, and writes one record a run,
+records/mismatch_CORNER.txt. `--runs CORNER:N:DRAW` passes `--seed DRAW`, whose
+samples are seeds DRAW x 10000 + 1 on, another draw that shares no seed with
+the row's. The script always passes `-j`, because signoff uses every core
+without it. Each record lists every sample's threshold, the mean, sigma,
+minimum and maximum, and names any sample more than 3 sigma from the mean. A
+run of 72 at tt also gives seeds 1 to 24, the row's samples, and 25 to 72
+apart.
 
 `make range` runs bench/range.sp, the integrator alone with its bias, the gain
 stage held in reset as its load, the core and the phase drivers. Each of 25
@@ -279,12 +282,24 @@ record gives vint against charge, the gain within 10 fC of zero and the worst
 deviation from the least-squares line. The model can take its gain curve from
 it.
 
-The committed records are smoke runs of one case each, on the schematic, and
-the full runs are still to be made. records/crossings.txt holds the stability
-bench at ss_cold_rc_low (both margins met, 62.9 and 80.1 deg).
-records/mismatch.txt holds two samples at ss_cold. records/range.txt holds
-ss_cold, where the integrator gives -1.761 mV/fC near zero and stays within
-0.125 mV (0.071 fC) of a straight line from -200 to +200 fC.
+The records in records/ were made on 2026-12-22 with the drawn core
+extracted (capacitance only) and the other blocks as schematics.
+
+`make crossings` (records/crossings.txt) found no failure. At all six
+crossings the decide bench got 3 of 3, noise stayed at or below 0.173 fC
+(ss_hot_lv) against the 0.25 fC row, and the integrator's phase margin stayed
+at or above 65.5 degrees (ss_cold_rc_low), so the 65 degree project target
+holds there too. The gain stage's margin was at least 80.9 degrees. Power,
+whose row applies at tt only, reached 363.7 uW at ff_cold_hv and 361.8 uW at
+ff_hot_rc_high. The noise stretch row is missed at ss_hot_lv (0.173 fC),
+ff_hot_lv (0.170 fC) and ff_hot_rc_high (0.158 fC). The crossing runs started
+on commit 120800c and were written on 15ad5d4, which differ only in the
+record script, its tests and the docs.
+
+`make range` (records/range.txt) gives -1.762 mV/fC at vint near zero at
+ss_cold and -2.247 mV/fC at ff_hot. Over plus and minus 200 fC the integrator
+stays within 0.172 mV (0.098 fC) of a straight line at ss_cold and within
+1.29 mV (0.575 fC, 0.29% of full scale, at -200 fC) at ff_hot.
 
 ## Sequence
 
