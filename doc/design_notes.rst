@@ -182,16 +182,22 @@ than in data window 1 for the same charge, and the calibration step 1.5 us
 before the sample came out about 15% short. The cause was a starved folded
 branch in the integrator (see Integrator). After the fix the spread run gives
 a sigma of 0.131 fC over the same 24 seeds, from 2.73 to 3.27 fC, and the
-charge gain runs from 14.91 to 15.00 mV/fC (schematic, ``signoff sim
-signoff/donqs.toml spread --corner tt``).
+charge gain runs from 14.91 to 15.00 mV/fC (schematic core with its
+estimated wire loads, ``signoff sim signoff/donqs.toml spread --corner tt``).
+With the drawn core extracted and the step programmed on vcall, the CI run of
+commit 15ad5d4 gives 0.103 fC, from 2.73 to 3.14 fC. Note that a seed is a
+different draw once the netlist changes, so the two runs do not compare
+sample by sample.
 
 **What the spread is made of.** Each sample's first trial gives its analog
 crossing, 3.0 fC less V(Cs) - V(C2) over the charge gain. Over the 24 samples
 the crossing has a sigma of 0.011 fC and the rest, between the crossing and
-the decided threshold, has 0.127 fC. The analog chain now agrees with the
-error budget's analog terms (0.012 fC), and nearly all of the spread is the
-comparator, whose offset in the channel is about twice the 1.11 mV that the
-core's block bench gave over 10 seeds. The budget prints both figures.
+the decided threshold, has 0.127 fC (0.014 and 0.102 fC in the CI run with the
+drawn core). The analog chain agrees with the error budget's analog terms
+(0.012 fC), and nearly all of the spread is the comparator, whose offset in
+the channel (1.5 mV in the CI run) is larger than the 1.11 mV that the core's
+block bench gave over 10 seeds. The budget prints both figures. The cause of
+the difference is not found yet.
 
 Bias and drivers
 ----------------

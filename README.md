@@ -42,45 +42,62 @@ on-chip sequencer.
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads (no layout
-is extracted yet). Each comes from a run of `signoff sim signoff/donqs.toml
-BENCH --corner CORNER` on 2026-12-21, one bench at one corner. The limits are
-the specification's, except the OTA margin rows, which are the project's.
-After the integrator's branch change (see the design notes) the decide,
-threshold, leakage and startup benches were rerun at tt only, so their
-ss_cold and ff_hot figures, marked (p), are from the previous integrator.
+Every figure below comes from the CI run of `.ci/run` on a clean clone of
+commit 15ad5d4 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
+each bench at each corner. The core (C2, Cs, Cd, their switches and the
+comparator) is its drawn layout, extracted with capacitance only. The
+integrator, gain stage, bias and phase drivers are schematics, with the
+channel's estimated wire loads on vint, vamp, vmid and vpre. The limits are
+the specification's, except the rows marked as the project's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 (p) | 3 (p) | decide |
-| Mean threshold error at 1.5 fC | within 0.4 fC | -0.037 fC | -0.057 fC (p) | -0.044 fC (p) | threshold |
-| Mean threshold error at 3.0 fC | within 0.4 fC | -0.067 fC | -0.118 fC (p) | -0.082 fC (p) | threshold |
-| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.131 fC | (tt only) | (tt only) | spread |
-| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.150 fC | 0.148 fC | 0.169 fC | noise |
-| Threshold shift, 1 nA, event 0 to 3 us after release | at most 0.15 fC | 0.065 fC | 0.085 fC (p) | 0.095 fC (p) | leakage |
-| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 335.7 uW | 311.4 uW (p) | 371.0 uW (p) | decide |
-| Integrator phase margin, worst state | at least 60 deg | 77.5 deg | 65.2 deg | 78.6 deg | stability |
-| Gain stage phase margin, worst state | at least 60 deg | 87.2 deg | 81.6 deg | 87.4 deg | stability |
-| First two data windows right after a cold start | 1 | 1 | 1 (p) | 1 (p) | startup |
-| Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 82 mV | 63 mV | 87 mV | margins |
-| The same, every one of 24 fixed seeds (project row) | at least 50 mV | 53 mV | (tt only) | (tt only) | margins |
+| Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
+| Mean threshold error at 1.5 fC | within 0.4 fC | -0.025 fC | +0.026 fC | -0.025 fC | threshold |
+| Mean threshold error at 3.0 fC | within 0.4 fC | -0.045 fC | -0.060 fC | -0.066 fC | threshold |
+| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.103 fC | (tt only) | (tt only) | spread |
+| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.148 fC | 0.148 fC | 0.167 fC | noise |
+| Threshold shift, 1 nA, event 0 to 3 us after release | at most 0.15 fC | 0.072 fC | 0.098 fC | 0.096 fC | leakage |
+| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 335.7 uW | 308.1 uW | 366.5 uW | decide |
+| Integrator phase margin, worst state | at least 60 deg (project: 65) | 77.5 deg | 65.2 deg | 78.6 deg | stability |
+| Gain stage phase margin, worst state | at least 60 deg (project: 65) | 87.2 deg | 81.6 deg | 87.4 deg | stability |
+| First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
+| 0.95 and 1.05 of the threshold at the 20 fC setting decided right (project row) | 2 of 2 | 2 | 2 | 2 | top |
+| Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 81.9 mV | 62.7 mV | 87.3 mV | margins |
+| The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 51.6 mV | (tt only) | (tt only) | margins |
 
-The noise estimate does not include the shot noise of the sensor's 1 nA
-leakage, 0.038 fC over both windows, which belongs to the sensor. The noise
-stretch row is missed at ff_hot (0.169 fC). Power is judged at tt only; the
-ff_hot figure is given for information. The integrator's low-frequency loop
-gain is 42.3 dB at tt, 44.8 dB at ss_cold and 39.4 dB at ff_hot (stability
-bench), about what it was before the branch change.
+The decide bench sets its step from Ccal at the corner (25.06, 29.47 and
+21.13 fF), so each corner judges a 3.0 fC threshold. The threshold at the
+20 fC setting is 20.05, 23.57 and 16.90 fC at the three corners, because the
+top bench keeps the 0.8 V step and Ccal follows the capacitor corner. Power is
+judged at tt only, and the ff_hot figure is given for information. The noise
+estimate does not include the shot noise of the sensor's 1 nA leakage,
+0.038 fC over both windows, which belongs to the sensor. The noise stretch row
+is missed at ff_hot (0.167 fC). The integrator's low-frequency loop gain is
+42.3 dB at tt, 44.8 dB at ss_cold and 39.4 dB at ff_hot (stability bench).
 
-The spread of the 24 samples runs from 2.73 to 3.27 fC. Their analog
-crossings alone have a sigma of 0.011 fC, so nearly all of the spread is the
-comparator's (see the design notes and the error budget).
+The 24 spread samples run from 2.73 to 3.14 fC around a mean of 2.97 fC, and
+their charge gain from 14.79 to 14.87 mV/fC. Nearly all of the spread is the
+comparator's (see the error budget).
 
-A 20 fC event in the last data window moved the next master period's
-threshold by 0.0004 fC (`make history`, which runs `signoff sim
-signoff/donqs.toml history --corner tt`, schematic). The model, the logic's
-own benches, the flow and the circuit and logic faults are not built yet, and
-signoff/pending lists them.
+A 20 fC event in the last data window moved the next master period's threshold
+by 0.0004 fC (`make history`, which runs `signoff sim signoff/donqs.toml
+history --corner tt`). That run was made on the schematic core with its
+estimated wire loads, before the integrator's branch change, and was not
+repeated. The model, the logic's own benches, the flow and the model and logic
+faults are not built yet, and signoff/pending lists them.
+
+### Planted faults
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the
+project. Both were caught in the CI run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| s1_width_slip.patch | S1 drawn at w = 2.4 um instead of 24 um | pm_integrator: 55.5 deg at tt and 35.4 deg at ss_cold in a run of the stability bench on the patched copy (68.4 deg at ff_hot) |
+| sthr_beside_c2.patch | sthr carried on a met4 riser beside C2's line, with no mirror beside Cs | core_decide on the extracted core: 2 of 4 at every corner |
+
+The model's and the logic's faults are not built yet.
 
 ### Drawn core
 
@@ -124,11 +141,14 @@ takes about 10 s at a corner.
 ### Benches
 
 CPU time is the user time of one `signoff sim` run of the bench at that
-corner, single-threaded ngspice, on this machine.
+corner, single-threaded ngspice, on this machine. Except for the first decide
+line, these runs were made on 2026-12-21 and 2026-12-22 with other simulations
+sharing the cores, and two runs of the same bench at tt differed by 40%, so
+they are only a guide.
 
 | Bench | What it runs | CPU at tt | CPU at ss_cold |
 |---|---|---|---|
-| decide | one master period, six data windows | 3.5 min | 1.9 min |
+| decide | one master period, six data windows | 2.5 min (alone), 3.6 min | 1.9 min |
 | threshold | about nine short master periods and one full one | 9.5 to 13.7 min | 8.1 min |
 | spread | the 3.0 fC search for each of 24 mismatch samples | 137 min in all (24 samples) | not run |
 | margins | the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device | 0.4 min (10.6 min with its 24 samples) | about 0.4 min |
@@ -140,21 +160,26 @@ corner, single-threaded ngspice, on this machine.
 | top | the threshold window and two data windows at the 20 fC setting | 1.5 min | 1.1 min |
 | range | the integrator alone, 25 charge steps of up to 200 fC (records/records.toml) | not run | 1.3 min |
 
-The whole channel runs at about 4.5 s of CPU per simulated microsecond at tt,
-about twice the 2 s the plan assumed, because the threshold search runs the
-full channel with the sequencer in the loop. Most runs were made with other
-simulations sharing the cores, and two runs of the same bench at tt differed
-by 40% in CPU time, so the figures are only a guide. The threshold
-bench is the longest single run and is over the 5 minutes the plan aimed for,
-so its search starts from the analog crossing of the first two trials and
-needs only two or three more to bracket the comparator's own offset.
+One run was made with nothing else on the machine: the decide bench at tt on
+commit c479d1e (the channel before the changes recorded in the design notes of
+2026-12-22), which took 148 s of CPU and 2 min 29 s of wall time in
+`signoff sim` on 2026-12-21. That is 3.1 s of CPU per simulated microsecond,
+including the model loading, against the 2 s that the plan assumed. A plain
+ngspice run of the same deck had been reported at 73 s of CPU, with other runs
+sharing the cores. That run was not repeated, and the difference was not
+investigated. The
+threshold bench is the longest single run, 10 to 14 minutes of CPU, over the
+5 minutes the plan aimed for, so its search starts from the analog crossing
+of the first two trials and needs only two or three more to bracket the
+comparator's own offset.
 
 ## Error budget
 
 `make budget` prints the budget that splits the threshold error at the 3.0 fC
 setting. Its comparator, droop, settling and noise inputs are the block and
-channel figures at tt named in budget/error_budget.py, on the schematic; the
-rest is computed from the sizes.
+channel figures at tt named in budget/error_budget.py, on the schematic, and
+its spread figures are the CI run's, with the drawn core extracted. The rest is
+computed from the sizes.
 
 ```
 Threshold sigma under mismatch (tt)                fC
@@ -166,10 +191,10 @@ integrator settling, tail and branch currents   0.010
 search resolution (uniform over the bracket)    0.014
 total, root sum of squares (limit 0.45)         0.072
 
-spread bench (tt, 24 seeds): 0.131 fC in all
-  analog crossing alone 0.011 fC, against 0.012 fC from the analog terms above
-  comparator's part 0.127 fC, against 0.069 fC from its block bench
-  not covered by the budget: 0.110 fC
+spread bench (tt, 24 seeds): 0.103 fC in all
+  analog crossing alone 0.014 fC, against 0.012 fC from the analog terms above
+  comparator's part 0.102 fC, against 0.069 fC from its block bench
+  not covered by the budget: 0.074 fC
 
 Mean threshold error (worst corner)                    fC
 settling of an event against the calibration step   0.115
@@ -190,12 +215,14 @@ shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.038 
 charge gain at the comparator: 16.0 mV/fC
 ```
 
-The analog crossings of the spread run scatter by 0.011 fC, which the
-budget's analog terms cover (0.012 fC, of which 0.010 fC is the integrator's
-settling as its tail and branch currents move under mismatch). The part
-between the crossing and the decision is 0.127 fC, about twice the
-comparator offset that the core's block bench gave over 10 seeds, and that
-difference (0.110 fC) is what the budget leaves out.
+The analog crossings of the spread run (3.0 fC less the first trial's
+V(Cs) - V(C2) over the charge gain) scatter by 0.014 fC, which the budget's
+analog terms cover (0.012 fC, most of it the integrator's settling as its tail
+and branch currents move under mismatch). The part between the crossing and
+the decision is 0.102 fC, 1.5 mV at the comparator, against the 1.11 mV sigma
+that 10 seeds of the core's block bench gave. That difference, 0.074 fC, is
+what the budget leaves out. A larger run of the comparator alone under
+mismatch was not made.
 
 ## Using it
 
@@ -223,14 +250,21 @@ The project needs, on the machine:
 | `make mismatch` | the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), one record a run, into records/mismatch_CORNER.txt |
 | `make range` | the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt |
 
-`.ci/run` installs what is missing and calls `make test`. On a clean clone
-with an empty HOME on this 8-core machine it took about 33 minutes on
-2026-12-21, of which the specification check took 1775 s, and ended
-`SIGNOFF OPEN` with every open item on the pending list. The 24 mismatch
-samples of the spread bench are the largest part, at about 140 CPU minutes.
-That is over the 30 minutes the project aims at. That CI run predates the
-margins bench, whose three corners and 24 samples add about 12 CPU minutes
-(a clean-clone CI run was not repeated).
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of
+commit 15ad5d4 with an empty HOME on this 8-core machine, on 2026-12-22, it
+ended `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the channel, with 14
+of its 20 rows met and the other 6 (the model, the logic's bench and reset
+test, and the flow) on the pending list, and exited 0. It used 277 minutes of
+CPU. Its wall time, 52 minutes, does not stand for a run alone, because the
+mismatch records shared the machine for its last 35 minutes. Divided over
+eight cores the CPU time comes to about 35 minutes, over the 30 minutes the
+project aims at, and the 24 spread samples at tt and the three threshold runs
+are the largest part of it.
+
+Note that the spread and threshold commands have a 20 minute limit each.
+An earlier CI run that shared the cores with 10 record runs from its start
+lost the threshold bench at all three corners and eight spread samples to
+that limit, so records and CI must not run together.
 
 ## Records
 
