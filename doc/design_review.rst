@@ -158,8 +158,9 @@ the pending list.
        error budget gains the integrator's settling term and prints the part
        of the measured sigma it does not explain.
      - margins bench, project rows ota_margin (every corner) and
-       ota_margin_mismatch (24 seeds at tt); spread bench; ``make mismatch``
-       (records/mismatch.txt, 24 seeds at ss_cold and ff_hot, 72 at tt).
+       ota_margin_mismatch (24 seeds at tt); spread bench (0.103 fC, 2.73 to
+       3.14 fC, CI run of 15ad5d4); ``make mismatch`` (records of 24 seeds
+       at ss_cold and ff_hot). The 48 tail samples at tt are still open.
    * - B2
      - The decide bench programmed 0.12 V at every corner. Ccal is 29.47 fF
        at ss_cold and 21.13 fF at ff_hot (lone copy), so it judged 0, 1.5 and
@@ -180,15 +181,18 @@ the pending list.
    * - B4
      - The run costs in the README did not reproduce.
      - Minor
-     - Measured again, with the date, commit and load (README, Using it).
+     - Measured again with the date, commit and load: the decide bench
+       alone at tt took 148 s of CPU (c479d1e), and the clean-clone CI run of
+       15ad5d4 used 277 minutes of CPU (README, Using it).
      - CI time in the README.
    * - B5
      - The integrator's phase margin was 62.7 degrees at ss_cold, 2.7
        degrees over the row, with the crossings and the drawn core still to
        come.
      - Minor
-     - The branch change above raised it. The project target is 65 degrees
-       at the three corners and at every crossing.
+     - The branch change above raised it to 65.2 degrees. The project
+       target is 65 degrees at the three corners and at every crossing, and
+       the lowest crossing gives 65.5 degrees (ss_cold_rc_low).
      - stability bench at every corner; ``make crossings``
        (records/crossings.txt).
    * - B6
