@@ -135,7 +135,7 @@ drawn as eight 21.25 um pieces in series, interleaved with the other load's.
 The 0.5 mV line comes from `signoff sim signoff/donqs_core.toml core --corner
 CORNER --at dv=0.5m`. `signoff run signoff/donqs_core.toml`, the fault
 included, ended `SIGNOFF PASS` in 28 to 35 s of wall time (69 to 86 s of
-CPU) in two runs on 2026-12-21. The core bench is one 11.6 us transient of the extracted core and
+CPU) in two runs on 2026-12-21, and again in the CI run of 15ad5d4. The core bench is one 11.6 us transient of the extracted core and
 takes about 10 s at a corner.
 
 ### Benches
