@@ -330,6 +330,14 @@ ff_hot_lv (0.170 fC) and ff_hot_rc_high (0.158 fC). The crossing runs started
 on commit 120800c and were written on 15ad5d4, which differ only in the
 record script, its tests and the docs.
 
+`make mismatch` was run at ss_cold and ff_hot with 24 seeds each
+(records/mismatch_ss_cold.txt and records/mismatch_ff_hot.txt, commit
+15ad5d4). The 3.0 fC threshold has a sigma of 0.090 fC at ss_cold (mean
+2.98 fC, 2.76 to 3.14 fC) and 0.119 fC at ff_hot (mean 2.93 fC, 2.68 to
+3.14 fC), and no sample lies more than 3 sigma from its mean. The 48 tail
+samples at tt beyond the row's 24 seeds were not run yet and stand on the
+pending list.
+
 `make range` (records/range.txt) gives -1.762 mV/fC at vint near zero at
 ss_cold and -2.247 mV/fC at ff_hot. Over plus and minus 200 fC the integrator
 stays within 0.172 mV (0.098 fC) of a straight line at ss_cold and within
