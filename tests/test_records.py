@@ -78,10 +78,10 @@ def test_rows_limited_to_typical_are_read_from_the_limits():
 
 
 def test_threshold_is_read_from_a_spread_log():
-    assert read_threshold(case("spread_command.log")) == pytest.approx(2.7125)
+    assert read_threshold(case("spread_command.txt")) == pytest.approx(2.7125)
 
 
-@pytest.mark.parametrize("text", [case("spread_command_garbled.log"), "", "threshold_fc = 2.7\nthreshold_fc = 2.8\n",
+@pytest.mark.parametrize("text", [case("spread_command_garbled.txt"), "", "threshold_fc = 2.7\nthreshold_fc = 2.8\n",
                                   "threshold_fc = nan\n"])
 def test_missing_or_garbled_threshold_fails(text):
     with pytest.raises(RecordError):
