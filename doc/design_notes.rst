@@ -262,3 +262,15 @@ process. The decks read the lone copy's capacitance from the instance
 (``@c.xccal_lone.xdevice.c1[capacitance]``) before their only analysis and
 ``alter`` the pwl of the step source. A pytest shows that the value equals the
 AC run's at tt, ss and ff.
+
+**Records labelled as schematic.** The first crossing and range records said
+"netlists: schematic" in their header, a fixed line in tools/records.py, while
+their runs used the drawn core extracted. The header now names each block's
+netlist from the configuration that the run used, and the records were made
+again with it.
+
+**CI and records on the same cores.** A CI run started while ten record runs
+shared the eight cores lost the threshold bench at every corner and eight
+spread samples to the 20 minute limit of those command benches. The runs are
+correct alone (about 14 minutes for the threshold bench at tt), so records and
+CI are run apart, and the README says so.
