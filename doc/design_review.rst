@@ -160,8 +160,9 @@ the pending list.
      - margins bench, project rows ota_margin (every corner) and
        ota_margin_mismatch (24 seeds at tt); spread bench (0.103 fC, 2.73 to
        3.14 fC, CI run of 15ad5d4); ``make mismatch`` (24 seeds: 0.090 fC
-       at ss_cold, 0.119 fC at ff_hot, no sample beyond 3 sigma). The 48
-       tail samples at tt are still open.
+       at ss_cold, 0.119 fC at ff_hot, no sample beyond 3 sigma; seeds 25
+       to 72 at tt, 0.122 fC, 2.725 to 3.266 fC, no sample beyond 3 sigma,
+       commit 81cae1b).
    * - B2
      - The decide bench programmed 0.12 V at every corner. Ccal is 29.47 fF
        at ss_cold and 21.13 fF at ff_hot (lone copy), so it judged 0, 1.5 and

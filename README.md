@@ -222,7 +222,11 @@ and branch currents move under mismatch). The part between the crossing and
 the decision is 0.102 fC, 1.5 mV at the comparator, against the 1.11 mV sigma
 that 10 seeds of the core's block bench gave. That difference, 0.074 fC, is
 what the budget leaves out. A larger run of the comparator alone under
-mismatch was not made.
+mismatch was not made. The 72 samples of the tt mismatch record (below) give
+0.116 fC. The record keeps only each sample's threshold, not its crossing, so
+its analog and comparator parts were not split; if the analog part stays at
+0.014 fC, the part the budget leaves out is larger over 72 samples than
+over 24.
 
 ## Using it
 
@@ -334,9 +338,17 @@ record script, its tests and the docs.
 (records/mismatch_ss_cold.txt and records/mismatch_ff_hot.txt, commit
 15ad5d4). The 3.0 fC threshold has a sigma of 0.090 fC at ss_cold (mean
 2.98 fC, 2.76 to 3.14 fC) and 0.119 fC at ff_hot (mean 2.93 fC, 2.68 to
-3.14 fC), and no sample lies more than 3 sigma from its mean. The 48 tail
-samples at tt beyond the row's 24 seeds were not run yet and stand on the
-pending list.
+3.14 fC), and no sample lies more than 3 sigma from its mean.
+
+At tt, `make mismatch CASES="--runs tt:72"` (records/mismatch_tt.txt, commit
+81cae1b, 2026-12-22, run alone on the machine, 80 minutes of wall time on
+eight cores) gives seeds 1 to 24 at 0.1026 fC sigma (mean 2.972 fC, 2.725 to
+3.141 fC), the 0.103 fC of the CI spread run of 15ad5d4, and the 48 tail
+samples, seeds 25 to 72, at 0.122 fC sigma (mean 2.983 fC, 2.725 fC at
+seed 37 to 3.266 fC at seed 40). All 72 together give 0.116 fC. No sample
+of either set lies more than 3 sigma from its mean, so the tail shows no
+second outlier like the former seed 9; the highest of the 72, seed 40, lies
+2.5 sigma above their mean.
 
 `make range` (records/range.txt) gives -1.762 mV/fC at vint near zero at
 ss_cold and -2.247 mV/fC at ff_hot. Over plus and minus 200 fC the integrator
