@@ -185,7 +185,8 @@ the pending list.
      - Minor
      - Measured again with the date, commit and load: the decide bench
        alone at tt took 148 s of CPU (c479d1e), and the clean-clone CI run of
-       15ad5d4 used 277 minutes of CPU (README, Using it).
+       16ffe6e, alone on the machine, took 41 min 31 s of wall time and 327
+       minutes of CPU (README, Using it).
      - CI time in the README.
    * - B5
      - The integrator's phase margin was 62.7 degrees at ss_cold, 2.7

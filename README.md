@@ -255,15 +255,18 @@ The project needs, on the machine:
 | `make range` | the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
-commit 15ad5d4 with an empty HOME on this 8-core machine, on 2026-12-22, it
-ended `SIGNOFF PASS` for the core and `SIGNOFF OPEN` for the channel, with 14
-of its 20 rows met and the other 6 (the model, the logic's bench and reset
-test, and the flow) on the pending list, and exited 0. It used 277 minutes of
-CPU. Its wall time, 52 minutes, does not stand for a run alone, because the
-mismatch records shared the machine for its last 35 minutes. Divided over
-eight cores the CPU time comes to about 35 minutes, over the 30 minutes the
-project aims at, and the 24 spread samples at tt and the three threshold runs
-are the largest part of it.
+commit 16ffe6e with an empty HOME on this 8-core machine, on 2026-12-22, with
+nothing else running, it ended `SIGNOFF PASS` for the core and `SIGNOFF OPEN`
+for the channel, with 14 of its 20 rows met and the other 6 (the model, the
+logic's bench and reset test, and the flow) on the pending list, and exited 0.
+It took 41 min 31 s of wall time and 327 minutes of CPU, of which the
+channel's row check took 2464 s. That is over the 30 minutes the project aims
+at; the 24 spread samples at tt and the three threshold runs are the largest
+part of it. The figure its report gives for each row (the worst over the
+corners) is the one in the table above, which came from the run of 15ad5d4 (277 minutes of CPU, 52 minutes of wall time with the
+mismatch records sharing the machine for its last 35 minutes); the commits
+between them change records, docs, test cases, the error budget's printout
+and the pending list, and no circuit, bench or limit.
 
 Note that the spread and threshold commands have a 20 minute limit each.
 An earlier CI run that shared the cores with 10 record runs from its start
