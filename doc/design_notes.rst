@@ -65,9 +65,10 @@ from 0.4 to 9 uA (37% sigma), and seed 9 had 0.42 uA. At that current the
 cascode's 1/gm is about 85 kohm (weak inversion, by calculation) against the
 folding node's own 27 kohm, so three quarters of the pair's signal current
 stayed in the folding node and the OTA's transconductance fell to about a
-quarter. The calibration step, 1.5 us before the sample, then came out short. The low-voltage cascode load went into triode on
-top of it (``mirror`` at 1.346 V, ``top1`` at 1.379 V, the same levels as in
-the spread run).
+quarter. The calibration step, 1.5 us before the sample, then came out
+short. The low-voltage cascode load went into triode on top of it
+(``mirror`` at 1.346 V, ``top1`` at 1.379 V, the same levels as in the
+spread run).
 
 The tail is now 81 uA against the same 52 uA sinks, so the branch carries
 11 uA and an error in either current comes back only four times larger. The
@@ -218,9 +219,10 @@ window 1 (-0.2 mV). The 3.0 fC threshold came out at 2.02 fC (threshold
 bench, tt). vmid has 12 pF of decoupling, and the benches start the analog
 chain in its reset state (see Benches); vmid then stays within 0.1 mV. The
 start-up bench still missed its first window with the 600 kohm tap, whose
-time constant with 12 pF is 7.2 us by calculation. The divider is now 12 units of 15 kohm (10 uA, a 45 kohm tap),
-and the start-up bench passed at tt with rst_n released 1 us after the ramp,
-until the noise redesign slowed the start-up again (next note).
+time constant with 12 pF is 7.2 us by calculation. The divider is now 12
+units of 15 kohm (10 uA, a 45 kohm tap), and the start-up bench passed at
+tt with rst_n released 1 us after the ramp, until the noise redesign slowed
+the start-up again (next note).
 
 **Slow start of the bias.** With rst_n released 1 us after the supply ramp,
 the integrator was still coming up when S1 opened (``in`` at 0.56 V against

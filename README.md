@@ -135,7 +135,8 @@ drawn as eight 21.25 um pieces in series, interleaved with the other load's.
 The 0.5 mV line comes from `signoff sim signoff/donqs_core.toml core --corner
 CORNER --at dv=0.5m`. `signoff run signoff/donqs_core.toml`, the fault
 included, ended `SIGNOFF PASS` in 28 to 35 s of wall time (69 to 86 s of
-CPU) in two runs on 2026-12-21, and again in the CI run of 15ad5d4. The core bench is one 11.6 us transient of the extracted core and
+CPU) in two runs on 2026-12-21, and again in the CI runs of 15ad5d4 and
+16ffe6e. The core bench is one 11.6 us transient of the extracted core and
 takes about 10 s at a corner.
 
 ### Benches
@@ -263,10 +264,11 @@ It took 41 min 31 s of wall time and 327 minutes of CPU, of which the
 channel's row check took 2464 s. That is over the 30 minutes the project aims
 at; the 24 spread samples at tt and the three threshold runs are the largest
 part of it. The figure its report gives for each row (the worst over the
-corners) is the one in the table above, which came from the run of 15ad5d4 (277 minutes of CPU, 52 minutes of wall time with the
-mismatch records sharing the machine for its last 35 minutes); the commits
-between them change records, docs, test cases, the error budget's printout
-and the pending list, and no circuit, bench or limit.
+corners) is the one in the table above, which came from the run of 15ad5d4
+(277 minutes of CPU, 52 minutes of wall time with the mismatch records
+sharing the machine for its last 35 minutes); the commits between them
+change records, docs, test cases, the error budget's printout and the
+pending list, and no circuit, bench or limit.
 
 Note that the spread and threshold commands have a 20 minute limit each.
 An earlier CI run that shared the cores with 10 record runs from its start
