@@ -16,7 +16,7 @@ CASES    ?=
 
 .PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range
 
-all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds
+all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds build/model/channel.vvp
 
 # a target left half-written by a failed step is removed
 .DELETE_ON_ERROR:
@@ -24,6 +24,11 @@ all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spic
 build/cosim/sequencer.vvp: rtl/sequencer.sv bench/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+# the channel model with its testbench; bench/model.py builds its own copy in its run folder
+build/model/channel.vvp: rtl/sequencer.sv model/donqs_channel.sv bench/model/channel_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s channel_tb -o $@ $^
 
 # the kit's buffer subcircuits, copied at build time and never committed
 build/kit/sc_hd_cells.spice: $(KIT_CELLS)
