@@ -144,7 +144,7 @@ module donqs_channel (
 
     // Analog state
 
-    localparam real STEP_NS = 5.0;
+    localparam real STEP_NS = 10.0;
 
     real held_fc     = 0.0;  // charge on Cf since the last master reset
     real vint_fast   = 0.0;  // vint = integrator_reset_v - fast - tail
@@ -162,17 +162,17 @@ module donqs_channel (
     logic mr_on = 1'b1, gsr_on = 1'b1, pre2_on = 1'b1, pres_on = 1'b1;
     logic sthr_on = 1'b0, ssig_on = 1'b0, sdum_on = 1'b0;
 
-    function automatic real clip(input real value, input real low, input real high);
+    function real clip(input real value, input real low, input real high);
         return value < low ? low : (value > high ? high : value);
     endfunction
 
-    function automatic real approach(input real value, input real target, input real dt_ns, input real tau_ns);
+    function real approach(input real value, input real target, input real dt_ns, input real tau_ns);
         return target + (value - target) * $exp(-dt_ns / tau_ns);
     endfunction
 
     // Integrate from last_ns to now with the phases held as they were
-    task automatic advance();
-        real now_ns, dt, moved_mv, target;
+    task advance();
+        real now_ns, dt, moved_mv, target, vint_before;
         now_ns = $realtime;
         while (now_ns - last_ns > 1e-9) begin
             dt = now_ns - last_ns > STEP_NS ? STEP_NS : now_ns - last_ns;
@@ -182,17 +182,20 @@ module donqs_channel (
             if (mr_on) held_fc = 0.0;
             else held_fc += leakage_na * dt * 1e-3;
 
-            moved_mv  = integrator_gain_mv_per_fc * held_fc;
+            moved_mv    = integrator_gain_mv_per_fc * held_fc;
+            vint_before = vint;
             vint_fast = approach(vint_fast, (1.0 - integrator_tail_fraction) * moved_mv, dt, integrator_tau_ns);
             vint_tail = approach(vint_tail, integrator_tail_fraction * moved_mv, dt, integrator_tail_tau_ns);
             vint      = clip(integrator_reset_v - 1e-3 * (vint_fast + vint_tail), integrator_low_v, integrator_high_v);
 
             // gain stage: S2 holds vamp at its reset level and C1 follows vint
+            // The step's mean vint drives it, which keeps the two poles from lagging by half a step.
             if (gsr_on) begin
                 vint_release = vint;
                 target = gain8_reset_v;
             end else begin
-                target = clip(gain8_reset_v + gain8_gain * (vint_release - vint), gain8_low_v, gain8_high_v);
+                target = clip(gain8_reset_v + gain8_gain * (vint_release - 0.5 * (vint + vint_before)),
+                              gain8_low_v, gain8_high_v);
             end
             vamp = approach(vamp, target, dt, gain8_tau_ns);
 

@@ -23,6 +23,7 @@ module channel_tb;
     integer window_period[$], window_index[$];
     real    window_delay_ns[$], window_charge_fc[$];
     real    absolute_ns[$], absolute_charge_fc[$];
+    real    probe_ns[$];
 
     function automatic real number(input string name, input string text);
         real   value;
@@ -54,6 +55,10 @@ module channel_tb;
                 if (count != 2) $fatal(1, "channel_tb: unreadable event: %s", line);
                 absolute_ns.push_back(first);
                 absolute_charge_fc.push_back(second);
+            end else if (kind == "probe") begin
+                count = $sscanf(line, "probe %f %s", first, extra);
+                if (count != 1) $fatal(1, "channel_tb: unreadable probe: %s", line);
+                probe_ns.push_back(first);
             end else begin
                 $fatal(1, "channel_tb: unreadable event: %s", line);
             end
@@ -91,11 +96,21 @@ module channel_tb;
         window = -1;
     end
 
+    // Window events must come in the order of their windows
+    integer next_event = 0;
+
     always @(negedge gsr) if (rst_n && period >= 0) begin
         window += 1;
         release_ns = $realtime;
-        for (int k = 0; k < window_period.size(); k++)
-            if (window_period[k] == period && window_index[k] == window) schedule(window_delay_ns[k], window_charge_fc[k]);
+        $display("release period %0d window %0d release_ns %.1f", period, window, release_ns);
+        while (next_event < window_period.size()
+               && (window_period[next_event] < period
+                   || (window_period[next_event] == period && window_index[next_event] <= window))) begin
+            if (window_period[next_event] != period || window_index[next_event] != window)
+                $fatal(1, "channel_tb: window events out of order, or for a window that never came");
+            schedule(window_delay_ns[next_event], window_charge_fc[next_event]);
+            next_event += 1;
+        end
     end
 
     task automatic schedule(input real delay_ns, input real charge_fc);
@@ -113,6 +128,17 @@ module channel_tb;
             if (absolute_ns[k] < $realtime) $fatal(1, "channel_tb: absolute events must be in time order");
             #(absolute_ns[k] - $realtime);
             dut.inject(absolute_charge_fc[k]);
+        end
+    end
+
+    // Integrator and gain stage outputs at given times
+    initial begin
+        #0;
+        for (int k = 0; k < probe_ns.size(); k++) begin
+            if (probe_ns[k] < $realtime) $fatal(1, "channel_tb: probes must be in time order");
+            #(probe_ns[k] - $realtime);
+            dut.advance();
+            $display("probe time_ns %.1f vint_v %.9f vamp_v %.9f", $realtime, dut.vint, dut.vamp);
         end
     end
 

@@ -1,0 +1,502 @@
+"""Model bench: block runs give the channel model's parameters at the corner, and its threshold is held against the transistors'."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import threshold
+from threshold import BenchError, Search, parse_figures, require
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench"
+MODEL_SOURCES = (ROOT / "rtl" / "sequencer.sv", ROOT / "model" / "donqs_channel.sv", BENCH / "model" / "channel_tb.sv")
+PARAMETER_FILE = "model.params"
+
+PARAMETERS = (
+    "integrator_gain_mv_per_fc",
+    "integrator_tau_ns",
+    "integrator_tail_fraction",
+    "integrator_tail_tau_ns",
+    "integrator_reset_v",
+    "integrator_low_v",
+    "integrator_high_v",
+    "gain8_gain",
+    "gain8_tau_ns",
+    "gain8_reset_v",
+    "gain8_low_v",
+    "gain8_high_v",
+    "ccal_ff",
+    "vpre_v",
+    "hold_droop_mv_per_us",
+    "comparator_offset_mv",
+)
+
+SETTING_FC = 3.0
+MODEL_RESOLUTION_FC = 0.01
+EVENT_DELAY_NS = threshold.EVENT_DELAY * 1e9
+
+# amps deck: S1 opens at 1.0 us, S2 at R = 3.0 us, the event at R + 1.0 us, the sample at R + 4.5 us
+AMPS_RESET_READ = 0.95e-6
+AMPS_RELEASE = 3.0e-6
+AMPS_EVENT = 4.0e-6
+AMPS_SAMPLE = 7.45e-6
+AMPS_STEP = 5e-9
+AMPS_CINJ = 50e-15
+AMPS_RUNS = (("zero", 0.0), ("event", 5.0), ("high", 1000.0), ("low", -1000.0))
+# a rail is taken only where the output stopped this far short of the linear move, and at least
+# RAIL_LEAST_V away from where it started
+RAIL_SHORTFALL = 0.8
+RAIL_LEAST_V = 0.2
+
+# core deck: R at 1.1 us and every 6.5 us, latch at R + 4.6 us
+CORE_R0 = 1.1e-6
+CORE_PITCH = 6.5e-6
+CORE_PROBE_SPAN_MV = 8.0
+CORE_BISECTIONS = 10
+
+WRDATA_ROW = re.compile(r"^\s*[-+0-9.eE]+(\s+[-+0-9.eE]+)+\s*$")
+
+
+# Reading ngspice tables
+
+
+def read_table(text, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: [values]}."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise BenchError("empty table")
+    heading = lines[0].split()
+    missing = [name for name in ("time", *names) if name not in heading]
+    if missing:
+        raise BenchError(f"table has no column {', '.join(missing)}")
+    columns = {name: [] for name in heading}
+    for line in lines[1:]:
+        if not WRDATA_ROW.match(line):
+            raise BenchError(f"unreadable table row: '{line.strip()}'")
+        words = line.split()
+        if len(words) != len(heading):
+            raise BenchError(f"table row has {len(words)} values for {len(heading)} columns")
+        for name, word in zip(heading, words):
+            value = float(word)
+            if math.isnan(value) or math.isinf(value):
+                raise BenchError("a table value is not finite")
+            columns[name].append(value)
+    if len(columns["time"]) < 2:
+        raise BenchError("table has fewer than two rows")
+    return columns
+
+
+def value_at(columns, name, time):
+    """Linear interpolation of a column at a time inside the table."""
+    times, values = columns["time"], columns[name]
+    if not times[0] <= time <= times[-1]:
+        raise BenchError(f"{name} is not in the table at {time:.4g} s")
+    for index in range(1, len(times)):
+        if times[index] >= time:
+            span = times[index] - times[index - 1]
+            weight = (time - times[index - 1]) / span if span > 0 else 1.0
+            return values[index - 1] + weight * (values[index] - values[index - 1])
+    return values[-1]
+
+
+# Fitting the step responses
+
+
+def least_squares_2(basis_a, basis_b, values):
+    """Coefficients of two basis columns by least squares, with the residual sum of squares."""
+    aa = sum(a * a for a in basis_a)
+    bb = sum(b * b for b in basis_b)
+    ab = sum(a * b for a, b in zip(basis_a, basis_b))
+    ay = sum(a * y for a, y in zip(basis_a, values))
+    by = sum(b * y for b, y in zip(basis_b, values))
+    determinant = aa * bb - ab * ab
+    if abs(determinant) < 1e-12 * max(aa * bb, 1e-300):
+        return None
+    first = (ay * bb - by * ab) / determinant
+    second = (by * aa - ay * ab) / determinant
+    residual = sum((y - first * a - second * b) ** 2 for a, b, y in zip(basis_a, basis_b, values))
+    return first, second, residual
+
+
+def geometric(low, high, count):
+    ratio = (high / low) ** (1.0 / (count - 1))
+    return [low * ratio ** index for index in range(count)]
+
+
+def fit_integrator(times_ns, moves):
+    """Gain, fast and tail time constants of a step response, moves in units of the final value per charge.
+
+    The response is fast x (1 - exp(-t/tau)) + tail x (1 - exp(-t/tail_tau)). Returns
+    (final value, tail fraction, tau ns, tail tau ns). With no tail to be seen, the fraction is 0.
+    """
+    if len(times_ns) != len(moves) or len(times_ns) < 10:
+        raise BenchError("a step response needs at least 10 points")
+    span = times_ns[-1]
+    best = None
+    for tau in geometric(span / 500, span / 3, 60):
+        fast = [1 - math.exp(-t / tau) for t in times_ns]
+        single = sum(f * y for f, y in zip(fast, moves)) / sum(f * f for f in fast)
+        residual = sum((y - single * f) ** 2 for f, y in zip(fast, moves))
+        if best is None or residual < best[0]:
+            best = (residual, single, 0.0, tau, 2 * tau)
+        for tail_tau in geometric(tau * 2, span * 10, 40):
+            tail = [1 - math.exp(-t / tail_tau) for t in times_ns]
+            solved = least_squares_2(fast, tail, moves)
+            if solved is None:
+                continue
+            first, second, residual = solved
+            total = first + second
+            if total == 0 or first / total < 0 or second / total < 0:
+                continue
+            if residual < best[0]:
+                best = (residual, total, second / total, tau, tail_tau)
+    residual, total, fraction, tau, tail_tau = best
+    if total == 0:
+        raise BenchError("the step response does not move")
+    return total, fraction, tau, tail_tau
+
+
+def filtered_step(t, tau, filter_tau):
+    """Step response 1 - exp(-t/tau) after a first-order filter."""
+    if abs(tau - filter_tau) < 1e-9 * tau:
+        return 1 - (1 + t / tau) * math.exp(-t / tau)
+    return 1 - (tau * math.exp(-t / tau) - filter_tau * math.exp(-t / filter_tau)) / (tau - filter_tau)
+
+
+def fit_gain_stage(times_ns, moves, integrator):
+    """Gain and time constant of the gain stage, from its output's response to the integrator's step.
+
+    integrator is fit_integrator's result for the same event, in the same units as moves.
+    """
+    total, fraction, tau, tail_tau = integrator
+    if len(times_ns) != len(moves) or len(times_ns) < 10:
+        raise BenchError("a step response needs at least 10 points")
+    best = None
+    for filter_tau in geometric(1.0, times_ns[-1] / 3, 400):
+        shape = [total * ((1 - fraction) * filtered_step(t, tau, filter_tau) + fraction * filtered_step(t, tail_tau, filter_tau))
+                 for t in times_ns]
+        gain = sum(s * y for s, y in zip(shape, moves)) / sum(s * s for s in shape)
+        residual = sum((y - gain * s) ** 2 for s, y in zip(shape, moves))
+        if best is None or residual < best[0]:
+            best = (residual, gain, filter_tau)
+    _, gain, filter_tau = best
+    return gain, filter_tau
+
+
+def rail(move, expected, what):
+    """A clipped level: the move must go the linear one's way and fall well short of it."""
+    if move * expected <= 0:
+        raise BenchError(f"{what}: moved {move * 1e3:.1f} mV against the expected {expected * 1e3:.1f} mV")
+    if abs(move) < RAIL_LEAST_V:
+        raise BenchError(f"{what}: moved only {move * 1e3:.1f} mV")
+    if abs(move) > RAIL_SHORTFALL * abs(expected):
+        raise BenchError(f"{what}: moved {move * 1e3:.1f} mV of {expected * 1e3:.1f} mV, no rail reached")
+
+
+# Runs
+
+
+def deck(channel, name, fragment, control):
+    text = (
+        f"* Donqs model block run {name}\n.include {channel.header}\n.include {channel.netlist}\n"
+        f".include {BENCH / 'sensor.spice'}\n.include {fragment}\n.control\n{control}\n.endc\n.end\n"
+    )
+    path = channel.workdir / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=channel.workdir, capture_output=True, text=True, check=False)
+    log = result.stdout + result.stderr
+    (channel.workdir / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
+        raise BenchError(f"{name}: ngspice failed, see {channel.workdir / (name + '.log')}")
+    return log
+
+
+def amps_run(channel):
+    """Integrator and gain stage parameters from bench/model/amps.sp."""
+    vectors = "v(vint) v(vamp) v(vpre)"
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"save {vectors}"]
+    for label, charge in AMPS_RUNS:
+        step = charge * 1e-15 / AMPS_CINJ
+        control += [
+            f"alter @Vq[pwl] = [ 0 0 {AMPS_EVENT:.6g} 0 {AMPS_EVENT + 1e-9:.6g} {step:.6g} ]",
+            f"tran {AMPS_STEP:.3g} {AMPS_SAMPLE + 0.05e-6:.6g} 0 {AMPS_STEP:.3g}",
+            f"linearize {vectors}",
+            f"wrdata amps_{label}.txt {vectors}",
+            "destroy all",
+        ]
+    deck(channel, "amps", BENCH / "model" / "amps.sp", "\n".join(control))
+    tables = {label: read_table((channel.workdir / f"amps_{label}.txt").read_text(), ["v(vint)", "v(vamp)", "v(vpre)"])
+              for label, _ in AMPS_RUNS}
+    return amps_parameters(tables, dict(AMPS_RUNS))
+
+
+def amps_parameters(tables, charges):
+    """Model parameters from the zero, event, high and low runs of the amps deck."""
+    zero, event = tables["zero"], tables["event"]
+    charge = charges["event"]
+    times, int_moves, amp_moves = [], [], []
+    time = AMPS_EVENT + AMPS_STEP
+    while time <= AMPS_SAMPLE + 1e-12:
+        times.append((time - AMPS_EVENT) * 1e9)
+        int_moves.append((value_at(zero, "v(vint)", time) - value_at(event, "v(vint)", time)) * 1e3 / charge)
+        amp_moves.append((value_at(event, "v(vamp)", time) - value_at(zero, "v(vamp)", time)) * 1e3 / charge)
+        time += AMPS_STEP
+    integrator = fit_integrator(times, int_moves)
+    gain_mv_fc, fraction, tau, tail_tau = integrator
+    if gain_mv_fc <= 0:
+        raise BenchError(f"integrator gain {gain_mv_fc:.4g} mV/fC is not positive")
+    gain8, gain8_tau = fit_gain_stage(times, amp_moves, integrator)
+    if gain8 <= 0:
+        raise BenchError(f"gain stage gain {gain8:.4g} is not positive")
+
+    parameters = {
+        "integrator_gain_mv_per_fc": gain_mv_fc,
+        "integrator_tau_ns": tau,
+        "integrator_tail_fraction": fraction,
+        "integrator_tail_tau_ns": tail_tau,
+        "integrator_reset_v": value_at(zero, "v(vint)", AMPS_RESET_READ),
+        "gain8_gain": gain8,
+        "gain8_tau_ns": gain8_tau,
+        "gain8_reset_v": value_at(zero, "v(vamp)", AMPS_RELEASE - 0.05e-6),
+        "vpre_v": value_at(zero, "v(vpre)", AMPS_RELEASE - 0.05e-6),
+    }
+
+    # rails: a large positive packet drives vint down and vamp up, a negative one the other way
+    for label, vint_name, vamp_name in (("high", "integrator_low_v", "gain8_high_v"), ("low", "integrator_high_v", "gain8_low_v")):
+        table, moved = tables[label], charges[label]
+        vint = value_at(table, "v(vint)", AMPS_SAMPLE)
+        vamp = value_at(table, "v(vamp)", AMPS_SAMPLE)
+        base_vint = value_at(zero, "v(vint)", AMPS_SAMPLE)
+        base_vamp = value_at(zero, "v(vamp)", AMPS_SAMPLE)
+        rail(vint - base_vint, -gain_mv_fc * moved * 1e-3, f"vint after {moved:g} fC")
+        rail(vamp - base_vamp, gain_mv_fc * gain8 * moved * 1e-3, f"vamp after {moved:g} fC")
+        parameters[vint_name] = vint
+        parameters[vamp_name] = vamp
+    return parameters
+
+
+def core_run(channel):
+    """Comparator offset and C2's hold droop from bench/model/core.sp."""
+    latch = [CORE_R0 + window * CORE_PITCH + 4.65e-6 for window in (1, 6)]
+    read = CORE_R0 + CORE_PITCH + 4.85e-6
+    def probe_at(level):
+        return (f"alter @Vprobe[pwl] = [ 0 0 {CORE_R0 + CORE_PITCH + 1.0e-6:.6g} 0 {CORE_R0 + CORE_PITCH + 1.001e-6:.6g} {level} "
+                f"{CORE_R0 + CORE_PITCH + 4.5e-6:.6g} {level} {CORE_R0 + CORE_PITCH + 4.501e-6:.6g} 0 ]")
+
+    def decide(into):
+        return "\n".join([f"tran 1n {read + 0.05e-6:.6g}", f"meas tran decision find v(dec) at={read:.6g}",
+                          f"let bit = decision gt $half", f'set {into} = "$&bit"'])
+
+    # ngspice's let vectors belong to the plot of the last run, so the search keeps its state in set variables
+    control = f"""save v(dec) v(xcore.c2) v(vdd)
+tran 1n {latch[1] + 0.1e-6:.6g}
+let half = 0.5 * v(vdd)[0]
+set half = "$&half"
+meas tran c2_first find v(xcore.c2) at={latch[0]:.6g}
+meas tran c2_last find v(xcore.c2) at={latch[1]:.6g}
+let droop_mv_per_us = (c2_last - c2_first) * 1e3 / {(latch[1] - latch[0]) * 1e6:.6g}
+echo "droop_mv_per_us = $&droop_mv_per_us"
+set low = -{CORE_PROBE_SPAN_MV * 1e-3:g}
+set high = {CORE_PROBE_SPAN_MV * 1e-3:g}
+{probe_at("$low")}
+{decide("bit_low")}
+{probe_at("$high")}
+{decide("bit_high")}
+let ends = $bit_low + 10 * $bit_high
+echo "probe_ends = $&ends"
+if $bit_low = 0 and $bit_high = 1
+  repeat {CORE_BISECTIONS}
+    let middle = ($low + $high) / 2
+    set middle = "$&middle"
+    {probe_at("$middle")}
+    {decide("bit")}
+    if $bit = 1
+      set high = $middle
+    else
+      set low = $middle
+    end
+  end
+  let offset_mv = ($low + $high) / 2 * 1e3
+  echo "offset_mv = $&offset_mv"
+end"""
+    figures = parse_figures(deck(channel, "core", BENCH / "model" / "core.sp", control))
+    droop, ends = require(figures, ["droop_mv_per_us", "probe_ends"], "core")
+    if ends != 10:
+        raise BenchError(f"core: the flip point is not within plus and minus {CORE_PROBE_SPAN_MV:g} mV")
+    (offset,) = require(figures, ["offset_mv"], "core")
+    return {"hold_droop_mv_per_us": droop, "comparator_offset_mv": offset}
+
+
+def block_parameters(channel):
+    """Every model parameter at the corner, from the block runs."""
+    ccal = threshold.ccal_at_corner(channel, (ROOT / "ip" / "integrator.spice").read_text())
+    channel.ccal = ccal
+    parameters = {"ccal_ff": ccal * 1e15}
+    parameters.update(amps_run(channel))
+    parameters.update(core_run(channel))
+    check_parameters(parameters)
+    return parameters
+
+
+def check_parameters(parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    for name in PARAMETERS:
+        value = parameters[name]
+        if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+            raise BenchError(f"parameter {name} is not a number: {value!r}")
+
+
+def write_parameters(path, parameters):
+    check_parameters(parameters)
+    lines = ["# Model parameters from the block runs of bench/model.py at this corner"]
+    lines += [f"{name} = {parameters[name]:.9g}" for name in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """name = number lines of a parameter file; every parameter must be there."""
+    parameters = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 3 or words[1] != "=":
+            raise BenchError(f"unreadable parameter line: '{line}'")
+        try:
+            parameters[words[0]] = float(words[2])
+        except ValueError as error:
+            raise BenchError(f"parameter {words[0]} is not a number: '{words[2]}'") from error
+    check_parameters(parameters)
+    return parameters
+
+
+# The model
+
+
+class Model:
+    """The compiled channel model in a run folder, one vvp run a trial."""
+
+    def __init__(self, workdir, parameter_file):
+        self.workdir = Path(workdir)
+        self.parameter_file = Path(parameter_file)
+        self.count = 0
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise BenchError(f"{tool} is not installed")
+        for source in MODEL_SOURCES:
+            if not source.is_file():
+                raise BenchError(f"missing {source}")
+        self.image = self.workdir / "channel.vvp"
+        built = subprocess.run(["iverilog", "-g2012", "-s", "channel_tb", "-o", str(self.image), *map(str, MODEL_SOURCES)],
+                               capture_output=True, text=True, check=False)
+        (self.workdir / "model_build.log").write_text(built.stdout + built.stderr)
+        if built.returncode != 0 or not self.image.is_file():
+            raise BenchError(f"the model does not compile: {(built.stdout + built.stderr).strip()[:400]}")
+
+    def run(self, tag, cal_step_v, events, periods=1, extra=()):
+        """Decisions of a run: {(period, window): (difference mV, hit)}."""
+        self.count += 1
+        event_file = self.workdir / f"{tag}.events"
+        event_file.write_text("".join(events))
+        command = ["vvp", "-n", str(self.image), f"+model_parameters={self.parameter_file}",
+                   f"+cal_step_v={cal_step_v:.9g}", f"+events={event_file}", f"+periods={periods}", *extra]
+        done = subprocess.run(command, cwd=self.workdir, capture_output=True, text=True, check=False)
+        log = done.stdout + done.stderr
+        (self.workdir / f"{tag}.log").write_text(log)
+        if done.returncode != 0 or "FATAL" in log or "model done" not in log:
+            raise BenchError(f"{tag}: the model run failed: {log.strip()[-400:]}")
+        return read_decisions(log)
+
+
+DECISION = re.compile(
+    r"^decision period (\d+) window (\d+) release_ns ([-+0-9.eE]+) strobe_ns ([-+0-9.eE]+) "
+    r"difference_mv ([-+0-9.eE]+|nan|-?inf) hit (\S+)$"
+)
+
+
+def read_decisions(log):
+    """{(period, window): (difference mV, hit)} from the model testbench's decision lines."""
+    decisions = {}
+    for line in log.splitlines():
+        if not line.startswith("decision"):
+            continue
+        match = DECISION.match(line.strip())
+        if not match:
+            raise BenchError(f"unreadable decision line: '{line.strip()}'")
+        if match[6] not in ("0", "1"):
+            raise BenchError(f"hit is {match[6]} in '{line.strip()}'")
+        difference = float(match[5])
+        if math.isnan(difference) or math.isinf(difference):
+            raise BenchError(f"difference is not finite in '{line.strip()}'")
+        decisions[(int(match[1]), int(match[2]))] = (difference, match[6] == "1")
+    if not decisions:
+        raise BenchError("the model made no decision")
+    return decisions
+
+
+def model_trial(model, cal_step_v, charge_fc, tag):
+    """One master period of the model with the event in data window 1."""
+    decisions = model.run(tag, cal_step_v, [f"window 0 1 {EVENT_DELAY_NS:.6g} {charge_fc:.9g}\n"])
+    if (0, 1) not in decisions:
+        raise BenchError(f"{tag}: no decision in data window 1")
+    difference, hit = decisions[(0, 1)]
+    return threshold.Trial(charge_fc, hit, difference * 1e-3)
+
+
+def model_threshold(model, setting_fc, cal_step_v, label="m"):
+    """The model's threshold in data window 1, searched as the transistor bench does, to a finer step."""
+    first = model_trial(model, cal_step_v, setting_fc, f"{label}_gain_a")
+    second = model_trial(model, cal_step_v, setting_fc + threshold.GAIN_STEP_FC, f"{label}_gain_b")
+    gain = threshold.charge_gain(first.charge_fc, first.difference_v, second.charge_fc, second.difference_v)
+    search = Search(estimate_fc=setting_fc - first.difference_v / gain, resolution_fc=MODEL_RESOLUTION_FC)
+    search.add(first)
+    search.add(second)
+    while not search.done():
+        if len(search.trials) >= 3 * threshold.MAX_TRIALS:
+            raise BenchError(f"model at {setting_fc} fC: no bracket after {len(search.trials)} trials")
+        charge = search.next_charge()
+        search.add(model_trial(model, cal_step_v, charge, f"{label}_{len(search.trials)}"))
+    return search.threshold(), gain
+
+
+def main(argv):
+    mode = argv[1] if len(argv) > 1 else "compare"
+    if len(argv) > 2 or mode not in ("compare", "parameters"):
+        raise SystemExit("usage: model.py [compare|parameters]")
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        channel = threshold.Channel(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        parameters = block_parameters(channel)
+        parameter_file = workdir / PARAMETER_FILE
+        write_parameters(parameter_file, parameters)
+        for name in PARAMETERS:
+            print(f"{name} = {parameters[name]:.6g}")
+        if mode == "parameters":
+            return 0
+
+        model = Model(workdir, parameter_file)
+        cal_step_v = threshold.cal_step(SETTING_FC, channel.ccal)
+        model_fc, model_gain = model_threshold(model, SETTING_FC, cal_step_v)
+        print(f"model_gain_mv_fc = {model_gain * 1e3:.5g}")
+        print(f"model_trials = {model.count}")
+        print(f"model_threshold_fc = {model_fc:.5g}")
+
+        transistor_fc, transistor_gain, _ = threshold.search_threshold(channel, SETTING_FC, label="s3p0")
+        print(f"transistor_gain_mv_fc = {transistor_gain * 1e3:.5g}")
+        print(f"transistor_trials = {channel.count}")
+        print(f"transistor_threshold_fc = {transistor_fc:.5g}")
+        print(f"threshold_diff_fc = {abs(model_fc - transistor_fc):.5g}")
+        return 0
+    except (BenchError, KeyError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
