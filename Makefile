@@ -14,7 +14,8 @@ CELLS    := sky130_fd_sc_hd__buf_2
 RECORD_CORES ?= 2
 CASES    ?=
 
-.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range
+.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range \
+	model-transfer model-range model-train model-noise
 
 all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds build/model/channel.vvp
 
@@ -86,6 +87,19 @@ mismatch: all
 
 range: all
 	$(PYTHON) tools/records.py -j $(RECORD_CORES) range $(CASES)
+
+# records on the model, each with its parameters from the block runs at the corner, into records/model_*.txt
+model-transfer: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) transfer $(CASES)
+
+model-range: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) range $(CASES)
+
+model-train: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) train $(CASES)
+
+model-noise: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) noise $(CASES)
 
 clean:
 	rm -rf build
