@@ -33,6 +33,7 @@ PARAMETERS = (
     "vpre_v",
     "hold_droop_mv_per_us",
     "comparator_offset_mv",
+    "core_hold_gain",
 )
 
 SETTING_FC = 3.0
@@ -280,7 +281,12 @@ def amps_parameters(tables, charges):
 
 
 def core_run(channel):
-    """Comparator offset and C2's hold droop from bench/model/core.sp."""
+    """Comparator offset, C2's hold droop and the held share of a sampled difference, from bench/model/core.sp.
+
+    The offset is the sampled difference (vamp in the data window less vamp in the threshold window)
+    at the flip point. The held share is less than one because the preamplifier's input
+    capacitance couples part of every Cs step into the floating C2.
+    """
     latch = [CORE_R0 + window * CORE_PITCH + 4.65e-6 for window in (1, 6)]
     read = CORE_R0 + CORE_PITCH + 4.85e-6
     def probe_at(level):
@@ -289,10 +295,13 @@ def core_run(channel):
 
     def decide(into):
         return "\n".join([f"tran 1n {read + 0.05e-6:.6g}", f"meas tran decision find v(dec) at={read:.6g}",
+                          f"meas tran cs_held find v(xcore.cs) at={latch[0]:.6g}",
+                          f"meas tran c2_held find v(xcore.c2) at={latch[0]:.6g}",
+                          "let held = cs_held - c2_held", f'set held_{into} = "$&held"',
                           f"let bit = decision gt $half", f'set {into} = "$&bit"'])
 
     # ngspice's let vectors belong to the plot of the last run, so the search keeps its state in set variables
-    control = f"""save v(dec) v(xcore.c2) v(vdd)
+    control = f"""save v(dec) v(xcore.c2) v(xcore.cs) v(vdd)
 tran 1n {latch[1] + 0.1e-6:.6g}
 let half = 0.5 * v(vdd)[0]
 set half = "$&half"
@@ -308,6 +317,8 @@ set high = {CORE_PROBE_SPAN_MV * 1e-3:g}
 {decide("bit_high")}
 let ends = $bit_low + 10 * $bit_high
 echo "probe_ends = $&ends"
+let hold_gain = ($held_bit_high - $held_bit_low) / (2 * {CORE_PROBE_SPAN_MV * 1e-3:g})
+echo "hold_gain = $&hold_gain"
 if $bit_low = 0 and $bit_high = 1
   repeat {CORE_BISECTIONS}
     let middle = ($low + $high) / 2
@@ -324,11 +335,13 @@ if $bit_low = 0 and $bit_high = 1
   echo "offset_mv = $&offset_mv"
 end"""
     figures = parse_figures(deck(channel, "core", BENCH / "model" / "core.sp", control))
-    droop, ends = require(figures, ["droop_mv_per_us", "probe_ends"], "core")
+    droop, ends, hold_gain = require(figures, ["droop_mv_per_us", "probe_ends", "hold_gain"], "core")
     if ends != 10:
         raise BenchError(f"core: the flip point is not within plus and minus {CORE_PROBE_SPAN_MV:g} mV")
+    if not 0.5 < hold_gain < 1.5:
+        raise BenchError(f"core: Cs - C2 held {hold_gain:.4g} of the sampled difference")
     (offset,) = require(figures, ["offset_mv"], "core")
-    return {"hold_droop_mv_per_us": droop, "comparator_offset_mv": offset}
+    return {"hold_droop_mv_per_us": droop, "comparator_offset_mv": offset, "core_hold_gain": hold_gain}
 
 
 def block_parameters(channel):

@@ -40,7 +40,8 @@ module donqs_channel (
     real ccal_ff;
     real vpre_v;
     real hold_droop_mv_per_us;       // drift of a held sampling capacitor, signed
-    real comparator_offset_mv;       // input-referred, Cs - C2 at the flip point
+    real comparator_offset_mv;       // sampled difference at the flip point
+    real core_hold_gain;             // held V(Cs) - V(C2) per volt of sampled difference
 
     // Register port, not in the sequencer yet
     assign read_data = 8'd0;
@@ -129,6 +130,7 @@ module donqs_channel (
         vpre_v                    = required("vpre_v");
         hold_droop_mv_per_us      = required("hold_droop_mv_per_us");
         comparator_offset_mv      = required("comparator_offset_mv");
+        core_hold_gain            = required("core_hold_gain");
 
         positive("integrator_gain_mv_per_fc", integrator_gain_mv_per_fc);
         positive("integrator_tau_ns", integrator_tau_ns);
@@ -136,6 +138,7 @@ module donqs_channel (
         positive("gain8_gain", gain8_gain);
         positive("gain8_tau_ns", gain8_tau_ns);
         positive("ccal_ff", ccal_ff);
+        positive("core_hold_gain", core_hold_gain);
         if (integrator_tail_fraction < 0.0 || integrator_tail_fraction > 1.0)
             $fatal(1, "donqs_channel: integrator_tail_fraction %g is outside 0 to 1", integrator_tail_fraction);
         if (!(integrator_low_v < integrator_high_v) || !(gain8_low_v < gain8_high_v))
@@ -245,6 +248,8 @@ module donqs_channel (
     end
 
     // Comparator, strobed by latch; the SR latch holds dec until the next strobe
+    // The preamplifier's gates couple part of each Cs step into the floating C2, so the held
+    // difference is core_hold_gain of the sampled one; the decision is the same either way.
     always @(posedge latch or negedge rst_n) begin
         if (!rst_n) begin
             dec <= 1'b0;
@@ -255,8 +260,8 @@ module donqs_channel (
             if (noise_fc > 0.0)
                 noise_mv = noise_fc * integrator_gain_mv_per_fc * gain8_gain
                          * $dist_normal(noise_seed, 0, 1000000) * 1e-6;
-            difference_mv = 1e3 * (v_cs - v_c2) + noise_mv;
-            dec <= difference_mv > comparator_offset_mv;
+            difference_mv = core_hold_gain * (1e3 * (v_cs - v_c2) + noise_mv);
+            dec <= difference_mv > core_hold_gain * comparator_offset_mv;
         end
     end
 
