@@ -53,3 +53,7 @@ Rlatch_b latch_b_drive latch_b 200
 Cdec dec 0 5f
 
 Xcore vdd 0 vamp vpre ib sthr sthr_b ssig ssig_b sdum sdum_b pre2 pre2_b pres pres_b latch latch_b dec core
+
+* The StrongARM resolved the wrong way at ff_hot with the default tolerances, even with 50 mV
+* between the preamplifier outputs; these are core_tran's
+.option reltol=1e-5 vntol=1e-8 abstol=1e-14
