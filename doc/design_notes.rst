@@ -200,6 +200,53 @@ the channel (1.5 mV in the CI run) is larger than the 1.11 mV that the core's
 block bench gave over 10 seeds. The budget prints both figures. The cause of
 the difference is not found yet.
 
+Model
+-----
+
+The model (model/donqs_channel.sv) is the channel written as its equations,
+around the real sequencer. The charge held on Cf drives vint through two first
+order parts, a fast one and a slow tail, because a single time constant did
+not fit the integrator's step response. The gain stage follows vint through
+one more pole, and C2, Cs and Cd follow vamp while their switches are closed.
+bench/model.py takes every parameter from block runs at the corner:
+bench/model/amps.sp (integrator, gain stage and bias, with the core and the
+phase drivers as their loads, one 5 fC event at R + 1.0 us and two runs of
+plus and minus 1000 fC for the rails), bench/model/core.sp (the core alone,
+one master period for the droop of the held C2 and a flip point search in
+data window 1) and the lone Ccal in an AC run.
+
+**One time constant does not fit the integrator.** Fitted to the whole
+step response of the amps run at tt, a single pole (266 ns) puts the chain's
+output 0.42% high 1.5 us after the step and 0.44% low at 3.45 us. The
+calibration step has 1.5 us to settle and an event at R + 1.0 us has 3.5 us,
+so that would move the model's 3.0 fC threshold by about 0.026 fC. With a
+fast part (171 ns, half the step) and a slow tail (384 ns), the chain stays
+within 0.07% at both instants.
+
+**Icarus has no associative array.** The first parameter reader kept the
+values in an array indexed by name, which Icarus 13 does not elaborate. It
+keeps two queues, names and values, instead.
+
+**Rails not reached.** With 500 fC the integrator moved 694 mV of its linear
+992 mV, which the bench did not accept as a rail. The rail runs use plus and
+minus 1000 fC, and a rail is taken only where the output goes the linear
+move's way, at least 0.2 V, and stops short of 80% of it.
+
+**The core misread at ff_hot.** With ngspice's default tolerances the
+StrongARM resolved to reset in data window 1 for both plus and minus 8 mV,
+with 50 mV between the preamplifier outputs, so no flip point was found.
+The core run takes core_tran's tolerances (reltol 1e-5), and then decides
+right at every corner. At tt the default tolerances had also moved the flip
+point by 0.33 mV (+0.117 against -0.211 mV). The amps run gives the same
+parameters to five digits with either tolerance, so it keeps the default.
+
+**Charge gain 6% above the transistors'.** The model's V(Cs) - V(C2) gave
+15.82 mV/fC at tt against 14.82 mV/fC in the channel (model bench, tt). The
+preamplifier's gates couple part of each Cs step into the floating C2, so the
+held difference is 0.939 of the sampled one (core run at tt). The model
+scales its difference by that share, core_hold_gain, which leaves its
+decisions as they were.
+
 Bias and drivers
 ----------------
 

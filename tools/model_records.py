@@ -72,6 +72,15 @@ def corner_model(corner, folder):
         raise RecordError(f"model at {corner}: {error}") from error
 
 
+def prepare(corner, folder):
+    """(parameters, None) from the block runs at the corner, or (None, the failure)."""
+    try:
+        _, parameters = corner_model(corner, folder)
+        return parameters, None
+    except RecordError as error:
+        return None, str(error)
+
+
 def parameter_lines(corner, parameters):
     return [f"  {name} = {parameters[name]:.6g}" for name in model.PARAMETERS]
 
@@ -330,12 +339,23 @@ def train(args):
         "reach that window's decision (see tools/model_records.py, judge_train). Figures come from the model.",
         "",
     ]
+    folder = RUNS / "train"
+
+    # one set of block runs a corner, shared by its rates
+    with ThreadPoolExecutor(max_workers=args.cores) as pool:
+        prepared = dict(zip(args.corners, pool.map(lambda corner: prepare(corner, folder), args.corners)))
     jobs = [(corner, rate) for corner in args.corners for rate in args.rates]
 
     def one(job):
         corner, rate = job
         try:
-            channel, parameters = corner_model(corner, RUNS / "train" / f"{corner}_{rate:g}")
+            parameters, fault = prepared[corner]
+            if fault:
+                raise RecordError(fault)
+            work = folder / f"{corner}_{rate:g}"
+            work.mkdir(parents=True, exist_ok=True)
+            channel = model.Model(work, folder / f"parameters_{corner}" / "spec" / "model_parameters" / corner
+                                  / model.PARAMETER_FILE)
             step = TRAIN_SETTING_FC / CCAL_DESIGN_FF
             threshold_fc = parameters["ccal_ff"] * step
             span_ns = TRAIN_PERIODS * 46.7e3
