@@ -173,3 +173,24 @@ def test_comparator_offset_moves_the_model_threshold(nominal_model, tmp_path):
     shifted = model.Model(tmp_path, shifted_file)
     found, _ = model.model_threshold(shifted, 3.0, 0.12)
     assert found - base == pytest.approx(0.2, abs=0.02)
+
+
+def test_bench_without_its_run_folder_fails_and_prints_no_figure(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert model.main(["model.py"]) == 1
+    printed = capsys.readouterr()
+    assert "threshold_diff_fc" not in printed.out and "model bench" in printed.err
+
+
+def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert model.main(["model.py"]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_bench_refuses_an_unknown_mode():
+    with pytest.raises(SystemExit):
+        model.main(["model.py", "everything"])
