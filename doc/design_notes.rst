@@ -215,6 +215,46 @@ plus and minus 1000 fC for the rails), bench/model/core.sp (the core alone,
 one master period for the droop of the held C2 and a flip point search in
 data window 1) and the lone Ccal in an AC run.
 
+The model bench then searches the model's threshold at the 3.0 fC setting
+to 0.01 fC and runs the transistor search of the threshold bench at the same
+corner. The table gives both, from ``signoff sim signoff/donqs.toml model
+--corner CORNER`` on commits e8efeb9 to 7816fb4, which differ only in the
+records, their script and tests (the transistor side with the drawn core
+extracted and the other blocks as schematics). The model's threshold lies
+below the setting mostly because the calibration step has only 1.5 us to
+settle.
+
+=========  ===============  ====================  ==========  ==========
+Corner     Model, fC        Transistors, fC       Difference  CPU
+=========  ===============  ====================  ==========  ==========
+tt         2.916            2.955                 0.040 fC    10.2 min
+ss_cold    2.955            2.940                 0.016 fC    7.9 min
+ff_hot     2.879            2.934                 0.055 fC    8.1 min
+=========  ===============  ====================  ==========  ==========
+
+The CPU times were taken with two or three other simulations sharing the
+machine, and nearly all of each is the transistor search.
+
+The planted fault tests/faults/cal_switch_no_pmos.patch leaves the switch to
+vcalh as a lone NMOS. Applied to a copy of the tree, it moved the transistor
+threshold at tt to 0.801 fC while the model stayed at 2.916 fC, so the bench
+printed threshold_diff_fc = 2.11 and the row failed on the figure itself.
+The search found a threshold, so the bench did not fail.
+
+Four make targets run the model for what is too long on transistors, each
+with its parameters from its own block runs at the corner (records/model_*.txt).
+``make model-transfer`` gives the model's threshold from 1.5 to 20 fC, which
+stays 1.3% to 5% below Ccal x step (0.4 to 0.6 fC at the 20 fC setting), from the
+calibration step's settling. ``make model-range`` holds the model's straight
+integrator against records/range.txt and differs by at most 0.21 fC at
+ss_cold and 0.44 fC at ff_hot, where the transistors bend at plus and minus
+200 fC. ``make model-train`` runs 30600 data windows of Poisson packets at 1,
+10 and 100 kHz at tt, and finds no wrong decision in an undisturbed window
+whose charge lies more than 0.2 fC from the threshold. About 60% of the
+packets land outside the accepted intervals. ``make model-noise`` gives error
+rates 0.5 fC from the threshold of 3.3e-4 at tt and ss_cold and 2.0e-3 at
+ff_hot, with the noise bench's estimate as a Gaussian at each decision.
+
 **One time constant does not fit the integrator.** Fitted to the whole
 step response of the amps run at tt, a single pole (266 ns) puts the chain's
 output 0.42% high 1.5 us after the step and 0.44% low at 3.45 us. The
