@@ -244,8 +244,8 @@ The search found a threshold, so the bench did not fail.
 Four make targets run the model for what is too long on transistors, each
 with its parameters from its own block runs at the corner (records/model_*.txt).
 ``make model-transfer`` gives the model's threshold from 1.5 to 20 fC, which
-stays 1.3% to 5% below Ccal x step (0.4 to 0.6 fC at the 20 fC setting), from the
-calibration step's settling. ``make model-range`` holds the model's straight
+stays 1.3% to 5% below Ccal x step (0.4 to 0.6 fC at the 20 fC setting),
+from the calibration step's settling. ``make model-range`` holds the model's straight
 integrator against records/range.txt and differs by at most 0.21 fC at
 ss_cold and 0.44 fC at ff_hot, where the transistors bend at plus and minus
 200 fC. ``make model-train`` runs 30600 data windows of Poisson packets at 1,
