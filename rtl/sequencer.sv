@@ -1,52 +1,141 @@
-// Phase sequencer for one Donqs channel.
+// Phase sequencer for one Donqs channel, with its register interface.
 // A master period starts with the integrator reset (mr), then runs one
-// threshold window and DATA_WINDOWS data windows, each in a slot of SLOT
-// clocks that begins with the gain-stage reset (gsr) and releases it at R.
-// Every window samples exactly SAMPLE clocks after its release, so leakage
-// and reset injection are the same on C2 and Cs. The decision of each data
-// window is registered into hit, with valid high for one clock.
+// threshold window and a programmed number of data windows, each of which holds
+// the gain stage in reset, releases it at R and samples exactly the same number
+// of clocks after R, so leakage and reset injection are the same on C2 and Cs.
+// Register writes are checked and go into a staging copy that is taken over only
+// at the start of the next master period, and each data window's decision is
+// registered into hit with valid high for one clock.
 
 `timescale 1ns / 1ps
 
+// Register map (one clock is 100 ns)
+//
+//   addr  name       reset  legal            write
+//   0     windows    6      1 to 6           data windows per master period
+//   1     sample     45     25 to 120        release to sample, clocks
+//   2     cal_step   30     10 to 105        release to calibration step, clocks
+//   3     reset_len  18     18 to 100        gain-stage reset before each release, clocks
+//   4     control    1      0 or 1           bit 0 enables the calibration step
+//   5     hits       0      write 0          clears the hit counter at once
+//   6, 7  -          0      none             refused
+//
+// A write is refused (refused set, staged copy unchanged) when the value is out
+// of its range, or when together with the other staged registers it gives
+// sample - cal_step below 15 clocks or a master period of
+// 12 + (windows + 1) * (reset_len + sample + 2) clocks above 500.
+// reset_len starts at 18 because the first release must come at least 2.0 us
+// after S1 opens (mr falls 10 clocks into the period, R is 12 + reset_len).
+
 module sequencer #(
-    parameter int SETUP        = 12,  // master period start to the first slot
-    parameter int MR           = 10,  // integrator reset length
-    parameter int MR_REF       = 8,   // vhold tied to vmid, released before S1 opens
-    parameter int SLOT         = 65,  // window pitch
-    parameter int LEAD         = 18,  // gsr length at the head of a slot, sets R
-    parameter int SAMPLE       = 45,  // release to sample
-    parameter int CAL          = 30,  // release to calibration step
-    parameter int PRE_OPEN     = 2,   // precharge opens this long before R
-    parameter int SWITCH_LEAD  = 1,   // sampling switches close this long before R
-    parameter int DATA_WINDOWS = 6
+    parameter int SETUP       = 12,  // master period start to the first slot
+    parameter int MR          = 10,  // integrator reset length
+    parameter int MR_REF      = 8,   // vhold tied to vmid, released before S1 opens
+    parameter int PRE_OPEN    = 2,   // precharge opens this long before R
+    parameter int SWITCH_LEAD = 1,   // sampling switches close this long before R
+    parameter int MAX_PERIOD  = 500, // 50 us at 10 MHz
+    parameter int SETTLE      = 15   // calibration step to sample, 1.5 us
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic dec,
-    output logic mr,
-    output logic mr_ref,
-    output logic gsr,
-    output logic cal,
-    output logic pre2,
-    output logic pres,
-    output logic sthr,
-    output logic ssig,
-    output logic sdum,
-    output logic latch,
-    output logic hit,
-    output logic valid
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       dec,
+    input  logic       write_enable,
+    input  logic [2:0] address,
+    input  logic [7:0] write_data,
+    output logic [7:0] read_data,
+    output logic       refused,
+    output logic       mr,
+    output logic       mr_ref,
+    output logic       gsr,
+    output logic       cal,
+    output logic       pre2,
+    output logic       pres,
+    output logic       sthr,
+    output logic       ssig,
+    output logic       sdum,
+    output logic       latch,
+    output logic       hit,
+    output logic       valid
 );
 
-    localparam int SLOTS     = DATA_WINDOWS + 1;
+    localparam logic [2:0] ADDR_WINDOWS   = 3'd0;
+    localparam logic [2:0] ADDR_SAMPLE    = 3'd1;
+    localparam logic [2:0] ADDR_CAL_STEP  = 3'd2;
+    localparam logic [2:0] ADDR_RESET_LEN = 3'd3;
+    localparam logic [2:0] ADDR_CONTROL   = 3'd4;
+    localparam logic [2:0] ADDR_HITS      = 3'd5;
+
+    localparam logic [7:0] RESET_WINDOWS   = 8'd6;
+    localparam logic [7:0] RESET_SAMPLE    = 8'd45;
+    localparam logic [7:0] RESET_CAL_STEP  = 8'd30;
+    localparam logic [7:0] RESET_RESET_LEN = 8'd18;
+
     localparam int TIME_BITS = $clog2(SETUP + 1);
-    localparam int POS_BITS  = $clog2(SLOT);
-    localparam int SLOT_BITS = $clog2(SLOTS + 1);
+
+    // Staged and active registers
+    logic [2:0] staged_windows, windows;
+    logic [7:0] staged_sample, sample;
+    logic [7:0] staged_cal_step, cal_step;
+    logic [7:0] staged_reset_len, reset_len;
+    logic       staged_cal_enable, cal_enable;
+    logic [7:0] hits;
+
+    // Write check: the candidate set is the staged set with the written field replaced
+    logic [2:0]  try_windows;
+    logic [7:0]  try_sample, try_cal_step, try_reset_len;
+    logic        field_ok, timing_ok, write_ok;
+    logic [8:0]  try_slot;
+    logic [11:0] try_period;
+    logic [2:0]  written_windows;
+
+    assign written_windows = write_data[2:0];
+
+    always_comb begin
+        try_windows   = staged_windows;
+        try_sample    = staged_sample;
+        try_cal_step  = staged_cal_step;
+        try_reset_len = staged_reset_len;
+        field_ok      = 1'b0;
+
+        case (address)
+            ADDR_WINDOWS: begin
+                try_windows = written_windows;
+                field_ok    = write_data >= 8'd1 && write_data <= 8'd6;
+            end
+            ADDR_SAMPLE: begin
+                try_sample = write_data;
+                field_ok   = write_data >= 8'd25 && write_data <= 8'd120;
+            end
+            ADDR_CAL_STEP: begin
+                try_cal_step = write_data;
+                field_ok     = write_data >= 8'd10 && write_data <= 8'd105;
+            end
+            ADDR_RESET_LEN: begin
+                try_reset_len = write_data;
+                field_ok      = write_data >= 8'd18 && write_data <= 8'd100;
+            end
+            ADDR_CONTROL: field_ok = write_data <= 8'd1;
+            ADDR_HITS:    field_ok = write_data == 8'd0;
+            default:      field_ok = 1'b0;
+        endcase
+
+        try_slot   = 9'(try_reset_len) + 9'(try_sample) + 9'd2;
+        try_period = 12'(SETUP) + 12'(try_slot) * (12'(try_windows) + 12'd1);
+        timing_ok  = 9'(try_sample) >= 9'(try_cal_step) + 9'(SETTLE)
+                  && try_period <= 12'(MAX_PERIOD);
+        write_ok   = field_ok && timing_ok;
+    end
 
     // Position in the master period
     logic                 in_setup;
     logic [TIME_BITS-1:0] setup_count;
-    logic [POS_BITS-1:0]  position;
-    logic [SLOT_BITS-1:0] slot;
+    logic [7:0]           position;
+    logic [2:0]           slot;
+    logic                 period_end;
+    logic [7:0]           last_position;
+
+    assign last_position = reset_len + sample + 8'd1;
+    assign period_end    = !in_setup && position == last_position && slot == windows;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -61,9 +150,9 @@ module sequencer #(
             end else begin
                 setup_count <= setup_count + 1'b1;
             end
-        end else if (position == POS_BITS'(SLOT - 1)) begin
+        end else if (position == last_position) begin
             position <= '0;
-            if (slot == SLOT_BITS'(SLOTS - 1)) begin
+            if (slot == windows) begin
                 slot     <= '0;
                 in_setup <= 1'b1;
             end else begin
@@ -72,6 +161,58 @@ module sequencer #(
         end else begin
             position <= position + 1'b1;
         end
+    end
+
+    // Register writes and the take-over at the start of a master period
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            staged_windows    <= RESET_WINDOWS[2:0];
+            staged_sample     <= RESET_SAMPLE;
+            staged_cal_step   <= RESET_CAL_STEP;
+            staged_reset_len  <= RESET_RESET_LEN;
+            staged_cal_enable <= 1'b1;
+            windows           <= RESET_WINDOWS[2:0];
+            sample            <= RESET_SAMPLE;
+            cal_step          <= RESET_CAL_STEP;
+            reset_len         <= RESET_RESET_LEN;
+            cal_enable        <= 1'b1;
+            refused           <= 1'b0;
+        end else begin
+            if (write_enable) begin
+                refused <= !write_ok;
+                if (write_ok) begin
+                    case (address)
+                        ADDR_WINDOWS:   staged_windows    <= write_data[2:0];
+                        ADDR_SAMPLE:    staged_sample     <= write_data;
+                        ADDR_CAL_STEP:  staged_cal_step   <= write_data;
+                        ADDR_RESET_LEN: staged_reset_len  <= write_data;
+                        ADDR_CONTROL:   staged_cal_enable <= write_data[0];
+                        default:        ;
+                    endcase
+                end
+            end
+
+            if (period_end) begin
+                windows    <= staged_windows;
+                sample     <= staged_sample;
+                cal_step   <= staged_cal_step;
+                reset_len  <= staged_reset_len;
+                cal_enable <= staged_cal_enable;
+            end
+        end
+    end
+
+    // Register read, staged values
+    always_comb begin
+        case (address)
+            ADDR_WINDOWS:   read_data = {5'd0, staged_windows};
+            ADDR_SAMPLE:    read_data = staged_sample;
+            ADDR_CAL_STEP:  read_data = staged_cal_step;
+            ADDR_RESET_LEN: read_data = staged_reset_len;
+            ADDR_CONTROL:   read_data = {7'd0, staged_cal_enable};
+            ADDR_HITS:      read_data = hits;
+            default:        read_data = 8'd0;
+        endcase
     end
 
     // Phase decode
@@ -83,19 +224,20 @@ module sequencer #(
         threshold_slot = !in_setup && slot == '0;
         data_slot      = !in_setup && slot != '0;
         sampling       = !in_setup
-                       && position >= POS_BITS'(LEAD - SWITCH_LEAD)
-                       && position <  POS_BITS'(LEAD + SAMPLE);
+                       && position >= reset_len - 8'(SWITCH_LEAD)
+                       && position <  reset_len + sample;
 
         next_mr     = in_setup && setup_count < TIME_BITS'(MR);
         next_mr_ref = in_setup && setup_count < TIME_BITS'(MR_REF);
-        next_gsr    = in_setup || position < POS_BITS'(LEAD);
-        next_pre2   = in_setup || (threshold_slot && position < POS_BITS'(LEAD - PRE_OPEN));
-        next_pres   = in_setup || position < POS_BITS'(LEAD - PRE_OPEN);
+        next_gsr    = in_setup || position < reset_len;
+        next_pre2   = in_setup || (threshold_slot && position < reset_len - 8'(PRE_OPEN));
+        next_pres   = in_setup || position < reset_len - 8'(PRE_OPEN);
         next_sthr   = threshold_slot && sampling;
         next_ssig   = sampling;
         next_sdum   = data_slot && sampling;
-        next_latch  = data_slot && position == POS_BITS'(LEAD + SAMPLE + 1);
-        next_cal    = data_slot || (threshold_slot && position >= POS_BITS'(LEAD + CAL));
+        next_latch  = data_slot && position == last_position;
+        next_cal    = cal_enable
+                   && (data_slot || (threshold_slot && position >= reset_len + cal_step));
     end
 
     // Registered phases, so that no decode glitch reaches a switch
@@ -118,7 +260,9 @@ module sequencer #(
     end
 
     // Decision, read one clock after the strobe fell, while the SR latch holds it
-    logic strobe_seen;
+    logic strobe_seen, decided;
+
+    assign decided = strobe_seen && !latch;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -127,8 +271,19 @@ module sequencer #(
             valid       <= 1'b0;
         end else begin
             strobe_seen <= latch;
-            valid       <= strobe_seen && !latch;
-            if (strobe_seen && !latch) hit <= dec;
+            valid       <= decided;
+            if (decided) hit <= dec;
+        end
+    end
+
+    // Hit counter, saturating; a clear keeps a hit decided in the same clock
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hits <= 8'd0;
+        end else if (write_enable && write_ok && address == ADDR_HITS) begin
+            hits <= {7'd0, decided && dec};
+        end else if (decided && dec && hits != 8'hff) begin
+            hits <= hits + 8'd1;
         end
     end
 
