@@ -42,26 +42,27 @@ module donqs_channel (
     real hold_droop_mv_per_us;       // drift of a held sampling capacitor, signed
     real comparator_offset_mv;       // input-referred, Cs - C2 at the flip point
 
-    // Register port, not in the sequencer yet
-    assign read_data = 8'd0;
-    assign refused   = 1'b0;
-
     sequencer phases (
-        .clk    (clk),
-        .rst_n  (rst_n),
-        .dec    (dec),
-        .mr     (mr),
-        .mr_ref (mr_ref),
-        .gsr    (gsr),
-        .cal    (cal),
-        .pre2   (pre2),
-        .pres   (pres),
-        .sthr   (sthr),
-        .ssig   (ssig),
-        .sdum   (sdum),
-        .latch  (latch),
-        .hit    (hit),
-        .valid  (valid)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .dec          (dec),
+        .write_enable (write_enable),
+        .address      (address),
+        .write_data   (write_data),
+        .read_data    (read_data),
+        .refused      (refused),
+        .mr           (mr),
+        .mr_ref       (mr_ref),
+        .gsr          (gsr),
+        .cal          (cal),
+        .pre2         (pre2),
+        .pres         (pres),
+        .sthr         (sthr),
+        .ssig         (ssig),
+        .sdum         (sdum),
+        .latch        (latch),
+        .hit          (hit),
+        .valid        (valid)
     );
 
     // Parameters
