@@ -14,7 +14,7 @@ CELLS    := sky130_fd_sc_hd__buf_2
 RECORD_CORES ?= 2
 CASES    ?=
 
-.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range
+.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range logic flow
 
 all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds build/model/channel.vvp
 
@@ -55,6 +55,13 @@ sim: all
 
 budget:
 	$(PYTHON) budget/error_budget.py
+
+# the sequencer's testbench and reset test around the model, and the stock flow with its power
+logic: all
+	$(SIGNOFF) sim $(CONFIG) logic --out build/runs/logic
+
+flow: all
+	$(SIGNOFF) sim $(CONFIG) flow --out build/runs/flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests

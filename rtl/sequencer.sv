@@ -70,8 +70,6 @@ module sequencer #(
     localparam logic [7:0] RESET_CAL_STEP  = 8'd30;
     localparam logic [7:0] RESET_RESET_LEN = 8'd18;
 
-    localparam int TIME_BITS = $clog2(SETUP + 1);
-
     // Staged and active registers
     logic [2:0] staged_windows, windows;
     logic [7:0] staged_sample, sample;
@@ -126,29 +124,27 @@ module sequencer #(
         write_ok   = field_ok && timing_ok;
     end
 
-    // Position in the master period
-    logic                 in_setup;
-    logic [TIME_BITS-1:0] setup_count;
-    logic [7:0]           position;
-    logic [2:0]           slot;
-    logic                 period_end;
-    logic [7:0]           last_position;
+    // Position in the master period; the setup reuses the window counter
+    logic       in_setup;
+    logic [7:0] position;
+    logic [2:0] slot;
+    logic       period_end;
+    logic [7:0] last_position;
 
     assign last_position = reset_len + sample + 8'd1;
     assign period_end    = !in_setup && position == last_position && slot == windows;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            in_setup    <= 1'b1;
-            setup_count <= '0;
-            position    <= '0;
-            slot        <= '0;
+            in_setup <= 1'b1;
+            position <= '0;
+            slot     <= '0;
         end else if (in_setup) begin
-            if (setup_count == TIME_BITS'(SETUP - 1)) begin
-                in_setup    <= 1'b0;
-                setup_count <= '0;
+            if (position == 8'(SETUP - 1)) begin
+                in_setup <= 1'b0;
+                position <= '0;
             end else begin
-                setup_count <= setup_count + 1'b1;
+                position <= position + 1'b1;
             end
         end else if (position == last_position) begin
             position <= '0;
@@ -163,42 +159,55 @@ module sequencer #(
         end
     end
 
-    // Register writes and the take-over at the start of a master period
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Register banks on gated clocks, because a flip-flop clocked every cycle costs about
+    // 0.4 uW at 10 MHz and these change a few times a master period at most
+    logic write_clk, take_clk, count_clk;
+    logic count_enable, clear_hits, count_hit;
+
+    // The gates also open while rst_n is low, so the banks are reset by the clock as well
+    // as by the reset edge, which a simulator can miss at time zero.
+    sequencer_clock_gate write_gate (.clk, .enable(write_enable || !rst_n), .gated_clk(write_clk));
+    sequencer_clock_gate take_gate  (.clk, .enable(period_end || !rst_n),   .gated_clk(take_clk));
+    sequencer_clock_gate count_gate (.clk, .enable(count_enable || !rst_n), .gated_clk(count_clk));
+
+    // Staged copy and the refusal flag, on every write
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
             staged_windows    <= RESET_WINDOWS[2:0];
             staged_sample     <= RESET_SAMPLE;
             staged_cal_step   <= RESET_CAL_STEP;
             staged_reset_len  <= RESET_RESET_LEN;
             staged_cal_enable <= 1'b1;
-            windows           <= RESET_WINDOWS[2:0];
-            sample            <= RESET_SAMPLE;
-            cal_step          <= RESET_CAL_STEP;
-            reset_len         <= RESET_RESET_LEN;
-            cal_enable        <= 1'b1;
             refused           <= 1'b0;
         end else begin
-            if (write_enable) begin
-                refused <= !write_ok;
-                if (write_ok) begin
-                    case (address)
-                        ADDR_WINDOWS:   staged_windows    <= write_data[2:0];
-                        ADDR_SAMPLE:    staged_sample     <= write_data;
-                        ADDR_CAL_STEP:  staged_cal_step   <= write_data;
-                        ADDR_RESET_LEN: staged_reset_len  <= write_data;
-                        ADDR_CONTROL:   staged_cal_enable <= write_data[0];
-                        default:        ;
-                    endcase
-                end
+            refused <= !write_ok;
+            if (write_ok) begin
+                case (address)
+                    ADDR_WINDOWS:   staged_windows    <= written_windows;
+                    ADDR_SAMPLE:    staged_sample     <= write_data;
+                    ADDR_CAL_STEP:  staged_cal_step   <= write_data;
+                    ADDR_RESET_LEN: staged_reset_len  <= write_data;
+                    ADDR_CONTROL:   staged_cal_enable <= write_data[0];
+                    default:        ;
+                endcase
             end
+        end
+    end
 
-            if (period_end) begin
-                windows    <= staged_windows;
-                sample     <= staged_sample;
-                cal_step   <= staged_cal_step;
-                reset_len  <= staged_reset_len;
-                cal_enable <= staged_cal_enable;
-            end
+    // Active copy, taken over on the last clock of a master period
+    always_ff @(posedge take_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            windows    <= RESET_WINDOWS[2:0];
+            sample     <= RESET_SAMPLE;
+            cal_step   <= RESET_CAL_STEP;
+            reset_len  <= RESET_RESET_LEN;
+            cal_enable <= 1'b1;
+        end else begin
+            windows    <= staged_windows;
+            sample     <= staged_sample;
+            cal_step   <= staged_cal_step;
+            reset_len  <= staged_reset_len;
+            cal_enable <= staged_cal_enable;
         end
     end
 
@@ -227,8 +236,8 @@ module sequencer #(
                        && position >= reset_len - 8'(SWITCH_LEAD)
                        && position <  reset_len + sample;
 
-        next_mr     = in_setup && setup_count < TIME_BITS'(MR);
-        next_mr_ref = in_setup && setup_count < TIME_BITS'(MR_REF);
+        next_mr     = in_setup && position < 8'(MR);
+        next_mr_ref = in_setup && position < 8'(MR_REF);
         next_gsr    = in_setup || position < reset_len;
         next_pre2   = in_setup || (threshold_slot && position < reset_len - 8'(PRE_OPEN));
         next_pres   = in_setup || position < reset_len - 8'(PRE_OPEN);
@@ -277,14 +286,33 @@ module sequencer #(
     end
 
     // Hit counter, saturating; a clear keeps a hit decided in the same clock
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            hits <= 8'd0;
-        end else if (write_enable && write_ok && address == ADDR_HITS) begin
-            hits <= {7'd0, decided && dec};
-        end else if (decided && dec && hits != 8'hff) begin
-            hits <= hits + 8'd1;
-        end
+    assign count_hit    = decided && dec;
+    assign clear_hits   = write_enable && write_ok && address == ADDR_HITS;
+    assign count_enable = clear_hits || (count_hit && hits != 8'hff);
+
+    always_ff @(posedge count_clk or negedge rst_n) begin
+        if (!rst_n) hits <= 8'd0;
+        else if (clear_hits) hits <= {7'd0, count_hit};
+        else hits <= hits + 8'd1;
     end
+
+endmodule
+
+// Clock gate: the kit's latch-and-AND cell in synthesis, its behaviour in simulation
+module sequencer_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
+`else
+    logic enable_latched;
+
+    always_latch if (!clk) enable_latched = enable;
+
+    assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
