@@ -39,15 +39,15 @@ def route_drc_count(text):
 
 
 def antenna_count(text):
-    """Nets and pins that break the antenna rule, from check_antennas."""
+    """Nets that break the antenna rule, from the last check_antennas in the router's log."""
     found = {}
     for kind in ("pin", "net"):
         matches = re.findall(rf"Found (\d+) {kind} violations", text)
-        if len(matches) != 1:
-            raise ReportError(f"the antenna report gives {len(matches)} counts of {kind} violations")
-        found[kind] = int(matches[0])
+        if not matches:
+            raise ReportError(f"the route log gives no count of antenna {kind} violations")
+        found[kind] = int(matches[-1])
     if (found["pin"] == 0) != (found["net"] == 0):
-        raise ReportError(f"the antenna report is inconsistent: {found}")
+        raise ReportError(f"the antenna counts are inconsistent: {found}")
     return found["net"]
 
 
@@ -93,8 +93,8 @@ def total_power_w(text):
 
 def derated(sdc_text):
     """True when the routed SDC keeps the 5% early and late derate."""
-    early = re.search(r"set_timing_derate\s+-early\s+0\.95\b", sdc_text)
-    late = re.search(r"set_timing_derate\s+-late\s+1\.05\b", sdc_text)
+    early = re.search(r"set_timing_derate\s+-early\s+0\.950*(?![0-9])", sdc_text)
+    late = re.search(r"set_timing_derate\s+-late\s+1\.050*(?![0-9])", sdc_text)
     return bool(early and late)
 
 
@@ -132,6 +132,7 @@ def main():
     work = out / "orfs"
     results = work / "results/sky130hd" / NICKNAME / "base"
     reports = work / "reports/sky130hd" / NICKNAME / "base"
+    logs = work / "logs/sky130hd" / NICKNAME / "base"
     env = dict(os.environ, TMPDIR="/tmp", DONQS_ROOT=str(ROOT))
     env.update({name: str(lib_dir / file) for name, file in LIB_NAMES.items()})
 
@@ -155,7 +156,7 @@ def main():
     if not derated(read(results / "6_final.sdc")):
         raise ReportError("the routed SDC lost the 5% derate")
     drc = route_drc_count(read(reports / "5_route_drc.rpt"))
-    antenna = antenna_count(read(reports / "drt_antennas.log"))
+    antenna = antenna_count(read(logs / "5_2_route.log"))
     setup, hold = worst_slacks(report)
     power = total_power_w(report)
 

@@ -125,50 +125,51 @@ module sequencer #(
     end
 
     // Position in the master period; the setup reuses the window counter
-    logic       in_setup;
-    logic [7:0] position;
-    logic [2:0] slot;
+    logic       in_setup, next_in_setup;
+    logic [7:0] position, next_position;
+    logic [2:0] slot, next_slot;
     logic       period_end;
     logic [7:0] last_position;
 
     assign last_position = reset_len + sample + 8'd1;
     assign period_end    = !in_setup && position == last_position && slot == windows;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            in_setup <= 1'b1;
-            position <= '0;
-            slot     <= '0;
-        end else if (in_setup) begin
+    always_comb begin
+        next_in_setup = in_setup;
+        next_slot     = slot;
+        next_position = position + 8'd1;
+        if (in_setup) begin
             if (position == 8'(SETUP - 1)) begin
-                in_setup <= 1'b0;
-                position <= '0;
-            end else begin
-                position <= position + 1'b1;
+                next_in_setup = 1'b0;
+                next_position = '0;
             end
         end else if (position == last_position) begin
-            position <= '0;
+            next_position = '0;
             if (slot == windows) begin
-                slot     <= '0;
-                in_setup <= 1'b1;
+                next_slot     = '0;
+                next_in_setup = 1'b1;
             end else begin
-                slot <= slot + 1'b1;
+                next_slot = slot + 3'd1;
             end
-        end else begin
-            position <= position + 1'b1;
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) position <= '0;
+        else position <= next_position;
     end
 
     // Register banks on gated clocks, because a flip-flop clocked every cycle costs about
     // 0.4 uW at 10 MHz and these change a few times a master period at most
-    logic write_clk, take_clk, count_clk;
-    logic count_enable, clear_hits, count_hit;
+    logic write_clk, take_clk, count_clk, edge_clk;
+    logic count_enable, clear_hits, count_hit, edge_enable;
 
     // The gates also open while rst_n is low, so the banks are reset by the clock as well
     // as by the reset edge, which a simulator can miss at time zero.
     sequencer_clock_gate write_gate (.clk, .enable(write_enable || !rst_n), .gated_clk(write_clk));
     sequencer_clock_gate take_gate  (.clk, .enable(period_end || !rst_n),   .gated_clk(take_clk));
     sequencer_clock_gate count_gate (.clk, .enable(count_enable || !rst_n), .gated_clk(count_clk));
+    sequencer_clock_gate edge_gate  (.clk, .enable(edge_enable || !rst_n),  .gated_clk(edge_clk));
 
     // Staged copy and the refusal flag, on every write
     always_ff @(posedge write_clk or negedge rst_n) begin
@@ -249,39 +250,35 @@ module sequencer #(
                    && (data_slot || (threshold_slot && position >= reset_len + cal_step));
     end
 
-    // Registered phases, so that no decode glitch reaches a switch
-    always_ff @(posedge clk or negedge rst_n) begin
+    // Decision, read one clock after the strobe fell, while the SR latch holds it
+    logic strobe_seen, decided, next_hit;
+
+    assign decided  = strobe_seen && !latch;
+    assign next_hit = decided ? dec : hit;
+
+    // Phases, slot and decision change a few times a window, so they sit on a clock that is
+    // gated by their own change. Every phase is registered, so no decode glitch reaches a switch.
+    localparam int EDGE_BITS = 1 + 3 + 10 + 3;
+
+    logic [EDGE_BITS-1:0] edge_state, next_edge_state;
+
+    assign edge_state      = {in_setup, slot, mr, mr_ref, gsr, pre2, pres, cal, sthr, ssig, sdum, latch,
+                              strobe_seen, valid, hit};
+    assign next_edge_state = {next_in_setup, next_slot, next_mr, next_mr_ref, next_gsr, next_pre2,
+                              next_pres, next_cal, next_sthr, next_ssig, next_sdum, next_latch,
+                              latch, decided, next_hit};
+    assign edge_enable     = next_edge_state != edge_state;
+
+    always_ff @(posedge edge_clk or negedge rst_n) begin
         if (!rst_n) begin
+            in_setup <= 1'b1;
+            slot     <= '0;
             {mr, mr_ref, gsr, pre2, pres} <= 5'b11111;
             {cal, sthr, ssig, sdum, latch} <= 5'b00000;
+            {strobe_seen, valid, hit} <= 3'b000;
         end else begin
-            mr     <= next_mr;
-            mr_ref <= next_mr_ref;
-            gsr    <= next_gsr;
-            pre2   <= next_pre2;
-            pres   <= next_pres;
-            cal    <= next_cal;
-            sthr   <= next_sthr;
-            ssig   <= next_ssig;
-            sdum   <= next_sdum;
-            latch  <= next_latch;
-        end
-    end
-
-    // Decision, read one clock after the strobe fell, while the SR latch holds it
-    logic strobe_seen, decided;
-
-    assign decided = strobe_seen && !latch;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            strobe_seen <= 1'b0;
-            hit         <= 1'b0;
-            valid       <= 1'b0;
-        end else begin
-            strobe_seen <= latch;
-            valid       <= decided;
-            if (decided) hit <= dec;
+            {in_setup, slot, mr, mr_ref, gsr, pre2, pres, cal, sthr, ssig, sdum, latch,
+             strobe_seen, valid, hit} <= next_edge_state;
         end
     end
 

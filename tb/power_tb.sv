@@ -38,7 +38,8 @@ module power_tb;
             @(negedge clk);
         end
 
-        if ($isunknown({read_data, refused, mr, mr_ref, gsr, cal, pre2, pres, sthr, ssig, sdum, latch, hit, valid}))
+        // an XOR over the outputs is unknown when any bit is (Icarus's $isunknown misreads this vector)
+        if ((^{read_data, refused, mr, mr_ref, gsr, cal, pre2, pres, sthr, ssig, sdum, latch, hit, valid}) === 1'bx)
             $fatal(1, "power_tb: unknown outputs in the routed netlist");
         $display("power_tb done");
         $finish;

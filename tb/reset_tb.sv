@@ -71,10 +71,10 @@ module reset_tb;
     endtask
 
     task automatic report(input int index, input logic value);
-        if (!$isunknown(value) || reported[index]) return;
+        if (value === 1'b0 || value === 1'b1 || reported[index]) return;
         reported[index] = 1'b1;
         unknown_outputs++;
-        $display("UNKNOWN %s at %0t ns", names[index], $time);
+        $display("UNKNOWN %s at %0d ns", names[index], $time);
     endtask
 
     always @(posedge clk) if (checking) #1 scan();
