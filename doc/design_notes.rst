@@ -232,6 +232,173 @@ low the sequencer holds S1, mr_ref and the gain stage in reset, so the
 datasheet asks for rst_n to stay low for 9 us after vdd and iref reach their
 levels, and the start-up bench releases it there.
 
+Sequencer
+---------
+
+The sequencer counts the phases of every master period from clk and takes the
+window timing from a small register file. Firmware writes go into a staged
+copy, are checked there, and are taken over on the last clock of the master
+period, so the threshold window and the data windows of one period always run
+with the same timing. A read returns the staged value, which is what the next
+period will use. Only the reset values are simulated on transistors. Every
+other setting is checked against the model in the logic bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 8 14 40
+
+   * - Address
+     - Name
+     - Reset
+     - Legal
+     - A write
+   * - 0
+     - windows
+     - 6
+     - 1 to 6
+     - sets the number of data windows from the next master period
+   * - 1
+     - sample
+     - 45
+     - 25 to 120
+     - sets release to sample, in clocks, in every window
+   * - 2
+     - cal_step
+     - 30
+     - 10 to 105
+     - sets release to calibration step in the threshold window, in clocks
+   * - 3
+     - reset_len
+     - 18
+     - 18 to 100
+     - sets the gain stage's reset before every release, in clocks
+   * - 4
+     - control
+     - 1
+     - 0 or 1
+     - bit 0 enables the calibration step (cal stays low when it is 0)
+   * - 5
+     - hits
+     - 0
+     - 0
+     - clears the hit counter at once; a read gives the count
+   * - 6, 7
+     -
+     - 0
+     - none
+     - refused; a read gives 0
+
+A window's pitch is reset_len + sample + 2 clocks and the master period is
+12 + (windows + 1) x (reset_len + sample + 2) clocks. At the reset values
+that is 12 + 7 x 65 = 467 clocks (46.7 us), and a seventh data window would
+need 532. A write is refused when its value is outside the range above, or
+when, together with the other staged registers, it would put the calibration
+step less than 15 clocks (1.5 us) before the sample or the master period over
+500 clocks (50 us). refused then goes high and stays high until the next
+accepted write, and the staged copy keeps its value. Because each write is
+checked against the staged copy, a change that passes through an illegal
+combination must be written in a legal order. Going from 3 windows with
+sample 60 and reset_len 30 back to 6 windows, for example, needs sample and
+reset_len written before windows.
+
+The ranges come from the sequence. The first release must come at least
+2.0 us after S1 opens. S1 opens 10 clocks into the period and the first
+release comes at 12 + reset_len, so reset_len starts at 18, which is also the
+1.8 us that the gain stage needs after a clipped window. Events are accepted
+from R to the calibration step's time, so cal_step starts at 10 clocks to keep
+at least 1.0 us of acceptance, and the sample comes at least 15 clocks after
+it so that the latest event and the calibration step have settled. The upper
+ends keep reset_len + sample + 1 inside the 8-bit window counter.
+
+rst_n is asynchronous and returns every register, the staged copy and the hit
+counter included, to its reset value. While it is low, mr, mr_ref, gsr, pre2
+and pres are high, and cal, sthr, ssig, sdum, latch, hit and valid are low.
+The first master period starts on the first rising clock edge after its
+release. The hit counter counts the data windows that ended in a hit since its
+last clear and stops at 255. A clear acts at once, not at the next period,
+and a hit decided in the same clock counts as the first one after it.
+
+The clock must run. A held clock stops every phase where it is, and the phases
+resume in order on the next edge with every count unchanged, so the stretched
+master period still has 467 clocks but lasts longer. The stretched window
+integrates more leakage than the threshold window, so its decision is not
+claimed to be right. The next master period decides correctly again.
+
+**Checks.** The logic bench (tb/logic_tb.sv around the model) compares every
+phase output and valid with the sequence, clock by clock, from the register
+values that the testbench expects in force, and checks the sequence table's
+times in ns at the reset values, the master period, every decision against
+events well above and below the 3.0 fC threshold, hit against the model's dec
+and the sign of V(Cs) - V(C2), the hit counter with its clear and saturation,
+a write in the middle of a master period, fourteen refused writes (values
+out of range, combinations, unknown addresses), rst_n held low for 1.5 us in a data window, and the clock
+held high for 2 us ten clocks after R of data window 2. The reset test
+(tb/reset_tb.sv) starts with rst_n unknown and checks every output bit of the
+model and of a bare sequencer, whose dec stays unknown until its first strobe,
+twice a clock over four master periods with random register traffic and a
+second reset. At the reset values the sequencer was compared with the one of
+commit bc0550f, output for output, in a one-off Icarus run over three master
+periods (1438 clocks, 2876 comparisons, random dec, rst_n pulses at 49.9 and
+71.3 us), with no difference. ``make logic`` runs the bench and ``make flow``
+the stock flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 30
+
+   * - Figure
+     - Result
+     - Run
+   * - logic.failures
+     - 0
+     - ``signoff sim signoff/donqs.toml logic``
+   * - logic.unknown_outputs
+     - 0
+     - the same run
+   * - flow.violations (routing DRC and antenna)
+     - 0
+     - ``signoff sim signoff/donqs.toml flow``
+   * - flow.setup_slack_ns, worst of ss_100C_1v60 and ff_n40C_1v95, 5% derate
+     - 56.692 ns
+     - the same run
+   * - flow.hold_slack_ns, the same
+     - 0.192 ns
+     - the same run
+   * - flow.power_uw, typical Liberty, activity of a gate-level run
+     - 18.4 uW
+     - the same run
+
+The power comes from the routed netlist with its extracted wiring, the
+typical Liberty (tt_025C_1v80) and the switching activity of tb/power_tb.sv,
+a gate-level run of three master periods at the reset values with about one
+hit in three windows and one register write a period.
+
+**Over the power budget with every flip-flop on the clock.** With the
+register file the sequencer had 94 flip-flops, and the flow gave 40 uW at
+typical with the activity of the gate-level run, against the 20 uW that the
+power row's budget allows for the sequencer. A flip-flop of the kit costs
+about 0.4 uW at 10 MHz in clock-pin power alone (0.041 pJ a cycle in the
+typical Liberty), whether its data changes or not, and the stock clock tree
+used 21 clkbuf_16. The staged copy, the active copy and the hit counter now
+sit on clocks gated by the kit's dlclkp cell, enabled by a write, by the end
+of a master period and by a count. The phase outputs, the slot counter and
+the decision sit on a fourth gated clock that is enabled only when one of
+them is about to change, so only the 8-bit window counter runs on every edge.
+The flow builds the tree from clkbuf_4 in clusters of up to 30 sinks, on a
+110 um core. Power fell to 18.4 uW (run above).
+
+**Gated registers unknown at time zero.** The gated banks were reset only by
+the edge of rst_n, and a testbench that holds rst_n low from time zero gives a
+simulator no edge. The timing registers stayed unknown, and the comparison
+with the old sequencer went unknown at the first take-over (48.2 us). The
+gates also open while rst_n is low, so the clock resets the banks as it does
+every other flip-flop.
+
+**$isunknown on a vector.** In Icarus, ``$isunknown`` returned 1 for a fully
+known 21-bit concatenation of the routed netlist's outputs, so the activity
+run stopped as if an output were unknown. The testbenches compare each bit
+with 0 and 1, or test an XOR over the vector.
+
 Benches
 -------
 

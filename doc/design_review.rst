@@ -82,13 +82,15 @@ the pending list.
      - Minor
      - The period is counted in clocks (46.7 us with six data windows) and
        no window can end after 50 us.
-     - Sequencer self-checking bench (open).
+     - logic bench: the master period in clocks and in ns, and every write
+       that would exceed 500 clocks is refused.
    * - 10
      - A stopped clock or a held reset leaves the integrator unreset.
      - Minor
      - While rst_n is low, mr, mr_ref, gsr and both precharges are high. The
        clock must run.
-     - Icarus reset test (open).
+     - logic bench: rst_n held low in a data window, and the clock held for
+       2 us; the reset test in Icarus.
    * - 11
      - With no iref, or with vcalh below vcall, the channel still gives
        confident outputs.
@@ -132,16 +134,19 @@ the pending list.
      - A window-timing register written during a master period separates the
        data windows from the threshold stored on C2.
      - Serious
-     - Timing and mode registers are copied into the sequencer only at the
-       start of a master period.
-     - Open: the register interface and its self-checking bench case are not
-       built yet.
+     - Timing and mode registers are written into a staged copy, checked
+       there, and copied into the sequencer only at the start of a master
+       period.
+     - logic bench: writes in the middle of a master period act from the
+       next one; planted fault registers_at_once (the copy made every
+       clock) gives 13 failures.
    * - A4
      - The power row left out the sequencer, so it could pass above 360 uW.
      - Serious
      - decide.power_uw adds the budgeted 20 uW of the sequencer to the
-       measured channel power until the flow reports its own figure.
-     - decide bench.
+       measured channel power, and the flow's own figure is held to those
+       20 uW.
+     - decide bench; flow bench, project row sequencer_power.
    * - B1
      - Mismatch outlier: seed 9 of the spread run at tt had its threshold at
        2.06 fC against 2.59 to 3.20 fC for the other 23 samples. Each
@@ -204,3 +209,19 @@ the pending list.
      - The top bench programs the 0.8 V step and judges inputs of 0.95 and
        1.05 of the corner's threshold, a project row.
      - top bench, project row decide_20fc at every corner.
+   * - C1
+     - With the register file on the free-running clock, the sequencer had
+       94 flip-flops and took 40 uW at typical (routed, gate-level
+       activity), twice its 20 uW budget.
+     - Serious
+     - The register banks, the phases and the decision sit on clocks gated
+       by the kit's dlclkp cell, and the clock tree uses clkbuf_4.
+     - flow bench, project row sequencer_power.
+   * - C2
+     - A window-timing write could give a master period over 50 us, or a
+       calibration step too close to the sample.
+     - Serious
+     - Such a write is refused with the flag raised, and the staged copy
+       keeps its value.
+     - logic bench: fourteen refused writes, each followed by a read of
+       every register.
