@@ -23,7 +23,8 @@
 // A write is refused (refused set, staged copy unchanged) when the value is out
 // of its range, or when together with the other staged registers it gives
 // sample - cal_step below 15 clocks or a master period of
-// 12 + (windows + 1) * (reset_len + sample + 2) clocks above 500.
+// 12 + (windows + 1) * (reset_len + sample + 2) clocks above 500. refused stays
+// high until the next accepted write, and a read returns the staged value.
 // reset_len starts at 18 because the first release must come at least 2.0 us
 // after S1 opens (mr falls 10 clocks into the period, R is 12 + reset_len).
 
