@@ -1,77 +1,229 @@
-// Phase sequencer for one Donqs channel.
+// Phase sequencer for one Donqs channel, with its register interface.
 // A master period starts with the integrator reset (mr), then runs one
-// threshold window and DATA_WINDOWS data windows, each in a slot of SLOT
-// clocks that begins with the gain-stage reset (gsr) and releases it at R.
-// Every window samples exactly SAMPLE clocks after its release, so leakage
-// and reset injection are the same on C2 and Cs. The decision of each data
-// window is registered into hit, with valid high for one clock.
+// threshold window and a programmed number of data windows, each of which holds
+// the gain stage in reset, releases it at R and samples exactly the same number
+// of clocks after R, so leakage and reset injection are the same on C2 and Cs.
+// Register writes are checked and go into a staging copy that is taken over only
+// at the start of the next master period, and each data window's decision is
+// registered into hit with valid high for one clock.
 
 `timescale 1ns / 1ps
 
+// Register map (one clock is 100 ns)
+//
+//   addr  name       reset  legal            write
+//   0     windows    6      1 to 6           data windows per master period
+//   1     sample     45     25 to 120        release to sample, clocks
+//   2     cal_step   30     10 to 105        release to calibration step, clocks
+//   3     reset_len  18     18 to 100        gain-stage reset before each release, clocks
+//   4     control    1      0 or 1           bit 0 enables the calibration step
+//   5     hits       0      write 0          clears the hit counter at once
+//   6, 7  -          0      none             refused
+//
+// A write is refused (refused set, staged copy unchanged) when the value is out
+// of its range, or when together with the other staged registers it gives
+// sample - cal_step below 15 clocks or a master period of
+// 12 + (windows + 1) * (reset_len + sample + 2) clocks above 500. refused stays
+// high until the next accepted write, and a read returns the staged value.
+// reset_len starts at 18 because the first release must come at least 2.0 us
+// after S1 opens (mr falls 10 clocks into the period, R is 12 + reset_len).
+
 module sequencer #(
-    parameter int SETUP        = 12,  // master period start to the first slot
-    parameter int MR           = 10,  // integrator reset length
-    parameter int MR_REF       = 8,   // vhold tied to vmid, released before S1 opens
-    parameter int SLOT         = 65,  // window pitch
-    parameter int LEAD         = 18,  // gsr length at the head of a slot, sets R
-    parameter int SAMPLE       = 45,  // release to sample
-    parameter int CAL          = 30,  // release to calibration step
-    parameter int PRE_OPEN     = 2,   // precharge opens this long before R
-    parameter int SWITCH_LEAD  = 1,   // sampling switches close this long before R
-    parameter int DATA_WINDOWS = 6
+    parameter int SETUP       = 12,  // master period start to the first slot
+    parameter int MR          = 10,  // integrator reset length
+    parameter int MR_REF      = 8,   // vhold tied to vmid, released before S1 opens
+    parameter int PRE_OPEN    = 2,   // precharge opens this long before R
+    parameter int SWITCH_LEAD = 1,   // sampling switches close this long before R
+    parameter int MAX_PERIOD  = 500, // 50 us at 10 MHz
+    parameter int SETTLE      = 15   // calibration step to sample, 1.5 us
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic dec,
-    output logic mr,
-    output logic mr_ref,
-    output logic gsr,
-    output logic cal,
-    output logic pre2,
-    output logic pres,
-    output logic sthr,
-    output logic ssig,
-    output logic sdum,
-    output logic latch,
-    output logic hit,
-    output logic valid
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       dec,
+    input  logic       write_enable,
+    input  logic [2:0] address,
+    input  logic [7:0] write_data,
+    output logic [7:0] read_data,
+    output logic       refused,
+    output logic       mr,
+    output logic       mr_ref,
+    output logic       gsr,
+    output logic       cal,
+    output logic       pre2,
+    output logic       pres,
+    output logic       sthr,
+    output logic       ssig,
+    output logic       sdum,
+    output logic       latch,
+    output logic       hit,
+    output logic       valid
 );
 
-    localparam int SLOTS     = DATA_WINDOWS + 1;
-    localparam int TIME_BITS = $clog2(SETUP + 1);
-    localparam int POS_BITS  = $clog2(SLOT);
-    localparam int SLOT_BITS = $clog2(SLOTS + 1);
+    localparam logic [2:0] ADDR_WINDOWS   = 3'd0;
+    localparam logic [2:0] ADDR_SAMPLE    = 3'd1;
+    localparam logic [2:0] ADDR_CAL_STEP  = 3'd2;
+    localparam logic [2:0] ADDR_RESET_LEN = 3'd3;
+    localparam logic [2:0] ADDR_CONTROL   = 3'd4;
+    localparam logic [2:0] ADDR_HITS      = 3'd5;
 
-    // Position in the master period
-    logic                 in_setup;
-    logic [TIME_BITS-1:0] setup_count;
-    logic [POS_BITS-1:0]  position;
-    logic [SLOT_BITS-1:0] slot;
+    localparam logic [7:0] RESET_WINDOWS   = 8'd6;
+    localparam logic [7:0] RESET_SAMPLE    = 8'd45;
+    localparam logic [7:0] RESET_CAL_STEP  = 8'd30;
+    localparam logic [7:0] RESET_RESET_LEN = 8'd18;
+
+    // Staged and active registers
+    logic [2:0] staged_windows, windows;
+    logic [7:0] staged_sample, sample;
+    logic [7:0] staged_cal_step, cal_step;
+    logic [7:0] staged_reset_len, reset_len;
+    logic       staged_cal_enable, cal_enable;
+    logic [7:0] hits;
+
+    // Write check: the candidate set is the staged set with the written field replaced
+    logic [2:0]  try_windows;
+    logic [7:0]  try_sample, try_cal_step, try_reset_len;
+    logic        field_ok, timing_ok, write_ok;
+    logic [8:0]  try_slot;
+    logic [11:0] try_period;
+    logic [2:0]  written_windows;
+
+    assign written_windows = write_data[2:0];
+
+    always_comb begin
+        try_windows   = staged_windows;
+        try_sample    = staged_sample;
+        try_cal_step  = staged_cal_step;
+        try_reset_len = staged_reset_len;
+        field_ok      = 1'b0;
+
+        case (address)
+            ADDR_WINDOWS: begin
+                try_windows = written_windows;
+                field_ok    = write_data >= 8'd1 && write_data <= 8'd6;
+            end
+            ADDR_SAMPLE: begin
+                try_sample = write_data;
+                field_ok   = write_data >= 8'd25 && write_data <= 8'd120;
+            end
+            ADDR_CAL_STEP: begin
+                try_cal_step = write_data;
+                field_ok     = write_data >= 8'd10 && write_data <= 8'd105;
+            end
+            ADDR_RESET_LEN: begin
+                try_reset_len = write_data;
+                field_ok      = write_data >= 8'd18 && write_data <= 8'd100;
+            end
+            ADDR_CONTROL: field_ok = write_data <= 8'd1;
+            ADDR_HITS:    field_ok = write_data == 8'd0;
+            default:      field_ok = 1'b0;
+        endcase
+
+        try_slot   = 9'(try_reset_len) + 9'(try_sample) + 9'd2;
+        try_period = 12'(SETUP) + 12'(try_slot) * (12'(try_windows) + 12'd1);
+        timing_ok  = 9'(try_sample) >= 9'(try_cal_step) + 9'(SETTLE)
+                  && try_period <= 12'(MAX_PERIOD);
+        write_ok   = field_ok && timing_ok;
+    end
+
+    // Position in the master period; the setup reuses the window counter
+    logic       in_setup, next_in_setup;
+    logic [7:0] position, next_position;
+    logic [2:0] slot, next_slot;
+    logic       period_end;
+    logic [7:0] last_position;
+
+    assign last_position = reset_len + sample + 8'd1;
+    assign period_end    = !in_setup && position == last_position && slot == windows;
+
+    always_comb begin
+        next_in_setup = in_setup;
+        next_slot     = slot;
+        next_position = position + 8'd1;
+        if (in_setup) begin
+            if (position == 8'(SETUP - 1)) begin
+                next_in_setup = 1'b0;
+                next_position = '0;
+            end
+        end else if (position == last_position) begin
+            next_position = '0;
+            if (slot == windows) begin
+                next_slot     = '0;
+                next_in_setup = 1'b1;
+            end else begin
+                next_slot = slot + 3'd1;
+            end
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) position <= '0;
+        else position <= next_position;
+    end
+
+    // Register banks on gated clocks, because a flip-flop clocked every cycle costs about
+    // 0.4 uW at 10 MHz and these change a few times a master period at most
+    logic write_clk, take_clk, count_clk, edge_clk;
+    logic count_enable, clear_hits, count_hit, edge_enable;
+
+    // The gates also open while rst_n is low, so the banks are reset by the clock as well
+    // as by the reset edge, which a simulator can miss at time zero.
+    sequencer_clock_gate write_gate (.clk, .enable(write_enable || !rst_n), .gated_clk(write_clk));
+    sequencer_clock_gate take_gate  (.clk, .enable(period_end || !rst_n),   .gated_clk(take_clk));
+    sequencer_clock_gate count_gate (.clk, .enable(count_enable || !rst_n), .gated_clk(count_clk));
+    sequencer_clock_gate edge_gate  (.clk, .enable(edge_enable || !rst_n),  .gated_clk(edge_clk));
+
+    // Staged copy and the refusal flag, on every write
+    always_ff @(posedge write_clk or negedge rst_n) begin
         if (!rst_n) begin
-            in_setup    <= 1'b1;
-            setup_count <= '0;
-            position    <= '0;
-            slot        <= '0;
-        end else if (in_setup) begin
-            if (setup_count == TIME_BITS'(SETUP - 1)) begin
-                in_setup    <= 1'b0;
-                setup_count <= '0;
-            end else begin
-                setup_count <= setup_count + 1'b1;
-            end
-        end else if (position == POS_BITS'(SLOT - 1)) begin
-            position <= '0;
-            if (slot == SLOT_BITS'(SLOTS - 1)) begin
-                slot     <= '0;
-                in_setup <= 1'b1;
-            end else begin
-                slot <= slot + 1'b1;
-            end
+            staged_windows    <= RESET_WINDOWS[2:0];
+            staged_sample     <= RESET_SAMPLE;
+            staged_cal_step   <= RESET_CAL_STEP;
+            staged_reset_len  <= RESET_RESET_LEN;
+            staged_cal_enable <= 1'b1;
+            refused           <= 1'b0;
         end else begin
-            position <= position + 1'b1;
+            refused <= !write_ok;
+            if (write_ok) begin
+                case (address)
+                    ADDR_WINDOWS:   staged_windows    <= written_windows;
+                    ADDR_SAMPLE:    staged_sample     <= write_data;
+                    ADDR_CAL_STEP:  staged_cal_step   <= write_data;
+                    ADDR_RESET_LEN: staged_reset_len  <= write_data;
+                    ADDR_CONTROL:   staged_cal_enable <= write_data[0];
+                    default:        ;
+                endcase
+            end
         end
+    end
+
+    // Active copy, taken over on the last clock of a master period
+    always_ff @(posedge take_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            windows    <= RESET_WINDOWS[2:0];
+            sample     <= RESET_SAMPLE;
+            cal_step   <= RESET_CAL_STEP;
+            reset_len  <= RESET_RESET_LEN;
+            cal_enable <= 1'b1;
+        end else begin
+            windows    <= staged_windows;
+            sample     <= staged_sample;
+            cal_step   <= staged_cal_step;
+            reset_len  <= staged_reset_len;
+            cal_enable <= staged_cal_enable;
+        end
+    end
+
+    // Register read, staged values
+    always_comb begin
+        case (address)
+            ADDR_WINDOWS:   read_data = {5'd0, staged_windows};
+            ADDR_SAMPLE:    read_data = staged_sample;
+            ADDR_CAL_STEP:  read_data = staged_cal_step;
+            ADDR_RESET_LEN: read_data = staged_reset_len;
+            ADDR_CONTROL:   read_data = {7'd0, staged_cal_enable};
+            ADDR_HITS:      read_data = hits;
+            default:        read_data = 8'd0;
+        endcase
     end
 
     // Phase decode
@@ -83,53 +235,82 @@ module sequencer #(
         threshold_slot = !in_setup && slot == '0;
         data_slot      = !in_setup && slot != '0;
         sampling       = !in_setup
-                       && position >= POS_BITS'(LEAD - SWITCH_LEAD)
-                       && position <  POS_BITS'(LEAD + SAMPLE);
+                       && position >= reset_len - 8'(SWITCH_LEAD)
+                       && position <  reset_len + sample;
 
-        next_mr     = in_setup && setup_count < TIME_BITS'(MR);
-        next_mr_ref = in_setup && setup_count < TIME_BITS'(MR_REF);
-        next_gsr    = in_setup || position < POS_BITS'(LEAD);
-        next_pre2   = in_setup || (threshold_slot && position < POS_BITS'(LEAD - PRE_OPEN));
-        next_pres   = in_setup || position < POS_BITS'(LEAD - PRE_OPEN);
+        next_mr     = in_setup && position < 8'(MR);
+        next_mr_ref = in_setup && position < 8'(MR_REF);
+        next_gsr    = in_setup || position < reset_len;
+        next_pre2   = in_setup || (threshold_slot && position < reset_len - 8'(PRE_OPEN));
+        next_pres   = in_setup || position < reset_len - 8'(PRE_OPEN);
         next_sthr   = threshold_slot && sampling;
         next_ssig   = sampling;
         next_sdum   = data_slot && sampling;
-        next_latch  = data_slot && position == POS_BITS'(LEAD + SAMPLE + 1);
-        next_cal    = data_slot || (threshold_slot && position >= POS_BITS'(LEAD + CAL));
-    end
-
-    // Registered phases, so that no decode glitch reaches a switch
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            {mr, mr_ref, gsr, pre2, pres} <= 5'b11111;
-            {cal, sthr, ssig, sdum, latch} <= 5'b00000;
-        end else begin
-            mr     <= next_mr;
-            mr_ref <= next_mr_ref;
-            gsr    <= next_gsr;
-            pre2   <= next_pre2;
-            pres   <= next_pres;
-            cal    <= next_cal;
-            sthr   <= next_sthr;
-            ssig   <= next_ssig;
-            sdum   <= next_sdum;
-            latch  <= next_latch;
-        end
+        next_latch  = data_slot && position == last_position;
+        next_cal    = cal_enable
+                   && (data_slot || (threshold_slot && position >= reset_len + cal_step));
     end
 
     // Decision, read one clock after the strobe fell, while the SR latch holds it
-    logic strobe_seen;
+    logic strobe_seen, decided, next_hit;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    assign decided  = strobe_seen && !latch;
+    assign next_hit = decided ? dec : hit;
+
+    // Phases, slot and decision change a few times a window, so they sit on a clock that is
+    // gated by their own change. Every phase is registered, so no decode glitch reaches a switch.
+    localparam int EDGE_BITS = 1 + 3 + 10 + 3;
+
+    logic [EDGE_BITS-1:0] edge_state, next_edge_state;
+
+    assign edge_state      = {in_setup, slot, mr, mr_ref, gsr, pre2, pres, cal, sthr, ssig, sdum, latch,
+                              strobe_seen, valid, hit};
+    assign next_edge_state = {next_in_setup, next_slot, next_mr, next_mr_ref, next_gsr, next_pre2,
+                              next_pres, next_cal, next_sthr, next_ssig, next_sdum, next_latch,
+                              latch, decided, next_hit};
+    assign edge_enable     = next_edge_state != edge_state;
+
+    always_ff @(posedge edge_clk or negedge rst_n) begin
         if (!rst_n) begin
-            strobe_seen <= 1'b0;
-            hit         <= 1'b0;
-            valid       <= 1'b0;
+            in_setup <= 1'b1;
+            slot     <= '0;
+            {mr, mr_ref, gsr, pre2, pres} <= 5'b11111;
+            {cal, sthr, ssig, sdum, latch} <= 5'b00000;
+            {strobe_seen, valid, hit} <= 3'b000;
         end else begin
-            strobe_seen <= latch;
-            valid       <= strobe_seen && !latch;
-            if (strobe_seen && !latch) hit <= dec;
+            {in_setup, slot, mr, mr_ref, gsr, pre2, pres, cal, sthr, ssig, sdum, latch,
+             strobe_seen, valid, hit} <= next_edge_state;
         end
     end
+
+    // Hit counter, saturating; a clear keeps a hit decided in the same clock
+    assign count_hit    = decided && dec;
+    assign clear_hits   = write_enable && write_ok && address == ADDR_HITS;
+    assign count_enable = clear_hits || (count_hit && hits != 8'hff);
+
+    always_ff @(posedge count_clk or negedge rst_n) begin
+        if (!rst_n) hits <= 8'd0;
+        else if (clear_hits) hits <= {7'd0, count_hit};
+        else hits <= hits + 8'd1;
+    end
+
+endmodule
+
+// Clock gate: the kit's latch-and-AND cell in synthesis, its behaviour in simulation
+module sequencer_clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
+`else
+    logic enable_latched;
+
+    always_latch if (!clk) enable_latched = enable;
+
+    assign gated_clk = clk & enable_latched;
+`endif
 
 endmodule
