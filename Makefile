@@ -14,7 +14,7 @@ CELLS    := sky130_fd_sc_hd__buf_2
 RECORD_CORES ?= 2
 CASES    ?=
 
-.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range
+.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range plots
 
 all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds
 
@@ -81,6 +81,36 @@ mismatch: all
 
 range: all
 	$(PYTHON) tools/records.py -j $(RECORD_CORES) range $(CASES)
+
+# datasheet plots, from the records and from runs of their own under build/plots
+PLOTS_VENV := build/plots-venv
+PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
+PLOTS := doc/noise_corners.png doc/threshold_spread.png doc/channel_waveform.png
+BUILT := build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds
+CHANNEL := $(wildcard ip/*.spice) bench/sensor.spice bench/stimulus.spice
+
+plots: layout-png $(PLOTS)
+
+$(PLOTS_PYTHON):
+	python3 -m venv $(PLOTS_VENV)
+	$(PLOTS_VENV)/bin/pip install matplotlib==3.11.2
+
+build/plots/noise_%/spec/values.csv: bench/noise.sp bench/noise_estimate.py $(CHANNEL) $(BUILT)
+	$(SIGNOFF) sim $(CONFIG) noise --corner $* --out build/plots/noise_$* -j 1
+	git describe --always --dirty --abbrev=7 > build/plots/noise_$*/commit.txt
+
+build/plots/waveform/spec/waveform/tt/waveform.txt: bench/waveform.sp records/records.toml $(CHANNEL) $(BUILT)
+	$(SIGNOFF) sim records/records.toml waveform --corner tt --out build/plots/waveform -j 1
+	git describe --always --dirty --abbrev=7 > build/plots/waveform/commit.txt
+
+doc/noise_corners.png: tools/plots.py records/crossings.txt $(foreach corner,tt ss_cold ff_hot,build/plots/noise_$(corner)/spec/values.csv) | $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) tools/plots.py noise $@
+
+doc/threshold_spread.png: tools/plots.py $(foreach corner,tt ss_cold ff_hot,records/mismatch_$(corner).txt) | $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) tools/plots.py spread $@
+
+doc/channel_waveform.png: tools/plots.py build/plots/waveform/spec/waveform/tt/waveform.txt | $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) tools/plots.py waveform $@
 
 clean:
 	rm -rf build

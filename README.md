@@ -254,6 +254,7 @@ The project needs, on the machine:
 | `make crossings` | each block's shortest bench and the decide bench at the crossings of the ranges, into records/crossings.txt |
 | `make mismatch` | the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), one record a run, into records/mismatch_CORNER.txt |
 | `make range` | the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt |
+| `make plots` | the datasheet's plots into doc/: noise by corner and the channel's waveform from runs of their own under build/plots, the mismatch spread from the records, and the core's layout; it installs matplotlib into a venv under build/ |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
 commit 16ffe6e with an empty HOME on this 8-core machine, on 2026-12-22, with
@@ -421,7 +422,7 @@ checks that the value they read equals the AC run's at three corners, and
 | budget/ | the error budget |
 | layout/ | the core's layout script, the Magic script that draws its devices, and the PNG renderer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the datasheet with its plots, the design review table and the design notes |
 | tests/ | pytest for the project's measurement code, with its inputs in tests/cases, and the planted faults in tests/faults |
 | records/ | the records of runs too long for CI, with the configuration of their corners |
-| tools/ | the kit cell copy and the record targets' script |
+| tools/ | the kit cell copy, the record targets' script and the datasheet's plots |
