@@ -1,0 +1,261 @@
+Donqs datasheet
+===============
+
+Donqs is a charge-threshold front end for one sensing channel on SKY130 at
+1.8 V (1.7 to 1.9 V, -40 to 85 C). It decides whether a charge packet from a
+10 pF sensor exceeds a programmed threshold of 1.5 to 20 fC, and reports the
+decision on ``hit`` with a ``valid`` strobe. The threshold is a calibration
+charge, Ccal x (vcalh - vcall) with Ccal = 25 fF on chip, so it needs no trim.
+
+The channel uses quad correlated sampling. A charge integrator (Cf 0.5 pF)
+holds every packet until a master reset. A gain-of-eight stage behind a
+coupling capacitor is reset before every window, so it only sees what the
+integrator gained since its release (R). In the threshold window the
+calibration charge is injected and the gain stage's output is stored on C2. In
+each data window the output is stored on Cs after the same 4.5 us from R, and
+a comparator decides whether Cs lies above C2. Both windows integrate the same
+sensor leakage and see the same reset injection and amplifier offsets, so
+these cancel. An on-chip sequencer counts the windows from the clock.
+
+::
+
+                     Ccal 25f        Cf 0.5p, S1 (mr)
+     vcalh/vcall --TG--||--+     +------||------+
+                           |     |              |
+     sensor ---- in -------+-----+--(-)         |
+     10 pF, 1 nA                     OTA1 ------+---- vint --+-- CL 5.5p
+                   vhold -----------(+)                     |
+          (Cref 10.7p, tied to vmid by mr_ref)            C1 2p   Cfb 0.25p, S2 (gsr)
+                                                            |  +----||----+
+                                                            +--+--(-)     |
+                                                   vmid --------(+) OTA2 +---- vamp
+     vamp --TG (sthr)--+-- C2 1p
+                       +------------------> preamp --> StrongARM --> SR latch --> dec
+     vamp --TG (ssig)--+-- Cs 1p                  ^
+                       +--------------------------+
+     vamp --TG (sdum)----- Cd 1p   (C2, Cs and Cd precharge to vpre before each window)
+     clk, rst_n, dec --> sequencer --> phase drivers --> every switch
+     iref --> bias (cascode mirrors, vmid and vpre taps) --> every block
+
+Pins
+----
+
+============  =========  ==========================================================
+Pin           Direction  Function
+============  =========  ==========================================================
+vdd, vss      supply     1.7 to 1.9 V
+in            analog in  sensor electrode, held near vdd/2 by the integrator
+iref          analog in  5 uA reference current, sunk by the bias block
+vcalh         analog in  upper calibration level, held fixed (1.25 V in the benches)
+vcall         analog in  lower calibration level, programs the threshold
+clk           input      10 MHz clock, must run continuously
+rst_n         input      asynchronous reset, active low
+hit           output     decision of the last data window (high when above threshold)
+valid         output     high for one clock when hit is updated
+============  =========  ==========================================================
+
+Sequence
+--------
+
+One clock is 100 ns. A master period starts with 1.2 us of reset, then runs
+one threshold window and six data windows of 6.5 us each, 46.7 us in all. Each
+window begins with 1.8 us of gain-stage reset (gsr) and releases it at R. The
+first R comes 3.0 us after the start of the master period. Times below are
+from R of the window they belong to.
+
+==========  ==========================  ==================================================
+Phase       Switch                      Timing
+==========  ==========================  ==================================================
+mr          S1 across Cf                first 1.0 us of the master period
+mr_ref      Cref to vmid                first 0.8 us of the master period
+gsr         S2 across Cfb               1.8 us before every R (from the start of the master
+                                        period before the threshold window)
+pre         C2, Cs and Cd to vpre       until R - 0.2 us (C2 only before the threshold
+                                        window)
+sthr        C2 to vamp                  threshold window, R - 0.1 us to R + 4.5 us
+ssig        Cs to vamp                  every window, R - 0.1 us to R + 4.5 us
+sdum        Cd to vamp                  data windows, with ssig
+cal         Ccal to vcalh               from R + 3.0 us of the threshold window to the
+                                        next mr
+latch       StrongARM clock             data windows, R + 4.6 us to R + 4.7 us
+hit, valid  outputs                     registered at R + 4.8 us, valid high for one clock
+==========  ==========================  ==================================================
+
+Events are accepted from R to R + 3.0 us of each data window. The plot below
+shows one master period at tt with events of 4.5, 0, 1.5, 4.5 (at R + 3.0 us),
+0 and 1.5 fC in data windows 1 to 6 against the 3.0 fC setting. vamp rises in
+every window with no event, because the sensor's 1 nA of leakage is
+integrated, and C2 holds the same rise plus the calibration step. It comes
+from the waveform bench of the records configuration at tt, with the drawn
+core extracted and the other blocks as schematics, run by ``make plots``
+(the commit is in the plot's title).
+
+.. image:: channel_waveform.png
+
+Programming the threshold
+-------------------------
+
+The threshold charge is Ccal x (vcalh - vcall). vcalh must be held fixed and
+the threshold programmed through vcall, for example vcall = vcalh - 0.12 V for
+3.0 fC and vcalh - 0.8 V for 20 fC. With vcalh at 1.25 V, the 20 fC setting
+leaves vcall at 0.45 V, inside the rails at 1.7 V.
+
+Ccal's bottom plate sits on vcall only during the master reset and on vcalh
+through every data window. A change of vcall therefore takes effect at the
+next master period and injects nothing, while a change of vcalh during a data
+window is read as an event of Ccal times the change. A vcall change during the
+first 3.0 us of the threshold window moves that period's threshold.
+
+Ccal follows the kit's capacitor corner, so a fixed step gives a different
+threshold at each corner:
+
+=======  ========  =============================  ==============================
+Corner   Ccal      threshold for a 0.12 V step    threshold for a 0.8 V step
+=======  ========  =============================  ==============================
+tt       25.06 fF  3.01 fC                        20.05 fC
+ss_cold  29.47 fF  3.54 fC                        23.57 fC
+ff_hot   21.13 fF  2.54 fC                        16.90 fC
+=======  ========  =============================  ==============================
+
+The Ccal values are those of the device in the integrator's netlist at each
+corner. Where an absolute threshold matters, the step must follow the
+capacitor corner, as the benches' step does.
+
+The model's threshold against setting (1.5 to 20 fC at the three corners) is
+not recorded yet. It will come from the model's transfer record.
+
+Performance
+-----------
+
+The figures come from the CI run of 16ffe6e on 2026-12-22, in which
+``signoff run`` ran each bench at each corner. The core (C2, Cs, Cd, their
+switches and the comparator) is its drawn layout, extracted with capacitance
+only, and the integrator, gain stage, bias and phase drivers are schematics.
+Typ is tt, and Min and Max are taken over tt, ss_cold (ss, 1.7 V, -40 C) and
+ff_hot (ff, 1.9 V, 85 C). The limits are the specification's.
+
+=====================================================  =======  =======  =======  =================  =========
+Parameter                                              Min      Typ      Max      Limit              Bench
+=====================================================  =======  =======  =======  =================  =========
+0, 1.5 and 4.5 fC against 3.0 fC, decided right        3 of 3   3 of 3   3 of 3   3 of 3             decide
+Mean threshold error at the 1.5 fC setting (fC)        -0.025   -0.025   +0.026   within 0.4         threshold
+Mean threshold error at the 3.0 fC setting (fC)        -0.066   -0.045   -0.045   within 0.4         threshold
+Threshold sigma under mismatch, 24 seeds (fC)                   0.103             at most 0.45       spread
+Input-referred noise, estimate from .noise (fC rms)    0.148    0.148    0.167    at most 0.25       noise
+Threshold shift, 1 nA, event 0 to 3 us after R (fC)    0.072    0.072    0.098    at most 0.15       leakage
+Supply power (uW)                                               335.7             at most 360 at tt  decide
+0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2                      top
+Integrator phase margin, worst state (deg)             65.2     77.5     78.6     at least 60        stability
+Gain stage phase margin, worst state (deg)             81.6     87.2     87.4     at least 60        stability
+First two data windows right after a cold start        1        1        1        1                  startup
+Model threshold against transistors (fC)                                          at most 0.2        model
+=====================================================  =======  =======  =======  =================  =========
+
+The stretch targets are 0.3 fC of sigma, which is met, and 0.15 fC of noise,
+which is missed at ff_hot (0.167 fC). The noise figure leaves out the shot
+noise of the sensor's 1 nA leakage (0.038 fC over both windows), which belongs
+to the sensor. The decide bench sets its calibration step from Ccal at the
+corner, so every corner judges a 3.0 fC threshold.
+
+Supply power is measured over whole data windows of the channel's transient
+and includes 20 uW budgeted for the sequencer, so the analog blocks and phase
+drivers draw 315.7 uW (175 uA at 1.8 V). The sequencer's own figure will come
+from the flow's power report. The model bench has not run, so its row has no
+figure yet, and the flow's rows (routing violations, setup and hold slack at
+the slow and fast corners) have none either.
+
+The plots below were made by ``make plots``. Noise comes from ``signoff sim``
+of the noise bench at each corner, with the crossings record beside it
+(grey). The spread comes from the mismatch records.
+
+.. image:: noise_corners.png
+
+.. image:: threshold_spread.png
+
+Crossings and mismatch records
+------------------------------
+
+Beyond the three corners, the shortest bench of each block and the decide
+bench were run at the crossings of the supply, temperature and passive ranges
+(records/crossings.txt, 2026-12-22, core extracted, other blocks schematic).
+Every crossing decided 3 of 3, the noise stayed at or below 0.173 fC
+(ss_hot_lv), and the integrator's phase margin at or above 65.5 degrees
+(ss_cold_rc_low).
+
+=================  =======  ======  ===========  ==========  ===========  ===========
+Crossing           Process  Supply  Temperature  Res, cap    Noise (fC)   Power (uW)
+=================  =======  ======  ===========  ==========  ===========  ===========
+ss_cold_hv         ss       1.9 V   -40 C        high        0.128        344.8
+ss_hot_lv          ss       1.7 V   85 C         high        0.173        310.6
+ff_cold_hv         ff       1.9 V   -40 C        low         0.127        363.7
+ff_hot_lv          ff       1.7 V   85 C         low         0.170        326.5
+ss_cold_rc_low     ss       1.7 V   -40 C        low         0.148        312.5
+ff_hot_rc_high     ff       1.9 V   85 C         high        0.158        361.8
+=================  =======  ======  ===========  ==========  ===========  ===========
+
+The power limit applies at tt only, so the two figures above 360 uW are given
+for information.
+
+The mismatch records run the spread bench's 3.0 fC search once for each seed,
+with the core extracted and the other blocks as schematics.
+
+=======  ======  =========  ==========  ===========  ============
+Corner   Seeds   Mean (fC)  Sigma (fC)  Lowest (fC)  Highest (fC)
+=======  ======  =========  ==========  ===========  ============
+tt       1-24    2.972      0.103       2.725        3.141
+tt       25-72   2.983      0.122       2.725        3.266
+tt       1-72    2.979      0.116       2.725        3.266
+ss_cold  1-24    2.981      0.090       2.759        3.141
+ff_hot   1-24    2.930      0.119       2.675        3.141
+=======  ======  =========  ==========  ===========  ============
+
+Seeds 1 to 24 are the samples of the CI row. No sample lies more than 3 sigma
+from its mean.
+
+Register interface
+------------------
+
+The sequencer gets a register interface for the window timing and a hit
+counter. Its addresses, widths and reset values will be given here from the
+sequencer's RTL. Until then the timing is the fixed one of the sequence
+above.
+
+=========================  ==========================================================
+Register                   Function
+=========================  ==========================================================
+window count               number of data windows in a master period, 1 to 6
+release to sample          time from R to the opening of the sampling switch
+release to calibration     time from R to the calibration step in the threshold window
+reset length               length of the gain-stage reset before R
+calibration enable         enables the calibration step
+hit counter                number of data windows that ended in a hit
+refused                    raised when a register write is refused
+=========================  ==========================================================
+
+Limitations
+-----------
+
+- An event is guaranteed only between R and R + 3.0 us of a data window
+  (46% of a 6.5 us window). An event inside the threshold window moves that
+  period's threshold.
+- An event after R + 3.0 us, during the gain stage's reset or during the
+  master reset is not guaranteed, and a large one after the sample may be
+  reported, reduced, in the next window.
+- The clock must run. A stopped clock lengthens a window and adds leakage.
+- rst_n must stay low for at least 9 us after vdd and iref reach their
+  levels, so that the bias taps and the integrator settle in reset.
+- With no iref the comparator still latches its own offset and valid keeps
+  pulsing.
+- With vcalh below vcall every window is a hit.
+- A change of vcalh during a data window is read as an event.
+
+Layout
+------
+
+The core (C2, Cs and Cd with their switches, the preamplifier, the StrongARM
+and the SR latch) is drawn as a common-centroid array of twelve 250 fF units
+in a ring of dummies, and is 104.0 x 184.8 um. It passes DRC and LVS, and its
+extracted netlist is the one in every figure above. The integrator, gain
+stage, bias and phase drivers are not drawn yet.
+
+.. image:: core_layout.png
