@@ -70,8 +70,8 @@ mr          S1 across Cf                first 1.0 us of the master period
 mr_ref      Cref to vmid                first 0.8 us of the master period
 gsr         S2 across Cfb               1.8 us before every R (from the start of the master
                                         period before the threshold window)
-pre         C2, Cs and Cd to vpre       until R - 0.2 us (C2 only before the threshold
-                                        window)
+pre         C2, Cs and Cd to vpre       from the start of each window to R - 0.2 us (C2
+                                        only in the threshold window)
 sthr        C2 to vamp                  threshold window, R - 0.1 us to R + 4.5 us
 ssig        Cs to vamp                  every window, R - 0.1 us to R + 4.5 us
 sdum        Cd to vamp                  data windows, with ssig
@@ -132,7 +132,8 @@ The figures come from the CI run of 16ffe6e on 2026-12-22, in which
 switches and the comparator) is its drawn layout, extracted with capacitance
 only, and the integrator, gain stage, bias and phase drivers are schematics.
 Typ is tt, and Min and Max are taken over tt, ss_cold (ss, 1.7 V, -40 C) and
-ff_hot (ff, 1.9 V, 85 C). The limits are the specification's.
+ff_hot (ff, 1.9 V, 85 C). The limits are the specification's, except the
+one marked as the project's.
 
 =====================================================  =======  =======  =======  =================  =========
 Parameter                                              Min      Typ      Max      Limit              Bench
@@ -144,11 +145,13 @@ Threshold sigma under mismatch, 24 seeds (fC)                   0.103           
 Input-referred noise, estimate from .noise (fC rms)    0.148    0.148    0.167    at most 0.25       noise
 Threshold shift, 1 nA, event 0 to 3 us after R (fC)    0.072    0.072    0.098    at most 0.15       leakage
 Supply power (uW)                                               335.7             at most 360 at tt  decide
-0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2                      top
+0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2   2 of 2 (project)   top
 Integrator phase margin, worst state (deg)             65.2     77.5     78.6     at least 60        stability
 Gain stage phase margin, worst state (deg)             81.6     87.2     87.4     at least 60        stability
 First two data windows right after a cold start        1        1        1        1                  startup
-Model threshold against transistors (fC)                                          at most 0.2        model
+Model threshold against transistors (fC)                        not run           at most 0.2        model
+Sequencer routing and antenna violations                        not run           0                  flow
+Sequencer setup and hold slack, slow and fast (ns)              not run           at least 0         flow
 =====================================================  =======  =======  =======  =================  =========
 
 The stretch targets are 0.3 fC of sigma, which is met, and 0.15 fC of noise,
@@ -160,9 +163,8 @@ corner, so every corner judges a 3.0 fC threshold.
 Supply power is measured over whole data windows of the channel's transient
 and includes 20 uW budgeted for the sequencer, so the analog blocks and phase
 drivers draw 315.7 uW (175 uA at 1.8 V). The sequencer's own figure will come
-from the flow's power report. The model bench has not run, so its row has no
-figure yet, and the flow's rows (routing violations, setup and hold slack at
-the slow and fast corners) have none either.
+from the flow's power report. The model and flow benches are not built yet, so
+their rows have no figure.
 
 The plots below were made by ``make plots``. Noise comes from ``signoff sim``
 of the noise bench at each corner, with the crossings record beside it
