@@ -172,3 +172,44 @@ def test_garbled_waveform_fails(tmp_path):
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(PlotError, match="no such file"):
         plots.read_waveform(tmp_path / "waveform.txt")
+
+
+# model transfer
+
+
+def test_model_transfer_by_corner():
+    corners, record = plots.model_transfer(CASES / "model_transfer.txt")
+    assert list(corners) == ["tt", "ss_cold", "ff_hot"]
+    assert [point.setting for point in corners["ss_cold"]] == [1.5, 3.0, 20.0]
+    last = corners["ss_cold"][-1]
+    assert last.target == pytest.approx(23.576) and last.threshold == pytest.approx(23.876)
+    assert corners["ff_hot"][-1].threshold - corners["ff_hot"][-1].target == pytest.approx(-0.4)
+    assert record.commit.startswith("62855d5")
+
+
+def test_garbled_transfer_row_fails():
+    with pytest.raises(PlotError, match="unreadable line"):
+        plots.model_transfer(CASES / "model_transfer_garbled.txt")
+
+
+def test_transfer_error_of_the_wrong_sign_fails(tmp_path):
+    text = (CASES / "model_transfer.txt").read_text().replace("23.8760   +0.3000", "23.8760   -0.3000")
+    with pytest.raises(PlotError, match="threshold less"):
+        plots.model_transfer(write(tmp_path, text, "model_transfer.txt"))
+
+
+def test_transfer_without_a_corner_fails(tmp_path):
+    text = (CASES / "model_transfer.txt").read_text().replace("== ff_hot", "== ff_cold")
+    with pytest.raises(PlotError, match="ff_hot"):
+        plots.model_transfer(write(tmp_path, text, "model_transfer.txt"))
+
+
+def test_transfer_with_a_failed_corner_fails(tmp_path):
+    text = (CASES / "model_transfer.txt").read_text().replace("no failures", "RUN FAILED  block runs at tt\n1 failures")
+    with pytest.raises(PlotError, match="failed run"):
+        plots.model_transfer(write(tmp_path, text, "model_transfer.txt"))
+
+
+def test_missing_transfer_record_fails(tmp_path):
+    with pytest.raises(PlotError, match="no such record"):
+        plots.model_transfer(tmp_path / "model_transfer.txt")

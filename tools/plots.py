@@ -46,6 +46,9 @@ SUMMARY = re.compile(
 )
 CROSSING_SECTION = re.compile(r"^== (?P<corner>\w+): ")
 NOISE_SUMMARY = re.compile(rf"^noise: .*\benc_fc=(?P<value>{NUMBER})(?:,|$)")
+TRANSFER_ROW = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
+TRANSFER_COLUMNS = re.compile(r"^\s*setting fC\s+step V\s+Ccal x step fC\s+threshold fC\s+error fC\s+error %\s*$")
+PARAMETER = re.compile(rf"^\s+\w+ = {NUMBER}$")
 
 
 class PlotError(RuntimeError):
@@ -149,6 +152,46 @@ def crossing_noise(path):
     if not figures:
         raise PlotError(f"{path}: no noise figure")
     return figures, record
+
+
+@dataclass
+class TransferPoint:
+    setting: float
+    step: float
+    target: float
+    threshold: float
+
+
+def model_transfer(path):
+    """Threshold against setting at each corner of the model's transfer record."""
+    record = read_record(path)
+    corners = {}
+    points = None
+    for number, line in enumerate(record.lines, 1):
+        where = f"{path}:{number}"
+        if line.startswith("== "):
+            corner = line[3:].strip()
+            if not re.fullmatch(r"\w+", corner) or corner in corners:
+                raise PlotError(f"{where}: unreadable or repeated corner")
+            points = corners[corner] = []
+        elif points is None or not line.strip() or line == "parameters:" or PARAMETER.match(line):
+            continue
+        elif TRANSFER_COLUMNS.match(line):
+            if points:
+                raise PlotError(f"{where}: a second column header")
+        elif match := TRANSFER_ROW.match(line):
+            setting, step, target, threshold, error, _ = (finite(value, where) for value in match.groups())
+            if abs(threshold - target - error) > 2e-4:
+                raise PlotError(f"{where}: the error is not the threshold less Ccal x step")
+            if points and setting <= points[-1].setting:
+                raise PlotError(f"{where}: settings do not rise")
+            points.append(TransferPoint(setting, step, target, threshold))
+        elif line.strip() != "no failures":
+            raise PlotError(f"{where}: unreadable line")
+    missing = [corner for corner in LOCKED_CORNERS if len(corners.get(corner, [])) < 2]
+    if missing:
+        raise PlotError(f"{path}: fewer than two settings at {', '.join(missing)}")
+    return corners, record
 
 
 # signoff sim runs
@@ -402,9 +445,41 @@ def plot_waveform(pyplot, run, out):
     save(fig, out)
 
 
+def plot_transfer(pyplot, path, out):
+    corners, record = model_transfer(path)
+
+    fig = figure(pyplot, height=4.4)
+    grid = fig.add_gridspec(2, 1, height_ratios=[2.2, 1], hspace=0.08)
+    threshold = fig.add_subplot(grid[0])
+    error = fig.add_subplot(grid[1], sharex=threshold)
+    colours = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+    for corner, points in corners.items():
+        colour = colours.get(corner, "black")
+        settings = [point.setting for point in points]
+        threshold.plot(settings, [point.threshold for point in points], marker="o", markersize=3,
+                       color=colour, label=corner)
+        threshold.plot(settings, [point.target for point in points], linestyle=":", color=colour, linewidth=0.8)
+        error.plot(settings, [point.threshold - point.target for point in points], marker="o", markersize=3,
+                   color=colour)
+    threshold.set_ylabel("threshold (fC)")
+    threshold.legend(fontsize=7, loc="upper left", title="dotted: Ccal x step", title_fontsize=7)
+    threshold.tick_params(labelbottom=False, labelsize=7)
+    error.axhline(0, color="black", linewidth=0.5)
+    error.set_ylabel("error (fC)")
+    error.set_xlabel("setting (fC), step = setting / 25 fF")
+    error.tick_params(labelsize=7)
+    threshold.set_title(
+        "Threshold against setting, real-number model with block-run parameters at each corner\n"
+        f"records/model_transfer.txt ({record.commit[:7]}, {record.date})",
+        fontsize=8,
+    )
+    fig.subplots_adjust(left=0.11, right=0.98, top=0.9, bottom=0.11)
+    save(fig, out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plot", choices=["noise", "spread", "waveform"])
+    parser.add_argument("plot", choices=["noise", "spread", "waveform", "transfer"])
     parser.add_argument("output")
     parser.add_argument("--runs", default=str(ROOT / "build" / "plots"), help="folder of the signoff sim runs")
     args = parser.parse_args(argv)
@@ -420,6 +495,8 @@ def main(argv=None):
         elif args.plot == "spread":
             records = [ROOT / "records" / f"mismatch_{corner}.txt" for corner in LOCKED_CORNERS]
             plot_spread(pyplot, records, args.output)
+        elif args.plot == "transfer":
+            plot_transfer(pyplot, ROOT / "records" / "model_transfer.txt", args.output)
         else:
             plot_waveform(pyplot, runs / "waveform", args.output)
     except (PlotError, OSError) as error:
