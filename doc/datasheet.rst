@@ -5,7 +5,8 @@ Donqs is a charge-threshold front end for one sensing channel on SKY130 at
 1.8 V (1.7 to 1.9 V, -40 to 85 C). It decides whether a charge packet from a
 10 pF sensor exceeds a programmed threshold of 1.5 to 20 fC, and reports the
 decision on ``hit`` with a ``valid`` strobe. The threshold is a calibration
-charge, Ccal x (vcalh - vcall) with Ccal = 25 fF on chip, so it needs no trim.
+charge, Ccal x (vcalh - vcall) with Ccal = 25 fF on chip, and every figure
+below is untrimmed.
 
 The channel uses quad correlated sampling. A charge integrator (Cf 0.5 pF)
 holds every packet until a master reset. A gain-of-eight stage behind a
@@ -87,8 +88,8 @@ shows one master period at tt with events of 4.5, 0, 1.5, 4.5 (at R + 3.0 us),
 every window with no event, because the sensor's 1 nA of leakage is
 integrated, and C2 holds the same rise plus the calibration step. It comes
 from the waveform bench of the records configuration at tt, with the drawn
-core extracted and the other blocks as schematics, run by ``make plots``
-(the commit is in the plot's title).
+core extracted and the other blocks as schematics, run by ``make plots`` on
+commit cfd169b (142 s of CPU).
 
 .. image:: channel_waveform.png
 
@@ -117,8 +118,8 @@ ss_cold  29.47 fF  3.54 fC                        23.57 fC
 ff_hot   21.13 fF  2.54 fC                        16.90 fC
 =======  ========  =============================  ==============================
 
-The Ccal values are those of the device in the integrator's netlist at each
-corner. Where an absolute threshold matters, the step must follow the
+The Ccal values are those that the benches read from the integrator's
+netlist at each corner. Where an absolute threshold matters, the step must follow the
 capacitor corner, as the benches' step does.
 
 The model's threshold against setting (1.5 to 20 fC at the three corners) is
@@ -166,9 +167,10 @@ drivers draw 315.7 uW (175 uA at 1.8 V). The sequencer's own figure will come
 from the flow's power report. The model and flow benches are not built yet, so
 their rows have no figure.
 
-The plots below were made by ``make plots``. Noise comes from ``signoff sim``
-of the noise bench at each corner, with the crossings record beside it
-(grey). The spread comes from the mismatch records.
+The plots below were made by ``make plots`` on commit cfd169b. The noise
+comes from ``signoff sim`` of the noise bench at each corner, which gave the
+same figures as the CI run, with the crossings record beside it (grey). The
+spread comes from the mismatch records.
 
 .. image:: noise_corners.png
 
