@@ -14,9 +14,10 @@ CELLS    := sky130_fd_sc_hd__buf_2
 RECORD_CORES ?= 2
 CASES    ?=
 
-.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range plots
+.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range \
+	model-transfer model-range model-train model-noise plots
 
-all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds
+all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds build/model/channel.vvp
 
 # a target left half-written by a failed step is removed
 .DELETE_ON_ERROR:
@@ -24,6 +25,11 @@ all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spic
 build/cosim/sequencer.vvp: rtl/sequencer.sv bench/sequencer_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s sequencer_cosim -o $@ $^
+
+# the channel model with its testbench; bench/model.py builds its own copy in its run folder
+build/model/channel.vvp: rtl/sequencer.sv model/donqs_channel.sv bench/model/channel_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s channel_tb -o $@ $^
 
 # the kit's buffer subcircuits, copied at build time and never committed
 build/kit/sc_hd_cells.spice: $(KIT_CELLS)
@@ -85,7 +91,7 @@ range: all
 # datasheet plots, from the records and from runs of their own under build/plots
 PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
-PLOTS := doc/noise_corners.png doc/threshold_spread.png doc/channel_waveform.png
+PLOTS := doc/threshold_transfer.png doc/noise_corners.png doc/threshold_spread.png doc/channel_waveform.png
 BUILT := build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds
 CHANNEL := $(wildcard ip/*.spice) bench/sensor.spice bench/stimulus.spice
 
@@ -111,6 +117,22 @@ doc/threshold_spread.png: tools/plots.py $(foreach corner,tt ss_cold ff_hot,reco
 
 doc/channel_waveform.png: tools/plots.py build/plots/waveform/spec/waveform/tt/waveform.txt | $(PLOTS_PYTHON)
 	$(PLOTS_PYTHON) tools/plots.py waveform $@
+
+doc/threshold_transfer.png: tools/plots.py records/model_transfer.txt | $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) tools/plots.py transfer $@
+
+# records on the model, each with its parameters from the block runs at the corner, into records/model_*.txt
+model-transfer: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) transfer $(CASES)
+
+model-range: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) range $(CASES)
+
+model-train: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) train $(CASES)
+
+model-noise: all
+	$(PYTHON) tools/model_records.py -j $(RECORD_CORES) noise $(CASES)
 
 clean:
 	rm -rf build
