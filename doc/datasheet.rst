@@ -122,8 +122,17 @@ The Ccal values are those that the benches read from the integrator's
 netlist at each corner. Where an absolute threshold matters, the step must follow the
 capacitor corner, as the benches' step does.
 
-The model's threshold against setting (1.5 to 20 fC at the three corners) is
-not recorded yet. It will come from the model's transfer record.
+The plot below gives the threshold against the setting from the real-number
+model, with its parameters taken from block runs at each corner
+(records/model_transfer.txt, made by ``make model-transfer`` on commit
+e8efeb9). The step is the setting over 25 fF, so the dotted lines are the
+corner's Ccal times the step. The model puts the threshold slightly low,
+from 0.02 to 0.06 fC at the 1.5 fC setting and from 1.7% to 3.5% at the
+20 fC setting (ff_hot lowest). These are model figures. On transistors, the
+threshold bench gives the errors in the table below, and the top bench
+decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
+
+.. image:: threshold_transfer.png
 
 Performance
 -----------
@@ -164,8 +173,8 @@ corner, so every corner judges a 3.0 fC threshold.
 Supply power is measured over whole data windows of the channel's transient
 and includes 20 uW budgeted for the sequencer, so the analog blocks and phase
 drivers draw 315.7 uW (175 uA at 1.8 V). The sequencer's own figure will come
-from the flow's power report. The model and flow benches are not built yet, so
-their rows have no figure.
+from the flow's power report. The model bench came after that run and the flow
+is not built yet, so their rows have no figure.
 
 The plots below were made by ``make plots`` on commit cfd169b. The noise
 comes from ``signoff sim`` of the noise bench at each corner, which gave the
