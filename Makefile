@@ -89,6 +89,7 @@ range: all
 	$(PYTHON) tools/records.py -j $(RECORD_CORES) range $(CASES)
 
 # datasheet plots, from the records and from runs of their own under build/plots
+# Each run keeps the commit it started from, since signoff sim empties its folder first.
 PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
 PLOTS := doc/threshold_transfer.png doc/noise_corners.png doc/threshold_spread.png doc/channel_waveform.png
@@ -102,12 +103,14 @@ $(PLOTS_PYTHON):
 	$(PLOTS_VENV)/bin/pip install matplotlib==3.11.2
 
 build/plots/noise_%/spec/values.csv: bench/noise.sp bench/noise_estimate.py $(CHANNEL) $(BUILT)
-	$(SIGNOFF) sim $(CONFIG) noise --corner $* --out build/plots/noise_$* -j 1
-	git describe --always --dirty --abbrev=7 > build/plots/noise_$*/commit.txt
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	$(SIGNOFF) sim $(CONFIG) noise --corner $* --out build/plots/noise_$* -j 1 && \
+	echo $$commit > build/plots/noise_$*/commit.txt
 
 build/plots/waveform/spec/waveform/tt/waveform.txt: bench/waveform.sp records/records.toml $(CHANNEL) $(BUILT)
-	$(SIGNOFF) sim records/records.toml waveform --corner tt --out build/plots/waveform -j 1
-	git describe --always --dirty --abbrev=7 > build/plots/waveform/commit.txt
+	commit=$$(git describe --always --dirty --abbrev=7) && \
+	$(SIGNOFF) sim records/records.toml waveform --corner tt --out build/plots/waveform -j 1 && \
+	echo $$commit > build/plots/waveform/commit.txt
 
 doc/noise_corners.png: tools/plots.py records/crossings.txt $(foreach corner,tt ss_cold ff_hot,build/plots/noise_$(corner)/spec/values.csv) | $(PLOTS_PYTHON)
 	$(PLOTS_PYTHON) tools/plots.py noise $@

@@ -89,7 +89,7 @@ every window with no event, because the sensor's 1 nA of leakage is
 integrated, and C2 holds the same rise plus the calibration step. It comes
 from the waveform bench of the records configuration at tt, with the drawn
 core extracted and the other blocks as schematics, run by ``make plots`` on
-commit cfd169b.
+commit 30e43ed.
 
 .. image:: channel_waveform.png
 
