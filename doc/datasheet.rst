@@ -176,10 +176,10 @@ drivers draw 315.7 uW (175 uA at 1.8 V). The sequencer's own figure will come
 from the flow's power report. The model bench came after that run and the flow
 is not built yet, so their rows have no figure.
 
-The plots below were made by ``make plots`` on commit cfd169b. The noise
-comes from ``signoff sim`` of the noise bench at each corner, which gave the
-same figures as the CI run, with the crossings record beside it (grey). The
-spread comes from the mismatch records.
+The noise plot comes from ``signoff sim`` of the noise bench at each corner,
+run by ``make plots`` on commit c2d010a, which gave the same figures as the CI
+run. The crossings record is beside it (grey). The spread plot comes from the
+mismatch records.
 
 .. image:: noise_corners.png
 
