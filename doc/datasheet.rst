@@ -137,13 +137,15 @@ decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
 Performance
 -----------
 
-The figures come from the CI run of 16ffe6e on 2026-12-22, in which
-``signoff run`` ran each bench at each corner. The core (C2, Cs, Cd, their
+The figures come from the CI run of 5379c06 on 2026-12-22, in which
+``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
+The core (C2, Cs, Cd, their
 switches and the comparator) is its drawn layout, extracted with capacitance
 only, and the integrator, gain stage, bias and phase drivers are schematics.
-Typ is tt, and Min and Max are taken over tt, ss_cold (ss, 1.7 V, -40 C) and
+The model row compares the real-number model with those transistors, and the
+sequencer rows come from Icarus and from the routed sequencer. Typ is tt, and Min and Max are taken over tt, ss_cold (ss, 1.7 V, -40 C) and
 ff_hot (ff, 1.9 V, 85 C). The limits are the specification's, except the
-one marked as the project's.
+ones marked as the project's.
 
 =====================================================  =======  =======  =======  =================  =========
 Parameter                                              Min      Typ      Max      Limit              Bench
@@ -159,9 +161,12 @@ Supply power (uW)                                               335.7           
 Integrator phase margin, worst state (deg)             65.2     77.5     78.6     at least 60        stability
 Gain stage phase margin, worst state (deg)             81.6     87.2     87.4     at least 60        stability
 First two data windows right after a cold start        1        1        1        1                  startup
-Model threshold against transistors (fC)                        not run           at most 0.2        model
-Sequencer routing and antenna violations                        not run           0                  flow
-Sequencer setup and hold slack, slow and fast (ns)              not run           at least 0         flow
+Model threshold against transistors (fC)               0.016    0.040    0.055    at most 0.2        model
+Sequencer testbench failures, reset unknowns                    0, 0              0                  logic
+Sequencer routing and antenna violations                        0                 0                  flow
+Sequencer setup slack, slow and fast, 5% derate (ns)            56.692            at least 0         flow
+Sequencer hold slack, slow and fast, 5% derate (ns)             0.192             at least 0         flow
+Sequencer power at 10 MHz, typical (uW)                         18.4              20 (project)       flow
 =====================================================  =======  =======  =======  =================  =========
 
 The stretch targets are 0.3 fC of sigma, which is met, and 0.15 fC of noise,
@@ -172,9 +177,11 @@ corner, so every corner judges a 3.0 fC threshold.
 
 Supply power is measured over whole data windows of the channel's transient
 and includes 20 uW budgeted for the sequencer, so the analog blocks and phase
-drivers draw 315.7 uW (175 uA at 1.8 V). The sequencer's own figure will come
-from the flow's power report. The model bench came after that run and the flow
-is not built yet, so their rows have no figure.
+drivers draw 315.7 uW (175 uA at 1.8 V). The flow gives the routed
+sequencer 18.4 uW at typical with the switching activity of a gate-level run,
+inside the 20 uW that the power figure carries for it. The model's threshold
+at the 3.0 fC setting is 2.916, 2.955 and 2.879 fC at tt, ss_cold and
+ff_hot, against 2.955, 2.940 and 2.934 fC on transistors.
 
 The noise plot comes from ``signoff sim`` of the noise bench at each corner,
 run by ``make plots`` on commit c2d010a, which gave the same figures as the CI
@@ -228,22 +235,46 @@ from its mean.
 Register interface
 ------------------
 
-The sequencer gets a register interface for the window timing and a hit
-counter. Its addresses, widths and reset values will be given here from the
-sequencer's RTL. Until then the timing is the fixed one of the sequence
-above.
+The sequencer's registers are written through a synchronous port sampled on
+the rising edge of clk: address (3 bits), write_data (8 bits) and
+write_enable for one clock. read_data gives the register at address at once.
+A write goes into a staged copy, and the whole staged copy takes effect on the
+last clock of the master period, so a period's data windows always run with
+the timing that its threshold window had. A read returns the staged value,
+which is what the next period will use. The hit counter is the exception: a
+clear acts at once.
 
-=========================  ==========================================================
-Register                   Function
-=========================  ==========================================================
-window count               number of data windows in a master period, 1 to 6
-release to sample          time from R to the opening of the sampling switch
-release to calibration     time from R to the calibration step in the threshold window
-reset length               length of the gain-stage reset before R
-calibration enable         enables the calibration step
-hit counter                number of data windows that ended in a hit
-refused                    raised when a register write is refused
-=========================  ==========================================================
+=======  ================  =======  ===========  ===================================================
+Address  Register          Reset    Legal        Function
+=======  ================  =======  ===========  ===================================================
+0        windows           6        1 to 6       data windows in a master period
+1        sample            45       25 to 120    release (R) to sample, in clocks
+2        cal_step          30       10 to 105    R to the calibration step in the threshold window
+3        reset_len         18       18 to 100    gain-stage reset before every R, in clocks
+4        control           1        0 or 1       bit 0 enables the calibration step
+5        hits              0        write 0      data windows that ended in a hit since the last
+                                                 clear, stopping at 255; a write of 0 clears it
+6, 7     (none)            0        none         a write is refused, a read gives 0
+=======  ================  =======  ===========  ===================================================
+
+A window is reset_len + sample + 2 clocks long, and a master period is
+12 + (windows + 1) x (reset_len + sample + 2) clocks, 467 clocks (46.7 us) at
+the reset values. A write is refused when its value is out of its range, or
+when, together with the other staged registers, it would put the calibration
+step less than 15 clocks before the sample or the master period over 500
+clocks (50 us). refused is then high until the next accepted write, and the
+staged copy keeps its value. Because each write is checked against the staged
+copy, a change that passes through an illegal combination must be written in
+a legal order. For example, going from 3 windows with sample 60 and
+reset_len 30 back to 6 windows needs sample and reset_len written before
+windows.
+
+Events are accepted from R to the calibration step's time in each data
+window, 3.0 us at the reset values. With the calibration step disabled, cal
+stays low and the threshold is the channel's own offset.
+
+Only the reset values are simulated on transistors. Every other setting is
+checked on the real-number model by the sequencer's testbench.
 
 Limitations
 -----------

@@ -239,7 +239,11 @@ The planted fault tests/faults/cal_switch_no_pmos.patch leaves the switch to
 vcalh as a lone NMOS. Applied to a copy of the tree, it moved the transistor
 threshold at tt to 0.801 fC while the model stayed at 2.916 fC, so the bench
 printed threshold_diff_fc = 2.11 and the row failed on the figure itself.
-The search found a threshold, so the bench did not fail.
+The search found a threshold, so the bench did not fail. In the CI run of
+5379c06 signoff ran the fault at every corner: 2.11 fC at tt and 2.70 fC at
+ss_cold (transistor threshold 0.26 fC), but only 0.053 fC at ff_hot, where
+the NMOS alone, with its low threshold and a 1.9 V gate, still passes the
+1.25 V step. The row catches the fault at two corners of three.
 
 Four make targets run the model for what is too long on transistors, each
 with its parameters from its own block runs at the corner (records/model_*.txt).

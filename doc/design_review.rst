@@ -5,6 +5,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand
 calculation against the specification and the locked rows. A second reading
 of the plan added cases A1 to A4. Cases B1 to B6 come from running the first
 landed channel, and each was run again on that channel before it was mended.
+Cases C1 and C2 come from building the sequencer's register interface and
+running its flow.
 Each row gives the failing case, its
 severity, what the design does about it, and the bench or run that exercises
 the case. "Open" means the covering run does not exist yet and the item is on

@@ -43,8 +43,10 @@ on-chip sequencer.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 15ad5d4 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
-each bench at each corner. The core (C2, Cs, Cd, their switches and the
+commit 5379c06 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
+each bench at each corner and ended `SIGNOFF PASS`. Every transistor figure
+in it equals that of the earlier CI runs of 15ad5d4 and 16ffe6e, made before
+the sequencer gained its register interface. The core (C2, Cs, Cd, their switches and the
 comparator) is its drawn layout, extracted with capacitance only. The
 integrator, gain stage, bias and phase drivers are schematics, with the
 channel's estimated wire loads on vint, vamp, vmid and vpre. The limits are
@@ -65,6 +67,22 @@ the specification's, except the rows marked as the project's.
 | 0.95 and 1.05 of the threshold at the 20 fC setting decided right (project row) | 2 of 2 | 2 | 2 | 2 | top |
 | Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 81.9 mV | 62.7 mV | 87.3 mV | margins |
 | The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 51.6 mV | (tt only) | (tt only) | margins |
+| Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.040 fC | 0.016 fC | 0.055 fC | model |
+| Failed checks of the sequencer's testbench, around the model | 0 | 0 | (once) | (once) | logic |
+| Outputs unknown after reset, Icarus | 0 | 0 | (once) | (once) | logic |
+| Routing and antenna violations of the routed sequencer | 0 | 0 | (once) | (once) | flow |
+| Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 Liberty, 5% derate | at least 0 | 56.692 ns | (once) | (once) | flow |
+| Worst hold slack, the same | at least 0 | 0.192 ns | (once) | (once) | flow |
+| Sequencer power at 10 MHz, typical Liberty (project row) | at most 20 uW | 18.4 uW | (once) | (once) | flow |
+
+The model row compares the real-number model's threshold, with its
+parameters from block runs at the corner, with the transistor search of the
+spread bench at the same corner (2.916 against 2.955 fC at tt, 2.955 against
+2.940 fC at ss_cold, 2.879 against 2.934 fC at ff_hot). The logic and flow
+benches run once, in Icarus and in the stock OpenROAD flow, which times its
+own slow and fast corners. The flow's power comes from the routed netlist
+with its extracted wiring and the switching activity of a gate-level run of
+three master periods (tb/power_tb.sv).
 
 The decide bench sets its step from Ccal at the corner (25.06, 29.47 and
 21.13 fF), so each corner judges a 3.0 fC threshold. The threshold at the
@@ -80,24 +98,32 @@ The 24 spread samples run from 2.73 to 3.14 fC around a mean of 2.97 fC, and
 their charge gain from 14.79 to 14.87 mV/fC. Nearly all of the spread is the
 comparator's (see the error budget).
 
+The model's core run found that ngspice's default tolerances move the
+StrongARM's flip point by 0.33 mV at tt (about 0.02 fC at the comparator), and
+at ff_hot made it resolve to neither side, so that run takes tighter ones
+(reltol 1e-5). The channel benches run with the default tolerances. They were
+not run again with tighter ones, so their thresholds may carry a bias of that
+size.
+
 A 20 fC event in the last data window moved the next master period's threshold
 by 0.0004 fC (`make history`, which runs `signoff sim signoff/donqs.toml
 history --corner tt`). That run was made on the schematic core with its
 estimated wire loads, before the integrator's branch change, and was not
-repeated. The model, the logic's own benches, the flow and the model and logic
-faults are not built yet, and signoff/pending lists them.
+repeated.
 
 ### Planted faults
 
 Each fault is a patch in tests/faults that signoff applies to a copy of the
-project. Both were caught in the CI run above.
+project, and signoff runs the row it names at every corner of that row.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | s1_width_slip.patch | S1 drawn at w = 2.4 um instead of 24 um | pm_integrator: 55.5 deg at tt and 35.4 deg at ss_cold in a run of the stability bench on the patched copy (68.4 deg at ff_hot) |
 | sthr_beside_c2.patch | sthr carried on a met4 riser beside C2's line, with no mirror beside Cs | core_decide on the extracted core: 2 of 4 at every corner |
+| cal_switch_no_pmos.patch | the calibration switch to vcalh left as a lone NMOS | model: the transistor threshold fell to 0.80 fC at tt and 0.26 fC at ss_cold, differences of 2.11 and 2.70 fC; at ff_hot the NMOS alone still passes the step (2.931 fC, a difference of 0.053 fC), so that corner does not catch it |
+| registers_at_once.patch | the active registers take the staged copy on every clock, so a write acts in the middle of a master period | logic_bench: 13 failed checks |
 
-The model's and the logic's faults are not built yet.
+All four were caught in the CI run of 5379c06, with the figures above.
 
 ### Drawn core
 
@@ -160,6 +186,9 @@ they are only a guide.
 | history | two master periods | 3.3 min | not run |
 | top | the threshold window and two data windows at the 20 fC setting | 1.5 min | 1.1 min |
 | range | the integrator alone, 25 charge steps of up to 200 fC (records/records.toml) | not run | 1.3 min |
+| model | the block runs, the model's search in Icarus, then the transistor search of the spread bench | 6.0 to 10.2 min | 7.9 min |
+| logic | the sequencer's testbench and reset test around the model, in Icarus | 12 to 23 s | (no corners) |
+| flow | the stock OpenROAD flow on the sequencer, a gate-level activity run and the timing and power report | 12.5 min on 2 cores (8 min 50 s of wall time) | (no corners) |
 
 One run was made with nothing else on the machine: the decide bench at tt on
 commit c479d1e (the channel before the changes recorded in the design notes of
@@ -241,35 +270,36 @@ The project needs, on the machine:
   (sky130A) under `$PDK_ROOT`.
 - Magic with the kit's technology, and a Python with the klayout module in
   `$PYTHON_EXE`, to draw the core.
+- OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow), with
+  OpenROAD and Yosys on the path, for the sequencer's flow.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the sequencer for d_cosim, copies the kit's buffer cell netlist and draws the core into build/gds/core.gds |
+| `make` | builds the sequencer for d_cosim and the channel model, copies the kit's buffer cell netlist and draws the core into build/gds/core.gds |
 | `make sim` | runs the whole channel at typical and prints its decisions and power |
 | `make test` | the CI test: pytest, then `signoff run signoff/donqs_core.toml` and `signoff run signoff/donqs.toml`, then prints signoff/pending |
 | `make signoff-core` | signs off the drawn core alone |
 | `make layout-png` | renders the core's layout to doc/core_layout.png |
 | `make history` | two master periods with a 20 fC event ahead of the next threshold window |
 | `make budget` | prints the error budget |
+| `make logic` | the sequencer's self-checking testbench and reset test around the model |
+| `make flow` | the stock OpenROAD flow on the sequencer, with its slack, violations and power |
 | `make crossings` | each block's shortest bench and the decide bench at the crossings of the ranges, into records/crossings.txt |
 | `make mismatch` | the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), one record a run, into records/mismatch_CORNER.txt |
 | `make range` | the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt |
+| `make model-transfer`, `model-range`, `model-train`, `model-noise` | the model's records, each with its parameters from block runs at the corner, into records/model_*.txt |
 | `make plots` | the datasheet's plots into doc/: noise by corner and the channel's waveform from runs of their own under build/plots, the model's threshold transfer and the mismatch spread from the records, and the core's layout; it installs matplotlib into a venv under build/ |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
-commit 16ffe6e with an empty HOME on this 8-core machine, on 2026-12-22, with
-nothing else running, it ended `SIGNOFF PASS` for the core and `SIGNOFF OPEN`
-for the channel, with 14 of its 20 rows met and the other 6 (the model, the
-logic's bench and reset test, and the flow) on the pending list, and exited 0.
-It took 41 min 31 s of wall time and 327 minutes of CPU, of which the
-channel's row check took 2464 s. That is over the 30 minutes the project aims
-at; the 24 spread samples at tt and the three threshold runs are the largest
-part of it. The figure its report gives for each row (the worst over the
-corners) is the one in the table above, which came from the run of 15ad5d4
-(277 minutes of CPU, 52 minutes of wall time with the mismatch records
-sharing the machine for its last 35 minutes); the commits between them
-change records, docs, test cases, the error budget's printout and the
-pending list, and no circuit, bench or limit.
+commit 5379c06 with an empty HOME and no FLOW_HOME set (so `.ci/run` took its
+default) on this 8-core machine, on 2026-12-22, with nothing else running, it
+ended `SIGNOFF PASS` for the core and `SIGNOFF PASS` for the channel, all 21
+rows and all three of the channel's faults, and exited 0. It took 51 min 46 s
+of wall time, of which the channel's row check took 2465 s and its faults
+599 s. That is over the 30 minutes the project aims at; the 24 spread samples
+at tt, the three threshold runs and the model bench's transistor searches
+(with the model fault's three more) are the largest part of it. The earlier
+run of 16ffe6e, before the model, the logic and the flow, took 41 min 31 s.
 
 Note that the spread and threshold commands have a 20 minute limit each.
 An earlier CI run that shared the cores with 10 record runs from its start
@@ -361,6 +391,38 @@ ss_cold and -2.247 mV/fC at ff_hot. Over plus and minus 200 fC the integrator
 stays within 0.172 mV (0.098 fC) of a straight line at ss_cold and within
 1.29 mV (0.575 fC, 0.29% of full scale, at -200 fC) at ff_hot.
 
+### Records on the model
+
+Four targets run the real-number model (model/donqs_channel.sv) around the
+sequencer, each with its parameters from the block runs of bench/model.py at
+the corner (`bench/model.py parameters`, a bench of records/records.toml).
+Their figures come from the model, whose blocks were run with the drawn core
+extracted and the other blocks as schematics.
+
+- `make model-transfer` (records/model_transfer.txt, commit e8efeb9) searches
+  the threshold at settings from 1.5 to 20 fC at tt, ss_cold and ff_hot. It
+  stays 1.3% to 5% below Ccal x step, 0.40 to 0.61 fC low at the 20 fC
+  setting, because the calibration step has only 1.5 us to settle before the
+  sample. On transistors the top bench decides 0.95 and 1.05 of the 20 fC
+  threshold right at every corner, which that shortfall leaves room for.
+- `make model-range` (records/model_range.txt, commit 964bba0) holds the
+  model's straight-line integrator against the transistor range record. They
+  differ by at most 0.21 fC at ss_cold and 0.44 fC at ff_hot, where the
+  transistors bend at plus and minus 200 fC.
+- `make model-train` (records/model_train.txt, commit 0dc37f8) runs a seeded
+  Poisson packet train of 30600 data windows at 1, 10 and 100 kHz at tt. Every
+  wrong decision in a window that no packet outside the accepted intervals
+  could reach lies within 0.2 fC of the threshold, and 59% to 73% of the
+  packets land outside the accepted intervals.
+- `make model-noise` (records/model_noise.txt) gives the error rate 0.5 fC
+  either side of the threshold with seeded Gaussian noise at each decision,
+  sized from the noise bench run at the corner in the same target (commit
+  7816fb4): 3.3e-4 at tt and ss_cold and 2.0e-3 at ff_hot, against 3.6e-4,
+  3.6e-4 and 1.4e-3 for Gaussian noise of the same rms. Each rate rests on
+  1 to 6 wrong decisions out of 3000, so it is known only to within a factor
+  of about two, and the run was not lengthened. The noise is an estimate, as
+  the noise bench's figure is.
+
 ## Sequence
 
 One clock is 100 ns. A master period starts with 1.2 us of reset (S1 for
@@ -371,6 +433,25 @@ comparator is strobed at R + 4.6 us, and hit is registered at R + 4.8 us with
 valid high for one clock. Events are accepted from R to R + 3.0 us of each
 data window. The calibration step comes at R + 3.0 us in the threshold window
 and is removed at the next master reset.
+
+These are the reset values of the sequencer's registers, which firmware can
+change through a synchronous write port (write_enable, address, write_data,
+with read_data and a refused flag). A write goes into a staged copy and takes
+effect at the start of the next master period, so every data window runs with
+the timing that the period's threshold window had. A write is refused, and
+refused raised, when its value is out of range or when it would put the
+calibration step less than 1.5 us before the sample or the master period over
+50 us. The register table is in the datasheet and in the sequencer's section
+of the design notes.
+
+| Address | Register | Reset | Legal |
+|---|---|---|---|
+| 0 | data windows | 6 | 1 to 6 |
+| 1 | release to sample, clocks | 45 | 25 to 120 |
+| 2 | release to calibration step, clocks | 30 | 10 to 105 |
+| 3 | gain-stage reset before each release, clocks | 18 | 18 to 100 |
+| 4 | calibration enable (bit 0) | 1 | 0 or 1 |
+| 5 | hit counter (read), clear (write 0) | 0 | 0 |
 
 ## Programming the threshold
 
@@ -406,7 +487,10 @@ checks that the value they read equals the AC run's at three corners, and
   after R + 3.0 us, during the gain stage's reset or during the master reset
   is not guaranteed, and a large one after the sample may be reported, reduced,
   in the next window.
-- The clock must run. A stopped clock lengthens a window and adds leakage.
+- The clock must run. A stopped clock lengthens a window and adds leakage,
+  and that window's decision is not guaranteed.
+- Only the reset values of the registers are simulated on transistors. The
+  other settings are checked on the model.
 - rst_n must stay low for at least 9 us after vdd and iref reach their
   levels, so that the bias taps and the integrator settle in reset.
 - With no iref the comparator still latches its own offset and valid keeps
@@ -417,12 +501,15 @@ checks that the value they read equals the AC run's at three corners, and
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit a block: integrator, gain8, core, bias, drivers, and the channel that joins them |
-| rtl/ | the sequencer in SystemVerilog |
-| bench/ | the benches, the sensor model, the bench drive and the d_cosim wrapper |
+| rtl/ | the sequencer in SystemVerilog, with its register interface |
+| model/ | the real-number model of the channel in SystemVerilog |
+| tb/ | the sequencer's testbench, reset test and the flow's activity run |
+| flow/ | the stock OpenROAD flow's design configuration, constraints and report script |
+| bench/ | the benches, the model's block decks and testbench, the sensor model, the bench drive and the d_cosim wrapper |
 | budget/ | the error budget |
 | layout/ | the core's layout script, the Magic script that draws its devices, and the PNG renderer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the datasheet with its plots, the design review table and the design notes |
 | tests/ | pytest for the project's measurement code, with its inputs in tests/cases, and the planted faults in tests/faults |
 | records/ | the records of runs too long for CI, with the configuration of their corners |
-| tools/ | the kit cell copy, the record targets' script and the datasheet's plots |
+| tools/ | the kit cell copy, the record targets' scripts and the datasheet's plots |
