@@ -161,8 +161,8 @@ drawn as eight 21.25 um pieces in series, interleaved with the other load's.
 The 0.5 mV line comes from `signoff sim signoff/donqs_core.toml core --corner
 CORNER --at dv=0.5m`. `signoff run signoff/donqs_core.toml`, the fault
 included, ended `SIGNOFF PASS` in 28 to 35 s of wall time (69 to 86 s of
-CPU) in two runs on 2026-12-21, and again in the CI runs of 15ad5d4 and
-16ffe6e. The core bench is one 11.6 us transient of the extracted core and
+CPU) in two runs on 2026-12-21, and again in the CI runs of 15ad5d4,
+16ffe6e and 5379c06. The core bench is one 11.6 us transient of the extracted core and
 takes about 10 s at a corner.
 
 ### Benches
@@ -441,8 +441,9 @@ effect at the start of the next master period, so every data window runs with
 the timing that the period's threshold window had. A write is refused, and
 refused raised, when its value is out of range or when it would put the
 calibration step less than 1.5 us before the sample or the master period over
-50 us. The register table is in the datasheet and in the sequencer's section
-of the design notes.
+50 us. The table below gives the registers; the datasheet describes each
+write, and the sequencer's section of the design notes gives the reasons for
+the ranges.
 
 | Address | Register | Reset | Legal |
 |---|---|---|---|
