@@ -127,7 +127,8 @@ gain-boosted NMOS cascode would raise it, at a cost in input capacitance
 
 **Noise after the branch change.** The pair's 41 uA a side against 46 uA
 before raised the noise bench's figure at tt from 0.142 to 0.150 fC
-(0.148 fC at ss_cold, 0.169 fC at ff_hot).
+(0.148 fC at ss_cold, 0.169 fC at ff_hot), in runs with the schematic core.
+With the drawn core extracted, the CI runs give 0.148, 0.148 and 0.167 fC.
 
 Gain stage
 ----------

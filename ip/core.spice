@@ -3,7 +3,8 @@
 * Transmission gate
 * The NMOS is low-threshold because at 1.7 V and -40 C a standard TG is over 1 Mohm at vdd/2.
 * The PMOS stays standard. An lvt PMOS leaks 0.9 nA into the held C2 at ff_hot when vamp
-* clips near the upper rail, which would move the threshold by 0.2 fC in one window.
+* clips near the upper rail, 0.9 mV a microsecond on 1 pF, which at 14.8 mV/fC moves the
+* threshold by about 0.06 fC for every microsecond C2 is held.
 .subckt core_tg a b on on_b vdd vss
 * 65 kohm worst at 1.0 V and ss_cold, 6 kohm at vpre
 xn a on b vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
