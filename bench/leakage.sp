@@ -3,26 +3,29 @@
 .include bench/sensor.spice
 
 .param r0=3.25u pitch=6.5u cinj=50f
-* cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
-.param cal_step=0.12 reset_release=200n supply_start=1 supply_ramp=1u
+* setting_fc is the threshold; the control section sets the step for it at the corner
+.param setting_fc=3.0 cal_step={setting_fc*1e-15/25f}
+.param reset_release=200n supply_start=1 supply_ramp=1u
+.csparam setting_fc={setting_fc}
 .param vcall_move=0 vcall_move_time=100u
 
 .include bench/stimulus.spice
 
-* window 1 is unmeasured, so every measured window follows a 3.0 fC window
-* windows 2 to 5 carry 3.0 fC at 0, 1, 2 and 3 us after R; window 6 carries 4.0 fC at 1 us
-Vevent1 vq q1 pwl(0 0 {r0 + 1*pitch + 1.0u} 0 {r0 + 1*pitch + 1.0u + 1n} {3f/cinj})
-Vevent2 q1 q2 pwl(0 0 {r0 + 2*pitch + 20n} 0 {r0 + 2*pitch + 21n} {3f/cinj})
-Vevent3 q2 q3 pwl(0 0 {r0 + 3*pitch + 1.0u} 0 {r0 + 3*pitch + 1.0u + 1n} {3f/cinj})
-Vevent4 q3 q4 pwl(0 0 {r0 + 4*pitch + 2.0u} 0 {r0 + 4*pitch + 2.0u + 1n} {3f/cinj})
-Vevent5 q4 q5 pwl(0 0 {r0 + 5*pitch + 3.0u} 0 {r0 + 5*pitch + 3.0u + 1n} {3f/cinj})
-Vevent6 q5 0 pwl(0 0 {r0 + 6*pitch + 1.0u} 0 {r0 + 6*pitch + 1.0u + 1n} {4f/cinj})
+* window 1 is unmeasured, so every measured window follows a window at the setting
+* windows 2 to 5 carry the setting at 0, 1, 2 and 3 us after R; window 6 carries 1 fC more at 1 us
+.param q_event={setting_fc*1e-15}
+Vevent1 vq q1 pwl(0 0 {r0 + 1*pitch + 1.0u} 0 {r0 + 1*pitch + 1.0u + 1n} {q_event/cinj})
+Vevent2 q1 q2 pwl(0 0 {r0 + 2*pitch + 20n} 0 {r0 + 2*pitch + 21n} {q_event/cinj})
+Vevent3 q2 q3 pwl(0 0 {r0 + 3*pitch + 1.0u} 0 {r0 + 3*pitch + 1.0u + 1n} {q_event/cinj})
+Vevent4 q3 q4 pwl(0 0 {r0 + 4*pitch + 2.0u} 0 {r0 + 4*pitch + 2.0u + 1n} {q_event/cinj})
+Vevent5 q4 q5 pwl(0 0 {r0 + 5*pitch + 3.0u} 0 {r0 + 5*pitch + 3.0u + 1n} {q_event/cinj})
+Vevent6 q5 0 pwl(0 0 {r0 + 6*pitch + 1.0u} 0 {r0 + 6*pitch + 1.0u + 1n} {(q_event + 1f)/cinj})
 Xsensor in 0 vq sensor cinj={cinj}
 
 .control
-* calibration step for 3.0 fC at the corner, from the lone Ccal
+* calibration step for the setting at the corner, from the lone Ccal
 let ccal = @c.xccal_lone.xdevice.c1[capacitance]
-let cal_step_v = 3.0e-15 / ccal
+let cal_step_v = setting_fc * 1e-15 / ccal
 let cal_step_start = cal_step_v * supply_start
 alter @Vcal_step[pwl] = [ 0 $&cal_step_start $&supply_ramp $&cal_step_v ]
 let ccal_ff = ccal * 1e15
@@ -44,7 +47,7 @@ while k <= 6
   let k = k + 1
 end
 
-* charge gain from the 4.0 fC and 3.0 fC windows with the same event time
+* charge gain from the two windows with events at 1 us, 1 fC apart
 let gain_mv_fc = (difference[6] - difference[3]) * 1e3
 let shifts = difference[2,5] / (gain_mv_fc * 1e-3)
 let shift_fc = vecmax(shifts) - vecmin(shifts)
