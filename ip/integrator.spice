@@ -26,7 +26,8 @@ xrncas rncas vss vss sky130_fd_pr__res_high_po w=0.35 l=28
 * Tail, 81 uA at tt, 34 times the diode through both the widths and the resistors
 * 0.11 V of degeneration is what the tail can spare at ss_cold (0.13 V margin left)
 xptail tail vbp rtailp vdd sky130_fd_pr__pfet_01v8 w=240 l=1 nf=16 as=39.15 ad=34.8 ps=275.2 pd=244.6
-xrtailp vdd rtailp vss sky130_fd_pr__res_high_po w=3.02 l=11.2
+* 2.85 um is the nearest width the kit draws, with l scaled from 3.02/11.2 to keep the ratio
+xrtailp vdd rtailp vss sky130_fd_pr__res_high_po w=2.85 l=10.57
 
 * Input pair, 41 uA a side, 700 um2 a device for flicker noise, gm/Id near 20
 * The bulk is tied to the tail to keep the headroom at ss_cold
@@ -93,7 +94,7 @@ xnref vhold mr_ref vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0
 xpref vhold mr_ref_b vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * Calibration capacitor and its switches
-* 25 fF (12.5 um2 at 2 fF/um2)
+* 25.06 fF at tt: 11.5 um2 of plate at 2 fF/um2, with about 2.5 fF from the edges
 xccal in cal sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
 xncalh cal calh vcalh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xpcalh cal calh_b vcalh vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
