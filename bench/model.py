@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 import threshold
+import timing
 from threshold import BenchError, Search, parse_figures, require
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,11 +41,11 @@ SETTING_FC = 3.0
 MODEL_RESOLUTION_FC = 0.01
 EVENT_DELAY_NS = threshold.EVENT_DELAY * 1e9
 
-# amps deck: S1 opens at 1.0 us, S2 at R = 3.0 us, the event at R + 1.0 us, the sample at R + 4.5 us
+# amps deck: S1 opens at 1.0 us, S2 at R = 3.0 us, the event at R + 1.0 us, read just before the sample
 AMPS_RESET_READ = 0.95e-6
 AMPS_RELEASE = 3.0e-6
 AMPS_EVENT = 4.0e-6
-AMPS_SAMPLE = 7.45e-6
+AMPS_SAMPLE = AMPS_RELEASE + timing.SAMPLE_TIME - 0.05e-6
 AMPS_STEP = 5e-9
 AMPS_CINJ = 50e-15
 AMPS_RUNS = (("zero", 0.0), ("event", 5.0), ("high", 1000.0), ("low", -1000.0))
@@ -53,11 +54,15 @@ AMPS_RUNS = (("zero", 0.0), ("event", 5.0), ("high", 1000.0), ("low", -1000.0))
 RAIL_SHORTFALL = 0.8
 RAIL_LEAST_V = 0.2
 
-# core deck: R at 1.1 us and every 6.5 us, latch at R + 4.6 us
+# core deck: R at 1.1 us, then the sequencer's pitch
 CORE_R0 = 1.1e-6
-CORE_PITCH = 6.5e-6
+CORE_PITCH = timing.PITCH
 CORE_PROBE_SPAN_MV = 8.0
 CORE_BISECTIONS = 10
+
+# the block decks take the sequencer's window times from here
+TIMING_PARAMETERS = (f".param pitch={timing.PITCH:.6g} sample_time={timing.SAMPLE_TIME:.6g} "
+                     f"latch_time={timing.LATCH_TIME:.6g}")
 
 WRDATA_ROW = re.compile(r"^\s*[-+0-9.eE]+(\s+[-+0-9.eE]+)+\s*$")
 
@@ -204,7 +209,7 @@ def rail(move, expected, what):
 def deck(channel, name, fragment, control):
     text = (
         f"* Donqs model block run {name}\n.include {channel.header}\n.include {channel.netlist}\n"
-        f".include {BENCH / 'sensor.spice'}\n.include {fragment}\n.control\n{control}\n.endc\n.end\n"
+        f".include {BENCH / 'sensor.spice'}\n{TIMING_PARAMETERS}\n.include {fragment}\n.control\n{control}\n.endc\n.end\n"
     )
     path = channel.workdir / f"{name}.sp"
     path.write_text(text)
@@ -287,11 +292,11 @@ def core_run(channel):
     at the flip point. The held share is less than one because the preamplifier's input
     capacitance couples part of every Cs step into the floating C2.
     """
-    latch = [CORE_R0 + window * CORE_PITCH + 4.65e-6 for window in (1, 6)]
-    read = CORE_R0 + CORE_PITCH + 4.85e-6
+    latch = [CORE_R0 + window * CORE_PITCH + timing.LATCH_TIME + 0.05e-6 for window in (1, timing.DATA_WINDOWS)]
+    read = CORE_R0 + CORE_PITCH + timing.HIT_TIME
     def probe_at(level):
         return (f"alter @Vprobe[pwl] = [ 0 0 {CORE_R0 + CORE_PITCH + 1.0e-6:.6g} 0 {CORE_R0 + CORE_PITCH + 1.001e-6:.6g} {level} "
-                f"{CORE_R0 + CORE_PITCH + 4.5e-6:.6g} {level} {CORE_R0 + CORE_PITCH + 4.501e-6:.6g} 0 ]")
+                f"{CORE_R0 + CORE_PITCH + timing.SAMPLE_TIME:.6g} {level} {CORE_R0 + CORE_PITCH + timing.SAMPLE_TIME + 1e-9:.6g} 0 ]")
 
     def decide(into):
         return "\n".join([f"tran 1n {read + 0.05e-6:.6g}", f"meas tran decision find v(dec) at={read:.6g}",

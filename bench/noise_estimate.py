@@ -12,9 +12,13 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import timing  # noqa: E402
+
 K_BOLTZMANN = 1.380649e-23
-WINDOW = 4.5e-6            # release to sample
-SEPARATIONS = (6.5e-6, 39e-6)  # threshold window to data windows 1 and 6
+WINDOW = timing.SAMPLE_TIME  # release to sample
+SEPARATIONS = (timing.PITCH, timing.DATA_WINDOWS * timing.PITCH)  # threshold window to the first and last data window
 GAIN_RATIO = 8.0           # C1 / Cfb
 C_SAMPLE = 1e-12
 LEAKAGE = 1e-9

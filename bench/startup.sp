@@ -2,8 +2,8 @@
 .include ip/channel.spice
 .include bench/sensor.spice
 
-* reset held 9 us after the ramp ends, as the datasheet asks, so R0 = 13.05 us
-.param r0=13.05u pitch=6.5u cinj=50f
+* reset held 9 us after the ramp ends, as the datasheet asks, so r0 = 13.05 us
+.param cinj=50f
 * cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
 .param cal_step=0.12 reset_release=10u supply_start=0 supply_ramp=1u
 .param vcall_move=0 vcall_move_time=100u
@@ -26,11 +26,12 @@ echo "ccal_ff = $&ccal_ff"
 echo "cal_step_v = $&cal_step_v"
 
 save v(vdd) v(hit) v(valid)
-tran 2n 31.1u 0 20n uic
+let stop = r0 + 2 * pitch + hit_time + 0.2u
+tran 2n $&stop 0 20n uic
 
 let vhalf = 0.5 * v(vdd)[length(v(vdd)) - 1]
-let t1 = 13.05u + 1 * 6.5u + 4.85u
-let t2 = 13.05u + 2 * 6.5u + 4.85u
+let t1 = r0 + 1 * pitch + hit_time
+let t2 = r0 + 2 * pitch + hit_time
 meas tran hit1 find v(hit) at=$&t1
 meas tran hit2 find v(hit) at=$&t2
 meas tran valid1 find v(valid) at=$&t1

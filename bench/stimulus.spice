@@ -2,6 +2,20 @@
 * A deck sets cal_step (V across Ccal, vcalh - vcall), reset_release, supply_start (1, or 0
 * for a ramp from zero over supply_ramp), and vcall_move at vcall_move_time (0 for none).
 
+* Sequencer timing at its reset values. r0 is the first release, 30 clocks after the first
+* rising clock edge that sees rst_n high. Decks and bench/timing.py take every time from these.
+.param clock_period=100n setup_clocks=12 reset_clocks=18 sample_clocks=60 cal_step_clocks=30 windows=5
+.param pitch={(reset_clocks + sample_clocks + 2)*clock_period} sample_time={sample_clocks*clock_period}
+.param latch_time={sample_time + clock_period} hit_time={sample_time + 3.5*clock_period}
+.param cal_time={cal_step_clocks*clock_period}
+.param r0={50n + ceil((reset_release - 50n)/clock_period)*clock_period + (setup_clocks + reset_clocks)*clock_period}
+.csparam r0={r0}
+.csparam pitch={pitch}
+.csparam sample_time={sample_time}
+.csparam latch_time={latch_time}
+.csparam hit_time={hit_time}
+.csparam windows={windows}
+
 Vdd vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 Iref vdd iref pwl(0 {5u*supply_start} {supply_ramp} 5u)
 
@@ -26,7 +40,7 @@ Rcall vcall_source vcall 1k
 Xccal_lone 0 0 ccal_lone
 
 * clock and reset through 50 ohm, 1 ns edges
-Vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+Vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n {clock_period/2 - 1n} {clock_period})
 Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
 Rrst rst_source rst_n 50

@@ -16,18 +16,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ccal import CcalError, lone_copy
+from timing import DATA_WINDOWS, HIT_TIME, LATCH_TIME, PITCH, R0
 
 ROOT = Path(__file__).resolve().parent.parent
 RESOLUTION_FC = 0.05
 GAIN_STEP_FC = 0.5
 MAX_TRIALS = 12
 
-# sequencer timing with the reset released at 200 ns (clock edges at 50 ns + k x 100 ns)
-R0 = 3.25e-6
-PITCH = 6.5e-6
 EVENT_DELAY = 1.0e-6
-LATCH_AFTER_R = 4.6e-6
-HIT_AFTER_R = 4.85e-6
 CELL_FILES = ("integrator.spice", "gain8.spice", "core.spice", "bias.spice", "drivers.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -198,10 +194,10 @@ def window_control(windows, stop):
     for window in windows:
         r = R0 + window * PITCH
         lines += [
-            f"meas tran c2_{window} find v(xdut.xcore.c2) at={r + LATCH_AFTER_R:.6g}",
-            f"meas tran cs_{window} find v(xdut.xcore.cs) at={r + LATCH_AFTER_R:.6g}",
-            f"meas tran hit_{window} find v(hit) at={r + HIT_AFTER_R:.6g}",
-            f"meas tran valid_{window} find v(valid) at={r + HIT_AFTER_R:.6g}",
+            f"meas tran c2_{window} find v(xdut.xcore.c2) at={r + LATCH_TIME:.6g}",
+            f"meas tran cs_{window} find v(xdut.xcore.cs) at={r + LATCH_TIME:.6g}",
+            f"meas tran hit_{window} find v(hit) at={r + HIT_TIME:.6g}",
+            f"meas tran valid_{window} find v(valid) at={r + HIT_TIME:.6g}",
             f"let difference_{window} = cs_{window} - c2_{window}",
             f"let decision_{window} = (hit_{window} gt vhalf) - (valid_{window} lt vhalf) * 10",
             f'echo "difference_{window} = $&difference_{window}"',
@@ -221,7 +217,7 @@ def trial(channel, setting_fc, charge_fc, tag):
     """One short master period; the event sits in data window 1."""
     events = [(R0 + PITCH + EVENT_DELAY, charge_fc * 1e-15)]
     body = stimulus(cal_step(setting_fc, channel.ccal), events)
-    figures = channel.run(tag, body, window_control([1], R0 + PITCH + 4.95e-6))
+    figures = channel.run(tag, body, window_control([1], R0 + PITCH + HIT_TIME + 0.1e-6))
     difference, decision = require(figures, ["difference_1", "decision_1"], tag)
     if decision < 0:
         raise BenchError(f"{tag}: valid was not high when the decision was read")
@@ -250,10 +246,10 @@ def search_threshold(channel, setting_fc, gain=None, label="s"):
 
 def droop_shift(channel, setting_fc, charge_fc, gain):
     """Threshold shift from data window 1 to the last, from one full master period."""
-    events = [(R0 + window * PITCH + EVENT_DELAY, charge_fc * 1e-15) for window in (1, 6)]
+    events = [(R0 + window * PITCH + EVENT_DELAY, charge_fc * 1e-15) for window in (1, DATA_WINDOWS)]
     body = stimulus(cal_step(setting_fc, channel.ccal), events)
-    figures = channel.run("droop", body, window_control([1, 6], R0 + 6 * PITCH + 4.95e-6))
-    first, last = require(figures, ["difference_1", "difference_6"], "droop")
+    figures = channel.run("droop", body, window_control([1, DATA_WINDOWS], R0 + DATA_WINDOWS * PITCH + HIT_TIME + 0.1e-6))
+    first, last = require(figures, ["difference_1", f"difference_{DATA_WINDOWS}"], "droop")
     return (first - last) / gain
 
 

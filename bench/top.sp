@@ -2,7 +2,7 @@
 .include ip/channel.spice
 .include bench/sensor.spice
 
-.param r0=3.25u pitch=6.5u cinj=50f
+.param cinj=50f
 .param cal_step=0.8 reset_release=200n supply_start=1 supply_ramp=1u
 .param vcall_move=0 vcall_move_time=100u
 .csparam top_step={cal_step}
@@ -29,13 +29,14 @@ echo "threshold_fc = $&threshold_fc"
 
 * the threshold window and two data windows
 save v(vdd) v(hit) v(valid) v(xdut.xcore.c2) v(xdut.xcore.cs) v(xdut.vamp)
-tran 2n 21.25u 0 20n
+let stop = r0 + 2 * pitch + hit_time + 0.2u
+tran 2n $&stop 0 20n
 
 let vhalf = 0.5 * v(vdd)[0]
-let t1 = 3.25u + 1 * 6.5u + 4.85u
-let t2 = 3.25u + 2 * 6.5u + 4.85u
-let s1 = 3.25u + 1 * 6.5u + 4.6u
-let s2 = 3.25u + 2 * 6.5u + 4.6u
+let t1 = r0 + 1 * pitch + hit_time
+let t2 = r0 + 2 * pitch + hit_time
+let s1 = r0 + 1 * pitch + latch_time
+let s2 = r0 + 2 * pitch + latch_time
 meas tran hit1 find v(hit) at=$&t1
 meas tran hit2 find v(hit) at=$&t2
 meas tran valid1 find v(valid) at=$&t1
@@ -44,8 +45,8 @@ meas tran c2_1 find v(xdut.xcore.c2) at=$&s1
 meas tran cs_1 find v(xdut.xcore.cs) at=$&s1
 meas tran c2_2 find v(xdut.xcore.c2) at=$&s2
 meas tran cs_2 find v(xdut.xcore.cs) at=$&s2
-meas tran vamp_max max v(xdut.vamp) from=3.25u to=21.25u
-meas tran vamp_min min v(xdut.vamp) from=3.25u to=21.25u
+meas tran vamp_max max v(xdut.vamp) from=$&r0 to=$&stop
+meas tran vamp_min min v(xdut.vamp) from=$&r0 to=$&stop
 let correct = (hit1 lt vhalf and valid1 gt vhalf) + (hit2 gt vhalf and valid2 gt vhalf)
 
 * V(Cs) - V(C2) at the latch, negative for 0.95 and positive for 1.05 of the threshold

@@ -59,8 +59,8 @@ module logic_tb;
 
     function automatic settings_t reset_settings();
         settings_t s;
-        s.windows    = 6;
-        s.sample     = 45;
+        s.windows    = 5;
+        s.sample     = 60;
         s.cal_step   = 30;
         s.reset_len  = 18;
         s.cal_enable = 1;
@@ -80,11 +80,11 @@ module logic_tb;
     endfunction
 
     function automatic bit legal(input settings_t s);
-        return s.windows >= 1 && s.windows <= 6
-            && s.sample >= 25 && s.sample <= 120
-            && s.cal_step >= 10 && s.cal_step <= 105
+        return s.windows >= 1 && s.windows <= 5
+            && s.sample >= 60 && s.sample <= 120
+            && s.cal_step >= 30 && s.cal_step <= 90
             && s.reset_len >= 18 && s.reset_len <= 100
-            && s.sample - s.cal_step >= 15
+            && s.sample - s.cal_step >= 30
             && period_clocks(s) <= 500;
     endfunction
 
@@ -225,7 +225,7 @@ module logic_tb;
         realtime start, released;
         start = $realtime;
         fork
-            @(posedge mr) edge_time("master_period_46.7us", $realtime - start, 46700.0);
+            @(posedge mr) edge_time("master_period_49.2us", $realtime - start, 49200.0);
         join_none
         @(negedge mr_ref) edge_time("mr_ref_0.8us", $realtime - start, 800.0);
         @(negedge mr) edge_time("mr_1.0us", $realtime - start, 1000.0);
@@ -234,16 +234,16 @@ module logic_tb;
         @(negedge gsr) edge_time("threshold_R_3.0us", $realtime - start, 3000.0);
         released = $realtime;
         @(posedge cal) edge_time("cal_R+3.0us", $realtime - released, 3000.0);
-        @(negedge sthr) edge_time("sthr_R+4.5us", $realtime - released, 4500.0);
-        for (int w = 1; w <= 6; w++) begin
-            @(negedge gsr) edge_time("data_R_every_6.5us", $realtime - start, 3000.0 + 6500.0 * w);
+        @(negedge sthr) edge_time("sthr_R+6.0us", $realtime - released, 6000.0);
+        for (int w = 1; w <= 5; w++) begin
+            @(negedge gsr) edge_time("data_R_every_8.0us", $realtime - start, 3000.0 + 8000.0 * w);
             edge_time("gsr_1.8us", $realtime - gsr_rise_ns, 1800.0);
             released = $realtime;
-            @(negedge ssig) edge_time("ssig_R+4.5us", $realtime - released, 4500.0);
-            @(posedge latch) edge_time("latch_R+4.6us", $realtime - released, 4600.0);
-            @(negedge latch) edge_time("latch_R+4.7us", $realtime - released, 4700.0);
-            @(posedge valid) edge_time("valid_R+4.8us", $realtime - released, 4800.0);
-            @(negedge valid) edge_time("valid_one_clock", $realtime - released, 4900.0);
+            @(negedge ssig) edge_time("ssig_R+6.0us", $realtime - released, 6000.0);
+            @(posedge latch) edge_time("latch_R+6.1us", $realtime - released, 6100.0);
+            @(negedge latch) edge_time("latch_R+6.2us", $realtime - released, 6200.0);
+            @(posedge valid) edge_time("valid_R+6.3us", $realtime - released, 6300.0);
+            @(negedge valid) edge_time("valid_one_clock", $realtime - released, 6400.0);
         end
     endtask
 
@@ -251,9 +251,9 @@ module logic_tb;
 
     localparam int PLANNED = 16;
 
-    real  plan_charge[0:PLANNED-1][1:6];  // fC
-    real  plan_delay[0:PLANNED-1][1:6];   // ns after R
-    bit   plan_judged[0:PLANNED-1][1:6];
+    real  plan_charge[0:PLANNED-1][1:5];  // fC
+    real  plan_delay[0:PLANNED-1][1:5];   // ns after R
+    bit   plan_judged[0:PLANNED-1][1:5];
     int   window = 0;
     int   strobe_period[$];
     bit   strobe_judged[$];
@@ -262,7 +262,7 @@ module logic_tb;
     int   valid_count[0:63];
 
     function automatic bit planned(input int p, input int w);
-        return p < PLANNED && w >= 1 && w <= 6 && plan_judged[p][w];
+        return p < PLANNED && w >= 1 && w <= 5 && plan_judged[p][w];
     endfunction
 
     always @(negedge gsr) if (rst_n) window = (clock - 12) / pitch(active);
@@ -406,16 +406,16 @@ module logic_tb;
         // without the calibration step, and the window of period 6 that the held clock
         // stretches is not judged.
         plan(1, 1, 6.0, 0.5);  plan(1, 2, 0.0, 1.0);  plan(1, 3, 9.0, 2.9);
-        plan(1, 4, 1.0, 0.2);  plan(1, 5, 0.0, 2.0);  plan(1, 6, 12.0, 1.5);
+        plan(1, 4, 1.0, 0.2);  plan(1, 5, 12.0, 1.5);
         plan(2, 1, 6.0, 0.1);  plan(2, 2, 0.0, 0.1);  plan(2, 3, 6.0, 2.5);
-        plan(2, 4, 0.0, 2.5);  plan(2, 5, 6.0, 1.0);  plan(2, 6, 0.0, 1.0);
+        plan(2, 4, 0.0, 2.5);  plan(2, 5, 6.0, 1.0);
         plan(3, 1, 1.0, 0.3);  plan(3, 2, 9.0, 2.0);  plan(3, 3, 0.0, 1.0);
         plan(4, 1, 0.0, 1.0);  plan(4, 2, 6.0, 0.2);  plan(4, 3, 1.0, 2.4);
         plan(6, 1, 6.0, 0.5);  plan(6, 3, 6.0, 0.5);
-        plan(6, 4, 0.0, 0.5);  plan(6, 5, 9.0, 0.5);  plan(6, 6, 1.0, 0.5);
+        plan(6, 4, 0.0, 0.5);  plan(6, 5, 9.0, 0.5);
         plan(7, 1, 0.0, 1.0);  plan(7, 2, 6.0, 1.0);  plan(7, 3, 1.0, 1.0);
         plan(8, 1, 6.0, 2.0);  plan(8, 2, 0.0, 2.0);  plan(8, 3, 9.0, 2.0);
-        plan(8, 4, 1.0, 2.0);  plan(8, 5, 0.0, 2.0);  plan(8, 6, 6.0, 2.0);
+        plan(8, 4, 1.0, 2.0);  plan(8, 5, 6.0, 2.0);
 
         // Power-up reset
         #230 rst_n = 1'b1;
@@ -431,39 +431,41 @@ module logic_tb;
 
                 wait_period_clock(1, 150);
                 refuse("windows_0", 0, 0);
-                refuse("windows_7", 0, 7);
-                refuse("sample_24", 1, 24);
+                refuse("windows_6", 0, 6);
+                refuse("sample_59", 1, 59);
                 refuse("sample_121", 1, 121);
-                refuse("cal_step_9", 2, 9);
+                refuse("cal_step_29_events_under_3us", 2, 29);
+                refuse("cal_step_91", 2, 91);
                 refuse("cal_step_too_close_to_sample", 2, 31);
                 refuse("reset_len_17_first_release_under_2us", 3, 17);
                 refuse("reset_len_101", 3, 101);
-                refuse("period_over_500_clocks", 1, 50);
+                refuse("period_over_500_clocks", 1, 62);
                 refuse("control_2", 4, 2);
                 refuse("hits_clear_nonzero", 5, 1);
                 refuse("address_6", 6, 1);
                 refuse("address_7", 7, 0);
 
                 // a legal write lowers the flag, and the largest legal period is accepted
-                stage(1, 49);
+                stage(1, 61);
                 check("refused_clears", refused === 1'b0, "refused stays high after a legal write");
-                stage(1, 45);
+                stage(1, 60);
             end
         join
 
         // Period 2: a write in the middle must not act before period 3
         wait_period_clock(2, 200);
         stage(0, 3);
-        stage(2, 25);
+        stage(1, 70);
+        stage(2, 40);
         read_register(0, value);
         check("staged_read_back", value == 3, $sformatf("windows reads %0d after a write of 3", value));
         wait_period_clock(3, 5);
-        check("mid_period_write", valid_count[2] == 6,
-              $sformatf("period 2 gave %0d decisions, expected 6", valid_count[2]));
+        check("mid_period_write", valid_count[2] == 5,
+              $sformatf("period 2 gave %0d decisions, expected 5", valid_count[2]));
 
         // Period 3: 3 windows; longer sample and reset from period 4
         wait_period_clock(3, 100);
-        stage(1, 60);
+        stage(1, 80);
         stage(3, 30);
 
         // Period 4: calibration off from period 5
@@ -474,15 +476,15 @@ module logic_tb;
 
         // Period 5: back to the reset values, in an order that keeps every step legal
         wait_period_clock(5, 100);
-        refuse("windows_6_with_long_windows", 0, 6);
-        stage(1, 45);
-        stage(3, 18);
-        stage(0, 6);
+        refuse("windows_5_with_long_windows", 0, 5);
         stage(2, 30);
+        stage(1, 60);
+        stage(3, 18);
+        stage(0, 5);
         stage(4, 1);
 
         // Period 6: the clock held for 2 us in data window 2, after R
-        wait_period_clock(6, 12 + 2 * 65 + 18 + 10);
+        wait_period_clock(6, 12 + 2 * pitch(active) + 18 + 10);
         @(negedge clk);
         hold_clock = 1'b1;
         period_stretched = 1'b1;
@@ -496,7 +498,7 @@ module logic_tb;
         // Period 7: decisions right again; rst_n low in data window 3, with a write staged
         wait_period_clock(7, 100);
         stage(0, 2);
-        wait_period_clock(7, 12 + 3 * 65 + 18 + 20);
+        wait_period_clock(7, 12 + 3 * pitch(active) + 18 + 20);
         #30;
         rst_n = 1'b0;
         start = $realtime;
@@ -515,7 +517,7 @@ module logic_tb;
         wait_period_clock(8, 1);
         check_registers("reset_after_rst_n");
         wait_period_clock(9, 5);
-        check("decisions_after_reset", valid_count[8] == 6,
+        check("decisions_after_reset", valid_count[8] == 5,
               $sformatf("period 8 gave %0d decisions", valid_count[8]));
         read_register(5, value);
         check("hit_counter", value == hit_count && value == 3,
@@ -526,7 +528,7 @@ module logic_tb;
 
         // Every window a hit until the counter saturates (vcalh below vcall)
         dut.cal_step_v = -0.12;
-        wait_period_clock(9 + 44, 5);
+        wait_period_clock(9 + 52, 5);
         read_register(5, value);
         check("hit_counter_saturates", value == 255 && hit_count == 255,
               $sformatf("reads %0d, testbench counted %0d", value, hit_count));

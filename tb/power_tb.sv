@@ -5,7 +5,7 @@
 module power_tb;
 
     localparam int PERIODS = 3;
-    localparam int MASTER_CLOCKS = 467;
+    localparam int MASTER_CLOCKS = 492;
 
     logic       clk = 1'b0, rst_n = 1'b0, dec = 1'b0;
     logic       write_enable = 1'b0;

@@ -4,7 +4,7 @@
 
 module reset_tb;
 
-    localparam int MASTER_CLOCKS = 467;
+    localparam int MASTER_CLOCKS = 492;
 
     logic       clk = 1'b0, rst_n = 1'bx;
     logic       write_enable = 1'b0;

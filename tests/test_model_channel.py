@@ -35,8 +35,8 @@ def run(image, tmp_path, events, parameters=CASES / "model_nominal.params", extr
 def test_decides_around_the_3fc_setting(model, tmp_path):
     done, decisions = run(model, tmp_path, [(1, 0.0), (2, 1.5), (3, 4.5), (4, 3.1), (5, 2.9)])
     assert done.returncode == 0, done.stdout + done.stderr
-    assert sorted(decisions) == [1, 2, 3, 4, 5, 6]
-    assert [decisions[window][1] for window in (1, 2, 3, 4, 5, 6)] == [0, 0, 1, 1, 0, 0]
+    assert sorted(decisions) == [1, 2, 3, 4, 5]
+    assert [decisions[window][1] for window in (1, 2, 3, 4, 5)] == [0, 0, 1, 1, 0]
     # 16 mV/fC at the comparator: 4.5 fC lies 24 mV above the 3.0 fC level, 0 fC 48 mV below
     assert decisions[3][0] == pytest.approx(24.0, abs=1.0)
     assert decisions[1][0] == pytest.approx(-48.0, abs=1.0)

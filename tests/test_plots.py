@@ -14,7 +14,7 @@ CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 
 
-def waveform_text(hits, valid=True, end=47.3e-6):
+def waveform_text(hits, valid=True, end=50.0e-6):
     """A wrdata table with hit and valid pulses at each data window's registration, every other trace flat."""
     names = ["time"] + plots.ANALOG_TRACES + [trace for _, trace in plots.PHASE_TRACES]
     points = {0.0: (False, False), end: (False, False)}
@@ -137,7 +137,7 @@ def test_value_at_interpolates():
 
 
 def test_decisions_follow_hit_in_each_window(tmp_path):
-    pattern = [True, False, False, True, False, True]
+    pattern = [True, False, False, True, True]
     columns = plots.read_waveform(write(tmp_path, waveform_text(pattern)))
     assert plots.decisions(columns) == pattern
     inverse = [not hit for hit in pattern]
@@ -146,24 +146,24 @@ def test_decisions_follow_hit_in_each_window(tmp_path):
 
 
 def test_window_without_valid_fails(tmp_path):
-    columns = plots.read_waveform(write(tmp_path, waveform_text([True] * 6, valid=False)))
+    columns = plots.read_waveform(write(tmp_path, waveform_text([True] * 5, valid=False)))
     with pytest.raises(PlotError, match="valid is low"):
         plots.decisions(columns)
 
 
 def test_short_waveform_fails(tmp_path):
     with pytest.raises(PlotError, match="short of one master period"):
-        plots.read_waveform(write(tmp_path, waveform_text([False] * 5, end=40e-6)))
+        plots.read_waveform(write(tmp_path, waveform_text([False] * 4, end=40e-6)))
 
 
 def test_waveform_without_a_phase_fails(tmp_path):
-    text = waveform_text([False] * 6).replace("v(xdut.latch)", "v(xdut.strobe)", 1)
+    text = waveform_text([False] * 5).replace("v(xdut.latch)", "v(xdut.strobe)", 1)
     with pytest.raises(PlotError, match="no column v\\(xdut.latch\\)"):
         plots.read_waveform(write(tmp_path, text))
 
 
 def test_garbled_waveform_fails(tmp_path):
-    lines = waveform_text([False] * 6).splitlines()
+    lines = waveform_text([False] * 5).splitlines()
     lines[3] = lines[3].replace("e-", "x-", 1)
     with pytest.raises(PlotError, match="not a number"):
         plots.read_waveform(write(tmp_path, "\n".join(lines)))

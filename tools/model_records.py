@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "bench"))
 
 import model  # noqa: E402
+import timing  # noqa: E402
 import records  # noqa: E402
 from records import RecordError  # noqa: E402
 from threshold import BenchError  # noqa: E402
@@ -358,7 +359,7 @@ def train(args):
                                   / model.PARAMETER_FILE)
             step = TRAIN_SETTING_FC / CCAL_DESIGN_FF
             threshold_fc = parameters["ccal_ff"] * step
-            span_ns = TRAIN_PERIODS * 46.7e3
+            span_ns = TRAIN_PERIODS * timing.MASTER_PERIOD * 1e9
             events = packet_train(rate, span_ns, TRAIN_SEED + int(rate / 1000), threshold_fc)
             text = [f"at {time:.3f} {charge:.6f}\n" for time, charge in events]
             decisions = channel.run("train", step, text, periods=TRAIN_PERIODS)

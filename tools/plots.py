@@ -11,6 +11,9 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import timing  # noqa: E402
 
 LOCKED_CORNERS = ["tt", "ss_cold", "ff_hot"]
 NOISE_LIMIT_FC = 0.25
@@ -19,12 +22,12 @@ ROW_SEEDS = 24
 SETTING_FC = 3.0
 
 # window timing of bench/waveform.sp: first release, window pitch, hit registered
-FIRST_RELEASE = 3.25e-6
-PITCH = 6.5e-6
-HIT_READ = 4.85e-6
-DATA_WINDOWS = 6
-# events of bench/waveform.sp, data windows 1 to 6: (charge in fC, time after R in us)
-WAVEFORM_EVENTS = [(4.5, 1.0), (0.0, None), (1.5, 2.0), (4.5, 3.0), (0.0, None), (1.5, 0.5)]
+FIRST_RELEASE = timing.R0
+PITCH = timing.PITCH
+HIT_READ = timing.HIT_TIME
+DATA_WINDOWS = timing.DATA_WINDOWS
+# events of bench/waveform.sp, data windows 1 to 5: (charge in fC, time after R in us)
+WAVEFORM_EVENTS = [(4.5, 1.0), (0.0, None), (1.5, 2.0), (4.5, 3.0), (1.5, 0.5)]
 
 ANALOG_TRACES = ["v(xdut.vint)", "v(xdut.vamp)", "v(xdut.xcore.c2)", "v(xdut.xcore.cs)"]
 PHASE_TRACES = [

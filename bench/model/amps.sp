@@ -1,7 +1,8 @@
 * Integrator and gain stage for the model: one event after the release, and the rails
 * bench/model.py includes this after the sign-off header and netlist and the sensor model.
 * The phases follow the threshold window: mr_ref opens at 0.8 us, S1 at 1.0 us, S2 at R = 3.0 us,
-* and C2 and Cs load vamp from R - 0.1 us. Ccal sits on vcalh with vcall equal, so it carries no step.
+* and C2 and Cs load vamp from R - 0.1 us to R + sample_time, which bench/model.py sets. Ccal sits
+* on vcalh with vcall equal, so it carries no step.
 .param cinj=50f
 .csparam injection={cinj}
 
@@ -26,7 +27,7 @@ Rcal_phase cal_phase_source cal_i 200
 Vpre pre_source 0 pwl(0 {vdd} 2.8u {vdd} 2.801u 0)
 Rpre2 pre_source pre2_i 200
 Rpres pre_source pres_i 200
-Vsample sample_source 0 pwl(0 0 2.9u 0 2.901u {vdd} 7.5u {vdd} 7.501u 0)
+Vsample sample_source 0 pwl(0 0 2.9u 0 2.901u {vdd} {3.0u + sample_time} {vdd} {3.0u + sample_time + 1n} 0)
 Rsthr sample_source sthr_i 200
 Rssig sample_source ssig_i 200
 Vidle idle 0 0

@@ -1,9 +1,10 @@
-* Core for the model: C2 sampled in a threshold window, then six data windows on Cs
-* bench/model.py includes this after the sign-off header and netlist.
-* The slots follow the sequencer: R at 1.1 us and every 6.5 us, sampling switches closed from
-* R - 0.1 us to R + 4.5 us, precharge until R - 0.2 us, latch from R + 4.6 to R + 4.7 us in data
-* windows. vamp steps from the reset level to the sampled level at R + 1.0 us, as an event would.
-.param r0=1.1u pitch=6.5u tr=1n level=0.05 probe=0
+* Core for the model: C2 sampled in a threshold window, then the data windows on Cs
+* bench/model.py includes this after the sign-off header and netlist, with pitch, sample_time and
+* latch_time from the sequencer. R comes at 1.1 us and every pitch after, the sampling switches
+* close from R - 0.1 us to R + sample_time, precharge lasts until R - 0.2 us and the latch is one
+* clock at R + latch_time in data windows. vamp steps from the reset level to the sampled level
+* at R + 1.0 us, as an event would.
+.param r0=1.1u tr=1n level=0.05 probe=0
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -14,20 +15,20 @@ Iib 0 ib 5u
 * gain stage output through 1 kohm: the reset level, and level above it from R + 1.0 us to the
 * end of each sample; data window 1 adds probe, which bench/model.py sets for each run
 Vreset amp_base 0 {0.5*vdd}
-Vlevel amp_level amp_base pulse(0 {level} {r0+1.0u} {tr} {tr} {3.5u-tr} {pitch})
-Vprobe amp_drive amp_level pwl(0 0 {r0+pitch+1.0u} 0 {r0+pitch+1.0u+tr} {probe} {r0+pitch+4.5u} {probe}
-+ {r0+pitch+4.5u+tr} 0)
+Vlevel amp_level amp_base pulse(0 {level} {r0+1.0u} {tr} {tr} {sample_time-1.0u-tr} {pitch})
+Vprobe amp_drive amp_level pwl(0 0 {r0+pitch+1.0u} 0 {r0+pitch+1.0u+tr} {probe} {r0+pitch+sample_time} {probe}
++ {r0+pitch+sample_time+tr} 0)
 Ramp amp_drive vamp 1k
 
 * phases, each through 200 ohm with its complement
 Vpre2 pre2_drive 0 pwl(0 {vdd} {r0-0.2u} {vdd} {r0-0.2u+tr} 0)
-Vsthr sthr_drive 0 pwl(0 0 {r0-0.1u} 0 {r0-0.1u+tr} {vdd} {r0+4.5u} {vdd} {r0+4.5u+tr} 0)
-Vssig ssig_drive 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {4.6u-tr} {pitch})
-Vsdum sdum_drive 0 pulse(0 {vdd} {r0+pitch-0.1u} {tr} {tr} {4.6u-tr} {pitch})
-Vlatch latch_drive 0 pulse(0 {vdd} {r0+pitch+4.6u} {tr} {tr} {0.1u-tr} {pitch})
-* Cs and Cd precharge from R + 4.7 us, the start of the next slot, to R - 0.2 us
+Vsthr sthr_drive 0 pwl(0 0 {r0-0.1u} 0 {r0-0.1u+tr} {vdd} {r0+sample_time} {vdd} {r0+sample_time+tr} 0)
+Vssig ssig_drive 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {sample_time+0.1u-tr} {pitch})
+Vsdum sdum_drive 0 pulse(0 {vdd} {r0+pitch-0.1u} {tr} {tr} {sample_time+0.1u-tr} {pitch})
+Vlatch latch_drive 0 pulse(0 {vdd} {r0+pitch+latch_time} {tr} {tr} {0.1u-tr} {pitch})
+* Cs and Cd precharge from the start of the next slot to R - 0.2 us
 Vpres_first pres_first 0 pwl(0 {vdd} {r0-0.2u} {vdd} {r0-0.2u+tr} 0)
-Vpres_data pres_drive pres_first pulse(0 {vdd} {r0+4.7u} {tr} {tr} {1.6u-tr} {pitch})
+Vpres_data pres_drive pres_first pulse(0 {vdd} {r0+latch_time+0.1u} {tr} {tr} {pitch-latch_time-0.3u-tr} {pitch})
 
 Bpre2_b pre2_b_drive 0 v = {vdd} - v(pre2_drive)
 Bsthr_b sthr_b_drive 0 v = {vdd} - v(sthr_drive)
