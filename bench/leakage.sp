@@ -10,11 +10,14 @@
 * same_time=1 puts every event at 1 us, so the spread left is that of the window position
 .param same_time=0
 .csparam setting_fc={setting_fc}
+.csparam lever_fc={(q_gain - q_event)*1e15}
 
 .include bench/stimulus.spice
 
-* Window 1 carries a quarter more than the setting (at least 1 fC) at 1 us, for the charge gain, and is not
-* judged. Windows 2 to 5 carry the setting at 0, 1, 2 and 3 us after R.
+* Window 1 carries a quarter more than the setting (at least 1 fC more) at 1 us, for the charge
+* gain, and is not judged. Windows 2 to 5 carry the setting at 0, 1, 2 and 3 us after R.
+* The lever grows with the setting because the chain's gain drifts a little from window to
+* window, and a 1 fC lever on 20 fC carries twenty times that drift into the gain.
 .param q_event={setting_fc*1e-15} q_gain={q_event + max(1f, 0.25*q_event)}
 .param delay2={same_time*1.0u + (1 - same_time)*20n} delay3=1.0u
 .param delay4={same_time*1.0u + (1 - same_time)*2.0u} delay5={same_time*1.0u + (1 - same_time)*3.0u}
@@ -62,7 +65,7 @@ if missed > 0
 end
 
 * charge gain from windows 1 and 3, both with the event at 1 us
-let gain_mv_fc = (difference[1] - difference[3]) * 1e3
+let gain_mv_fc = (difference[1] - difference[3]) * 1e3 / lever_fc
 let shifts = difference[2,5] / (gain_mv_fc * 1e-3)
 let shift_fc = vecmax(shifts) - vecmin(shifts)
 
