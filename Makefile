@@ -14,7 +14,7 @@ CELLS    := sky130_fd_sc_hd__buf_2
 RECORD_CORES ?= 2
 CASES    ?=
 
-.PHONY: all sim test history leakage-position budget pytest signoff signoff-core layout-png pending clean crossings mismatch range \
+.PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range \
 	logic flow model-transfer model-range model-train model-noise plots
 
 all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds build/model/channel.vvp
@@ -84,10 +84,6 @@ test: all pytest
 # two master periods: a 20 fC event in the last data window ahead of the next threshold window
 history: all
 	$(SIGNOFF) sim $(CONFIG) history --corner tt
-
-# the 20 fC leakage deck with every event at 1 us, so its spread is the window position alone
-leakage-position: all
-	$(SIGNOFF) sim $(CONFIG) leakage --corner tt --at setting_fc=20 --at same_time=1 --out build/runs/leakage_position
 
 # records too long for CI, each written into records/TARGET.txt with its failures
 crossings: all

@@ -8,6 +8,7 @@
 .param pitch={(reset_clocks + sample_clocks + 2)*clock_period} sample_time={sample_clocks*clock_period}
 .param latch_time={sample_time + clock_period} hit_time={sample_time + 3.5*clock_period}
 .param cal_time={cal_step_clocks*clock_period}
+.param master_period={(setup_clocks + (windows + 1)*(reset_clocks + sample_clocks + 2))*clock_period}
 .param r0={50n + ceil((reset_release - 50n)/clock_period)*clock_period + (setup_clocks + reset_clocks)*clock_period}
 .csparam r0={r0}
 .csparam pitch={pitch}
@@ -15,6 +16,7 @@
 .csparam latch_time={latch_time}
 .csparam hit_time={hit_time}
 .csparam windows={windows}
+.csparam master_period={master_period}
 
 Vdd vdd 0 pwl(0 {vdd*supply_start} {supply_ramp} {vdd})
 Iref vdd iref pwl(0 {5u*supply_start} {supply_ramp} 5u)
