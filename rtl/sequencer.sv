@@ -13,8 +13,8 @@
 //
 //   addr  name       reset  legal            write
 //   0     windows    5      1 to 5           data windows per master period
-//   1     sample     60     60 to 120        release to sample, clocks
-//   2     cal_step   30     30 to 90         release to calibration step, clocks
+//   1     sample     60     55 to 120        release to sample, clocks
+//   2     cal_step   30     30 to 95         release to calibration step, clocks
 //   3     reset_len  18     18 to 100        gain-stage reset before each release, clocks
 //   4     control    1      0 or 1           bit 0 enables the calibration step
 //   5     hits       0      write 0          clears the hit counter at once
@@ -22,15 +22,15 @@
 //
 // A write is refused (refused set, staged copy unchanged) when the value is out
 // of its range, or when together with the other staged registers it gives
-// sample - cal_step below SETTLE (30 clocks) or a master period of
+// sample - cal_step below SETTLE (25 clocks) or a master period of
 // 12 + (windows + 1) * (reset_len + sample + 2) clocks above 500. refused stays
 // high until the next accepted write, and a read returns the staged value.
 // reset_len starts at 18 because the first release must come at least 2.0 us
 // after S1 opens (mr falls 10 clocks into the period, R is 12 + reset_len).
 // cal_step starts at 30 because events are accepted from R to R + cal_step and
 // must cover 0 to 3 us. SETTLE is the settling the calibration step needs at
-// the 20 fC setting: at ff_hot the chain's residue after 2.5 us is still about
-// 0.3% (0.07 fC of event-time shift), and after 3.0 us about 0.1%.
+// the 20 fC setting: at ff_hot, 2.5 us leaves 0.04 fC of event-time shift and
+// 2.0 us about 0.13 fC, against 0.15 fC allowed.
 
 module sequencer #(
     parameter int SETUP       = 12,  // master period start to the first slot
@@ -39,7 +39,7 @@ module sequencer #(
     parameter int PRE_OPEN    = 2,   // precharge opens this long before R
     parameter int SWITCH_LEAD = 1,   // sampling switches close this long before R
     parameter int MAX_PERIOD  = 500, // 50 us at 10 MHz
-    parameter int SETTLE      = 30   // calibration step to sample, 3.0 us
+    parameter int SETTLE      = 25   // calibration step to sample, 2.5 us
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -107,11 +107,11 @@ module sequencer #(
             end
             ADDR_SAMPLE: begin
                 try_sample = write_data;
-                field_ok   = write_data >= 8'd60 && write_data <= 8'd120;
+                field_ok   = write_data >= 8'd55 && write_data <= 8'd120;
             end
             ADDR_CAL_STEP: begin
                 try_cal_step = write_data;
-                field_ok     = write_data >= 8'd30 && write_data <= 8'd90;
+                field_ok     = write_data >= 8'd30 && write_data <= 8'd95;
             end
             ADDR_RESET_LEN: begin
                 try_reset_len = write_data;

@@ -81,10 +81,10 @@ module logic_tb;
 
     function automatic bit legal(input settings_t s);
         return s.windows >= 1 && s.windows <= 5
-            && s.sample >= 60 && s.sample <= 120
-            && s.cal_step >= 30 && s.cal_step <= 90
+            && s.sample >= 55 && s.sample <= 120
+            && s.cal_step >= 30 && s.cal_step <= 95
             && s.reset_len >= 18 && s.reset_len <= 100
-            && s.sample - s.cal_step >= 30
+            && s.sample - s.cal_step >= 25
             && period_clocks(s) <= 500;
     endfunction
 
@@ -432,11 +432,11 @@ module logic_tb;
                 wait_period_clock(1, 150);
                 refuse("windows_0", 0, 0);
                 refuse("windows_6", 0, 6);
-                refuse("sample_59", 1, 59);
+                refuse("sample_54", 1, 54);
                 refuse("sample_121", 1, 121);
                 refuse("cal_step_29_events_under_3us", 2, 29);
-                refuse("cal_step_91", 2, 91);
-                refuse("cal_step_too_close_to_sample", 2, 31);
+                refuse("cal_step_96", 2, 96);
+                refuse("cal_step_too_close_to_sample", 2, 36);
                 refuse("reset_len_17_first_release_under_2us", 3, 17);
                 refuse("reset_len_101", 3, 101);
                 refuse("period_over_500_clocks", 1, 62);
