@@ -29,8 +29,9 @@
 // after S1 opens (mr falls 10 clocks into the period, R is 12 + reset_len).
 // cal_step starts at 30 because events are accepted from R to R + cal_step and
 // must cover 0 to 3 us. SETTLE is the settling the calibration step needs at
-// the 20 fC setting: at ff_hot, 2.5 us leaves 0.04 fC of event-time shift and
-// 2.0 us about 0.13 fC, against 0.15 fC allowed.
+// the 20 fC setting: at ff_hot, 2.5 us leaves 0.04 fC of event-time shift in
+// the channel, and 2.0 us about 0.13 fC by the block step response, against
+// 0.15 fC allowed.
 
 module sequencer #(
     parameter int SETUP       = 12,  // master period start to the first slot
