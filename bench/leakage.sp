@@ -7,18 +7,20 @@
 .param setting_fc=3.0 cal_step={setting_fc*1e-15/25f}
 .param reset_release=200n supply_start=1 supply_ramp=1u
 .param vcall_move=0 vcall_move_time=100u
+.param reference_period=0
 .csparam setting_fc={setting_fc}
+.csparam reference_period={reference_period}
 .csparam lever_fc={(q_gain - q_event)*1e15}
 
 .include bench/stimulus.spice
 
-* Two master periods with the same charges in the same windows. Window 1 carries a quarter
-* more than the setting (at least 1 fC more) at 1 us, for the charge gain, and is not judged.
-* Windows 2 to 5 carry the setting, at 0, 1, 2 and 3 us after R in the first period and at
-* 1 us in the second.
-* The second period is there because the integrator's gain falls by about 1% as vint nears
-* the bottom of its range, so at 20 fC the threshold moves with the window as much as with
-* the event time. Each window's shift is taken against the same window of the second period.
+* Window 1 carries a quarter more than the setting (at least 1 fC more) at 1 us, for the
+* charge gain, and is not judged. Windows 2 to 5 carry the setting at 0, 1, 2 and 3 us after R.
+* With reference_period = 1 a second master period carries the same charges with every event
+* at 1 us. The integrator's gain falls by about 1% as vint nears the bottom of its range, so
+* at 20 fC the threshold moves with the window as much as with the event time, and there each
+* window's shift is taken against the same window of the second period. Without it the shift
+* is the plain spread over the four windows, which includes the window position.
 * The gain lever grows with the setting because a 1 fC lever on 20 fC carries twenty times
 * the gain's drift from window to window.
 .param q_event={setting_fc*1e-15} q_gain={q_event + max(1f, 0.25*q_event)}
@@ -47,7 +49,7 @@ echo "ccal_ff = $&ccal_ff"
 echo "cal_step_v = $&cal_step_v"
 
 save v(xdut.xcore.c2) v(xdut.xcore.cs) v(xdut.vint)
-let stop = r0 + master_period + 5 * pitch + latch_time + 0.1u
+let stop = r0 + reference_period * master_period + 5 * pitch + latch_time + 0.1u
 tran 2n $&stop 0 20n
 
 * V(Cs) - V(C2) as the latch rises, windows 1 to 5 of each period
@@ -55,7 +57,7 @@ tran 2n $&stop 0 20n
 let difference = vector(12)
 let missed = 0
 let period = 0
-while period <= 1
+while period <= reference_period
   let k = 1
   while k <= 5
     let tk = r0 + period * master_period + k * pitch + latch_time
@@ -79,11 +81,15 @@ end
 * charge gain from windows 1 and 3 of the first period, both with the event at 1 us
 let gain_mv_fc = (difference[1] - difference[3]) * 1e3 / lever_fc
 let shifts = difference[2,5] / (gain_mv_fc * 1e-3)
-let reference = difference[8,11] / (gain_mv_fc * 1e-3)
-let event_time = shifts - reference
-let shift_fc = vecmax(event_time) - vecmin(event_time)
-let position_fc = vecmax(reference) - vecmin(reference)
 let spread_fc = vecmax(shifts) - vecmin(shifts)
+let shift_fc = spread_fc
+if reference_period > 0
+  let reference = difference[8,11] / (gain_mv_fc * 1e-3)
+  let event_time = shifts - reference
+  let shift_fc = vecmax(event_time) - vecmin(event_time)
+  let position_fc = vecmax(reference) - vecmin(reference)
+  echo "position_fc = $&position_fc"
+end
 
 * threshold error from window 3 of the first period, whose event equals the setting
 let error_fc = -shifts[1]
@@ -99,7 +105,6 @@ echo "shift_1us_fc = $&shift_1us_fc"
 echo "shift_2us_fc = $&shift_2us_fc"
 echo "shift_3us_fc = $&shift_3us_fc"
 echo "spread_fc = $&spread_fc"
-echo "position_fc = $&position_fc"
 echo "shift_fc = $&shift_fc"
 echo "error_fc = $&error_fc"
 echo "vint_bottom = $&vint_bottom"
