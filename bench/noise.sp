@@ -14,20 +14,21 @@ Vcal vcal 0 {0.5*vdd - 0.06}
 Vgsr gsr 0 {gain_reset*vdd}
 Vgsr_b gsr_b 0 {(1-gain_reset)*vdd}
 
-* The OTAs and their networks are placed apart so that the held nodes vhold and sum can
+* The OTAs and their networks are placed apart so that the held nodes vhold, vmid_held and sum can
 * take a DC path. Each 1 Gohm path is noiseless and puts its pole below 1 kHz, where the
 * quad weighting is below 1e-8.
 Xint_ota vdd 0 vhold in vint ib_int integrator_ota
 Xint_network vdd 0 in vint vhold vmid low high low high low high high low vcal vcal integrator_network
-Xgain_ota vdd 0 vmid sum vamp ib_gain gain8_ota
+Xgain_ota vdd 0 vmid_held sum vamp ib_gain gain8_ota
 Xgain_network vdd 0 vint sum vamp gsr gsr_b gain8_network
 Rhold vhold vmid 1G noisy=0
+Rheld vmid_held vmid 1G noisy=0
 Rintegrator vint in 1G noisy=0
 Rgain vamp sum 1G noisy=0
 
 * Cs and Cd load vamp as in a data window; C2 sits on vpre
 Xcore vdd 0 vamp vpre ib_core low high high low high low high low low high low high dec core
-Xbias vdd 0 iref vmid vpre ib_int ib_gain ib_core bias
+Xbias vdd 0 iref vmid vmid_held vpre ib_int ib_gain ib_core low high bias
 
 * sensor with its leakage left out: its shot noise belongs to the sensor
 Xsensor in 0 0 sensor ileak=0

@@ -38,4 +38,4 @@ Xdut vdd 0 in iref vcalh vcall clk rst_n hit valid channel
 * starting them at 0 V would kick vmid, which takes microseconds to recover.
 .ic v(xdut.xintegrator.vhold)={0.5*vdd*supply_start} v(in)={0.5*vdd*supply_start}
 + v(xdut.vint)={0.5*vdd*supply_start} v(xdut.xgain8.sum)={0.5*vdd*supply_start}
-+ v(xdut.vamp)={0.5*vdd*supply_start}
++ v(xdut.vamp)={0.5*vdd*supply_start} v(xdut.vmid_held)={0.5*vdd*supply_start}

@@ -3,7 +3,7 @@
 * The block runs from the bench reference current and has no self-biased
 * loop, so it needs no start-up circuit.
 
-.subckt bias vdd vss iref vmid vpre ib_int ib_gain ib_core
+.subckt bias vdd vss iref vmid vmid_held vpre ib_int ib_gain ib_core mr_ref mr_ref_b
 
 * iref sink, wide-swing NMOS cascode
 * 40 kohm sets 0.2 V between cascode and mirror gates at 5 uA
@@ -31,8 +31,9 @@ xmp_core pmid_core pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96
 xmp_core_cas ib_core pgate pmid_core vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 * vmid divider, 12 units of 15 kohm, 10 uA
-* A 45 kohm tap on 12 pF has a 0.54 us time constant, so vmid comes up within a few
-* microseconds of power-up and a kick dies out before the next release
+* Only the hold capacitor below and the integrator's Cref load the tap, and only while mr_ref
+* is high. Whatever they have not settled to when mr_ref falls is the same for C2 and every
+* Cs of that master period.
 xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=15
@@ -45,11 +46,22 @@ xrm9 vm8 vm9 vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrm10 vm9 vm10 vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrm11 vm10 vm11 vss sky130_fd_pr__res_high_po w=0.35 l=15
 xrm12 vm11 vss vss sky130_fd_pr__res_high_po w=0.35 l=15
-* 12 pF in three units: the gain stage carries vmid to vamp times nine, and the kicks
-* that mr_ref and the gain stage's pair put on vmid must drift less than 10 uV in a window
+* 8 pF in two units
 xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcm2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
-xcm3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+
+* Gain-stage reference held through the master period
+* The gain stage carries its reference to vamp nine times, so it takes vmid sampled while
+* mr_ref is high, as vhold is. A supply move then reaches vamp through the tap only at the
+* start of the next period, where C2 and every Cs see it alike.
+xnmid vmid_held mr_ref vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpmid vmid_held mr_ref_b vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* 4 pF
+xchold vmid_held vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* Off pfet whose junctions and overlaps put on vmid_held 1.85 times the charge that S2's pfet
+* puts on the gain stage's sum node when vdd moves. At vamp, nine times the first over 4 pF
+* cancels the second over Cfb.
+xpheld_dummy vmid_held vdd vmid_held vdd sky130_fd_pr__pfet_01v8 w=9.2 l=0.15 nf=1 as=2.668 ad=2.668 ps=18.98 pd=18.98
 
 * vpre reference divider
 * The replica current below is drawn from this tap and pulls it down by

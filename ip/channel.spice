@@ -11,14 +11,15 @@
 
 * analog chain
 Xintegrator vdd vss in vint vmid ib_int mr mr_b mr_ref mr_ref_b calh calh_b call call_b vcalh vcall integrator
-Xgain8 vdd vss vint vamp vmid ib_gain gsr gsr_b gain8
+Xgain8 vdd vss vint vamp vmid_held ib_gain gsr gsr_b gain8
 Xcore vdd vss vamp vpre ib_core sthr sthr_b ssig ssig_b sdum sdum_b pre2 pre2_b pres pres_b latch latch_b dec core
-Xbias vdd vss iref vmid vpre ib_int ib_gain ib_core bias
+Xbias vdd vss iref vmid vmid_held vpre ib_int ib_gain ib_core mr_ref mr_ref_b bias
 
 * wire estimates, 0.1 fF/um
 Cw_vint vint vss 20f
 Cw_vamp vamp vss 30f
-Cw_vmid vmid vss 40f
+Cw_vmid vmid vss 20f
+Cw_vmid_held vmid_held vss 20f
 Cw_vpre vpre vss 30f
 Cw_dec dec vss 5f
 

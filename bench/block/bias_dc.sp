@@ -7,7 +7,8 @@ vblock vdd vdd_bias 0
 iref vdd iref_src 5u
 rref_out vdd iref_src 100meg
 rref iref_src iref 100
-xbias vdd_bias 0 iref vmid vpre ib_int ib_gain ib_core bias
+* the gain-stage reference switch closed, as it is while mr_ref is high
+xbias vdd_bias 0 iref vmid vmid_held vpre ib_int ib_gain ib_core vdd_bias 0 bias
 
 * ib loads, one sweepable node through ammeters
 vload load 0 0.75

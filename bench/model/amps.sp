@@ -32,9 +32,9 @@ Rssig sample_source ssig_i 200
 Vidle idle 0 0
 
 Xintegrator vdd 0 in vint vmid ib_int mr mr_b mr_ref mr_ref_b calh calh_b call call_b vcalh vcall integrator
-Xgain8 vdd 0 vint vamp vmid ib_gain gsr gsr_b gain8
+Xgain8 vdd 0 vint vamp vmid_held ib_gain gsr gsr_b gain8
 Xcore vdd 0 vamp vpre ib_core sthr sthr_b ssig ssig_b sdum sdum_b pre2 pre2_b pres pres_b latch latch_b dec core
-Xbias vdd 0 iref vmid vpre ib_int ib_gain ib_core bias
+Xbias vdd 0 iref vmid vmid_held vpre ib_int ib_gain ib_core mr_ref mr_ref_b bias
 Xdrivers vdd 0 mr_i mr_ref_i gsr_i cal_i pre2_i pres_i sthr_i ssig_i idle idle
 + mr mr_b mr_ref mr_ref_b gsr gsr_b calh calh_b call call_b pre2 pre2_b pres pres_b
 + sthr sthr_b ssig ssig_b sdum sdum_b latch latch_b drivers
@@ -42,7 +42,8 @@ Xdrivers vdd 0 mr_i mr_ref_i gsr_i cal_i pre2_i pres_i sthr_i ssig_i idle idle
 * wire estimates as in the channel
 Cw_vint vint 0 20f
 Cw_vamp vamp 0 30f
-Cw_vmid vmid 0 40f
+Cw_vmid vmid 0 20f
+Cw_vmid_held vmid_held 0 20f
 Cw_vpre vpre 0 30f
 Cw_dec dec 0 5f
 
