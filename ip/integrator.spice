@@ -91,6 +91,13 @@ xcref3 vhold vss sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 xcref4 vhold vss sky130_fd_pr__cap_mim_m3_1 w=36.5 l=36.5
 xnref vhold mr_ref vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpref vhold mr_ref_b vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Copy of S1's dummy on vhold. Through a data window mr_b sits at vdd, and the dummy's gate
+* capacitance carries 0.016 fC per mV of supply into in. This copy puts the same charge on
+* vhold, whose Cref matches in, so the OTA sees it as common mode. It turns on with mr_ref_b,
+* while S1 still holds the integrator in reset, so its channel charge costs no range.
+xrefdummy vhold mr_ref_b vhold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+* Copy of xpref's drain junction and gate overlap on in, for the same reason
+xpindummy in mr_ref_b in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.29 pd=2.29
 
 * Calibration capacitor and its switches
 * 25 fF (12.5 um2 at 2 fF/um2)
