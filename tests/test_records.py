@@ -151,3 +151,57 @@ def test_netlists_name_the_drawn_block_and_the_schematics():
 def test_netlists_of_a_missing_or_garbled_configuration_fail(text):
     with pytest.raises(Exception):
         records.netlists(text)
+
+
+# Ripple record
+
+
+def test_ripple_figures_are_read_from_a_run_log():
+    assert records.differences(case("ripple_run.log")) == [0.7, 15.5, 0.4, 0.6, 0.8]
+    assert records.read_figures(case("ripple_run.log"), ["ccal_ff"]) == {"ccal_ff": 25.0627}
+
+
+@pytest.mark.parametrize("text", [case("ripple_run_garbled.log"), "", case("ripple_run.log").replace("difference_5_mv", "difference_6_mv"),
+                                  case("ripple_run.log") + "difference_1_mv = 0.7\n",
+                                  case("ripple_run.log").replace("difference_4_mv = 0.600000", "difference_4_mv = nan")])
+def test_missing_garbled_repeated_or_nan_differences_fail(text):
+    with pytest.raises(RecordError):
+        records.differences(text)
+
+
+def test_threshold_shift_known_answer_and_sign():
+    reference = [0.7, 15.5, 0.4, 0.6, 0.8]
+    # 1.48 mV less in window 3 at 14.8 mV/fC is a threshold 0.1 fC higher
+    disturbed = [0.7, 15.5, 0.4 - 1.48, 0.6 + 0.74, 0.8]
+    shifts = records.threshold_shifts(reference, disturbed)
+    assert shifts == pytest.approx([0.0, 0.0, 0.1, -0.05, 0.0])
+
+
+def test_charge_gain_from_swapped_windows_fails():
+    with pytest.raises(RecordError):
+        records.threshold_shifts([15.5, 0.7, 0.4, 0.6, 0.8], [15.5, 0.7, 0.4, 0.6, 0.8])
+    with pytest.raises(RecordError):
+        records.threshold_shifts([0.7, 15.5, 0.4], [0.7, 15.5, 0.4, 0.6])
+
+
+@pytest.mark.parametrize("shifts, expected", [([0.02, -0.05, 0.03], (2, -0.05)), ([0.03, -0.05, 0.02], (2, -0.05)),
+                                              ([0.01, 0.04, -0.02], (2, 0.04)), ([-0.02, 0.04, 0.01], (2, 0.04))])
+def test_worst_shift_is_the_largest_in_size_in_either_order(shifts, expected):
+    assert records.worst_shift(shifts) == expected
+
+
+def test_worst_of_no_windows_fails():
+    with pytest.raises(RecordError):
+        records.worst_shift([])
+
+
+def test_run_log_must_be_exactly_one(tmp_path):
+    with pytest.raises(RecordError):
+        records.run_log(tmp_path)
+    (tmp_path / "spec" / "ripple" / "tt").mkdir(parents=True)
+    (tmp_path / "spec" / "ripple" / "tt" / "run.log").write_text("difference_1_mv = 1\n")
+    assert records.run_log(tmp_path) == "difference_1_mv = 1\n"
+    (tmp_path / "spec" / "ripple" / "tt_vcalh_step_10m").mkdir()
+    (tmp_path / "spec" / "ripple" / "tt_vcalh_step_10m" / "run.log").write_text("")
+    with pytest.raises(RecordError):
+        records.run_log(tmp_path)

@@ -1,4 +1,4 @@
-"""Runs too long for CI, written into records/*.txt: crossings, mismatch and range."""
+"""Runs too long for CI, written into records/*.txt: crossings, mismatch, range and ripple."""
 
 import argparse
 import datetime
@@ -28,11 +28,20 @@ CROSSING_BENCHES = ["stability", "noise", "amps_tran", "bias_dc", "core_tran", "
 MISMATCH_RUNS = [("ss_cold", 24, 0), ("ff_hot", 24, 0), ("tt", 72, 0)]
 ROW_SAMPLES = 24
 RANGE_CORNERS = ["ss_cold", "ff_hot"]
+RIPPLE_CORNERS = ["tt", "ss_cold", "ff_hot"]
+# each case is one --at of bench/ripple.sp; the first is the reference
+RIPPLE_CASES = [("reference", None), ("10 mV at 100 kHz", "ripple_frequency=100k"),
+                ("10 mV at 1 MHz", "ripple_frequency=1meg"), ("vcalh +10 mV", "vcalh_step=10m")]
+RIPPLE_WINDOWS = 5
+VCALH_STEP_MV = 10
+VCALH_WINDOW = 3
+PATHS = ["ota1", "ota2", "networks", "phases", "bias", "core", "all"]
 
 ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[a-z ]+?)(?: on the schematic)?: (?P<rest>.*)$")
 STATUSES = ("met", "missed", "measured", "not measured")
 NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 THRESHOLD_LINE = re.compile(rf"^threshold_fc = ({NUMBER})\s*$")
+FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
 
 
 class RecordError(RuntimeError):
@@ -358,6 +367,147 @@ def range_record(args):
     return 1 if failed else 0
 
 
+# Ripple and supply paths
+
+
+def read_figures(text, names):
+    """The figures that a deck echoed as "name = number", one of each name asked for."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match[1] in names:
+            if match[1] in found:
+                raise RecordError(f"{match[1]} was printed twice")
+            found[match[1]] = float(match[2])
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RecordError(f"no figure {', '.join(missing)}")
+    for name, value in found.items():
+        if math.isnan(value) or math.isinf(value):
+            raise RecordError(f"{name} is not finite")
+    return found
+
+
+def differences(text):
+    """V(Cs) - V(C2) at the latch of data windows 1 to 5, mV."""
+    names = [f"difference_{window}_mv" for window in range(1, RIPPLE_WINDOWS + 1)]
+    figures = read_figures(text, names)
+    return [figures[name] for name in names]
+
+
+def charge_gain(reference):
+    """mV/fC from the reference run: 4.0 fC in window 2 against 3.0 fC in window 1."""
+    gain = reference[1] - reference[0]
+    if gain <= 0:
+        raise RecordError(f"charge gain of {gain:.4g} mV/fC in the reference run")
+    return gain
+
+
+def threshold_shifts(reference, disturbed):
+    """Threshold shift of each window against the same window of the reference run, fC."""
+    if len(reference) != len(disturbed):
+        raise RecordError(f"{len(disturbed)} windows against {len(reference)} in the reference")
+    gain = charge_gain(reference)
+    return [-(moved - kept) / gain for kept, moved in zip(reference, disturbed)]
+
+
+def worst_shift(shifts):
+    """The window (from 1) with the largest shift in size, and that shift; the first on a tie."""
+    if not shifts:
+        raise RecordError("no windows")
+    window = max(range(len(shifts)), key=lambda index: (abs(shifts[index]), -index))
+    return window + 1, shifts[window]
+
+
+def run_log(out):
+    """The run.log of the one run that signoff sim left under OUT."""
+    logs = sorted(Path(out).glob("spec/*/*/run.log"))
+    if len(logs) != 1:
+        raise RecordError(f"{len(logs)} run logs under {out}, one was expected")
+    return logs[0].read_text()
+
+
+def ripple(args):
+    lines = header("ripple", "tools/records.py ripple", RECORDS_CONFIG)
+    lines.append("bench/ripple.sp runs one master period with 3.0 fC at R + 1.0 us in data windows 1 and 3 to 5")
+    lines.append("and 4.0 fC in window 2. A shift is the threshold change of a window against the same window")
+    lines.append("of the reference run, in fC, with the reference run's charge gain. The vcalh case steps vcalh")
+    lines.append(f"by {VCALH_STEP_MV} mV at R + 2.0 us of window {VCALH_WINDOW} and leaves it there. The supply paths are")
+    lines.append("bench/block/supply_paths.sp, fC at the threshold per mV of one block's supply at 20 kHz.")
+    lines.append("")
+    RUNS.mkdir(parents=True, exist_ok=True)
+    jobs = [(corner, label, at) for corner in args.corners for label, at in RIPPLE_CASES]
+    jobs += [(corner, "paths", None) for corner in args.corners]
+
+    def one(job):
+        corner, label, at = job
+        bench = "supply_paths" if label == "paths" else "ripple"
+        name = f"{bench}_{corner}" + (f"_{at.split('=')[0]}" if at else "")
+        out = RUNS / "ripple" / name
+        command = [SIGNOFF, "sim", RECORDS_CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
+        if at:
+            command += ["--at", at]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+        (out.parent / f"{name}.out").write_text(done.stdout + done.stderr)
+        if done.returncode not in (0, 1):
+            return job, None, f"signoff sim exited with {done.returncode}: {last_words(done.stdout + done.stderr)}"
+        try:
+            return job, run_log(out), ""
+        except (RecordError, OSError) as error:
+            return job, None, f"{error}: {last_words(done.stdout + done.stderr)}"
+
+    with ThreadPoolExecutor(max_workers=args.cores) as pool:
+        results = {job[:2]: (text, fault) for job, text, fault in pool.map(one, jobs)}
+    failed = 0
+    for corner in args.corners:
+        lines.append(f"== {corner}")
+        text, fault = results[(corner, "reference")]
+        try:
+            if fault:
+                raise RecordError(fault)
+            reference = differences(text)
+            ccal_ff = read_figures(text, ["ccal_ff"])["ccal_ff"]
+            lines.append(f"reference: charge gain {charge_gain(reference):.3f} mV/fC, Ccal {ccal_ff:.2f} fF")
+        except RecordError as error:
+            lines.append(f"RUN FAILED  reference: {error}")
+            failed += 1
+            reference = None
+        for label, _ in RIPPLE_CASES[1:]:
+            text, fault = results[(corner, label)]
+            try:
+                if fault:
+                    raise RecordError(fault)
+                if reference is None:
+                    raise RecordError("no reference run to compare with")
+                shifts = threshold_shifts(reference, differences(text))
+            except RecordError as error:
+                lines.append(f"RUN FAILED  {label}: {error}")
+                failed += 1
+                continue
+            listed = ", ".join(f"{shift:+.4f}" for shift in shifts)
+            if label.startswith("vcalh"):
+                moved = shifts[VCALH_WINDOW - 1]
+                expected = ccal_ff * VCALH_STEP_MV * 1e-3
+                lines.append(f"{label}: shifts in windows 1 to {RIPPLE_WINDOWS} {listed} fC; window {VCALH_WINDOW} moved "
+                             f"{abs(moved) / VCALH_STEP_MV:.4f} fC per mV against Ccal x step = {expected:.4f} fC")
+            else:
+                window, shift = worst_shift(shifts)
+                lines.append(f"{label}: shifts in windows 1 to {RIPPLE_WINDOWS} {listed} fC; worst {shift:+.4f} fC in window {window}")
+        text, fault = results[(corner, "paths")]
+        try:
+            if fault:
+                raise RecordError(fault)
+            paths = read_figures(text, [f"fc_per_mv_{path}" for path in PATHS])
+            lines.append("supply paths, fC per mV: " + ", ".join(f"{path} {paths[f'fc_per_mv_{path}']:.5f}" for path in PATHS))
+        except RecordError as error:
+            lines.append(f"RUN FAILED  supply paths: {error}")
+            failed += 1
+        lines.append("")
+    lines.append(f"{failed} failures" if failed else "no failures")
+    write(ROOT / "records" / "ripple.txt", lines)
+    return 1 if failed else 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="records.py")
     parser.add_argument("-j", dest="cores", type=int, default=2, help="cores to use")
@@ -370,9 +520,11 @@ def main(argv):
                                help="CORNER:SAMPLES[:DRAW], for example tt:72, or tt:24:1 for seeds 10001 to 10024")
     ranged = targets.add_parser("range")
     ranged.add_argument("--corners", nargs="+", default=RANGE_CORNERS)
+    rippled = targets.add_parser("ripple")
+    rippled.add_argument("--corners", nargs="+", default=RIPPLE_CORNERS)
     args = parser.parse_args(argv[1:])
     try:
-        return {"crossings": crossings, "mismatch": mismatch, "range": range_record}[args.target](args)
+        return {"crossings": crossings, "mismatch": mismatch, "range": range_record, "ripple": ripple}[args.target](args)
     except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
