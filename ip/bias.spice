@@ -30,23 +30,22 @@ xmp_gain_cas ib_gain pgate pmid_gain vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 a
 xmp_core pmid_core pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 xmp_core_cas ib_core pgate pmid_core vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
-* vmid divider, 12 units of 30 kohm, 5 uA
+* vmid divider, 12 units of 15 kohm, 10 uA
 * Only the hold capacitor below and the integrator's Cref load the tap, and only while mr_ref
-* is high, so the tap need not be stiff. Whatever they have not settled to when mr_ref falls
-* is the same for C2 and every Cs of that master period. From power-up the 90 kohm tap charges
-* all three capacitors with a 2 us time constant inside the 9 us of reset.
-xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm4 vm3 vm4 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm5 vm4 vm5 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm6 vm5 vmid vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm7 vmid vm7 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm8 vm7 vm8 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm9 vm8 vm9 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm10 vm9 vm10 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm11 vm10 vm11 vss sky130_fd_pr__res_high_po w=0.35 l=30
-xrm12 vm11 vss vss sky130_fd_pr__res_high_po w=0.35 l=30
+* is high. Whatever they have not settled to when mr_ref falls is the same for C2 and every
+* Cs of that master period.
+xrm1 vdd vm1 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm2 vm1 vm2 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm3 vm2 vm3 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm4 vm3 vm4 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm5 vm4 vm5 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm6 vm5 vmid vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm7 vmid vm7 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm8 vm7 vm8 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm9 vm8 vm9 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm10 vm9 vm10 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm11 vm10 vm11 vss sky130_fd_pr__res_high_po w=0.35 l=15
+xrm12 vm11 vss vss sky130_fd_pr__res_high_po w=0.35 l=15
 * 8 pF in two units
 xcm1 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcm2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
