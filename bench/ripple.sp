@@ -60,7 +60,7 @@ let vcalh_top = vcalh_on + 1n
 let vcalh_end = vcalh_start + vcalh_step
 alter @Vcalh[pwl] = [ 0 $&vcalh_start $&vcalh_on $&vcalh_start $&vcalh_top $&vcalh_end ]
 
-save v(xdut.xcore.c2) v(xdut.xcore.cs)
+save v(xdut.xcore.c2) v(xdut.xcore.cs) v(xdut.vmid_held) v(xdut.xintegrator.vhold)
 tran 2n $&stop 0 20n
 
 * V(Cs) - V(C2) at the latch, mV
@@ -80,5 +80,17 @@ echo "difference_2_mv = $&difference_2_mv"
 echo "difference_3_mv = $&difference_3_mv"
 echo "difference_4_mv = $&difference_4_mv"
 echo "difference_5_mv = $&difference_5_mv"
+
+* held nodes from the threshold window's sample to window 5's, uV
+let threshold_sample = r0 + sample_time
+let last_sample = r0 + 5*pitch + sample_time
+meas tran held_first find v(xdut.vmid_held) at=$&threshold_sample
+meas tran held_last find v(xdut.vmid_held) at=$&last_sample
+meas tran hold_first find v(xdut.xintegrator.vhold) at=$&threshold_sample
+meas tran hold_last find v(xdut.xintegrator.vhold) at=$&last_sample
+let vmid_held_droop_uv = (held_last - held_first) * 1e6
+let vhold_droop_uv = (hold_last - hold_first) * 1e6
+echo "vmid_held_droop_uv = $&vmid_held_droop_uv"
+echo "vhold_droop_uv = $&vhold_droop_uv"
 .endc
 .end

@@ -466,8 +466,11 @@ def ripple(args):
             if fault:
                 raise RecordError(fault)
             reference = differences(text)
-            ccal_ff = read_figures(text, ["ccal_ff"])["ccal_ff"]
+            held = read_figures(text, ["ccal_ff", "vmid_held_droop_uv", "vhold_droop_uv"])
+            ccal_ff = held["ccal_ff"]
             lines.append(f"reference: charge gain {charge_gain(reference):.3f} mV/fC, Ccal {ccal_ff:.2f} fF")
+            lines.append(f"reference: from the threshold window's sample to window {RIPPLE_WINDOWS}'s, vmid_held moved "
+                         f"{held['vmid_held_droop_uv']:+.2f} uV and vhold {held['vhold_droop_uv']:+.2f} uV")
         except RecordError as error:
             lines.append(f"RUN FAILED  reference: {error}")
             failed += 1
