@@ -442,7 +442,7 @@ def ripple(args):
     def one(job):
         corner, label, at = job
         bench = "supply_paths" if label == "paths" else "ripple"
-        name = f"{bench}_{corner}" + (f"_{at.split('=')[0]}" if at else "")
+        name = f"{bench}_{corner}" + (f"_{at.replace('=', '_')}" if at else "")
         out = RUNS / "ripple" / name
         command = [SIGNOFF, "sim", RECORDS_CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "1"]
         if at:
