@@ -52,19 +52,20 @@ xcm2 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 xcm3 vmid vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * vpre reference divider
-* The replica current below is drawn from this tap and pulls it down by
-* about 90 mV, so the lower leg has one unit more than the upper one.
+* The two replicas below draw and return equal currents at the tap, so the
+* divider is symmetric and vpre sits near vdd/2.
 xrp1 vdd vp1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp2 vp1 vp2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp3 vp2 vp3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp4 vp3 vp4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrp5 vp4 vtap vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrp6 vtap vp6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrp7 vp6 vp7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp5 vp4 vp5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp6 vp5 vtap vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp7 vtap vp7 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp8 vp7 vp8 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp9 vp8 vp9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrp10 vp9 vp10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrp11 vp10 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp11 vp10 vp11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrp12 vp11 vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 * 2 pF
 xctap vtap vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
@@ -74,7 +75,7 @@ xctap vtap vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * replica Vsg below the tap. Replica and follower have their wells tied to
 * their sources and run at the same current density, so vpre lands on the
 * tap without body effect. Both are lvt because a regular pfet needs about
-* 0.9 V of Vsg here and would leave no room below a 0.85 V tap.
+* 0.9 V of Vsg here and would leave no room below the tap.
 xmp_rep vtap vgate vgate vtap sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 1/8 of an NMOS unit, 0.17 uA
 xmn_rep vgate ngate vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.363 as=0.363 pd=3.08 ps=3.08
@@ -85,6 +86,21 @@ xmp_fol vss vgate vpre vpre sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=4 ad=1.16 a
 * one PMOS unit, 1.25 uA
 xmp_fs pmid_fs pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp_fs_cas vpre pgate pmid_fs vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* vpre pull-up
+* The PMOS follower alone can raise vpre only with its 1.25 uA source. After a window
+* clipped low, Cs and Cd come back near 0 V and pulled vpre to 0.35 V, which took 2.5 us
+* to recover and left Cs short at the next release. An NMOS follower one replica Vgs
+* above the tap carries 0.3 uA at rest and tens of uA once vpre falls.
+* Uncascoded 1/8 PMOS unit, because vngate sits only 0.25 V below vdd at ss_cold
+xmp_nrep vngate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt for the headroom above the tap; replica and follower share the tap's body effect
+xmn_nrep vngate vngate vtap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.5 pF
+xcngate vngate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* two replica widths
+xmn_fol vdd vngate vpre vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
 * 1 pF. The follower sets the recovery time constant, so more decoupling
 * only slows it (2 pF took 1.2 us to settle a 0.4 V kick at ss_cold).
 xcpre vpre vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

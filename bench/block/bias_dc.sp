@@ -69,7 +69,7 @@ setplot noise4
 let vpre_noise_uv = onoise_total*1e6
 let noisy = noise2.noisy
 let silent = noise2.silent
-foreach name xrn xrp xrp1 xrp2 xrp3 xrp4 xrp5 xrp6 xrp7 xrp8 xrp9 xrp10 xrp11
+foreach name xrn xrp xrp1 xrp2 xrp3 xrp4 xrp5 xrp6 xrp7 xrp8 xrp9 xrp10 xrp11 xrp12
   let part = onoise_total_r.xbias.{$name}.rbody_thermal
   if part > 0
     let noisy = noisy + 1
