@@ -58,6 +58,17 @@ xpcas2 out vbpc top2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 as=0.58 ad=0
 * mirror pulled it to 0.45 V at ss_cold
 xptop1 top1 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
 xptop2 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 as=4.64 ad=2.32 ps=33.16 pd=16.58
+
+* Output clamp
+* A window clipped high left vamp at vdd, where the PMOS of the core's held C2 switch has no
+* Vgs and leaked 10 nA into C2 at ff_hot. The clamp sinks the stage's output current about
+* 0.2 V below vdd: its diode sits one resistor drop below vdd at the clamp's density.
+xnclamp vclamp ib rnclamp vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
+xrnclamp rnclamp vss vss sky130_fd_pr__res_high_po w=0.35 l=119.4
+xrclamp vdd rclamp vss sky130_fd_pr__res_high_po w=0.35 l=190
+xpclampd vclamp vclamp rclamp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* eight diode widths, 9 uA at the clamp level
+xpclamp vss vclamp out vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 as=2.32 ad=2.32 ps=19.16 pd=19.16
 .ends gain8_ota
 
 .subckt gain8_network vdd vss vint sum vamp gsr gsr_b
