@@ -1,22 +1,37 @@
-* Donqs history: a 20 fC event in the last data window, then the next period's threshold
+* Donqs history: Cs - C2 after clipped and large windows, and the next period's threshold
 .include ip/channel.spice
 .include bench/sensor.spice
 
-* the second master period starts 46.7 us after the first
-.param r0=3.25u pitch=6.5u period=46.7u cinj=50f
+* window timing; the master period is the setup plus (windows + 1) slots
+.param r0=3.25u pitch=6.5u sample_time=4.5u cal_time=3.0u windows=6 setup=1.2u
+.param period={setup + (windows + 1)*pitch} cinj=50f
 * cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
 .param cal_step=0.12 reset_release=200n supply_start=1 supply_ramp=1u
-.param vcall_move=0 vcall_move_time=100u
+.param vcall_move=0 vcall_move_time=1000u
 
 .include bench/stimulus.spice
 
-* 2.6 and 3.4 fC in windows 1 and 2 of both periods, 20 fC in window 6 of the first
-Vevent1 vq q1 pwl(0 0 {r0 + 1*pitch + 1.0u} 0 {r0 + 1*pitch + 1.0u + 1n} {2.6f/cinj})
-Vevent2 q1 q2 pwl(0 0 {r0 + 2*pitch + 1.0u} 0 {r0 + 2*pitch + 1.0u + 1n} {3.4f/cinj})
-Vevent6 q2 q6 pwl(0 0 {r0 + 6*pitch + 1.0u} 0 {r0 + 6*pitch + 1.0u + 1n} {20f/cinj})
-Vevent7 q6 q7 pwl(0 0 {period + r0 + 1*pitch + 1.0u} 0 {period + r0 + 1*pitch + 1.0u + 1n} {2.6f/cinj})
-Vevent8 q7 0 pwl(0 0 {period + r0 + 2*pitch + 1.0u} 0 {period + r0 + 2*pitch + 1.0u + 1n} {3.4f/cinj})
+* events, all at R + cal_time, the latest accepted time
+* period 1: 3.0 fC, 4.0 fC, +100 fC, 3.0 fC, -100 fC
+* period 2: 3.0 fC, 20 fC, 3.0 fC, -100 fC, 3.0 fC
+.param t1={r0 + cal_time}
+.param t2={t1 + period}
+Vevent1 vq q1 pwl(0 0 {t1 + 1*pitch} 0 {t1 + 1*pitch + 1n} {3f/cinj})
+Vevent2 q1 q2 pwl(0 0 {t1 + 2*pitch} 0 {t1 + 2*pitch + 1n} {4f/cinj})
+Vevent3 q2 q3 pwl(0 0 {t1 + 3*pitch} 0 {t1 + 3*pitch + 1n} {100f/cinj})
+Vevent4 q3 q4 pwl(0 0 {t1 + 4*pitch} 0 {t1 + 4*pitch + 1n} {3f/cinj})
+Vevent5 q4 q5 pwl(0 0 {t1 + 5*pitch} 0 {t1 + 5*pitch + 1n} {-100f/cinj})
+Vevent6 q5 q6 pwl(0 0 {t2 + 1*pitch} 0 {t2 + 1*pitch + 1n} {3f/cinj})
+Vevent7 q6 q7 pwl(0 0 {t2 + 2*pitch} 0 {t2 + 2*pitch + 1n} {20f/cinj})
+Vevent8 q7 q8 pwl(0 0 {t2 + 3*pitch} 0 {t2 + 3*pitch + 1n} {3f/cinj})
+Vevent9 q8 q9 pwl(0 0 {t2 + 4*pitch} 0 {t2 + 4*pitch + 1n} {-100f/cinj})
+Vevent10 q9 0 pwl(0 0 {t2 + 5*pitch} 0 {t2 + 5*pitch + 1n} {3f/cinj})
 Xsensor in 0 vq sensor cinj={cinj}
+
+.csparam r0={r0}
+.csparam pitch={pitch}
+.csparam sample_time={sample_time}
+.csparam period={period}
 
 .control
 * calibration step for 3.0 fC at the corner, from the lone Ccal
@@ -29,30 +44,65 @@ echo "ccal_ff = $&ccal_ff"
 echo "cal_step_v = $&cal_step_v"
 
 save v(xdut.xcore.c2) v(xdut.xcore.cs)
-tran 2n 67.9u 0 20n
+let tstop = period + r0 + 5 * pitch + sample_time + 0.2u
+tran 2n $&tstop 0 20n
 
-* V(Cs) - V(C2) at the latch, R + 4.6 us, windows 1 and 2 of each period
-let r = vector(4)
-let r[0] = 3.25u + 6.5u + 4.6u
-let r[1] = 3.25u + 13u + 4.6u
-let r[2] = 46.7u + r[0]
-let r[3] = 46.7u + r[1]
-let difference = vector(4)
+* C2 and Cs at the latch, one clock after the sample, in data windows 1 to 5 of each period
+* Each level is interpolated between the two time points around the latch. A latch time
+* outside the run leaves the sentinel and voids the run.
+let c2 = vector(10)
+let cs = vector(10)
+let failed = 0
+let last = length(time) - 1
 let k = 0
-while k < 4
-  let tk = r[k]
-  meas tran c2k find v(xdut.xcore.c2) at=$&tk
-  meas tran csk find v(xdut.xcore.cs) at=$&tk
-  let difference[k] = csk - c2k
-  let k = k + 1
+let p = 0
+while p < 2
+  let w = 1
+  while w <= 5
+    let tk = r0 + p * period + w * pitch + sample_time + 0.1u
+    let count = floor(mean(time le tk) * length(time) + 0.5)
+    let c2[k] = 1e3
+    let cs[k] = 1e3
+    if count ge 1 and count le last
+      let i = count - 1
+      let fraction = (tk - time[i]) / (time[i + 1] - time[i])
+      let c2[k] = v(xdut.xcore.c2)[i] + fraction * (v(xdut.xcore.c2)[i + 1] - v(xdut.xcore.c2)[i])
+      let cs[k] = v(xdut.xcore.cs)[i] + fraction * (v(xdut.xcore.cs)[i + 1] - v(xdut.xcore.cs)[i])
+    else
+      let failed = failed + 1
+    end
+    let k = k + 1
+    let w = w + 1
+  end
+  let p = p + 1
 end
+let difference = cs - c2
 
-* thresholds by interpolation between 2.6 and 3.4 fC
-let first_fc = 2.6 - 0.8 * difference[0] / (difference[1] - difference[0])
-let second_fc = 2.6 - 0.8 * difference[2] / (difference[3] - difference[2])
-let shift_fc = second_fc - first_fc
-echo "first_fc = $&first_fc"
-echo "second_fc = $&second_fc"
-echo "shift_fc = $&shift_fc"
+if failed > 0
+  echo "history: $&failed latch times were not measured, no figures"
+else
+  * charge gain from the 4.0 and 3.0 fC windows of period 1
+  let gain_v_fc = difference[1] - difference[0]
+  let gain_mv_fc = gain_v_fc * 1e3
+
+  * shifts of Cs - C2 against the undisturbed 3.0 fC window of the same period
+  let shift_plus100_fc = (difference[3] - difference[0]) / gain_v_fc
+  let shift_20fc_fc = (difference[7] - difference[5]) / gain_v_fc
+  let shift_minus100_fc = (difference[9] - difference[5]) / gain_v_fc
+  * C2 of period 2 follows a -100 fC window, C2 of period 1 follows none
+  let shift_threshold_fc = -(c2[5] - c2[0]) / gain_v_fc
+  let shifts = vector(4)
+  let shifts[0] = abs(shift_plus100_fc)
+  let shifts[1] = abs(shift_20fc_fc)
+  let shifts[2] = abs(shift_minus100_fc)
+  let shifts[3] = abs(shift_threshold_fc)
+  let shift_fc = vecmax(shifts)
+  echo "gain_mv_fc = $&gain_mv_fc"
+  echo "shift_plus100_fc = $&shift_plus100_fc"
+  echo "shift_20fc_fc = $&shift_20fc_fc"
+  echo "shift_minus100_fc = $&shift_minus100_fc"
+  echo "shift_threshold_fc = $&shift_threshold_fc"
+  echo "shift_fc = $&shift_fc"
+end
 .endc
 .end
