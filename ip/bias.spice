@@ -92,9 +92,9 @@ xmp_fs_cas vpre pgate pmid_fs vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.
 * clipped low, Cs and Cd come back near 0 V and pulled vpre to 0.35 V, which took 2.5 us
 * to recover and left Cs short at the next release. An NMOS follower one replica Vgs
 * above the tap carries 0.3 uA at rest and tens of uA once vpre falls.
-* Uncascoded 1/8 PMOS unit, because vngate sits only 0.25 V below vdd at ss_cold
+* 0.17 uA to match xmn_rep, uncascoded because vngate sits only 0.2 V below vdd at ss_cold
 xmp_nrep vngate pmirror vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* lvt for the headroom above the tap; replica and follower share the tap's body effect
+* lvt for headroom above the tap. Replica and follower see the same body effect.
 xmn_nrep vngate vngate vtap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.5 pF
 xcngate vngate vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
