@@ -49,7 +49,7 @@ tran 2n $&tstop 0 20n
 
 * C2 and Cs at the latch, one clock after the sample, in data windows 1 to 5 of each period
 * Each level is interpolated between the two time points around the latch. A latch time
-* outside the run leaves the sentinel and voids the run.
+* outside the run voids it.
 let c2 = vector(10)
 let cs = vector(10)
 let failed = 0
@@ -61,8 +61,6 @@ while p < 2
   while w <= 5
     let tk = r0 + p * period + w * pitch + sample_time + 0.1u
     let count = floor(mean(time le tk) * length(time) + 0.5)
-    let c2[k] = 1e3
-    let cs[k] = 1e3
     if count ge 1 and count le last
       let i = count - 1
       let fraction = (tk - time[i]) / (time[i + 1] - time[i])
@@ -78,31 +76,35 @@ while p < 2
 end
 let difference = cs - c2
 
+* charge gain from the 4.0 and 3.0 fC windows of period 1
+* A chain that no longer responds would give shifts of zero or infinity, so it voids the run.
+let gain_v_fc = difference[1] - difference[0]
+let gain_mv_fc = gain_v_fc * 1e3
 if failed > 0
   echo "history: $&failed latch times were not measured, no figures"
 else
-  * charge gain from the 4.0 and 3.0 fC windows of period 1
-  let gain_v_fc = difference[1] - difference[0]
-  let gain_mv_fc = gain_v_fc * 1e3
-
-  * shifts of Cs - C2 against the undisturbed 3.0 fC window of the same period
-  let shift_plus100_fc = (difference[3] - difference[0]) / gain_v_fc
-  let shift_20fc_fc = (difference[7] - difference[5]) / gain_v_fc
-  let shift_minus100_fc = (difference[9] - difference[5]) / gain_v_fc
-  * C2 of period 2 follows a -100 fC window, C2 of period 1 follows none
-  let shift_threshold_fc = -(c2[5] - c2[0]) / gain_v_fc
-  let shifts = vector(4)
-  let shifts[0] = abs(shift_plus100_fc)
-  let shifts[1] = abs(shift_20fc_fc)
-  let shifts[2] = abs(shift_minus100_fc)
-  let shifts[3] = abs(shift_threshold_fc)
-  let shift_fc = vecmax(shifts)
-  echo "gain_mv_fc = $&gain_mv_fc"
-  echo "shift_plus100_fc = $&shift_plus100_fc"
-  echo "shift_20fc_fc = $&shift_20fc_fc"
-  echo "shift_minus100_fc = $&shift_minus100_fc"
-  echo "shift_threshold_fc = $&shift_threshold_fc"
-  echo "shift_fc = $&shift_fc"
+  if gain_mv_fc < 5
+    echo "history: charge gain $&gain_mv_fc mV/fC, no figures"
+  else
+    * shifts of Cs - C2 against the undisturbed 3.0 fC window of the same period
+    let shift_plus100_fc = (difference[3] - difference[0]) / gain_v_fc
+    let shift_20fc_fc = (difference[7] - difference[5]) / gain_v_fc
+    let shift_minus100_fc = (difference[9] - difference[5]) / gain_v_fc
+    * C2 of period 2 follows a -100 fC window, C2 of period 1 follows none
+    let shift_threshold_fc = -(c2[5] - c2[0]) / gain_v_fc
+    let shifts = vector(4)
+    let shifts[0] = abs(shift_plus100_fc)
+    let shifts[1] = abs(shift_20fc_fc)
+    let shifts[2] = abs(shift_minus100_fc)
+    let shifts[3] = abs(shift_threshold_fc)
+    let shift_fc = vecmax(shifts)
+    echo "gain_mv_fc = $&gain_mv_fc"
+    echo "shift_plus100_fc = $&shift_plus100_fc"
+    echo "shift_20fc_fc = $&shift_20fc_fc"
+    echo "shift_minus100_fc = $&shift_minus100_fc"
+    echo "shift_threshold_fc = $&shift_threshold_fc"
+    echo "shift_fc = $&shift_fc"
+  end
 end
 .endc
 .end
