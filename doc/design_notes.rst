@@ -130,6 +130,54 @@ before raised the noise bench's figure at tt from 0.142 to 0.150 fC
 (0.148 fC at ss_cold, 0.169 fC at ff_hot), in runs with the schematic core.
 With the drawn core extracted, the CI runs give 0.148, 0.148 and 0.167 fC.
 
+**Settling at the top of the range.** With the calibration step at R + 3.0 us
+and the sample at R + 4.5 us, the chain had 1.5 us to settle, and what was left
+scales with the setting. At the 20 fC setting the threshold moved by 0.586 fC
+at tt as the event went from 0 to 3 us after R (leakage deck with its setting
+at 20 fC, five-event layout of the old timing, schematic blocks with the
+drawn core extracted). A 20 fC step on the integrator with a 2 pF load in
+place of the gain stage settles as one pole of 271 ns (bench/block/integrator_step.sp,
+and one closed-loop pole at 580 kHz in an AC run). With the gain stage
+attached, the response is 34% at 122 ns and 68% at 345 ns, because C1 looks
+into a summing node that is a virtual ground only well below the gain stage's
+crossover near 1 MHz. Stiffening vbp, vbnc, ib or vhold changed nothing, so
+there is no doublet in the integrator to remove. Doubling the gain stage's
+bias cut the residue at vamp after 1.5 us from 1.93% to 0.93%, which the
+power row cannot pay for. The residue at vamp of that block run is:
+
+========  ======  ======  ======  ======
+Corner    1.5 us  2.5 us  3.0 us  3.5 us
+========  ======  ======  ======  ======
+tt        1.93%   0.10%   0.024%  0.006%
+ss_cold   1.19%   0.046%  0.009%  0.002%
+ff_hot    3.13%   0.23%   0.066%  0.021%
+========  ======  ======  ======  ======
+
+We moved the time to settling instead (see Channel): the sample is now at
+R + 6.0 us, so the step has 3.0 us, and the 20 fC event-time shift is
+0.005 fC at tt and 0.010 fC at ff_hot. SETTLE is 25 clocks, because 2.5 us
+leaves 0.041 fC at ff_hot in the channel, while 2.0 us would leave about
+0.13 fC by the block residue.
+
+**Window position at 20 fC.** At the 20 fC setting a master period holds five
+windows of 25 fC and 20 fC, the 20 fC calibration charge and 49 fC of sensor
+leakage, and vint falls to 0.56 V at tt. The integrator's incremental gain
+falls by about 1% near the bottom of its range (block run with a 160 fC
+pedestal at ff_hot), so the threshold moves from data window 2 to window 5 by
+0.083 fC at tt and 0.152 fC at ff_hot with every event at the same time. The
+leakage deck at the 20 fC setting therefore runs a second master period with
+every event at 1 us and takes each window against the same window there. It
+prints the window part as position_fc. At 1.5 and 3.0 fC the plain spread
+over the windows is 0.002 and 0.003 fC at tt and stays the figure.
+
+**Supply paths through the inputs.** S1's dummy on ``in`` has its gate at
+vdd through every window, so its 16 fF of gate capacitance put 0.016 fC per
+mV of supply into the integrator. A copy on vhold, gated by mr_ref_b, makes
+that charge common mode, since Cref matches what ``in`` sees. It turns on
+while S1 still holds the integrator in reset, so its channel charge costs no
+range. A small PMOS on ``in`` matches the junction of vhold's PMOS switch in
+the same way.
+
 Gain stage
 ----------
 
@@ -145,6 +193,30 @@ stage's degenerated sinks 9 mV into saturation at tt and 1 mV into triode at
 ss_cold, with their drains about 0.25 V above ground. 75 mV of poly under the
 cascode-bias diode lifts the folding nodes to about 0.32 V, so the sinks keep
 76 mV or more at every corner.
+
+**Folded branch under mismatch.** The margins bench with 24 seeds found the
+gain stage's NMOS cascode at 35 mV at ss_cold (seed 22, 9 of the 24 samples
+under 50 mV) and its folding sinks at 52 mV at tt and 58 mV at ff_hot (seed 5).
+The tail and the NMOS cascode bias were both copied from a bare 5/1 diode, so
+the diode's mismatch moved the tail and vbnc together, and the tail ran from
+10.3 to 13.9 uA at ss_cold. The standard-Vt 4/1 top mirror also needed 1.25 V
+of Vsg there, which left the cascode 0.14 V of Vds. We put 0.1 V of matched
+poly under the tail diode, the vbnc copy and the tail (five diode units, each
+with its own resistor), and widened the top mirror to 16/1. The tail diode is
+5% over half of ib, which keeps the pair's current and the noise estimate
+where they were. The smallest margin over 24 seeds is now 89.6 mV at tt,
+73.7 mV at ss_cold and 84.9 mV at ff_hot (margins bench, schematic blocks,
+drawn core extracted).
+
+**Output at the rail after a window clipped high.** At ff_hot a +100 fC event
+left vamp at vdd for about 1.5 us. The PMOS of the core's held C2 switch then
+had no Vgs and leaked about 10 nA into C2, which rose 12.6 mV, and the next
+window moved by -0.77 fC (history bench). With the sample moved to R + 6.0 us
+vamp sat at the rail for 5.2 us and the decide bench missed its 4.5 fC window
+at ff_hot. A PMOS clamp whose diode sits one 0.2 V resistor drop below vdd
+now takes the stage's output current at 1.56 V (tt) and 1.67 V (ff_hot), and
+C2 stays flat. At the 20 fC setting vamp reaches at most 1.37 V, clear of the
+clamp. The clamp's replica costs 1.2 uA.
 
 Core
 ----
@@ -200,6 +272,34 @@ drawn core). The analog chain agrees with the error budget's analog terms
 the channel (1.5 mV in the CI run) is larger than the 1.11 mV that the core's
 block bench gave over 10 seeds. The budget prints both figures. The cause of
 the difference is not found yet.
+
+**Five data windows.** The settling time had to come from the window. At six
+data windows the rule 12 + 7 x (reset_len + sample + 2) <= 500 left four
+clocks a slot, and reset_len 18 also puts the first release 2.0 us after S1
+opens. A clamped gain stage with a shorter reset would keep six windows but
+needed a new recovery to be proven, so the reset values are now five data
+windows with the sample at R + 6.0 us, 492 clocks (49.2 us) a master period.
+The event window is still R to R + 3.0 us. Every deck and script takes the
+timing from bench/stimulus.spice (bench/timing.py reads it for Python), and
+the decide deck now judges its 0 fC window after +100 fC, its 4.5 fC window
+after -100 fC and its 1.5 fC window after the 4.5 fC one.
+
+**Charge gain at 20 fC.** The leakage deck at 20 fC first read 12.9 mV/fC
+against 14.8 mV/fC at 3.0 fC. The gain came from a 1 fC lever between two
+windows, and the gain drift from window to window (see Integrator) is twenty
+times larger at 20 fC. With a lever of a quarter of the setting the deck
+reads 14.60 mV/fC at tt, the top bench gives 14.6 mV/fC from its 0.95 and
+1.05 windows, and the block run's gain is flat within 0.1% from 3 to 20 fC.
+
+**Supply cases.** The supply bench runs three master periods. The first is the
+reference, the second has a 10 mV pulse in data window 3 (from R + 1.5 us to
+0.2 us before the sample) and a lasting 10 mV step at R + 1.5 us of window 5,
+and the third gives the threshold window after the step and its first data
+window. Each disturbed window is taken against the same window of the first
+period, since undisturbed windows agree from period to period within
+0.001 fC. An undisturbed window after a pulse still moves by up to 0.04 fC,
+because vpre takes about 1.4 us to recover from the supply move and the gain
+stage absorbs three quarters of the Cs and Cd dump by R.
 
 Model
 -----
@@ -323,6 +423,48 @@ vpre follower needs about 5 us to reach its level from zero. While rst_n is
 low the sequencer holds S1, mr_ref and the gain stage in reset, so the
 datasheet asks for rst_n to stay low for 9 us after vdd and iref reach their
 levels, and the start-up bench releases it there.
+
+**Supply through vmid.** The gain stage took its reference straight from the
+vdd/2 divider, so any supply move after R reached vamp nine times over, as
+half its size: a 1 mV pulse inside a data window moved that window's
+threshold by 0.29 fC at tt (supply bench with a 1 mV pulse, before the
+change). vmid is now sampled onto its own 4 pF (vmid_held) while mr_ref is
+high, as vhold is, so within a master period the gain stage's reference is
+fixed, and a supply change reaches it only at the next period, where C2 and
+every Cs see it alike. The hold's kT/C is the same for C2 and every Cs of a
+period. Over a period at ff_hot vmid_held drifts by 66 uV, about 0.004 fC.
+One unit moved from the tap to the hold, so the area is unchanged. An off
+PMOS on vmid_held cancels at vamp the well coupling of S2's PMOS onto the
+summing node. We tried halving the divider's current, since the tap is loaded
+only while mr_ref is high, but at ss_cold the held nodes then came up 16 mV
+low after a cold start, so it stays at 10 uA. The supply paths, in fC of
+threshold per mV of supply at 20 kHz at tt, are (bench/block/supply_paths.sp):
+
+=====================  ======  ======
+Path                   Before  After
+=====================  ======  ======
+bias block (vmid)      0.286   0.0013
+phase levels           0.0158  0.0001
+OTA1                   0.0042  0.0042
+networks (PMOS wells)  0.0018  0.0010
+OTA2                   0.0002  0.0002
+=====================  ======  ======
+
+What is left is mostly OTA1's rejection, through its PMOS mirror load, whose
+diode side follows vdd while the output does not.
+
+**vpre after a window clipped low.** A -100 fC event at R + 3.0 us moved the
+next window's Cs - C2 by +0.395 fC at tt, +0.737 fC at ss_cold and +0.181 fC at
+ff_hot (history bench on the channel before the change). vamp clipped near
+0.06 V, so Cs and Cd held that level, and when the precharge connected them
+they pulled vpre to 0.345 V, which the PMOS follower could raise only with
+its 1.25 uA source. When the precharge opened, vpre was still 9 mV low, and
+the larger step when Cs met vamp was not settled by the gain stage's reset
+loop at R, which left vamp 5.6 mV high at the sample. An NMOS follower whose
+gate sits one replica Vgs above the tap now carries 0.3 uA at rest and tens
+of microamps once vpre falls. Its replica returns to the tap what the PMOS
+replica draws, so the divider is symmetric and vpre sits at 0.908 V at tt.
+The shift is now -0.008, -0.001 and -0.019 fC.
 
 Sequencer
 ---------

@@ -6,7 +6,9 @@ calculation against the specification and the locked rows. A second reading
 of the plan added cases A1 to A4. Cases B1 to B6 come from running the first
 landed channel, and each was run again on that channel before it was mended.
 Cases C1 and C2 come from building the sequencer's register interface and
-running its flow.
+running its flow. Cases D1 to D5 come from running the signed-off channel
+where its benches did not look, and each of D1 to D4 was run again on that
+channel before it was mended.
 Each row gives the failing case, its
 severity, what the design does about it, and the bench or run that exercises
 the case. "Open" means the covering run does not exist yet and the item is on
@@ -227,3 +229,68 @@ the pending list.
        keeps its value.
      - logic bench: fourteen refused writes, each followed by a read of
        every register.
+   * - D1
+     - At the 20 fC setting the threshold followed the event time: the leakage
+       deck with its step for 20 fC gave a shift of 0.59 fC at tt, 0.46 fC at
+       ss_cold and 0.91 fC at ff_hot, because the calibration step had 1.5 us
+       to settle before the sample. Run again before the change: 0.586 fC at
+       tt (leakage deck at setting_fc = 20, old timing). Its charge gain read
+       12.9 mV/fC against 14.8 at 3.0 fC.
+     - Serious
+     - The slow part is the integrator's closed-loop pole loaded by the gain
+       stage's input, not a doublet (design notes, Integrator). The reset
+       values are now five data windows with the sample at R + 6.0 us, so the
+       step has 3.0 us. SETTLE is 25 clocks and cal_step starts at 30. The
+       window position at 20 fC (0.083 fC at tt, 0.152 fC at ff_hot) is taken
+       out by a second period with every event at 1 us and printed apart. The
+       12.9 mV/fC came from a 1 fC lever across windows whose gain drifts.
+     - leakage bench at 1.5 and 20 fC, project rows leakage_shift_low,
+       leakage_shift_top and error_20 at every corner; the 20 fC run prints
+       the window part as position_fc.
+   * - D2
+     - A 1 mV supply pulse inside a data window moved that window's threshold
+       by 0.29 fC at tt, because the gain stage took its reference from the
+       live vdd/2 divider and carries it to vamp nine times over. Run again
+       before the change: -0.290 fC at tt. The review's -0.14 fC in the next
+       window was not reproduced (+0.009 to +0.013 fC).
+     - Serious
+     - vmid is held on its own 4 pF through each master period, sampled while
+       mr_ref is high, and the smaller paths through S1's dummy, the vhold
+       switch's well and S2's well are made common mode. The paths are
+       measured one block at a time.
+     - supply bench, project rows supply_step and supply_pulse at every
+       corner (10 mV); ``make ripple`` (records/ripple.txt) with 10 mV at
+       100 kHz and 1 MHz and a vcalh step.
+   * - D3
+     - A -100 fC event at R + 3.0 us moved the next window's Cs - C2 by +0.41
+       fC at tt, +0.65 fC at ss_cold and +0.24 fC at ff_hot, and nothing gated
+       it. Run again before the change on the new history bench: +0.395,
+       +0.737 and +0.181 fC. The same bench found -0.774 fC at ff_hot after
+       +100 fC.
+     - Serious
+     - Clipped low, Cs and Cd pulled vpre to 0.35 V, which its PMOS follower
+       could raise only with 1.25 uA. An NMOS follower now pulls vpre up.
+       Clipped high, vamp sat at vdd and the PMOS of C2's switch leaked into
+       C2. A clamp keeps vamp 0.2 V below vdd.
+     - history bench (+100, -100 and 20 fC at R + 3.0 us, the next window
+       and the next threshold window), project row history_shift at every
+       corner.
+   * - D4
+     - The gain stage's headroom under mismatch was judged at tt alone; its
+       2 uA folded branch and a tail from a bare diode left its NMOS cascode
+       at 35 mV at ss_cold (seed 22, 9 of 24 samples under 50 mV). Run again
+       before the change with the margins bench at ss_cold and ff_hot (24
+       seeds).
+     - Medium
+     - The tail, its diode and the vbnc copy have matched poly degeneration,
+       the branch carries 3.6 uA and the top mirror is wider.
+     - margins bench with 24 seeds, project rows ota_margin_mismatch (tt) and
+       ota_margin_mismatch_corners (ss_cold and ff_hot).
+   * - D5
+     - xrtailp at w = 3.02 um, a width that Magic's generator cannot draw in
+       res_high_po, and two comments whose numbers disagreed (Ccal's area,
+       the lvt PMOS leakage in the core), and two noise figures for tt.
+     - Minor
+     - xrtailp is 2.85 um wide with its length scaled. The comments give true
+       figures, and the design notes say which run gave 0.150 fC.
+     - stability and margins benches at every corner.
