@@ -2,7 +2,7 @@
 .include ip/channel.spice
 .include bench/sensor.spice
 
-.param r0=3.25u pitch=6.5u sample_time=4.5u cinj=50f
+.param cinj=50f
 * cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
 .param cal_step=0.12 reset_release=200n supply_start=1 supply_ramp=1u
 .param vcall_move=0 vcall_move_time=1
@@ -11,9 +11,6 @@
 
 .include bench/stimulus.spice
 
-.csparam r0={r0}
-.csparam pitch={pitch}
-.csparam sample_time={sample_time}
 .csparam vdd_level={vdd}
 .csparam vcalh_start={vcalh_level}
 .csparam ripple_amplitude={ripple_amplitude}
@@ -64,7 +61,7 @@ save v(xdut.xcore.c2) v(xdut.xcore.cs) v(xdut.vmid_held) v(xdut.xintegrator.vhol
 tran 2n $&stop 0 20n
 
 * V(Cs) - V(C2) at the latch, mV
-let latch = r0 + vector(6) * pitch + sample_time + 0.1u
+let latch = r0 + vector(6) * pitch + latch_time
 foreach window 1 2 3 4 5
   let at_latch = latch[$window]
   meas tran c2_$window find v(xdut.xcore.c2) at=$&at_latch
