@@ -13,7 +13,7 @@ holds every packet until a master reset. A gain-of-eight stage behind a
 coupling capacitor is reset before every window, so it only sees what the
 integrator gained since its release (R). In the threshold window the
 calibration charge is injected and the gain stage's output is stored on C2. In
-each data window the output is stored on Cs after the same 4.5 us from R, and
+each data window the output is stored on Cs after the same 6.0 us from R, and
 a comparator decides whether Cs lies above C2. Both windows integrate the same
 sensor leakage and see the same reset injection and amplifier offsets, so
 these cancel. An on-chip sequencer counts the windows from the clock.
@@ -59,7 +59,7 @@ Sequence
 --------
 
 One clock is 100 ns. A master period starts with 1.2 us of reset, then runs
-one threshold window and six data windows of 6.5 us each, 46.7 us in all. Each
+one threshold window and five data windows of 8.0 us each, 49.2 us in all. Each
 window begins with 1.8 us of gain-stage reset (gsr) and releases it at R. The
 first R comes 3.0 us after the start of the master period. Times below are
 from R of the window they belong to.
@@ -68,18 +68,19 @@ from R of the window they belong to.
 Phase       Switch                      Timing
 ==========  ==========================  ==================================================
 mr          S1 across Cf                first 1.0 us of the master period
-mr_ref      Cref to vmid                first 0.8 us of the master period
+mr_ref      Cref and the gain stage's   first 0.8 us of the master period
+            reference hold to vmid
 gsr         S2 across Cfb               1.8 us before every R (from the start of the master
                                         period before the threshold window)
 pre         C2, Cs and Cd to vpre       from the start of each window to R - 0.2 us (C2
                                         only in the threshold window)
-sthr        C2 to vamp                  threshold window, R - 0.1 us to R + 4.5 us
-ssig        Cs to vamp                  every window, R - 0.1 us to R + 4.5 us
+sthr        C2 to vamp                  threshold window, R - 0.1 us to R + 6.0 us
+ssig        Cs to vamp                  every window, R - 0.1 us to R + 6.0 us
 sdum        Cd to vamp                  data windows, with ssig
 cal         Ccal to vcalh               from R + 3.0 us of the threshold window to the
                                         next mr
-latch       StrongARM clock             data windows, R + 4.6 us to R + 4.7 us
-hit, valid  outputs                     registered at R + 4.8 us, valid high for one clock
+latch       StrongARM clock             data windows, R + 6.1 us to R + 6.2 us
+hit, valid  outputs                     registered at R + 6.3 us, valid high for one clock
 ==========  ==========================  ==================================================
 
 Events are accepted from R to R + 3.0 us of each data window. The plot below
@@ -247,9 +248,9 @@ clear acts at once.
 =======  ================  =======  ===========  ===================================================
 Address  Register          Reset    Legal        Function
 =======  ================  =======  ===========  ===================================================
-0        windows           6        1 to 6       data windows in a master period
-1        sample            45       25 to 120    release (R) to sample, in clocks
-2        cal_step          30       10 to 105    R to the calibration step in the threshold window
+0        windows           5        1 to 5       data windows in a master period
+1        sample            60       55 to 120    release (R) to sample, in clocks
+2        cal_step          30       30 to 95     R to the calibration step in the threshold window
 3        reset_len         18       18 to 100    gain-stage reset before every R, in clocks
 4        control           1        0 or 1       bit 0 enables the calibration step
 5        hits              0        write 0      data windows that ended in a hit since the last
@@ -258,16 +259,17 @@ Address  Register          Reset    Legal        Function
 =======  ================  =======  ===========  ===================================================
 
 A window is reset_len + sample + 2 clocks long, and a master period is
-12 + (windows + 1) x (reset_len + sample + 2) clocks, 467 clocks (46.7 us) at
+12 + (windows + 1) x (reset_len + sample + 2) clocks, 492 clocks (49.2 us) at
 the reset values. A write is refused when its value is out of its range, or
 when, together with the other staged registers, it would put the calibration
-step less than 15 clocks before the sample or the master period over 500
-clocks (50 us). refused is then high until the next accepted write, and the
+step less than 25 clocks before the sample or the master period over 500
+clocks (50 us). The 25 clocks come from the 20 fC setting at ff_hot, where
+2.5 us of settling leaves 0.04 fC of threshold shift over the event time, and
+cal_step starts at 30 so that events from 0 to 3.0 us after R are accepted. refused is then high until the next accepted write, and the
 staged copy keeps its value. Because each write is checked against the staged
 copy, a change that passes through an illegal combination must be written in
-a legal order. For example, going from 3 windows with sample 60 and
-reset_len 30 back to 6 windows needs sample and reset_len written before
-windows.
+a legal order. For example, going from 3 windows with sample 100 back to
+5 windows needs sample written before windows.
 
 Events are accepted from R to the calibration step's time in each data
 window, 3.0 us at the reset values. With the calibration step disabled, cal
@@ -280,7 +282,7 @@ Limitations
 -----------
 
 - An event is guaranteed only between R and R + 3.0 us of a data window
-  (46% of a 6.5 us window). An event inside the threshold window moves that
+  (37.5% of an 8.0 us window). An event inside the threshold window moves that
   period's threshold.
 - An event after R + 3.0 us, during the gain stage's reset or during the
   master reset is not guaranteed, and a large one after the sample may be

@@ -218,6 +218,20 @@ now takes the stage's output current at 1.56 V (tt) and 1.67 V (ff_hot), and
 C2 stays flat. At the 20 fC setting vamp reaches at most 1.37 V, clear of the
 clamp. The clamp's replica costs 1.2 uA.
 
+**The clamp's tail at ff_hot.** The clamp conducts in weak inversion well
+below its knee, and at 85 C its conductance near 1.5 V lowers the gain
+stage's loop gain. In the leakage deck at the 20 fC setting at ff_hot the
+charge gain between the 25 fC and 20 fC windows (vamp 1.49 and 1.42 V) reads
+13.24 mV/fC with the clamp and 16.49 mV/fC with it taken out of a copy of the
+netlist, and C2 at the threshold level sits 4.4 mV lower with it (signoff sim
+of the leakage bench at ff_hot, setting_fc = 20, both runs on 2026-12-22).
+C2 and Cs at the same level are compressed alike, so the threshold moves
+little (error at 20 fC 0.085 fC with the clamp, 0.071 fC without), and the top
+bench decides 0.95 and 1.05 of the threshold right. The gain above the 20 fC
+threshold at ff_hot is nevertheless lower than the datasheet's charge gain.
+A knee closer to vdd would bring back C2's leakage after a high clip, so the
+clamp stays as it is for now, and a sharper clamp is open.
+
 Core
 ----
 

@@ -426,13 +426,15 @@ extracted and the other blocks as schematics.
 ## Sequence
 
 One clock is 100 ns. A master period starts with 1.2 us of reset (S1 for
-1.0 us, mr_ref for 0.8 us), then runs one threshold window and six data
-windows of 6.5 us each, 46.7 us in all. In every window the gain stage is
-held in reset for 1.8 us, released at R, and sampled at R + 4.5 us. The
-comparator is strobed at R + 4.6 us, and hit is registered at R + 4.8 us with
+1.0 us, mr_ref for 0.8 us), then runs one threshold window and five data
+windows of 8.0 us each, 49.2 us in all. In every window the gain stage is
+held in reset for 1.8 us, released at R, and sampled at R + 6.0 us. The
+comparator is strobed at R + 6.1 us, and hit is registered at R + 6.3 us with
 valid high for one clock. Events are accepted from R to R + 3.0 us of each
-data window. The calibration step comes at R + 3.0 us in the threshold window
-and is removed at the next master reset.
+data window. The calibration step comes at R + 3.0 us in the threshold window,
+so it has 3.0 us to settle before the sample, and is removed at the next
+master reset. vhold and the gain stage's reference (vmid_held) are sampled
+from the vdd/2 divider while mr_ref is high and held through the period.
 
 These are the reset values of the sequencer's registers, which firmware can
 change through a synchronous write port (write_enable, address, write_data,
@@ -440,16 +442,16 @@ with read_data and a refused flag). A write goes into a staged copy and takes
 effect at the start of the next master period, so every data window runs with
 the timing that the period's threshold window had. A write is refused, and
 refused raised, when its value is out of range or when it would put the
-calibration step less than 1.5 us before the sample or the master period over
+calibration step less than 2.5 us before the sample or the master period over
 50 us. The table below gives the registers; the datasheet describes each
 write, and the sequencer's section of the design notes gives the reasons for
 the ranges.
 
 | Address | Register | Reset | Legal |
 |---|---|---|---|
-| 0 | data windows | 6 | 1 to 6 |
-| 1 | release to sample, clocks | 45 | 25 to 120 |
-| 2 | release to calibration step, clocks | 30 | 10 to 105 |
+| 0 | data windows | 5 | 1 to 5 |
+| 1 | release to sample, clocks | 60 | 55 to 120 |
+| 2 | release to calibration step, clocks | 30 | 30 to 95 |
 | 3 | gain-stage reset before each release, clocks | 18 | 18 to 100 |
 | 4 | calibration enable (bit 0) | 1 | 0 or 1 |
 | 5 | hit counter (read), clear (write 0) | 0 | 0 |
@@ -463,18 +465,21 @@ leaves vcall at 0.45 V for the 20 fC setting and keeps it inside the rails at
 1.7 V. Ccal's bottom plate sits on vcalh through every data window and
 on vcall only during the master reset, so a change of vcall takes effect at
 the next master period and injects nothing, while a change of vcalh during a
-data window would be read as an event of Ccal times the change. A vcall
-change during the first 3.0 us of the threshold window moves that period's
-threshold. The decide bench moves vcall by 0.1 V during a judged data window.
+data window would be read as an event of Ccal times the change, 0.025 fC
+per mV at tt (0.029 at ss_cold and 0.021 at ff_hot, from the vcalh step of
+`make ripple`). vcalh therefore needs the quiet of the threshold it sets, for
+example 0.4 mV for 0.01 fC. A vcall change during the first 3.0 us of the
+threshold window moves that period's threshold. The decide bench moves vcall
+by 0.1 V during a judged data window.
 
 Ccal follows the kit's capacitor corner. It is 25.06 fF at tt, 29.47 fF at
 ss_cold (cap high) and 21.13 fF at ff_hot (cap low), so a fixed 0.12 V step
 means 3.54 fC at ss_cold and 2.54 fC at ff_hot. A bench that means a given
 threshold therefore sets its step from Ccal at the corner. `make` writes a
 lone copy of the integrator's xccal instance into build/bench/ccal.spice, and
-bench/stimulus.spice places it. The decide, leakage, startup and history decks
-read its value before their transient and alter the step on vcall to give
-3.0 fC, and the top deck sets its injection capacitor to it, so its inputs are
+bench/stimulus.spice places it. The decide, leakage, startup, history and
+supply decks read its value before their transient and alter the step on vcall to give
+3.0 fC (or the leakage deck's setting), and the top deck sets its injection capacitor to it, so its inputs are
 0.95 and 1.05 of Ccal x 0.8 V. The threshold and spread benches read the same
 copy in an AC run. The decks can't use an AC run with alterparam and reset,
 because the sequencer's VVP runs only once in an ngspice process. A pytest
