@@ -20,7 +20,7 @@ CCAL_AREA_UM2 = 3.39 * 3.39
 SETTING = 3.0e-15
 
 # Sequence
-WINDOW = 4.5e-6          # release to sample
+WINDOW = 6.0e-6          # release to sample
 LATEST_EVENT = 3.0e-6    # latest accepted event, and the calibration step
 HOLD = 40e-6             # C2 hold to the last data window
 

@@ -172,7 +172,7 @@ Sequencer power at 10 MHz, typical (uW)                         18.4            
 
 The stretch targets are 0.3 fC of sigma, which is met, and 0.15 fC of noise,
 which is missed at ff_hot (0.167 fC). The noise figure leaves out the shot
-noise of the sensor's 1 nA leakage (0.038 fC over both windows), which belongs
+noise of the sensor's 1 nA leakage (0.044 fC over both 6.0 us windows), which belongs
 to the sensor. The decide bench sets its calibration step from Ccal at the
 corner, so every corner judges a 3.0 fC threshold.
 

@@ -29,6 +29,7 @@ def test_mean_error_adds_linearly():
 
 def test_settling_term_follows_the_time_constant(monkeypatch):
     monkeypatch.setattr(budget, "SETTLING_TAU", 0.5e-6)
+    monkeypatch.setattr(budget, "WINDOW", 4.5e-6)
     terms, _ = budget.mean_error()
     assert terms["settling of an event against the calibration step"] == pytest.approx(3.0 * math.exp(-3))
 

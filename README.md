@@ -90,7 +90,7 @@ The decide bench sets its step from Ccal at the corner (25.06, 29.47 and
 top bench keeps the 0.8 V step and Ccal follows the capacitor corner. Power is
 judged at tt only, and the ff_hot figure is given for information. The noise
 estimate does not include the shot noise of the sensor's 1 nA leakage,
-0.038 fC over both windows, which belongs to the sensor. The noise stretch row
+0.044 fC over both 6.0 us windows, which belongs to the sensor. The noise stretch row
 is missed at ff_hot (0.167 fC). The integrator's low-frequency loop gain is
 42.3 dB at tt, 44.8 dB at ss_cold and 39.4 dB at ff_hot (stability bench).
 
@@ -240,7 +240,7 @@ integrator and gain stage through the quad difference   0.132
 gain stage reset sample                                 0.070
 kT/C on C2 and Cs                                       0.006
 total, root sum of squares (limit 0.25)                 0.150
-shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.038 fC
+shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.044 fC
 
 charge gain at the comparator: 16.0 mV/fC
 ```
