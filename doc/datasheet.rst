@@ -29,14 +29,14 @@ these cancel. An on-chip sequencer counts the windows from the clock.
           (Cref 10.7p, tied to vmid by mr_ref)            C1 2p   Cfb 0.25p, S2 (gsr)
                                                             |  +----||----+
                                                             +--+--(-)     |
-                                                   vmid --------(+) OTA2 +---- vamp
+                                                   vmid_held ---(+) OTA2 +---- vamp
      vamp --TG (sthr)--+-- C2 1p
                        +------------------> preamp --> StrongARM --> SR latch --> dec
      vamp --TG (ssig)--+-- Cs 1p                  ^
                        +--------------------------+
      vamp --TG (sdum)----- Cd 1p   (C2, Cs and Cd precharge to vpre before each window)
      clk, rst_n, dec --> sequencer --> phase drivers --> every switch
-     iref --> bias (cascode mirrors, vmid and vpre taps) --> every block
+     iref --> bias (cascode mirrors, vmid tap and its hold, vpre) --> every block
 
 Pins
 ----
@@ -84,13 +84,14 @@ hit, valid  outputs                     registered at R + 6.3 us, valid high for
 ==========  ==========================  ==================================================
 
 Events are accepted from R to R + 3.0 us of each data window. The plot below
-shows one master period at tt with events of 4.5, 0, 1.5, 4.5 (at R + 3.0 us),
-0 and 1.5 fC in data windows 1 to 6 against the 3.0 fC setting. vamp rises in
-every window with no event, because the sensor's 1 nA of leakage is
-integrated, and C2 holds the same rise plus the calibration step. It comes
-from the waveform bench of the records configuration at tt, with the drawn
-core extracted and the other blocks as schematics, run by ``make plots`` on
-commit 30e43ed.
+shows one master period at tt with events of 4.5, 0, 1.5 (at R + 2.0 us),
+4.5 (at R + 3.0 us) and 1.5 fC in data windows 1 to 5 against the 3.0 fC
+setting. vamp rises in every window with no event,
+because the sensor's 1 nA of leakage is integrated, and C2 holds the same rise
+plus the calibration step. It comes from the waveform bench of the records
+configuration at tt, with the drawn core extracted and the other blocks as
+schematics, run by ``make plots`` on commit 9ad7673 (with uncommitted changes
+to the documents only).
 
 .. image:: channel_waveform.png
 
@@ -126,12 +127,13 @@ capacitor corner, as the benches' step does.
 The plot below gives the threshold against the setting from the real-number
 model, with its parameters taken from block runs at each corner
 (records/model_transfer.txt, made by ``make model-transfer`` on commit
-e8efeb9). The step is the setting over 25 fF, so the dotted lines are the
-corner's Ccal times the step. The model puts the threshold slightly low,
-from 0.02 to 0.06 fC at the 1.5 fC setting and from 1.7% to 3.5% at the
-20 fC setting (ff_hot lowest). These are model figures. On transistors, the
-threshold bench gives the errors in the table below, and the top bench
-decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
+9ad7673). The step is the setting over 25 fF, so the dotted lines are the
+corner's Ccal times the step. The model puts the threshold within 0.04 fC of
+Ccal times the step at every setting from 1.5 to 20 fC (-0.017 to -0.025 fC at
+tt, +0.004 to +0.008 fC at ss_cold, -0.025 to -0.039 fC at ff_hot). These are
+model figures. On transistors, the threshold bench gives the errors at 1.5 and
+3.0 fC in the table below, the leakage bench the error at 20 fC, and the top
+bench decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
 
 .. image:: threshold_transfer.png
 

@@ -30,14 +30,14 @@ on-chip sequencer.
       (Cref 10.7p, tied to vmid by mr_ref)            C1 2p   Cfb 0.25p, S2 (gsr)
                                                         |  +----||----+
                                                         +--+--(-)     |
-                                               vmid --------(+) OTA2 +---- vamp
+                                               vmid_held ---(+) OTA2 +---- vamp
  vamp --TG (sthr)--+-- C2 1p
                    +------------------> preamp --> StrongARM --> SR latch --> dec
  vamp --TG (ssig)--+-- Cs 1p                  ^
                    +--------------------------+
  vamp --TG (sdum)----- Cd 1p   (C2, Cs and Cd precharge to vpre before each window)
  clk, rst_n, dec --> sequencer --> phase drivers --> every switch
- iref --> bias (cascode mirrors, vmid and vpre taps) --> every block
+ iref --> bias (cascode mirrors, vmid tap and its hold, vpre) --> every block
 ```
 
 ## Results
