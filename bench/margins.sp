@@ -16,7 +16,9 @@ save v(xdut.vint) v(xdut.vamp) v(xdut.xintegrator.xota.fold1) v(xdut.xintegrator
 + v(xdut.xintegrator.xota.tail)
 
 * R + 2.0 us of the threshold window, ahead of the calibration step
-tran 2n 5.25u 0 20n
+* A 5 ns step limit keeps ngspice from rejecting a time point behind a clock edge that
+* Icarus has already taken, which the co-simulation reports as a time reversal.
+tran 2n 5.25u 0 5n
 
 * BSIM4 gives vds and vdsat in the device's own polarity, so the margin of a PMOS is
 * |vds| - |vdsat| as well. bench/margins.py turns these lines into figures.

@@ -686,6 +686,17 @@ their runs used the drawn core extracted. The header now names each block's
 netlist from the configuration that the run used, and the records were made
 again with it.
 
+**Time reversal in the co-simulation.** In the CI run of 37ee253 the margins
+bench at ss_cold, mismatch sample 15, printed "Error: time reversal
+(3.150794e-06->3.150730596e-06) in Icarus Shim VPI!". ngspice rejected a time
+point 64 ps after the clock edge at 3.15 us, which Icarus had already taken,
+and signoff counted the run as giving no value. The run's figures were
+complete, but a rejected step behind a digital event can move the sequencer's
+edges, so the run is not trusted. The margins deck now limits its step to
+5 ns (it runs only 5.25 us), and its 72 samples at tt, ss_cold and ff_hot
+gave no such line and the same margins as before (72.4 mV at ss_cold
+sample 12, 85.06 mV at ff_hot sample 18, 90.41 mV at tt sample 6).
+
 **CI and records on the same cores.** A CI run started while ten record runs
 shared the eight cores lost the threshold bench at every corner and eight
 spread samples to the 20 minute limit of those command benches. The runs are

@@ -280,7 +280,8 @@ The project needs, on the machine:
 | `make test` | the CI test: pytest, then `signoff run signoff/donqs_core.toml` and `signoff run signoff/donqs.toml`, then prints signoff/pending |
 | `make signoff-core` | signs off the drawn core alone |
 | `make layout-png` | renders the core's layout to doc/core_layout.png |
-| `make history` | two master periods with a 20 fC event ahead of the next threshold window |
+| `make history` | the history bench at tt: +100, -100 and 20 fC at R + 3.0 us and the windows and threshold after them |
+| `make ripple` | 10 mV of supply ripple at 100 kHz and 1 MHz, a vcalh step and the supply paths block by block, into records/ripple.txt |
 | `make budget` | prints the error budget |
 | `make logic` | the sequencer's self-checking testbench and reset test around the model |
 | `make flow` | the stock OpenROAD flow on the sequencer, with its slack, violations and power |
@@ -357,18 +358,33 @@ deviation from the least-squares line. The model can take its gain curve from
 it.
 
 The records in records/ were made on 2026-12-22 with the drawn core
-extracted (capacitance only) and the other blocks as schematics.
+extracted (capacitance only) and the other blocks as schematics. The
+crossings, ripple and model transfer records were made on the channel with
+five data windows, the held vmid, the gain stage's new bias and clamp and the
+vpre pull-up. The mismatch, range and other model records are older and were
+not made again; they describe the channel before those changes.
 
-`make crossings` (records/crossings.txt) found no failure. At all six
+`make crossings` (records/crossings.txt, commit a68eb97 with uncommitted
+changes to the README and datasheet only) found no failure. At all six
 crossings the decide bench got 3 of 3, noise stayed at or below 0.173 fC
 (ss_hot_lv) against the 0.25 fC row, and the integrator's phase margin stayed
-at or above 65.5 degrees (ss_cold_rc_low), so the 65 degree project target
-holds there too. The gain stage's margin was at least 80.9 degrees. Power,
-whose row applies at tt only, reached 363.7 uW at ff_cold_hv and 361.8 uW at
+at or above 65.7 degrees (ss_cold_rc_low), so the 65 degree project target
+holds there too. The gain stage's margin was at least 79.7 degrees. Power,
+whose row applies at tt only, reached 367.6 uW at ff_cold_hv and 366.0 uW at
 ff_hot_rc_high. The noise stretch row is missed at ss_hot_lv (0.173 fC),
-ff_hot_lv (0.170 fC) and ff_hot_rc_high (0.158 fC). The crossing runs started
-on commit 120800c and were written on 15ad5d4, which differ only in the
-record script, its tests and the docs.
+ff_hot_lv (0.169 fC) and ff_hot_rc_high (0.157 fC).
+
+`make ripple` (records/ripple.txt, commit a68eb97) runs one master period
+with 10 mV of sine on vdd at 100 kHz and at 1 MHz, one with a 10 mV step of
+vcalh in data window 3, and bench/block/supply_paths.sp, which moves one
+block's supply at a time. Each window is taken against the same window of a
+run with a flat supply. At 100 kHz the worst window moved by 0.094 fC at tt,
+0.094 fC at ss_cold and 0.206 fC at ff_hot, about the step sensitivity times
+the supply change between R and the sample. At 1 MHz it moved by 0.004, 0.007
+and 0.002 fC. Note that 1 MHz is a multiple of the window rate, so the ripple
+has the same phase at R and at the sample in every window, and that case is
+a best one. No limit applies to ripple. vcalh moved window 3 by 0.0251,
+0.0293 and 0.0211 fC per mV, Ccal times the step at each corner.
 
 `make mismatch` was run at ss_cold and ff_hot with 24 seeds each
 (records/mismatch_ss_cold.txt and records/mismatch_ff_hot.txt, commit
