@@ -140,51 +140,56 @@ bench decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
 Performance
 -----------
 
-The figures come from the CI run of 5379c06 on 2026-12-22, in which
+The figures come from the CI run of f771db4 on 2026-12-22, in which
 ``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
-The core (C2, Cs, Cd, their
-switches and the comparator) is its drawn layout, extracted with capacitance
-only, and the integrator, gain stage, bias and phase drivers are schematics.
-The model row compares the real-number model with those transistors, and the
-sequencer rows come from Icarus and from the routed sequencer. Typ is tt, and Min and Max are taken over tt, ss_cold (ss, 1.7 V, -40 C) and
-ff_hot (ff, 1.9 V, 85 C). The limits are the specification's, except the
-ones marked as the project's.
+The core (C2, Cs, Cd, their switches and the comparator) is its drawn layout,
+extracted with capacitance only, and the integrator, gain stage, bias and
+phase drivers are schematics. The model row compares the real-number model
+with those transistors, and the sequencer rows come from Icarus and from the
+routed sequencer. Typ is tt, and Min and Max are taken over tt, ss_cold (ss,
+1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The limits are the
+specification's, except the ones marked as the project's.
 
 =====================================================  =======  =======  =======  =================  =========
 Parameter                                              Min      Typ      Max      Limit              Bench
 =====================================================  =======  =======  =======  =================  =========
 0, 1.5 and 4.5 fC against 3.0 fC, decided right        3 of 3   3 of 3   3 of 3   3 of 3             decide
-Mean threshold error at the 1.5 fC setting (fC)        -0.025   -0.025   +0.026   within 0.4         threshold
-Mean threshold error at the 3.0 fC setting (fC)        -0.066   -0.045   -0.045   within 0.4         threshold
-Threshold sigma under mismatch, 24 seeds (fC)                   0.103             at most 0.45       spread
-Input-referred noise, estimate from .noise (fC rms)    0.148    0.148    0.167    at most 0.25       noise
-Threshold shift, 1 nA, event 0 to 3 us after R (fC)    0.072    0.072    0.098    at most 0.15       leakage
-Supply power (uW)                                               335.7             at most 360 at tt  decide
+Mean threshold error at the 1.5 fC setting (fC)        +0.025   +0.028   +0.042   within 0.4         threshold
+Mean threshold error at the 3.0 fC setting (fC)        +0.025   +0.028   +0.040   within 0.4         threshold
+Mean threshold error at the 20 fC setting (fC)         +0.023   +0.059   +0.085   within 0.4 (proj.) leakage
+Threshold sigma under mismatch, 24 seeds (fC)                   0.128             at most 0.45       spread
+Input-referred noise, estimate from .noise (fC rms)    0.147    0.147    0.166    at most 0.25       noise
+Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.001    0.003    0.003    at most 0.15       leakage
+The same at 1.5 fC (fC)                                0.001    0.001    0.001    0.15 (project)     leakage
+The same at 20 fC, window position out (fC)            0.006    0.008    0.013    0.15 (project)     leakage
+Shift from a 10 mV supply step (fC)                    0.019    0.042    0.074    0.1 (project)      supply
+Shift from a 10 mV supply pulse (fC)                   0.032    0.032    0.056    0.1 (project)      supply
+Shift after +100, -100 or 20 fC (fC)                   0.013    0.031    0.031    0.1 (project)      history
+Supply power (uW)                                      311.5    339.5    370.6    at most 360 at tt  decide
 0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2   2 of 2 (project)   top
-Integrator phase margin, worst state (deg)             65.2     77.5     78.6     at least 60        stability
-Gain stage phase margin, worst state (deg)             81.6     87.2     87.4     at least 60        stability
+Integrator phase margin, worst state (deg)             65.4     77.6     78.7     at least 60        stability
+Gain stage phase margin, worst state (deg)             80.6     86.2     86.4     at least 60        stability
 First two data windows right after a cold start        1        1        1        1                  startup
-Model threshold against transistors (fC)               0.016    0.040    0.055    at most 0.2        model
+Model threshold against transistors (fC)               0.033    0.044    0.050    at most 0.2        model
 Sequencer testbench failures, reset unknowns                    0, 0              0                  logic
 Sequencer routing and antenna violations                        0                 0                  flow
-Sequencer setup slack, slow and fast, 5% derate (ns)            56.692            at least 0         flow
-Sequencer hold slack, slow and fast, 5% derate (ns)             0.192             at least 0         flow
-Sequencer power at 10 MHz, typical (uW)                         18.4              20 (project)       flow
+Sequencer setup slack, slow and fast, 5% derate (ns)            56.374            at least 0         flow
+Sequencer hold slack, slow and fast, 5% derate (ns)             0.184             at least 0         flow
+Sequencer power at 10 MHz, typical (uW)                         18.8              20 (project)       flow
 =====================================================  =======  =======  =======  =================  =========
 
 The stretch targets are 0.3 fC of sigma, which is met, and 0.15 fC of noise,
-which is missed at ff_hot (0.167 fC). The noise figure leaves out the shot
-noise of the sensor's 1 nA leakage (0.044 fC over both 6.0 us windows), which belongs
-to the sensor. The decide bench sets its calibration step from Ccal at the
-corner, so every corner judges a 3.0 fC threshold.
+which is missed at ff_hot (0.166 fC). The noise figure leaves out the shot
+noise of the sensor's 1 nA leakage (0.044 fC over both 6.0 us windows), which
+belongs to the sensor. The decide bench sets its calibration step from Ccal
+at the corner, so every corner judges a 3.0 fC threshold. Power is judged at
+tt only, and the other corners are given for information.
 
 Supply power is measured over whole data windows of the channel's transient
 and includes 20 uW budgeted for the sequencer, so the analog blocks and phase
-drivers draw 315.7 uW (175 uA at 1.8 V). The flow gives the routed
-sequencer 18.4 uW at typical with the switching activity of a gate-level run,
-inside the 20 uW that the power figure carries for it. The model's threshold
-at the 3.0 fC setting is 2.916, 2.955 and 2.879 fC at tt, ss_cold and
-ff_hot, against 2.955, 2.940 and 2.934 fC on transistors.
+drivers draw 319.5 uW (177.5 uA at 1.8 V). The flow gives the routed
+sequencer 18.8 uW at typical with the switching activity of a gate-level run,
+inside the 20 uW that the power figure carries for it.
 
 The noise plot comes from ``signoff sim`` of the noise bench at each corner,
 run by ``make plots`` on commit c2d010a, which gave the same figures as the CI
@@ -195,32 +200,50 @@ mismatch records.
 
 .. image:: threshold_spread.png
 
+Supply rejection
+----------------
+
+The gain stage's reference and the integrator's vhold are sampled from the
+vdd/2 divider at the start of each master period and held, so a supply move
+inside a period reaches the threshold only through the amplifiers' own
+rejection, about 0.004 fC per mV at tt and 0.007 fC per mV at ff_hot (all
+blocks together, 20 kHz, bench/block/supply_paths.sp in ``make ripple``).
+A 10 mV step of vdd moves the threshold by at most 0.074 fC and a 10 mV pulse
+inside a window by at most 0.056 fC (table above). 10 mV of ripple at 100 kHz
+moves a window by up to 0.094 fC at tt and 0.206 fC at ff_hot
+(records/ripple.txt). vcalh is not rejected at all: a move of vcalh between
+the threshold window and a data window is read as Ccal times the move,
+0.025 fC per mV at tt (0.029 at ss_cold, 0.021 at ff_hot).
+
 Crossings and mismatch records
 ------------------------------
 
 Beyond the three corners, the shortest bench of each block and the decide
 bench were run at the crossings of the supply, temperature and passive ranges
-(records/crossings.txt, 2026-12-22, core extracted, other blocks schematic).
-Every crossing decided 3 of 3, the noise stayed at or below 0.173 fC
-(ss_hot_lv), and the integrator's phase margin at or above 65.5 degrees
-(ss_cold_rc_low).
+(records/crossings.txt, 2026-12-22, commit a68eb97, core extracted, other
+blocks schematic). Every crossing decided 3 of 3, the noise stayed at or below
+0.173 fC (ss_hot_lv), and the integrator's phase margin at or above 65.7
+degrees (ss_cold_rc_low).
 
 =================  =======  ======  ===========  ==========  ===========  ===========
 Crossing           Process  Supply  Temperature  Res, cap    Noise (fC)   Power (uW)
 =================  =======  ======  ===========  ==========  ===========  ===========
-ss_cold_hv         ss       1.9 V   -40 C        high        0.128        344.8
-ss_hot_lv          ss       1.7 V   85 C         high        0.173        310.6
-ff_cold_hv         ff       1.9 V   -40 C        low         0.127        363.7
-ff_hot_lv          ff       1.7 V   85 C         low         0.170        326.5
-ss_cold_rc_low     ss       1.7 V   -40 C        low         0.148        312.5
-ff_hot_rc_high     ff       1.9 V   85 C         high        0.158        361.8
+ss_cold_hv         ss       1.9 V   -40 C        high        0.128        348.7
+ss_hot_lv          ss       1.7 V   85 C         high        0.173        314.2
+ff_cold_hv         ff       1.9 V   -40 C        low         0.127        367.6
+ff_hot_lv          ff       1.7 V   85 C         low         0.169        330.1
+ss_cold_rc_low     ss       1.7 V   -40 C        low         0.148        316.0
+ff_hot_rc_high     ff       1.9 V   85 C         high        0.157        366.0
 =================  =======  ======  ===========  ==========  ===========  ===========
 
 The power limit applies at tt only, so the two figures above 360 uW are given
 for information.
 
 The mismatch records run the spread bench's 3.0 fC search once for each seed,
-with the core extracted and the other blocks as schematics.
+with the core extracted and the other blocks as schematics. They were made
+on commits 15ad5d4 and 81cae1b, before the channel took five data windows,
+the held vmid and the gain stage's new bias, and were not made again. The CI
+spread run of f771db4 gives 0.128 fC at tt over seeds 1 to 24.
 
 =======  ======  =========  ==========  ===========  ============
 Corner   Seeds   Mean (fC)  Sigma (fC)  Lowest (fC)  Highest (fC)

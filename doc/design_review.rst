@@ -84,8 +84,9 @@ the pending list.
    * - 9
      - The master period was misstated.
      - Minor
-     - The period is counted in clocks (46.7 us with six data windows) and
-       no window can end after 50 us.
+     - The period is counted in clocks (49.2 us with five data windows at
+       the reset values, 46.7 us with six before D1) and no window can end
+       after 50 us.
      - logic bench: the master period in clocks and in ns, and every write
        that would exceed 500 clocks is refused.
    * - 10
@@ -124,7 +125,8 @@ the pending list.
        next release and a 4.5 fC event reads as zero.
      - Serious
      - gsr is high for 1.8 us before every release, hit or not. The window
-       pitch is 6.5 us, so a master period holds six data windows.
+       pitch was then 6.5 us, so a master period held six data windows (five
+       of 8.0 us since D1).
      - decide bench: the judged 4.5 fC window follows a -100 fC window.
    * - A2
      - Reprogramming the threshold by moving vcalh during a data window
@@ -246,7 +248,8 @@ the pending list.
        12.9 mV/fC came from a 1 fC lever across windows whose gain drifts.
      - leakage bench at 1.5 and 20 fC, project rows leakage_shift_low,
        leakage_shift_top and error_20 at every corner; the 20 fC run prints
-       the window part as position_fc.
+       the window part as position_fc. CI run of f771db4: at most 0.0015,
+       0.013 and +0.085 fC.
    * - D2
      - A 1 mV supply pulse inside a data window moved that window's threshold
        by 0.29 fC at tt, because the gain stage took its reference from the
@@ -259,8 +262,10 @@ the pending list.
        switch's well and S2's well are made common mode. The paths are
        measured one block at a time.
      - supply bench, project rows supply_step and supply_pulse at every
-       corner (10 mV); ``make ripple`` (records/ripple.txt) with 10 mV at
-       100 kHz and 1 MHz and a vcalh step.
+       corner (10 mV; at most 0.074 and 0.056 fC in the CI run of f771db4);
+       ``make ripple`` (records/ripple.txt) with 10 mV at 100 kHz and 1 MHz
+       and a vcalh step. The pulse is judged in its window and the next
+       only (signoff/pending).
    * - D3
      - A -100 fC event at R + 3.0 us moved the next window's Cs - C2 by +0.41
        fC at tt, +0.65 fC at ss_cold and +0.24 fC at ff_hot, and nothing gated
@@ -274,7 +279,7 @@ the pending list.
        C2. A clamp keeps vamp 0.2 V below vdd.
      - history bench (+100, -100 and 20 fC at R + 3.0 us, the next window
        and the next threshold window), project row history_shift at every
-       corner.
+       corner (at most 0.031 fC in the CI run of f771db4).
    * - D4
      - The gain stage's headroom under mismatch was judged at tt alone; its
        2 uA folded branch and a tail from a bare diode left its NMOS cascode
@@ -285,7 +290,8 @@ the pending list.
      - The tail, its diode and the vbnc copy have matched poly degeneration,
        the branch carries 3.6 uA and the top mirror is wider.
      - margins bench with 24 seeds, project rows ota_margin_mismatch (tt) and
-       ota_margin_mismatch_corners (ss_cold and ff_hot).
+       ota_margin_mismatch_corners (ss_cold and ff_hot): 90.4, 72.4 and
+       85.1 mV in the CI run of f771db4.
    * - D5
      - xrtailp at w = 3.02 um, a width that Magic's generator cannot draw in
        res_high_po, and two comments whose numbers disagreed (Ccal's area,

@@ -43,60 +43,77 @@ on-chip sequencer.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 5379c06 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
-each bench at each corner and ended `SIGNOFF PASS`. Every transistor figure
-in it equals that of the earlier CI runs of 15ad5d4 and 16ffe6e, made before
-the sequencer gained its register interface. The core (C2, Cs, Cd, their switches and the
-comparator) is its drawn layout, extracted with capacitance only. The
-integrator, gain stage, bias and phase drivers are schematics, with the
-channel's estimated wire loads on vint, vamp, vmid and vpre. The limits are
-the specification's, except the rows marked as the project's.
+commit f771db4 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
+each bench at each corner and ended `SIGNOFF PASS`. The core (C2, Cs, Cd,
+their switches and the comparator) is its drawn layout, extracted with
+capacitance only. The integrator, gain stage, bias and phase drivers are
+schematics, with the channel's estimated wire loads on vint, vamp, vmid and
+vpre. The limits are the specification's, except the rows marked as the
+project's.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
-| Mean threshold error at 1.5 fC | within 0.4 fC | -0.025 fC | +0.026 fC | -0.025 fC | threshold |
-| Mean threshold error at 3.0 fC | within 0.4 fC | -0.045 fC | -0.060 fC | -0.066 fC | threshold |
-| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.103 fC | (tt only) | (tt only) | spread |
-| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.148 fC | 0.148 fC | 0.167 fC | noise |
-| Threshold shift, 1 nA, event 0 to 3 us after release | at most 0.15 fC | 0.072 fC | 0.098 fC | 0.096 fC | leakage |
-| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 335.7 uW | 308.1 uW | 366.5 uW | decide |
-| Integrator phase margin, worst state | at least 60 deg (project: 65) | 77.5 deg | 65.2 deg | 78.6 deg | stability |
-| Gain stage phase margin, worst state | at least 60 deg (project: 65) | 87.2 deg | 81.6 deg | 87.4 deg | stability |
+| Mean threshold error at 1.5 fC | within 0.4 fC | +0.028 fC | +0.042 fC | +0.025 fC | threshold |
+| Mean threshold error at 3.0 fC | within 0.4 fC | +0.028 fC | +0.040 fC | +0.025 fC | threshold |
+| Mean threshold error at 20 fC (project row) | within 0.4 fC | +0.059 fC | +0.023 fC | +0.085 fC | leakage |
+| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.128 fC | (tt only) | (tt only) | spread |
+| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.147 fC | 0.147 fC | 0.166 fC | noise |
+| Threshold shift, 1 nA, event 0 to 3 us after release, 3.0 fC | at most 0.15 fC | 0.003 fC | 0.001 fC | 0.003 fC | leakage |
+| The same at 1.5 fC (project row) | at most 0.15 fC | 0.001 fC | 0.001 fC | 0.001 fC | leakage |
+| The same at 20 fC, window position taken out (project row) | at most 0.15 fC | 0.008 fC | 0.006 fC | 0.013 fC | leakage |
+| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.042 fC | 0.019 fC | 0.074 fC | supply |
+| Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.032 fC | 0.056 fC | 0.043 fC | supply |
+| Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.031 fC | 0.013 fC | 0.021 fC | history |
+| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.5 uW | 311.5 uW | 370.6 uW | decide |
+| Integrator phase margin, worst state | at least 60 deg (project: 65) | 77.6 deg | 65.4 deg | 78.7 deg | stability |
+| Gain stage phase margin, worst state | at least 60 deg (project: 65) | 86.2 deg | 80.6 deg | 86.4 deg | stability |
 | First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
 | 0.95 and 1.05 of the threshold at the 20 fC setting decided right (project row) | 2 of 2 | 2 | 2 | 2 | top |
-| Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 81.9 mV | 62.7 mV | 87.3 mV | margins |
-| The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 51.6 mV | (tt only) | (tt only) | margins |
-| Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.040 fC | 0.016 fC | 0.055 fC | model |
+| Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 102.3 mV | 87.8 mV | 93.1 mV | margins |
+| The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 90.4 mV | 72.4 mV | 85.1 mV | margins |
+| Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.044 fC | 0.033 fC | 0.050 fC | model |
 | Failed checks of the sequencer's testbench, around the model | 0 | 0 | (once) | (once) | logic |
 | Outputs unknown after reset, Icarus | 0 | 0 | (once) | (once) | logic |
 | Routing and antenna violations of the routed sequencer | 0 | 0 | (once) | (once) | flow |
-| Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 Liberty, 5% derate | at least 0 | 56.692 ns | (once) | (once) | flow |
-| Worst hold slack, the same | at least 0 | 0.192 ns | (once) | (once) | flow |
-| Sequencer power at 10 MHz, typical Liberty (project row) | at most 20 uW | 18.4 uW | (once) | (once) | flow |
+| Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 Liberty, 5% derate | at least 0 | 56.374 ns | (once) | (once) | flow |
+| Worst hold slack, the same | at least 0 | 0.184 ns | (once) | (once) | flow |
+| Sequencer power at 10 MHz, typical Liberty (project row) | at most 20 uW | 18.8 uW | (once) | (once) | flow |
 
 The model row compares the real-number model's threshold, with its
 parameters from block runs at the corner, with the transistor search of the
-spread bench at the same corner (2.916 against 2.955 fC at tt, 2.955 against
-2.940 fC at ss_cold, 2.879 against 2.934 fC at ff_hot). The logic and flow
-benches run once, in Icarus and in the stock OpenROAD flow, which times its
-own slow and fast corners. The flow's power comes from the routed netlist
-with its extracted wiring and the switching activity of a gate-level run of
-three master periods (tb/power_tb.sv).
+spread bench at the same corner. The logic and flow benches run once, in
+Icarus and in the stock OpenROAD flow, which times its own slow and fast
+corners. The flow's power comes from the routed netlist with its extracted
+wiring and the switching activity of a gate-level run of three master
+periods (tb/power_tb.sv).
 
 The decide bench sets its step from Ccal at the corner (25.06, 29.47 and
 21.13 fF), so each corner judges a 3.0 fC threshold. The threshold at the
-20 fC setting is 20.05, 23.57 and 16.90 fC at the three corners, because the
-top bench keeps the 0.8 V step and Ccal follows the capacitor corner. Power is
-judged at tt only, and the ff_hot figure is given for information. The noise
-estimate does not include the shot noise of the sensor's 1 nA leakage,
-0.044 fC over both 6.0 us windows, which belongs to the sensor. The noise stretch row
-is missed at ff_hot (0.167 fC). The integrator's low-frequency loop gain is
-42.3 dB at tt, 44.8 dB at ss_cold and 39.4 dB at ff_hot (stability bench).
+20 fC setting is 20.05, 23.57 and 16.90 fC at the three corners in the top
+bench, which keeps the 0.8 V step, while the leakage bench sets its step for
+20 fC at the corner. Power is judged at tt only, and the ff_hot figure is
+given for information. The noise estimate does not include the shot noise of
+the sensor's 1 nA leakage, 0.044 fC over both 6.0 us windows, which belongs
+to the sensor. The noise stretch row is missed at ff_hot (0.166 fC).
 
-The 24 spread samples run from 2.73 to 3.14 fC around a mean of 2.97 fC, and
-their charge gain from 14.79 to 14.87 mV/fC. Nearly all of the spread is the
-comparator's (see the error budget).
+At the 20 fC setting the threshold also moves from window to window by
+0.083 fC at tt and 0.169 fC at ff_hot with every event at the same time,
+because the integrator's gain falls by about 1% near the bottom of its range
+after four 20 fC windows and the calibration charge. The 20 fC leakage row
+takes each window against the same window of a second period, so it judges
+the event time alone, and the leakage bench prints the window part as
+position_fc. The supply step is judged in window 5 and in data window 1 after
+the next threshold window, and the pulse in window 3 and in window 4 (window 5
+carries the step).
+
+The 24 spread samples run from 2.83 to 3.35 fC around a mean of 3.03 fC, and
+their charge gain from 14.79 to 14.85 mV/fC. Nearly all of the spread is the
+comparator's (see the error budget). The sigma was 0.103 fC in the CI runs
+before the gain stage's bias and the held vmid changed the netlist, and a
+changed netlist gives every seed a different draw. The model's threshold is
+2.983, 3.007 and 2.975 fC at tt, ss_cold and ff_hot, against 3.028, 3.041 and
+3.025 fC on transistors.
 
 The model's core run found that ngspice's default tolerances move the
 StrongARM's flip point by 0.33 mV at tt (about 0.02 fC at the comparator), and
@@ -105,12 +122,6 @@ at ff_hot made it resolve to neither side, so that run takes tighter ones
 not run again with tighter ones, so their thresholds may carry a bias of that
 size.
 
-A 20 fC event in the last data window moved the next master period's threshold
-by 0.0004 fC (`make history`, which runs `signoff sim signoff/donqs.toml
-history --corner tt`). That run was made on the schematic core with its
-estimated wire loads, before the integrator's branch change, and was not
-repeated.
-
 ### Planted faults
 
 Each fault is a patch in tests/faults that signoff applies to a copy of the
@@ -118,12 +129,12 @@ project, and signoff runs the row it names at every corner of that row.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| s1_width_slip.patch | S1 drawn at w = 2.4 um instead of 24 um | pm_integrator: 55.5 deg at tt and 35.4 deg at ss_cold in a run of the stability bench on the patched copy (68.4 deg at ff_hot) |
+| s1_width_slip.patch | S1 drawn at w = 2.4 um instead of 24 um | pm_integrator: 35.4 deg at ss_cold and below 60 deg at tt (68.5 deg at ff_hot) |
 | sthr_beside_c2.patch | sthr carried on a met4 riser beside C2's line, with no mirror beside Cs | core_decide on the extracted core: 2 of 4 at every corner |
-| cal_switch_no_pmos.patch | the calibration switch to vcalh left as a lone NMOS | model: the transistor threshold fell to 0.80 fC at tt and 0.26 fC at ss_cold, differences of 2.11 and 2.70 fC; at ff_hot the NMOS alone still passes the step (2.931 fC, a difference of 0.053 fC), so that corner does not catch it |
-| registers_at_once.patch | the active registers take the staged copy on every clock, so a write acts in the middle of a master period | logic_bench: 13 failed checks |
+| cal_switch_no_pmos.patch | the calibration switch to vcalh left as a lone NMOS | model: the transistor threshold fell to 1.395 fC at tt and 0.289 fC at ss_cold, differences of 1.59 and 2.72 fC; at ff_hot the NMOS alone still passes the step (3.025 fC, a difference of 0.050 fC), so that corner does not catch it |
+| registers_at_once.patch | the active registers take the staged copy on every clock, so a write acts in the middle of a master period | logic_bench: 14 failed checks |
 
-All four were caught in the CI run of 5379c06, with the figures above.
+All four were caught in the CI run of f771db4, with the figures above.
 
 ### Drawn core
 
@@ -162,46 +173,35 @@ The 0.5 mV line comes from `signoff sim signoff/donqs_core.toml core --corner
 CORNER --at dv=0.5m`. `signoff run signoff/donqs_core.toml`, the fault
 included, ended `SIGNOFF PASS` in 28 to 35 s of wall time (69 to 86 s of
 CPU) in two runs on 2026-12-21, and again in the CI runs of 15ad5d4,
-16ffe6e and 5379c06. The core bench is one 11.6 us transient of the extracted core and
+16ffe6e, 5379c06, 37ee253 and f771db4. The core bench is one 11.6 us transient of the extracted core and
 takes about 10 s at a corner.
 
 ### Benches
 
-CPU time is the user time of one `signoff sim` run of the bench at that
-corner, single-threaded ngspice, on this machine. Except for the first decide
-line, these runs were made on 2026-12-21 and 2026-12-22 with other simulations
-sharing the cores, and two runs of the same bench at tt differed by 40%, so
-they are only a guide.
+The table gives the time of one run of each bench inside the CI run of
+f771db4, from its run folder's first and last file, with eight runs sharing
+the eight cores. Every run is single-threaded, so this is close to its CPU
+time. Earlier runs of the same bench at tt differed by up to 40% with other
+simulations on the machine, so the figures are only a guide.
 
-| Bench | What it runs | CPU at tt | CPU at ss_cold |
-|---|---|---|---|
-| decide | one master period, six data windows | 2.5 min (alone), 3.6 min | 1.9 min |
-| threshold | about nine short master periods and one full one | 9.5 to 13.7 min | 8.1 min |
-| spread | the 3.0 fC search for each of 24 mismatch samples | 137 min in all (24 samples) | not run |
-| margins | the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device | 0.4 min (10.6 min with its 24 samples) | about 0.4 min |
-| leakage | one master period | 3.4 min | 1.9 min |
-| noise | two .noise runs and one AC point | 6 s | 4 s |
-| stability | loop gain of each amplifier in both states | 5 s | 4 s |
-| startup | supply ramp, 9 us of reset, two data windows | 1.5 min | 1.2 min |
-| history | two master periods | 3.3 min | not run |
-| top | the threshold window and two data windows at the 20 fC setting | 1.5 min | 1.1 min |
-| range | the integrator alone, 25 charge steps of up to 200 fC (records/records.toml) | not run | 1.3 min |
-| model | the block runs, the model's search in Icarus, then the transistor search of the spread bench | 6.0 to 10.2 min | 7.9 min |
-| logic | the sequencer's testbench and reset test around the model, in Icarus | 12 to 23 s | (no corners) |
-| flow | the stock OpenROAD flow on the sequencer, a gate-level activity run and the timing and power report | 12.5 min on 2 cores (8 min 50 s of wall time) | (no corners) |
-
-One run was made with nothing else on the machine: the decide bench at tt on
-commit c479d1e (the channel before the changes recorded in the design notes of
-2026-12-22), which took 148 s of CPU and 2 min 29 s of wall time in
-`signoff sim` on 2026-12-21. That is 3.1 s of CPU per simulated microsecond,
-including the model loading, against the 2 s that the plan assumed. A plain
-ngspice run of the same deck had been reported at 73 s of CPU, with other runs
-sharing the cores. That run was not repeated, and the difference was not
-investigated. The
-threshold bench is the longest single run, 10 to 14 minutes of CPU, over the
-5 minutes the plan aimed for, so its search starts from the analog crossing
-of the first two trials and needs only two or three more to bracket the
-comparator's own offset.
+| Bench | What it runs | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| decide | one master period, five data windows | 2.0 min | 1.5 min | 1.9 min |
+| threshold | short master periods of the 1.5 and 3.0 fC searches and one full period | 6.0 min | 4.9 min | 5.4 min |
+| spread | the 3.0 fC search for each of 24 mismatch samples | 81 min in all | (tt only) | (tt only) |
+| margins | the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device | 13 s (24 samples at each corner, 14.5 min in all) | 11 s | 13 s |
+| leakage, 3.0 and 1.5 fC | one master period each | 1.4 min each | 1.1 min each | 1.5 min each |
+| leakage, 20 fC | two master periods | 2.8 min | 2.2 min | 3.1 min |
+| supply | two master periods, the next threshold window and one data window | 3.3 min | 2.6 min | 3.6 min |
+| history | two master periods | 2.7 min | 2.2 min | 2.9 min |
+| noise | two .noise runs and one AC point | 2 s | 2 s | 3 s |
+| stability | loop gain of each amplifier in both states | 2 s | 1 s | 2 s |
+| startup | supply ramp, 9 us of reset, two data windows | 1.0 min | 0.8 min | 1.1 min |
+| top | the threshold window and two data windows at the 20 fC setting | 0.8 min | 0.6 min | 0.9 min |
+| model | the block runs, the model's search in Icarus, then the transistor search of the spread bench | 3.7 min | 3.2 min | 3.7 min |
+| logic | the sequencer's testbench and reset test around the model, in Icarus | 6 s | (no corners) | (no corners) |
+| flow | the stock OpenROAD flow on the sequencer, a gate-level activity run and the timing and power report | 4.3 min of wall time on 2 cores | (no corners) | (no corners) |
+| range | the integrator alone, 25 charge steps of up to 200 fC (records/records.toml, not in CI) | not run | 1.3 min (earlier channel) | not run |
 
 ## Error budget
 
@@ -217,23 +217,23 @@ comparator offset (preamp and StrongARM)        0.069
 injection mismatch of the C2 and Cs switches    0.005
 Ccal mismatch                                   0.004
 integrator and gain-stage offsets (cancel)      0.000
-integrator settling, tail and branch currents   0.010
+integrator settling, tail and branch currents   0.000
 search resolution (uniform over the bracket)    0.014
-total, root sum of squares (limit 0.45)         0.072
+total, root sum of squares (limit 0.45)         0.071
 
-spread bench (tt, 24 seeds): 0.103 fC in all
-  analog crossing alone 0.014 fC, against 0.012 fC from the analog terms above
-  comparator's part 0.102 fC, against 0.069 fC from its block bench
-  not covered by the budget: 0.074 fC
+spread bench (tt, 24 seeds): 0.128 fC in all
+  analog crossing alone 0.007 fC, against 0.006 fC from the analog terms above
+  comparator's part 0.127 fC, against 0.069 fC from its block bench
+  not covered by the budget: 0.106 fC
 
 Mean threshold error (worst corner)                    fC
-settling of an event against the calibration step   0.115
+settling of an event against the calibration step   0.004
 C2 droop over 40 us                                 0.001
 sensor leakage over unequal windows                 0.000
 integrator gain against its output level            0.003
 systematic comparator offset                        0.002
 S1 injection left at the first release              0.009
-total, linear (limit 0.4)                           0.130
+total, linear (limit 0.4)                           0.019
 
 Noise (tt, 10 pF)                                      fC rms
 integrator and gain stage through the quad difference   0.132
@@ -245,18 +245,16 @@ shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.044 
 charge gain at the comparator: 16.0 mV/fC
 ```
 
-The analog crossings of the spread run (3.0 fC less the first trial's
-V(Cs) - V(C2) over the charge gain) scatter by 0.014 fC, which the budget's
-analog terms cover (0.012 fC, most of it the integrator's settling as its tail
-and branch currents move under mismatch). The part between the crossing and
-the decision is 0.102 fC, 1.5 mV at the comparator, against the 1.11 mV sigma
-that 10 seeds of the core's block bench gave. That difference, 0.074 fC, is
-what the budget leaves out. A larger run of the comparator alone under
-mismatch was not made. The 72 samples of the tt mismatch record (below) give
-0.116 fC. The record keeps only each sample's threshold, not its crossing, so
-its analog and comparator parts were not split; if the analog part stays at
-0.014 fC, the part the budget leaves out is larger over 72 samples than
-over 24.
+The analog crossings of the spread run of f771db4 (3.0 fC less the first
+trial's V(Cs) - V(C2) over the charge gain) scatter by 0.007 fC, which the
+budget's analog terms cover (0.006 fC). The settling term is now near zero,
+because the calibration step has 3.0 us to settle. The part between the
+crossing and the decision is 0.127 fC, 1.9 mV at the comparator, against the
+1.11 mV sigma that 10 seeds of the core's block bench gave. That difference,
+0.106 fC, is what the budget leaves out. A larger run of the comparator alone
+under mismatch was not made. With the netlist before this change the same
+split gave 0.014 and 0.102 fC (CI run of 15ad5d4), and seeds 1 to 72 of the
+tt mismatch record gave 0.116 fC in all.
 
 ## Using it
 
@@ -292,15 +290,18 @@ The project needs, on the machine:
 | `make plots` | the datasheet's plots into doc/: noise by corner and the channel's waveform from runs of their own under build/plots, the model's threshold transfer and the mismatch spread from the records, and the core's layout; it installs matplotlib into a venv under build/ |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
-commit 5379c06 with an empty HOME and no FLOW_HOME set (so `.ci/run` took its
-default) on this 8-core machine, on 2026-12-22, with nothing else running, it
-ended `SIGNOFF PASS` for the core and `SIGNOFF PASS` for the channel, all 21
-rows and all three of the channel's faults, and exited 0. It took 51 min 46 s
-of wall time, of which the channel's row check took 2465 s and its faults
-599 s. That is over the 30 minutes the project aims at; the 24 spread samples
-at tt, the three threshold runs and the model bench's transistor searches
-(with the model fault's three more) are the largest part of it. The earlier
-run of 16ffe6e, before the model, the logic and the flow, took 41 min 31 s.
+commit f771db4 with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
+default) and a read-only copy of shared/ beside it, on this 8-core machine,
+on 2026-12-22, with nothing else running, it ended `SIGNOFF PASS` for the core
+and `SIGNOFF PASS` for the channel, all 28 rows and all three of the
+channel's faults, and exited 0. It took 30 min 33 s of wall time and 183.0
+minutes of CPU (10817 s of user and 162 s of system time under
+`/usr/bin/time -v`), of which the channel's row check took 1397 s and its
+faults 401 s. That is half a minute over the 30 minutes the project aims at,
+and inside the 200 CPU-minutes that keep a 2-core machine within two hours.
+The 24 spread samples (81 CPU-minutes) are the largest part of it. The run
+before it, of 37ee253, took 32 min 01 s and 185.5 CPU-minutes and failed one
+mismatch sample of the margins bench (see the design notes, Benches).
 
 Note that the spread and threshold commands have a 20 minute limit each.
 An earlier CI run that shared the cores with 10 record runs from its start
