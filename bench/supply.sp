@@ -24,8 +24,10 @@
 .csparam step_time={step_time}
 .csparam supply_edge={supply_edge}
 
-* The first master period is the reference. The second has the pulse in window 3 and the
-* step in window 5, and the third gives the threshold window after the step.
+* The first master period has the pulse in window 3, the second the step in window 5, and the
+* third gives the threshold window after the step. Each judged window is taken against window 1
+* of its own period (or the period before, for a threshold window), which has the same event
+* time. Window position alone moves a 3.0 fC threshold by about 0.003 fC.
 * Every window carries 3.0 fC at R + 1.0 us, except window 2 with 4.0 fC for the charge gain.
 Vevent11 vq q11 pwl(0 0 {r0 + 1*pitch + 1.0u} 0 {r0 + 1*pitch + 1.0u + 1n} {3f/cinj})
 Vevent12 q11 q12 pwl(0 0 {r0 + 2*pitch + 1.0u} 0 {r0 + 2*pitch + 1.0u + 1n} {4f/cinj})
@@ -50,10 +52,10 @@ let ccal_ff = ccal * 1e15
 echo "ccal_ff = $&ccal_ff"
 echo "cal_step_v = $&cal_step_v"
 
-* supply with the pulse and the step, both in the second master period
-let pulse_on = period + r0 + 3*pitch + pulse_start
+* supply with the pulse in the first master period and the step in the second
+let pulse_on = r0 + 3*pitch + pulse_start
 let pulse_on_top = pulse_on + supply_edge
-let pulse_off = period + r0 + 3*pitch + sample_time - pulse_lead - supply_edge
+let pulse_off = r0 + 3*pitch + sample_time - pulse_lead - supply_edge
 let pulse_off_bottom = pulse_off + supply_edge
 let step_on = period + r0 + 5*pitch + step_time
 let step_on_top = step_on + supply_edge
@@ -74,20 +76,27 @@ foreach window 11 12 13 14 15 21 22 23 24 25 31
   meas tran cs_$window find v(xdut.xcore.cs) at=$&at_latch
 end
 
-* threshold shift of each disturbed window against the same window of the first period
+* threshold shift of each judged window against window 1 of its period
+* The pulse is judged in windows 3 to 5 and, through window 1 of the second period, in the
+* next threshold window. The step is judged in window 5 and, through window 1 of the third
+* period, in the next threshold window.
 let gain_mv_fc = ((cs_12 - c2_12) - (cs_11 - c2_11)) * 1e3
 let volts_per_fc = gain_mv_fc * 1e-3
-let pulse_window_fc = -((cs_23 - c2_23) - (cs_13 - c2_13)) / volts_per_fc
-let pulse_after_fc = -((cs_24 - c2_24) - (cs_14 - c2_14)) / volts_per_fc
-let step_window_fc = -((cs_25 - c2_25) - (cs_15 - c2_15)) / volts_per_fc
-let step_next_period_fc = -((cs_31 - c2_31) - (cs_11 - c2_11)) / volts_per_fc
-let undisturbed_fc = -((cs_22 - c2_22) - (cs_12 - c2_12)) / volts_per_fc
-let pulse_fc = max(abs(pulse_window_fc), abs(pulse_after_fc))
+let pulse_window_fc = -((cs_13 - c2_13) - (cs_11 - c2_11)) / volts_per_fc
+let pulse_after_fc = -((cs_14 - c2_14) - (cs_11 - c2_11)) / volts_per_fc
+let pulse_later_fc = -((cs_15 - c2_15) - (cs_11 - c2_11)) / volts_per_fc
+let pulse_next_period_fc = -((cs_21 - c2_21) - (cs_11 - c2_11)) / volts_per_fc
+let step_window_fc = -((cs_25 - c2_25) - (cs_21 - c2_21)) / volts_per_fc
+let step_next_period_fc = -((cs_31 - c2_31) - (cs_21 - c2_21)) / volts_per_fc
+let undisturbed_fc = -((cs_24 - c2_24) - (cs_21 - c2_21)) / volts_per_fc
+let pulse_fc = max(max(abs(pulse_window_fc), abs(pulse_after_fc)), max(abs(pulse_later_fc), abs(pulse_next_period_fc)))
 let step_fc = max(abs(step_window_fc), abs(step_next_period_fc))
 echo "gain_mv_fc = $&gain_mv_fc"
 echo "undisturbed_fc = $&undisturbed_fc"
 echo "pulse_window_fc = $&pulse_window_fc"
 echo "pulse_after_fc = $&pulse_after_fc"
+echo "pulse_later_fc = $&pulse_later_fc"
+echo "pulse_next_period_fc = $&pulse_next_period_fc"
 echo "step_window_fc = $&step_window_fc"
 echo "step_next_period_fc = $&step_next_period_fc"
 echo "pulse_fc = $&pulse_fc"

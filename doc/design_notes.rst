@@ -305,15 +305,20 @@ times larger at 20 fC. With a lever of a quarter of the setting the deck
 reads 14.60 mV/fC at tt, the top bench gives 14.6 mV/fC from its 0.95 and
 1.05 windows, and the block run's gain is flat within 0.1% from 3 to 20 fC.
 
-**Supply cases.** The supply bench runs three master periods. The first is the
-reference, the second has a 10 mV pulse in data window 3 (from R + 1.5 us to
-0.2 us before the sample) and a lasting 10 mV step at R + 1.5 us of window 5,
-and the third gives the threshold window after the step and its first data
-window. Each disturbed window is taken against the same window of the first
-period, since undisturbed windows agree from period to period within
-0.001 fC. An undisturbed window after a pulse still moves by up to 0.04 fC,
-because vpre takes about 1.4 us to recover from the supply move and the gain
-stage absorbs three quarters of the Cs and Cd dump by R.
+**Supply cases.** The supply bench runs two master periods and the third
+period's threshold window and first data window. A 10 mV pulse sits in data
+window 3 of the first period, from R + 1.5 us to 0.2 us before the sample,
+and a lasting 10 mV step at R + 1.5 us of window 5 of the second. Each judged
+window is taken against window 1 of its own period, which has the same event
+time, and the window after a threshold window against window 1 of the period
+before, since window position alone moves a 3.0 fC threshold by about
+0.003 fC. A first version judged each window against the same window of an
+undisturbed first period, with the pulse and the step in the same second
+period, so the pulse could not be judged in window 5 or in the next threshold
+window. The window after a pulse still moves by up to 0.055 fC (ss_cold),
+because vpre takes about a microsecond to recover from the supply move and
+the gain stage absorbs only part of the Cs and Cd dump by R. Windows 5 and
+the next threshold are back within 0.002 fC.
 
 Model
 -----

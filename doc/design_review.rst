@@ -264,8 +264,7 @@ the pending list.
      - supply bench, project rows supply_step and supply_pulse at every
        corner (10 mV; at most 0.074 and 0.056 fC in the CI run of f771db4);
        ``make ripple`` (records/ripple.txt) with 10 mV at 100 kHz and 1 MHz
-       and a vcalh step. The pulse is judged in its window and the next
-       only (signoff/pending).
+       and a vcalh step.
    * - D3
      - A -100 fC event at R + 3.0 us moved the next window's Cs - C2 by +0.41
        fC at tt, +0.65 fC at ss_cold and +0.24 fC at ff_hot, and nothing gated

@@ -103,9 +103,9 @@ because the integrator's gain falls by about 1% near the bottom of its range
 after four 20 fC windows and the calibration charge. The 20 fC leakage row
 takes each window against the same window of a second period, so it judges
 the event time alone, and the leakage bench prints the window part as
-position_fc. The supply step is judged in window 5 and in data window 1 after
-the next threshold window, and the pulse in window 3 and in window 4 (window 5
-carries the step).
+position_fc. The supply pulse is judged in its window, the two after it and
+data window 1 after the next threshold window, and the step in its window and
+data window 1 after the next threshold window.
 
 The 24 spread samples run from 2.83 to 3.35 fC around a mean of 3.03 fC, and
 their charge gain from 14.79 to 14.85 mV/fC. Nearly all of the spread is the
@@ -192,7 +192,7 @@ simulations on the machine, so the figures are only a guide.
 | margins | the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device | 13 s (24 samples at each corner, 14.5 min in all) | 11 s | 13 s |
 | leakage, 3.0 and 1.5 fC | one master period each | 1.4 min each | 1.1 min each | 1.5 min each |
 | leakage, 20 fC | two master periods | 2.8 min | 2.2 min | 3.1 min |
-| supply | two master periods, the next threshold window and one data window | 3.3 min | 2.6 min | 3.6 min |
+| supply | two master periods, the next threshold window and one data window (pulse in the first, step in the second) | 3.3 min | 2.6 min | 3.6 min |
 | history | two master periods | 2.7 min | 2.2 min | 2.9 min |
 | noise | two .noise runs and one AC point | 2 s | 2 s | 3 s |
 | stability | loop gain of each amplifier in both states | 2 s | 1 s | 2 s |
