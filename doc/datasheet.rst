@@ -140,7 +140,7 @@ bench decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
 Performance
 -----------
 
-The figures come from the CI run of f771db4 on 2026-12-22, in which
+The figures come from the CI run of ed82c6f on 2026-12-22, in which
 ``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
 The core (C2, Cs, Cd, their switches and the comparator) is its drawn layout,
 extracted with capacitance only, and the integrator, gain stage, bias and
@@ -162,8 +162,8 @@ Input-referred noise, estimate from .noise (fC rms)    0.147    0.147    0.166  
 Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.001    0.003    0.003    at most 0.15       leakage
 The same at 1.5 fC (fC)                                0.001    0.001    0.001    0.15 (project)     leakage
 The same at 20 fC, window position out (fC)            0.006    0.008    0.013    0.15 (project)     leakage
-Shift from a 10 mV supply step (fC)                    0.019    0.042    0.074    0.1 (project)      supply
-Shift from a 10 mV supply pulse (fC)                   0.032    0.032    0.056    0.1 (project)      supply
+Shift from a 10 mV supply step (fC)                    0.015    0.043    0.074    0.1 (project)      supply
+Shift from a 10 mV supply pulse (fC)                   0.033    0.033    0.055    0.1 (project)      supply
 Shift after +100, -100 or 20 fC (fC)                   0.013    0.031    0.031    0.1 (project)      history
 Supply power (uW)                                      311.5    339.5    370.6    at most 360 at tt  decide
 0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2   2 of 2 (project)   top
@@ -209,7 +209,8 @@ inside a period reaches the threshold only through the amplifiers' own
 rejection, about 0.004 fC per mV at tt and 0.007 fC per mV at ff_hot (all
 blocks together, 20 kHz, bench/block/supply_paths.sp in ``make ripple``).
 A 10 mV step of vdd moves the threshold by at most 0.074 fC and a 10 mV pulse
-inside a window by at most 0.056 fC (table above). 10 mV of ripple at 100 kHz
+inside a window by at most 0.055 fC, in that window and every later one up to
+the next threshold window (table above). 10 mV of ripple at 100 kHz
 moves a window by up to 0.094 fC at tt and 0.206 fC at ff_hot
 (records/ripple.txt). vcalh is not rejected at all: a move of vcalh between
 the threshold window and a data window is read as Ccal times the move,
@@ -243,7 +244,7 @@ The mismatch records run the spread bench's 3.0 fC search once for each seed,
 with the core extracted and the other blocks as schematics. They were made
 on commits 15ad5d4 and 81cae1b, before the channel took five data windows,
 the held vmid and the gain stage's new bias, and were not made again. The CI
-spread run of f771db4 gives 0.128 fC at tt over seeds 1 to 24.
+spread run of ed82c6f gives 0.128 fC at tt over seeds 1 to 24.
 
 =======  ======  =========  ==========  ===========  ============
 Corner   Seeds   Mean (fC)  Sigma (fC)  Lowest (fC)  Highest (fC)

@@ -248,7 +248,7 @@ the pending list.
        12.9 mV/fC came from a 1 fC lever across windows whose gain drifts.
      - leakage bench at 1.5 and 20 fC, project rows leakage_shift_low,
        leakage_shift_top and error_20 at every corner; the 20 fC run prints
-       the window part as position_fc. CI run of f771db4: at most 0.0015,
+       the window part as position_fc. CI run of ed82c6f: at most 0.0015,
        0.013 and +0.085 fC.
    * - D2
      - A 1 mV supply pulse inside a data window moved that window's threshold
@@ -262,7 +262,7 @@ the pending list.
        switch's well and S2's well are made common mode. The paths are
        measured one block at a time.
      - supply bench, project rows supply_step and supply_pulse at every
-       corner (10 mV; at most 0.074 and 0.056 fC in the CI run of f771db4);
+       corner (10 mV; at most 0.074 and 0.055 fC in the CI run of ed82c6f);
        ``make ripple`` (records/ripple.txt) with 10 mV at 100 kHz and 1 MHz
        and a vcalh step.
    * - D3
@@ -278,7 +278,7 @@ the pending list.
        C2. A clamp keeps vamp 0.2 V below vdd.
      - history bench (+100, -100 and 20 fC at R + 3.0 us, the next window
        and the next threshold window), project row history_shift at every
-       corner (at most 0.031 fC in the CI run of f771db4).
+       corner (at most 0.031 fC in the CI run of ed82c6f).
    * - D4
      - The gain stage's headroom under mismatch was judged at tt alone; its
        2 uA folded branch and a tail from a bare diode left its NMOS cascode
@@ -290,7 +290,7 @@ the pending list.
        the branch carries 3.6 uA and the top mirror is wider.
      - margins bench with 24 seeds, project rows ota_margin_mismatch (tt) and
        ota_margin_mismatch_corners (ss_cold and ff_hot): 90.4, 72.4 and
-       85.1 mV in the CI run of f771db4.
+       85.1 mV in the CI run of ed82c6f.
    * - D5
      - xrtailp at w = 3.02 um, a width that Magic's generator cannot draw in
        res_high_po, and two comments whose numbers disagreed (Ccal's area,

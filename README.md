@@ -43,7 +43,7 @@ on-chip sequencer.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit f771db4 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
+commit ed82c6f on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
 each bench at each corner and ended `SIGNOFF PASS`. The core (C2, Cs, Cd,
 their switches and the comparator) is its drawn layout, extracted with
 capacitance only. The integrator, gain stage, bias and phase drivers are
@@ -62,8 +62,8 @@ project's.
 | Threshold shift, 1 nA, event 0 to 3 us after release, 3.0 fC | at most 0.15 fC | 0.003 fC | 0.001 fC | 0.003 fC | leakage |
 | The same at 1.5 fC (project row) | at most 0.15 fC | 0.001 fC | 0.001 fC | 0.001 fC | leakage |
 | The same at 20 fC, window position taken out (project row) | at most 0.15 fC | 0.008 fC | 0.006 fC | 0.013 fC | leakage |
-| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.042 fC | 0.019 fC | 0.074 fC | supply |
-| Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.032 fC | 0.056 fC | 0.043 fC | supply |
+| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.043 fC | 0.015 fC | 0.074 fC | supply |
+| Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.033 fC | 0.055 fC | 0.043 fC | supply |
 | Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.031 fC | 0.013 fC | 0.021 fC | history |
 | Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.5 uW | 311.5 uW | 370.6 uW | decide |
 | Integrator phase margin, worst state | at least 60 deg (project: 65) | 77.6 deg | 65.4 deg | 78.7 deg | stability |
@@ -134,7 +134,7 @@ project, and signoff runs the row it names at every corner of that row.
 | cal_switch_no_pmos.patch | the calibration switch to vcalh left as a lone NMOS | model: the transistor threshold fell to 1.395 fC at tt and 0.289 fC at ss_cold, differences of 1.59 and 2.72 fC; at ff_hot the NMOS alone still passes the step (3.025 fC, a difference of 0.050 fC), so that corner does not catch it |
 | registers_at_once.patch | the active registers take the staged copy on every clock, so a write acts in the middle of a master period | logic_bench: 14 failed checks |
 
-All four were caught in the CI run of f771db4, with the figures above.
+All four were caught in the CI runs of f771db4 and ed82c6f, with the figures above.
 
 ### Drawn core
 
@@ -173,34 +173,34 @@ The 0.5 mV line comes from `signoff sim signoff/donqs_core.toml core --corner
 CORNER --at dv=0.5m`. `signoff run signoff/donqs_core.toml`, the fault
 included, ended `SIGNOFF PASS` in 28 to 35 s of wall time (69 to 86 s of
 CPU) in two runs on 2026-12-21, and again in the CI runs of 15ad5d4,
-16ffe6e, 5379c06, 37ee253 and f771db4. The core bench is one 11.6 us transient of the extracted core and
+16ffe6e, 5379c06, 37ee253, f771db4 and ed82c6f. The core bench is one 11.6 us transient of the extracted core and
 takes about 10 s at a corner.
 
 ### Benches
 
 The table gives the time of one run of each bench inside the CI run of
-f771db4, from its run folder's first and last file, with eight runs sharing
+ed82c6f, from its run folder's first and last file, with eight runs sharing
 the eight cores. Every run is single-threaded, so this is close to its CPU
 time. Earlier runs of the same bench at tt differed by up to 40% with other
 simulations on the machine, so the figures are only a guide.
 
 | Bench | What it runs | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| decide | one master period, five data windows | 2.0 min | 1.5 min | 1.9 min |
-| threshold | short master periods of the 1.5 and 3.0 fC searches and one full period | 6.0 min | 4.9 min | 5.4 min |
-| spread | the 3.0 fC search for each of 24 mismatch samples | 81 min in all | (tt only) | (tt only) |
-| margins | the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device | 13 s (24 samples at each corner, 14.5 min in all) | 11 s | 13 s |
-| leakage, 3.0 and 1.5 fC | one master period each | 1.4 min each | 1.1 min each | 1.5 min each |
-| leakage, 20 fC | two master periods | 2.8 min | 2.2 min | 3.1 min |
-| supply | two master periods, the next threshold window and one data window (pulse in the first, step in the second) | 3.3 min | 2.6 min | 3.6 min |
-| history | two master periods | 2.7 min | 2.2 min | 2.9 min |
-| noise | two .noise runs and one AC point | 2 s | 2 s | 3 s |
-| stability | loop gain of each amplifier in both states | 2 s | 1 s | 2 s |
-| startup | supply ramp, 9 us of reset, two data windows | 1.0 min | 0.8 min | 1.1 min |
-| top | the threshold window and two data windows at the 20 fC setting | 0.8 min | 0.6 min | 0.9 min |
-| model | the block runs, the model's search in Icarus, then the transistor search of the spread bench | 3.7 min | 3.2 min | 3.7 min |
+| decide | one master period, five data windows | 1.5 min | 1.4 min | 1.9 min |
+| threshold | short master periods of the 1.5 and 3.0 fC searches and one full period | 5.3 min | 4.5 min | 5.1 min |
+| spread | the 3.0 fC search for each of 24 mismatch samples | 67 min in all | (tt only) | (tt only) |
+| margins | the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device | 0.2 min (24 samples at each corner, 15 min in all) | 0.2 min | 0.3 min |
+| leakage, 3.0 and 1.5 fC | one master period each | 1.4 and 1.5 min | 1.1 and 1.2 min | 1.6 min each |
+| leakage, 20 fC | two master periods | 2.8 min | 2.3 min | 3.0 min |
+| supply | two master periods, the next threshold window and one data window (pulse in the first, step in the second) | 3.2 min | 2.5 min | 3.4 min |
+| history | two master periods | 2.8 min | 2.1 min | 2.9 min |
+| noise | two .noise runs and one AC point | under 3 s | under 3 s | under 3 s |
+| stability | loop gain of each amplifier in both states | under 3 s | under 3 s | under 3 s |
+| startup | supply ramp, 9 us of reset, two data windows | 1.0 min | 0.9 min | 1.1 min |
+| top | the threshold window and two data windows at the 20 fC setting | 0.9 min | 0.8 min | 1.1 min |
+| model | the block runs, the model's search in Icarus, then the transistor search of the spread bench | 4.1 min | 3.7 min | 4.2 min |
 | logic | the sequencer's testbench and reset test around the model, in Icarus | 6 s | (no corners) | (no corners) |
-| flow | the stock OpenROAD flow on the sequencer, a gate-level activity run and the timing and power report | 4.3 min of wall time on 2 cores | (no corners) | (no corners) |
+| flow | the stock OpenROAD flow on the sequencer, a gate-level activity run and the timing and power report | 4.8 min of wall time on 2 cores | (no corners) | (no corners) |
 | range | the integrator alone, 25 charge steps of up to 200 fC (records/records.toml, not in CI) | not run | 1.3 min (earlier channel) | not run |
 
 ## Error budget
@@ -290,17 +290,19 @@ The project needs, on the machine:
 | `make plots` | the datasheet's plots into doc/: noise by corner and the channel's waveform from runs of their own under build/plots, the model's threshold transfer and the mismatch spread from the records, and the core's layout; it installs matplotlib into a venv under build/ |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
-commit f771db4 with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
+commit ed82c6f with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
 default) and a read-only copy of shared/ beside it, on this 8-core machine,
 on 2026-12-22, with nothing else running, it ended `SIGNOFF PASS` for the core
 and `SIGNOFF PASS` for the channel, all 28 rows and all three of the
-channel's faults, and exited 0. It took 30 min 33 s of wall time and 183.0
-minutes of CPU (10817 s of user and 162 s of system time under
-`/usr/bin/time -v`), of which the channel's row check took 1397 s and its
-faults 401 s. That is half a minute over the 30 minutes the project aims at,
-and inside the 200 CPU-minutes that keep a 2-core machine within two hours.
-The 24 spread samples (81 CPU-minutes) are the largest part of it. The run
-before it, of 37ee253, took 32 min 01 s and 185.5 CPU-minutes and failed one
+channel's faults, and exited 0. It took 28 min 46 s of wall time and 169.8
+minutes of CPU (10036 s of user and 153 s of system time under
+`/usr/bin/time -v`), of which the channel's row check took 1302 s and its
+faults 397 s. That is inside the 30 minutes the project aims at, and inside
+the 200 CPU-minutes that keep a 2-core machine within two hours. The 24
+spread samples (67 CPU-minutes) are the largest part of it. The same run of
+f771db4, which differs only in the supply bench, took 30 min 33 s and 183.0
+CPU-minutes, so two runs of the same work differ by about 8%. The run of
+37ee253 before it took 32 min 01 s and 185.5 CPU-minutes and failed one
 mismatch sample of the margins bench (see the design notes, Benches).
 
 Note that the spread and threshold commands have a 20 minute limit each.
