@@ -204,8 +204,12 @@ of Vsg there, which left the cascode 0.14 V of Vds. We put 0.1 V of matched
 poly under the tail diode, the vbnc copy and the tail (five diode units, each
 with its own resistor), and widened the top mirror to 16/1. The tail diode is
 5% over half of ib, which keeps the pair's current and the noise estimate
-where they were. The smallest margin over 24 seeds is now 89.6 mV at tt,
-73.7 mV at ss_cold and 84.9 mV at ff_hot (margins bench, schematic blocks,
+where they were. On the branch that held vmid, before this change, the tt row
+itself failed at 42.7 mV (seed 17, a folding sink), because the added devices
+moved every seed's draw onto a fragile part of the same branch. The smallest
+margin over 24 seeds was 89.6 mV at tt, 73.7 mV at ss_cold and 84.9 mV at
+ff_hot on the gain stage's own branch, and is 90.4, 72.4 and 85.1 mV on the
+merged channel (margins bench in the CI run of ed82c6f, schematic blocks,
 drawn core extracted).
 
 **Output at the rail after a window clipped high.** At ff_hot a +100 fC event
@@ -215,8 +219,10 @@ window moved by -0.77 fC (history bench). With the sample moved to R + 6.0 us
 vamp sat at the rail for 5.2 us and the decide bench missed its 4.5 fC window
 at ff_hot. A PMOS clamp whose diode sits one 0.2 V resistor drop below vdd
 now takes the stage's output current at 1.56 V (tt) and 1.67 V (ff_hot), and
-C2 stays flat. At the 20 fC setting vamp reaches at most 1.37 V, clear of the
-clamp. The clamp's replica costs 1.2 uA.
+C2 stays flat. At the 20 fC setting vamp reaches at most 1.37 V in the top
+bench, below the clamp's knee, which still decides 2 of 2 at every corner,
+though the clamp's weak-inversion tail already lowers the gain there at
+ff_hot (next note). The clamp's replica costs 1.2 uA.
 
 **The clamp's tail at ff_hot.** The clamp conducts in weak inversion well
 below its knee, and at 85 C its conductance near 1.5 V lowers the gain

@@ -63,6 +63,7 @@ xptop2 top2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 as=4.64 ad=2.32
 * A window clipped high left vamp at vdd, where the PMOS of the core's held C2 switch has no
 * Vgs and leaked 10 nA into C2 at ff_hot. The clamp's diode sits one 0.2 V resistor drop
 * below vdd, so the clamp takes the stage's output current about 0.25 V below vdd.
+* 1.16 uA into the clamp diode, a quarter of ib through the resistor ratio
 xnclamp vclamp ib rnclamp vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 nf=1 as=0.725 ad=0.725 ps=5.58 pd=5.58
 xrnclamp rnclamp vss vss sky130_fd_pr__res_high_po w=0.35 l=119.4
 xrclamp vdd rclamp vss sky130_fd_pr__res_high_po w=0.35 l=190

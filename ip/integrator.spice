@@ -97,7 +97,8 @@ xpref vhold mr_ref_b vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 as=0.58 ad
 * vhold, whose Cref matches in, so the OTA sees it as common mode. It turns on with mr_ref_b,
 * while S1 still holds the integrator in reset, so its channel charge costs no range.
 xrefdummy vhold mr_ref_b vhold vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
-* Copy of xpref's drain junction and gate overlap on in, for the same reason
+* Copy of xpref's drain junction and gate overlap on in, for the same reason. Both of its
+* junctions sit on in, so each has half of xpref's drain area and perimeter.
 xpindummy in mr_ref_b in vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 as=0.29 ad=0.29 ps=2.29 pd=2.29
 
 * Calibration capacitor and its switches

@@ -157,13 +157,13 @@ def test_netlists_of_a_missing_or_garbled_configuration_fail(text):
 
 
 def test_ripple_figures_are_read_from_a_run_log():
-    assert records.differences(case("ripple_run.log")) == [0.7, 15.5, 0.4, 0.6, 0.8]
-    assert records.read_figures(case("ripple_run.log"), ["ccal_ff"]) == {"ccal_ff": 25.0627}
+    assert records.differences(case("ripple_run.txt")) == [0.7, 15.5, 0.4, 0.6, 0.8]
+    assert records.read_figures(case("ripple_run.txt"), ["ccal_ff"]) == {"ccal_ff": 25.0627}
 
 
-@pytest.mark.parametrize("text", [case("ripple_run_garbled.log"), "", case("ripple_run.log").replace("difference_5_mv", "difference_6_mv"),
-                                  case("ripple_run.log") + "difference_1_mv = 0.7\n",
-                                  case("ripple_run.log").replace("difference_4_mv = 0.600000", "difference_4_mv = nan")])
+@pytest.mark.parametrize("text", [case("ripple_run_garbled.txt"), "", case("ripple_run.txt").replace("difference_5_mv", "difference_6_mv"),
+                                  case("ripple_run.txt") + "difference_1_mv = 0.7\n",
+                                  case("ripple_run.txt").replace("difference_4_mv = 0.600000", "difference_4_mv = nan")])
 def test_missing_garbled_repeated_or_nan_differences_fail(text):
     with pytest.raises(RecordError):
         records.differences(text)

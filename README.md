@@ -97,6 +97,13 @@ given for information. The noise estimate does not include the shot noise of
 the sensor's 1 nA leakage, 0.044 fC over both 6.0 us windows, which belongs
 to the sensor. The noise stretch row is missed at ff_hot (0.166 fC).
 
+The 20 fC error row is the analog crossing of the window whose event equals
+the setting, V(Cs) - V(C2) over the charge gain measured in the same run,
+without a decision search, so it leaves out the comparator's own offset
+(0.002 fC systematic in the error budget). Its charge gain comes from the
+25 fC and 20 fC windows, which the gain stage's clamp compresses at ff_hot
+(see the design notes), so the ff_hot error reads high rather than low.
+
 At the 20 fC setting the threshold also moves from window to window by
 0.083 fC at tt and 0.169 fC at ff_hot with every event at the same time,
 because the integrator's gain falls by about 1% near the bottom of its range
