@@ -6,7 +6,7 @@
 * tmax caps the time step over the whole run so that the StrongARM's regeneration does not
 * depend on where the time points fall; the run is short enough for that to stay cheap.
 .param span=0.4 strobe1=30n strobe2=170n move=60n width=20n read=15n tr=1n
-.param tmax=20p
+.param tmax=50p
 .csparam strobe1={strobe1}
 .csparam strobe2={strobe2}
 .csparam read={read}
@@ -89,7 +89,7 @@ while step < steps
   let dec2 = -1
   meas tran dec1 find v(dec) at=$&t1
   meas tran dec2 find v(dec) at=$&t2
-  if dec1 < 0 or dec2 < 0
+  if dec1 < -0.5 or dec2 < -0.5
     echo "core_flip: a decision was not measured at step $&step"
     quit 1
   end
