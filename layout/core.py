@@ -77,6 +77,7 @@ device_cells = {}
 class Pin:
     def __init__(self, net, x, y, side):
         self.net, self.x, self.y, self.side = net, x, y, side
+        self.track = net
 
 
 def mos(kind, cx, cy, left, gate, right, sides):
@@ -152,16 +153,17 @@ class Channel:
         return self.tracks[net], 2
 
     def draw(self, ports=()):
-        for net, (low, high) in self.extent.items():
+        for key, (low, high) in self.extent.items():
+            net = key.split(".")[0]
             if high - low < 1.6:
                 low, high = (low + high) / 2 - 0.8, (low + high) / 2 + 0.8
-            box(METAL[3], low - 0.3, self.tracks[net] - 0.2, high + 0.3, self.tracks[net] + 0.2, net)
+            box(METAL[3], low - 0.3, self.tracks[key] - 0.2, high + 0.3, self.tracks[key] + 0.2, net)
             if net in ports:
-                label(3, (low + high) / 2, self.tracks[net], net)
+                label(3, (low + high) / 2, self.tracks[key], net)
 
 
 def stub(pin, channel):
-    y, level = channel.land(pin.net, pin.x)
+    y, level = channel.land(pin.track, pin.x)
     box(METAL[2], pin.x - 0.16, pin.y, pin.x + 0.16, y, pin.net)
     via(level, pin.x, y, pin.net)
 
@@ -354,53 +356,66 @@ route(mos("mirror", -3.0, -58.0, "vss", "ib", "ptail", "ddu"), ch_q2, ch_t)
 route(mos("mirror", 3.0, -58.0, "ptail", "ib", "vss", "udd"), ch_q2, ch_t)
 route(mos("mirror", -10.0, -58.0, "vss", "ib", "ib", "ddd"), ch_q2, ch_t)
 
-# Preamp loads: eight 21.25 um pieces a side, interleaved P N N P so that both share a centroid.
-# load_p runs from vdd at piece 15 to pre_p at piece 0, load_n from vdd at piece 1 to pre_n at 14.
-# Neighbours of one load are joined at their tops in met1, the rest at the bottom in a channel.
+# Preamp loads: eight 21.25 um pieces a side, load_p left of the axis and load_n its mirror.
+# Each runs from vdd at its outer piece to its output at the piece beside the axis, its
+# neighbours joined in met1 at the bottom and the top in turn.
 
-ORDER = "pnnppnnppnnppnnp"
-ch_rt = Channel(-62.6, ["pre_p", "vdd"])
-ch_rb = Channel(-90.4, ["p_b0|p_b1|p_b2|p_b3", "n_b0|n_b1|n_b2", "pre_n", "latch"], tap_strip(-94.3, "n"))
-chains = {
-    "p": [0, 3, 4, 7, 8, 11, 12, 15],
-    "n": [14, 13, 10, 9, 6, 5, 2, 1],
-}
-tops = {}
-for kind, chain in chains.items():
-    for k, piece in enumerate(chain):
-        if kind == "p":
-            top_net = "pre_p" if k == 0 else "vdd" if k == 7 else f"p_t{(k - 1) // 2}"
-            bottom_net = f"p_b{k // 2}"
-            sides = ("u" if k in (0, 7) else None, "d")
-        else:
-            top_net = f"n_t{k // 2}"
-            bottom_net = "pre_n" if k == 0 else "vdd" if k == 7 else f"n_b{(k - 1) // 2}"
-            sides = (None, "d")
-        x = (piece - 7.5) * 2.5
-        route(resistor(x, -77.3, top_net, bottom_net, sides), ch_rt, ch_rb)
-        tops.setdefault(top_net, []).append(x)
-pad_y = -77.3 + 11.62
-for net, xs in tops.items():
-    if len(xs) == 2:
-        box(METAL[1], min(xs), pad_y - 0.3, max(xs), pad_y + 0.3, net)
+ch_rt = Channel(-62.6, ["vdd", "pre_p|pre_n"])
+ch_rb = Channel(-90.4, ["latch"], tap_strip(-94.3, "n"))
+pad_y = 11.62
+for side, output in ((-1, "pre_p"), (1, "pre_n")):
+    for k in range(8):
+        top_net = "vdd" if k == 0 else output if k == 7 else f"{output}_t{(k - 1) // 2}"
+        bottom_net = f"{output}_b{k // 2}"
+        x = side * (18.75 - 2.5 * k)
+        route(resistor(x, -77.3, top_net, bottom_net, ("u" if k in (0, 7) else None, None)), ch_rt, ch_rb)
+        if k < 7:
+            joint, net = (-pad_y, bottom_net) if k % 2 == 0 else (pad_y, f"{output}_t{k // 2}")
+            box(METAL[1], x, -77.3 + joint - 0.3, x - side * 2.5, -77.3 + joint + 0.3, net)
 
 # StrongARM: PMOS resets and cross-coupled pair above, NMOS below, set half left of the axis.
 # The SR latch's input inverters and NOR gates follow the same halves.
 
-ch_sa1 = Channel(-98.5, ["xset|xrst", "set_b", "rst_b"])
+ch_sa1 = Channel(-98.5, ["set_b|rst_b", "set_b.cross", "xset|xrst", "rst_b.cross", "rst_b.gate|set_b.gate"])
 ch_sa2 = Channel(-107.8, ["stail", "pre_p|pre_n", "latch"], tap_strip(-107.2, "p"))
 nwell(-98.2, -93.7)
-route(mos("small_p", -10.0, -96.5, "vdd", "latch", "xset", "uud"), ch_rb, ch_sa1)
-route(mos("small_p", -6.5, -96.5, "vdd", "latch", "set_b", "uud"), ch_rb, ch_sa1)
-route(mos("sa_p", -3.0, -96.5, "set_b", "rst_b", "vdd", "ddu"), ch_rb, ch_sa1)
-route(mos("sa_p", 3.0, -96.5, "vdd", "set_b", "rst_b", "udd"), ch_rb, ch_sa1)
-route(mos("small_p", 6.5, -96.5, "rst_b", "latch", "vdd", "duu"), ch_rb, ch_sa1)
-route(mos("small_p", 10.0, -96.5, "xrst", "latch", "vdd", "duu"), ch_rb, ch_sa1)
-route(mos("sa_n", -7.0, -104.0, "set_b", "rst_b", "xset", "uuu"), ch_sa1, ch_sa2)
-route(mos("sa_in", -3.5, -104.0, "xset", "pre_p", "stail", "udd"), ch_sa1, ch_sa2)
-route(mos("sa_tail", 0.0, -104.0, "stail", "latch", "vss", "ddd"), ch_sa1, ch_sa2)
-route(mos("sa_in", 3.5, -104.0, "stail", "pre_n", "xrst", "ddu"), ch_sa1, ch_sa2)
-route(mos("sa_n", 7.0, -104.0, "xrst", "set_b", "rst_b", "uuu"), ch_sa1, ch_sa2)
+sa_pins = []
+sa_pins += mos("small_p", -10.0, -96.5, "vdd", "latch", "xset", "uud")
+sa_pins += mos("small_p", -6.5, -96.5, "vdd", "latch", "set_b", "uud")
+sa_pins += mos("sa_p", -3.0, -96.5, "set_b", "rst_b", "vdd", "ddu")
+sa_pins += mos("sa_p", 3.0, -96.5, "vdd", "set_b", "rst_b", "udd")
+sa_pins += mos("small_p", 6.5, -96.5, "rst_b", "latch", "vdd", "duu")
+sa_pins += mos("small_p", 10.0, -96.5, "xrst", "latch", "vdd", "duu")
+sa_pins_n = []
+sa_pins_n += mos("sa_n", -7.0, -104.0, "set_b", "rst_b", "xset", "uuu")
+sa_pins_n += mos("sa_in", -3.5, -104.0, "xset", "pre_p", "stail", "udd")
+sa_pins_n += mos("sa_tail", 0.0, -104.0, "stail", "latch", "vss", "ddd")
+sa_pins_n += mos("sa_in", 3.5, -104.0, "stail", "pre_n", "xrst", "ddu")
+sa_pins_n += mos("sa_n", 7.0, -104.0, "xrst", "set_b", "rst_b", "uuu")
+
+# a gate of the cross-coupled pair lands on the bottom track of its own half
+for pin in sa_pins + sa_pins_n:
+    if (pin.net, pin.x < 0) in (("rst_b", True), ("set_b", False)):
+        pin.track = pin.net + ".gate"
+route(sa_pins, ch_rb, ch_sa1)
+route(sa_pins_n, ch_sa1, ch_sa2)
+
+# The pair crosses the axis once each, set_b on the track above xset|xrst and rst_b below it.
+# Each goes down through met4 on the side it starts from and through met2 on the far side, so
+# both have the same plan and one riser of each metal.
+CROSS_X = 1.5
+for net, start in (("set_b", -1), ("rst_b", 1)):
+    near, far = start * CROSS_X, -start * CROSS_X
+    own, _ = ch_sa1.land(net, near)
+    cross, _ = ch_sa1.land(net + ".cross", near)
+    ch_sa1.land(net + ".cross", far)
+    gate, _ = ch_sa1.land(net + ".gate", far)
+    via(3, near, own, net)
+    via(3, near, cross, net)
+    box(METAL[4], near - 0.25, cross - 0.25, near + 0.25, own + 0.25, net)
+    via(2, far, cross, net)
+    via(2, far, gate, net)
+    box(METAL[2], far - 0.16, gate, far + 0.16, cross, net)
 
 ch_lp = Channel(-110.2, [], tap_strip(-110.8, "n"))
 ch_l1 = Channel(-113.6, ["set_b|rst_b|dec", "set|rst", "q", "q_b"])
@@ -432,9 +447,10 @@ trunk("c2", C2_DROP, [ch_s1, ch_q0, ch_q2], top_y=C2_BUS)
 trunk("cs", CS_DROP, [ch_s1, ch_q0, ch_q2], top_y=CS_BUS)
 trunk("cd", CD_DROP, [ch_s1], top_y=-12.0)
 trunk("pre_p", -7.0, [ch_q0, ch_q2, ch_rt, ch_sa2])
-trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
+trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rt, ch_sa2])
 trunk("ptail", 0.0, [ch_q1, ch_q2])
-trunk("latch", 0.0, [ch_rb, ch_sa2])
+trunk("latch", -12.0, [ch_rb, ch_sa2])
+trunk("latch", 12.0, [ch_rb, ch_sa2])
 trunk("set_b", -9.0, [ch_sa1, ch_l1])
 trunk("rst_b", 9.0, [ch_sa1, ch_l1])
 
