@@ -339,22 +339,28 @@ for x, a, b, on, on_b in SWITCHES:
     route(mos("tg_p", x, -14.7, left, on_b, right, "dud"), ch_s0, ch_s1)
     route(mos("tg_n", x, -21.5, left, on, right, "udu"), ch_s1, ch_s2)
 
-# Preamp input quad, cross-coupled: thr_1 and sig_1 above, sig_2 and thr_2 below
+# Preamp input pairs: thr_1 and thr_2 stacked left of the axis, sig_1 and sig_2 their mirror.
+# The columns are 5 um apart, so a gradient across them costs microvolts, and no net of the
+# pair has to cross the axis.
 
 ch_q0 = Channel(-26.0, ["c2|cs", "pre_p|pre_n"])
 ch_q1 = Channel(-38.9, ["ptail"], tap_strip(-39.35, "p"))
-ch_q2 = Channel(-51.0, ["pre_p", "pre_n", "c2", "cs", "ptail"])
+ch_q2 = Channel(-51.0, ["c2|cs", "pre_p|pre_n", "ptail"])
 route(mos("quad", -2.5, -33.3, "pre_p", "c2", "ptail", "uud"), ch_q0, ch_q1)
 route(mos("quad", 2.5, -33.3, "ptail", "cs", "pre_n", "duu"), ch_q0, ch_q1)
-route(mos("quad", -2.5, -45.4, "pre_n", "cs", "ptail", "ddu"), ch_q1, ch_q2)
-route(mos("quad", 2.5, -45.4, "ptail", "c2", "pre_p", "udd"), ch_q1, ch_q2)
+route(mos("quad", -2.5, -45.4, "pre_p", "c2", "ptail", "ddu"), ch_q1, ch_q2)
+route(mos("quad", 2.5, -45.4, "ptail", "cs", "pre_n", "udd"), ch_q1, ch_q2)
 
 # Tail pair either side of the axis, bias diode to the left
 
 ch_t = Channel(-61.6, ["ib"], tap_strip(-61.1, "p"))
 route(mos("mirror", -3.0, -58.0, "vss", "ib", "ptail", "ddu"), ch_q2, ch_t)
 route(mos("mirror", 3.0, -58.0, "ptail", "ib", "vss", "udd"), ch_q2, ch_t)
-route(mos("mirror", -10.0, -58.0, "vss", "ib", "ib", "ddd"), ch_q2, ch_t)
+route(mos("mirror", -16.0, -58.0, "vss", "ib", "ib", "ddd"), ch_q2, ch_t)
+
+# ib's track runs on to the mirror of the diode so that pre_p and pre_n cross the same metal
+low, high = ch_t.extent["ib"]
+ch_t.land("ib", -low)
 
 # Preamp loads: eight 21.25 um pieces a side, load_p left of the axis and load_n its mirror.
 # Each runs from vdd at its outer piece to its output at the piece beside the axis, its
@@ -389,7 +395,9 @@ sa_pins += mos("small_p", 10.0, -96.5, "xrst", "latch", "vdd", "duu")
 sa_pins_n = []
 sa_pins_n += mos("sa_n", -7.0, -104.0, "set_b", "rst_b", "xset", "uuu")
 sa_pins_n += mos("sa_in", -3.5, -104.0, "xset", "pre_p", "stail", "udd")
-sa_pins_n += mos("sa_tail", 0.0, -104.0, "stail", "latch", "vss", "ddd")
+# the 2 um tail as two 1 um halves, stail outside, so that stail is drawn alike on both sides
+sa_pins_n += mos("sa_n", -1.1, -104.0, "stail", "latch", "vss", "ddd")
+sa_pins_n += mos("sa_n", 1.1, -104.0, "vss", "latch", "stail", "ddd")
 sa_pins_n += mos("sa_in", 3.5, -104.0, "stail", "pre_n", "xrst", "ddu")
 sa_pins_n += mos("sa_n", 7.0, -104.0, "xrst", "set_b", "rst_b", "uuu")
 
@@ -425,10 +433,10 @@ LOGIC = [  # x, PMOS (left, gate, right, sides), NMOS
     (-7.5, ("vdd", "set_b", "set", "udd"), ("vss", "set_b", "set", "duu")),
     (-5.0, ("vdd", "set", "m_set", "udu"), ("vss", "set", "q_b", "duu")),
     (-2.5, ("m_set", "q", "q_b", "udd"), ("q_b", "q", "vss", "uud")),
+    (0.0, ("vdd", "q_b", "dec", "udd"), ("vss", "q_b", "dec", "duu")),
     (2.5, ("q", "q_b", "m_rst", "ddu"), ("vss", "q_b", "q", "duu")),
     (5.0, ("m_rst", "rst", "vdd", "udu"), ("q", "rst", "vss", "uud")),
     (7.5, ("rst", "rst_b", "vdd", "ddu"), ("rst", "rst_b", "vss", "uud")),
-    (10.5, ("vdd", "q_b", "dec", "udd"), ("vss", "q_b", "dec", "duu")),
 ]
 inner = {}
 for x, p, n in LOGIC:
