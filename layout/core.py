@@ -217,11 +217,11 @@ power_taps = {"vdd": [], "vss": []}
 UNIT = 11.03
 COLUMNS = [-41.09, -27.06, -13.03, 2.0, 16.03, 30.06]
 ROWS = [52.12, 39.09, 26.06, 13.03, 0.0]
-PLAN = ["......", ".abab.", ".dddd.", ".baba.", "......"]
+PLAN = ["......", ".dddd.", ".abab.", ".baba.", "......"]
 NAMES = {"a": "c2", "b": "cs", "d": "cd", ".": "vss"}
 
 # channel lines: x, net, the unit rows they start from
-LINES = [(-28.56, "c2", 1), (-14.53, "cs", 1), (-0.8, "c2", 3), (0.8, "cs", 3), (14.53, "c2", 1), (28.56, "cs", 1)]
+LINES = [(-28.56, "c2", 2), (-14.53, "cs", 2), (-0.8, "c2", 3), (0.8, "cs", 3), (14.53, "c2", 2), (28.56, "cs", 2)]
 C2_BUS, CS_BUS = -3.5, -7.0
 C2_DROP, CS_DROP, CD_DROP = -24.0, 24.0, -47.0
 
@@ -263,7 +263,7 @@ for row, y0 in enumerate(ROWS):
 box(METAL[3], COLUMNS[0] - 1.8, ROWS[-1] - 1.8, COLUMNS[-1] + UNIT + 1.8, ROWS[0] + UNIT + 1.8, "vss")
 
 # each active unit reaches its channel line with a met4 stub at its middle
-for row in (1, 3):
+for row in (2, 3):
     for column in range(1, 5):
         net = NAMES[PLAN[row][column]]
         x0, y0 = COLUMNS[column], ROWS[row]
@@ -276,22 +276,14 @@ for x, net, row in LINES:
     box(METAL[4], x - 0.3, bus, x + 0.3, ROWS[row] + UNIT / 2 + 1.0, net)
     via(4, x, bus, net)
 
-# Cd changes between C2's sample and the decision, so C2 must not see it: vss shields in met4
-# fill the gaps around the Cd row and flank the channel lines that pass it.
-CHANNELS = [-28.56, -14.53, 14.53, 28.56]
-gaps = [ROWS[2] + UNIT + 1.0, ROWS[3] + UNIT + 1.0]
-for y in gaps:
-    for left, right in ((CHANNELS[0], CHANNELS[1]), (CHANNELS[1], CHANNELS[2]), (CHANNELS[2], CHANNELS[3])):
-        box(METAL[4], left + 0.65, y - 0.3, right - 0.65, y + 0.3, "vss")
-        x = left + 1.2
-        while x < right - 1.1:
-            square(VIA[3], x, y, 0.2)
-            x += 2.0
-for x in CHANNELS:
-    for side in (-1, 1):
-        box(METAL[4], x + side * 0.65, gaps[1], x + side * 1.05, gaps[0], "vss")
-        for j in range(6):
-            square(VIA[3], x + side * 0.85, gaps[1] + 1.0 + 2.0 * j, 0.2)
+# Cd changes between C2's sample and the decision, so C2 must not see it. Cd takes the top row,
+# above every channel line, and a vss shield in met4 fills the gap between it and the C2/Cs rows.
+shield_y = ROWS[2] + UNIT + 1.0
+box(METAL[4], COLUMNS[0] + 0.195, shield_y - 0.3, COLUMNS[-1] + UNIT - 0.195, shield_y + 0.3, "vss")
+x = COLUMNS[0] + 1.2
+while x < COLUMNS[-1] + UNIT - 1.1:
+    square(VIA[3], x, shield_y, 0.2)
+    x += 2.0
 
 box(METAL[5], -28.56 - 0.8, C2_BUS - 0.8, 14.53 + 0.8, C2_BUS + 0.8, "c2")
 box(METAL[5], -14.53 - 0.8, CS_BUS - 0.8, 28.56 + 0.8, CS_BUS + 0.8, "cs")
@@ -299,7 +291,7 @@ via(4, C2_DROP, C2_BUS, "c2")
 via(4, CS_DROP, CS_BUS, "cs")
 
 # Cd along its row on met5, out over the left dummy and down the side
-cd_y = ROWS[2] + UNIT / 2
+cd_y = ROWS[1] + UNIT / 2
 for column in range(1, 5):
     for i in range(4):
         via(4, COLUMNS[column] + 1.8 + 2.5 * i, cd_y, "cd")
