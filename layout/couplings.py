@@ -28,7 +28,7 @@ def read(path):
     if ".subckt" not in text.lower():
         raise ParseError(f"{path}: no subcircuit")
     for number, line in enumerate(text.splitlines(), 1):
-        if not line[:1] in "Cc" or line.lower().startswith((".", "c ")):
+        if not line or line[0] not in "Cc":
             continue
         fields = line.split()
         if len(fields) != 4:
