@@ -387,9 +387,11 @@ sa_pins += mos("small_p", 10.0, -96.5, "xrst", "latch", "vdd", "duu")
 sa_pins_n = []
 sa_pins_n += mos("sa_n", -7.0, -104.0, "set_b", "rst_b", "xset", "uuu")
 sa_pins_n += mos("sa_in", -3.5, -104.0, "xset", "pre_p", "stail", "udd")
-# the 2 um tail as two 1 um halves, stail outside, so that stail is drawn alike on both sides
-sa_pins_n += mos("sa_n", -1.1, -104.0, "stail", "latch", "vss", "ddd")
-sa_pins_n += mos("sa_n", 1.1, -104.0, "vss", "latch", "stail", "ddd")
+# The 2 um tail is drawn as two 1 um halves, stail outside, so that stail is alike on both
+# sides. Each half's stail pin falls exactly on the input device's, as two vias that
+# overlap in part break the via size rule.
+sa_pins_n += mos("sa_n", -1.755, -104.0, "stail", "latch", "vss", "ddd")
+sa_pins_n += mos("sa_n", 1.755, -104.0, "vss", "latch", "stail", "ddd")
 sa_pins_n += mos("sa_in", 3.5, -104.0, "stail", "pre_n", "xrst", "ddu")
 sa_pins_n += mos("sa_n", 7.0, -104.0, "xrst", "set_b", "rst_b", "uuu")
 
