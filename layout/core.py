@@ -134,7 +134,9 @@ def resistor(cx, cy, top_net, bottom_net, sides):
 
 class Channel:
     def __init__(self, y, rows, strip=None):
-        """rows: track names top to bottom, each a net or nets that share a track (a|b)."""
+        """rows: track names top to bottom, each a net or nets that share a track (a|b).
+        A net that needs a second track in the channel names it net.part; a pin reaches
+        it by setting its track to that name."""
         self.tracks = {}
         for index, row in enumerate(rows):
             for net in row.split("|"):
@@ -343,7 +345,7 @@ route(mos("quad", 2.5, -33.3, "ptail", "cs", "pre_n", "duu"), ch_q0, ch_q1)
 route(mos("quad", -2.5, -45.4, "pre_p", "c2", "ptail", "ddu"), ch_q1, ch_q2)
 route(mos("quad", 2.5, -45.4, "ptail", "cs", "pre_n", "udd"), ch_q1, ch_q2)
 
-# Tail pair either side of the axis, bias diode to the left
+# Tail pair either side of the axis, bias diode well to the left, clear of pre_p's trunk
 
 ch_t = Channel(-61.6, ["ib"], tap_strip(-61.1, "p"))
 route(mos("mirror", -3.0, -58.0, "vss", "ib", "ptail", "ddu"), ch_q2, ch_t)
@@ -451,6 +453,7 @@ trunk("cd", CD_DROP, [ch_s1], top_y=-12.0)
 trunk("pre_p", -7.0, [ch_q0, ch_q2, ch_rt, ch_sa2])
 trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rt, ch_sa2])
 trunk("ptail", 0.0, [ch_q1, ch_q2])
+# latch comes down both sides, off the axis where set_b and rst_b cross
 trunk("latch", -12.0, [ch_rb, ch_sa2])
 trunk("latch", 12.0, [ch_rb, ch_sa2])
 trunk("set_b", -9.0, [ch_sa1, ch_l1])
