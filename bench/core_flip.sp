@@ -29,7 +29,7 @@ vlevel level 0 pwl(0 {0.5*vdd} {move} {0.5*vdd} {move + 10n} {0.5*vdd + span})
 vc2 xcore.c2 level 0
 vdiff xcore.cs level pwl(0 0 {move} 0 {move + 10n} 0)
 
-* Phases: the switches held open, the StrongARM clock through the channel's latch driver
+* Phases: the switches held open, the StrongARM clock through a pair sized as the channel's xlatch
 vlow low 0 0
 vhigh high 0 {vdd}
 rsthr low sthr 200
