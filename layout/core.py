@@ -226,6 +226,7 @@ NAMES = {"a": "c2", "b": "cs", "d": "cd", ".": "vss"}
 LINES = [(-28.56, "c2", 2), (-14.53, "cs", 2), (-0.8, "c2", 3), (0.8, "cs", 3), (14.53, "c2", 2), (28.56, "cs", 2)]
 C2_BUS, CS_BUS = -3.5, -7.0
 C2_DROP, CS_DROP, CD_DROP = -24.0, 24.0, -47.0
+GATE_DROP = 11.0
 
 
 def unit(x0, y0, net):
@@ -333,17 +334,18 @@ for x, a, b, on, on_b in SWITCHES:
     route(mos("tg_p", x, -14.7, left, on_b, right, "dud"), ch_s0, ch_s1)
     route(mos("tg_n", x, -21.5, left, on, right, "udu"), ch_s1, ch_s2)
 
-# Preamp input pairs: thr_1 and thr_2 stacked left of the axis, sig_1 and sig_2 their mirror.
-# The columns are 5 um apart, so a gradient across them costs microvolts, and no net of the
-# pair has to cross the axis.
+# Preamp input quad, cross-coupled: thr_1 and sig_1 above, sig_2 and thr_2 below, so the mirror
+# about the axis turns each thr device into a sig device. c2 reaches thr_2's gate from a second drop
+# right of the axis, and cs reaches sig_2's from its mirror, so neither gate net crosses the axis
+# here. pre_p and pre_n must cross once each, on the two middle tracks of the lower channel.
 
 ch_q0 = Channel(-26.0, ["c2|cs", "pre_p|pre_n"])
 ch_q1 = Channel(-38.9, ["ptail"], tap_strip(-39.35, "p"))
-ch_q2 = Channel(-51.0, ["c2|cs", "pre_p|pre_n", "ptail"])
+ch_q2 = Channel(-51.0, ["c2|cs", "pre_p", "pre_n", "ptail"])
 route(mos("quad", -2.5, -33.3, "pre_p", "c2", "ptail", "uud"), ch_q0, ch_q1)
 route(mos("quad", 2.5, -33.3, "ptail", "cs", "pre_n", "duu"), ch_q0, ch_q1)
-route(mos("quad", -2.5, -45.4, "pre_p", "c2", "ptail", "ddu"), ch_q1, ch_q2)
-route(mos("quad", 2.5, -45.4, "ptail", "cs", "pre_n", "udd"), ch_q1, ch_q2)
+route(mos("quad", -2.5, -45.4, "pre_n", "cs", "ptail", "ddu"), ch_q1, ch_q2)
+route(mos("quad", 2.5, -45.4, "ptail", "c2", "pre_p", "udd"), ch_q1, ch_q2)
 
 # Tail pair either side of the axis, bias diode well to the left, clear of pre_p's trunk
 
@@ -356,22 +358,47 @@ route(mos("mirror", -16.0, -58.0, "vss", "ib", "ib", "ddd"), ch_q2, ch_t)
 low, high = ch_t.extent["ib"]
 ch_t.land("ib", -low)
 
-# Preamp loads: eight 21.25 um pieces a side, load_p left of the axis and load_n its mirror.
-# Each runs from vdd at its outer piece to its output at the piece beside the axis, its
-# neighbours joined in met1 at the bottom and the top in turn.
+# Preamp loads: eight 21.25 um pieces a side in the order below, so that load_p and load_n share
+# their centroid and the mirror turns every P piece into an N piece. load_p runs from vdd at the
+# bottom of piece 15 to pre_p at the bottom of piece 5, its neighbours joined in met1 at the top.
+# load_n's chain is the mirror of load_p's, joint for joint. Of the bottom joints, 3-4 and its
+# mirror are met1, the rest run in the channel below, where only 8-2 and 7-13 cross the axis.
 
-ch_rt = Channel(-62.6, ["vdd", "pre_p|pre_n"])
-ch_rb = Channel(-90.4, ["latch"], tap_strip(-94.3, "n"))
+ORDER = "nnppppnnppnnnnpp"
+CHAIN = [15, 14, 9, 8, 2, 3, 4, 5]
+ch_rb = Channel(-90.4, ["pre_p|pre_n", "latch", "pre_p_j1|pre_n_j1", "pre_p_j3", "pre_n_j3"],
+                tap_strip(-94.3, "n"))
 pad_y = 11.62
-for side, output in ((-1, "pre_p"), (1, "pre_n")):
-    for k in range(8):
-        top_net = "vdd" if k == 0 else output if k == 7 else f"{output}_t{(k - 1) // 2}"
-        bottom_net = f"{output}_b{k // 2}"
-        x = side * (18.75 - 2.5 * k)
-        route(resistor(x, -77.3, top_net, bottom_net, ("u" if k in (0, 7) else None, None)), ch_rt, ch_rb)
-        if k < 7:
-            joint, net = (-pad_y, bottom_net) if k % 2 == 0 else (pad_y, f"{output}_t{k // 2}")
-            box(METAL[1], x, -77.3 + joint - 0.3, x - side * 2.5, -77.3 + joint + 0.3, net)
+
+
+def position(piece):
+    return (piece - 7.5) * 2.5
+
+
+for output, chain in (("pre_p", CHAIN), ("pre_n", [15 - piece for piece in CHAIN])):
+    if any(ORDER[piece] != output[-1] for piece in chain):
+        sys.exit(f"core.py: {output}'s chain leaves its pieces")
+    # joint k follows piece k, at the top for even k
+    ladder = ["vdd"] + [f"{output}_j{k}" for k in range(7)] + [output]
+    far = {"vdd", output} | {ladder[k + 1] for k in range(7) if abs(chain[k] - chain[k + 1]) > 1}
+    for k, piece in enumerate(chain):
+        top_net, bottom_net = (ladder[k + 1], ladder[k]) if k % 2 == 0 else (ladder[k], ladder[k + 1])
+        route(resistor(position(piece), -77.3, top_net, bottom_net, (None, "d" if bottom_net in far else None)), None, ch_rb)
+    for k in range(7):
+        a, b = chain[k], chain[k + 1]
+        if abs(a - b) == 1:
+            joint = pad_y if k % 2 == 0 else -pad_y
+            box(METAL[1], position(a), -77.3 + joint - 0.3, position(b), -77.3 + joint + 0.3, ladder[k + 1])
+        elif k % 2 == 0:
+            sys.exit(f"core.py: top joint {a}-{b} of {output} is not between neighbours")
+
+# The crossing joints are one and two tracks below the others, so latch would reach the upper
+# one more through the gap at the axis. A vdd piece in the gap shields both.
+gap_y = ch_rb.tracks["pre_p_j1"]
+box(METAL[3], -3.1, gap_y - 0.2, 3.1, gap_y + 0.2, "vdd")
+via(2, 0.0, gap_y, "vdd")
+box(METAL[2], -0.16, gap_y, 0.16, -94.3, "vdd")
+via(1, 0.0, -94.3, "vdd")
 
 # StrongARM: PMOS resets and cross-coupled pair above, NMOS below, set half left of the axis.
 # The SR latch's input inverters and NOR gates follow the same halves.
@@ -447,12 +474,20 @@ for net, (first, second) in inner.items():
 
 # Long vertical joints in met4
 
-trunk("c2", C2_DROP, [ch_s1, ch_q0, ch_q2], top_y=C2_BUS)
-trunk("cs", CS_DROP, [ch_s1, ch_q0, ch_q2], top_y=CS_BUS)
+trunk("c2", C2_DROP, [ch_s1, ch_q0], top_y=C2_BUS)
+trunk("cs", CS_DROP, [ch_s1, ch_q0], top_y=CS_BUS)
+for net, x, bus in (("c2", GATE_DROP, C2_BUS), ("cs", -GATE_DROP, CS_BUS)):
+    via(4, x, bus, net)
+    trunk(net, x, [ch_q2], top_y=bus)
 trunk("cd", CD_DROP, [ch_s1], top_y=-12.0)
-trunk("pre_p", -7.0, [ch_q0, ch_q2, ch_rt, ch_sa2])
-trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rt, ch_sa2])
+trunk("pre_p", -7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
+trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
 trunk("ptail", 0.0, [ch_q1, ch_q2])
+
+# the output pin and the trunk's via are too close on the load channel's track, so the notch between is filled
+output_y = ch_rb.tracks["pre_p"]
+for side, net in ((-1, "pre_p"), (1, "pre_n")):
+    box(METAL[3], side * 7.25, output_y - 0.25, side * 6.0, output_y + 0.25, net)
 # latch comes down both sides, off the axis where set_b and rst_b cross
 trunk("latch", -12.0, [ch_rb, ch_sa2])
 trunk("latch", 12.0, [ch_rb, ch_sa2])
@@ -461,9 +496,6 @@ trunk("rst_b", 9.0, [ch_sa1, ch_l1])
 
 # Power trunks at the sides
 
-y_vdd, _ = ch_rt.land("vdd", VDD_X)
-via(3, VDD_X, y_vdd, "vdd")
-power_taps["vdd"].append(y_vdd)
 for net, x in (("vss", VSS_X), ("vdd", VDD_X)):
     ys = power_taps[net]
     box(METAL[4], x - 0.5, min(ys) - 0.25, x + 0.5, max(ys) + 0.25, net)
@@ -473,7 +505,7 @@ for net, x in (("vss", VSS_X), ("vdd", VDD_X)):
 
 PORTS = {"vamp", "vpre", "ib", "sthr", "sthr_b", "ssig", "ssig_b", "sdum", "sdum_b",
          "pre2", "pre2_b", "pres", "pres_b", "latch", "dec"}
-for channel in (ch_s0, ch_s1, ch_s2, ch_q0, ch_q1, ch_q2, ch_t, ch_rt, ch_rb, ch_sa1, ch_sa2, ch_l1):
+for channel in (ch_s0, ch_s1, ch_s2, ch_q0, ch_q1, ch_q2, ch_t, ch_rb, ch_sa1, ch_sa2, ch_l1):
     channel.draw(PORTS if channel is not ch_rb else ())
 
 # latch_b reaches nothing inside the core, it only needs a pin of its own
