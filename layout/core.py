@@ -337,11 +337,12 @@ for x, a, b, on, on_b in SWITCHES:
 # Preamp input quad, cross-coupled: thr_1 and sig_1 above, sig_2 and thr_2 below, so the mirror
 # about the axis turns each thr device into a sig device. c2 reaches thr_2's gate from a second drop
 # right of the axis, and cs reaches sig_2's from its mirror, so neither gate net crosses the axis
-# here. pre_p and pre_n must cross once each, on the two middle tracks of the lower channel.
+# here. pre_p and pre_n must cross once each, on the two middle tracks of the lower channel, with
+# a ptail track either side so that both see the same neighbours.
 
 ch_q0 = Channel(-26.0, ["c2|cs", "pre_p|pre_n"])
 ch_q1 = Channel(-38.9, ["ptail"], tap_strip(-39.35, "p"))
-ch_q2 = Channel(-51.0, ["c2|cs", "pre_p", "pre_n", "ptail"])
+ch_q2 = Channel(-51.0, ["c2|cs", "ptail.upper", "pre_p", "pre_n", "ptail"])
 route(mos("quad", -2.5, -33.3, "pre_p", "c2", "ptail", "uud"), ch_q0, ch_q1)
 route(mos("quad", 2.5, -33.3, "ptail", "cs", "pre_n", "duu"), ch_q0, ch_q1)
 route(mos("quad", -2.5, -45.4, "pre_n", "cs", "ptail", "ddu"), ch_q1, ch_q2)
@@ -366,7 +367,7 @@ ch_t.land("ib", -low)
 
 ORDER = "nnppppnnppnnnnpp"
 CHAIN = [15, 14, 9, 8, 2, 3, 4, 5]
-ch_rb = Channel(-90.4, ["pre_p|pre_n", "latch", "pre_p_j1|pre_n_j1", "pre_p_j3", "pre_n_j3"],
+ch_rb = Channel(-90.4, ["pre_p|pre_n", "latch", "load_p2|load_n2", "load_p4", "load_n4"],
                 tap_strip(-94.3, "n"))
 pad_y = 11.62
 
@@ -378,8 +379,8 @@ def position(piece):
 for output, chain in (("pre_p", CHAIN), ("pre_n", [15 - piece for piece in CHAIN])):
     if any(ORDER[piece] != output[-1] for piece in chain):
         sys.exit(f"core.py: {output}'s chain leaves its pieces")
-    # joint k follows piece k, at the top for even k
-    ladder = ["vdd"] + [f"{output}_j{k}" for k in range(7)] + [output]
+    # joint k follows piece k, at the top for even k, and is named as in the schematic
+    ladder = ["vdd"] + [f"load_{output[-1]}{k + 1}" for k in range(7)] + [output]
     far = {"vdd", output} | {ladder[k + 1] for k in range(7) if abs(chain[k] - chain[k + 1]) > 1}
     for k, piece in enumerate(chain):
         top_net, bottom_net = (ladder[k + 1], ladder[k]) if k % 2 == 0 else (ladder[k], ladder[k + 1])
@@ -394,7 +395,7 @@ for output, chain in (("pre_p", CHAIN), ("pre_n", [15 - piece for piece in CHAIN
 
 # The crossing joints are one and two tracks below the others, so latch would reach the upper
 # one more through the gap at the axis. A vdd piece in the gap shields both.
-gap_y = ch_rb.tracks["pre_p_j1"]
+gap_y = ch_rb.tracks["load_p2"]
 box(METAL[3], -3.1, gap_y - 0.2, 3.1, gap_y + 0.2, "vdd")
 via(2, 0.0, gap_y, "vdd")
 box(METAL[2], -0.16, gap_y, 0.16, -94.3, "vdd")
@@ -483,6 +484,10 @@ trunk("cd", CD_DROP, [ch_s1], top_y=-12.0)
 trunk("pre_p", -7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
 trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
 trunk("ptail", 0.0, [ch_q1, ch_q2])
+low, high = ch_q2.extent["ptail"]
+ch_q2.land("ptail.upper", low)
+ch_q2.land("ptail.upper", high)
+via(3, 0.0, ch_q2.tracks["ptail.upper"], "ptail")
 
 # the output pin and the trunk's via are too close on the load channel's track, so the notch between is filled
 output_y = ch_rb.tracks["pre_p"]
