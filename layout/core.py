@@ -484,9 +484,12 @@ trunk("cd", CD_DROP, [ch_s1], top_y=-12.0)
 trunk("pre_p", -7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
 trunk("pre_n", 7.0, [ch_q0, ch_q2, ch_rb, ch_sa2])
 trunk("ptail", 0.0, [ch_q1, ch_q2])
-low, high = ch_q2.extent["ptail"]
-ch_q2.land("ptail.upper", low)
-ch_q2.land("ptail.upper", high)
+
+# Both ptail tracks run over the tail pair's unused gate pads, which are ib, so that ib is shielded
+# from pre_p and pre_n alike.
+for x in (-3.6, 3.6):
+    ch_q2.land("ptail", x)
+    ch_q2.land("ptail.upper", x)
 via(3, 0.0, ch_q2.tracks["ptail.upper"], "ptail")
 
 # the output pin and the trunk's via are too close on the load channel's track, so the notch between is filled
