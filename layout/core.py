@@ -367,7 +367,7 @@ ch_t.land("ib", -low)
 
 ORDER = "nnppppnnppnnnnpp"
 CHAIN = [15, 14, 9, 8, 2, 3, 4, 5]
-ch_rb = Channel(-90.4, ["pre_p|pre_n", "latch", "load_p2|load_n2", "load_p4", "load_n4"],
+ch_rb = Channel(-90.4, ["pre_p|pre_n", "latch", "shield", "load_p4", "load_n4", "load_p2|load_n2"],
                 tap_strip(-94.3, "n"))
 pad_y = 11.62
 
@@ -393,12 +393,13 @@ for output, chain in (("pre_p", CHAIN), ("pre_n", [15 - piece for piece in CHAIN
         elif k % 2 == 0:
             sys.exit(f"core.py: top joint {a}-{b} of {output} is not between neighbours")
 
-# The crossing joints are one and two tracks below the others, so latch would reach the upper
-# one more through the gap at the axis. A vdd piece in the gap shields both.
-gap_y = ch_rb.tracks["load_p2"]
-box(METAL[3], -3.1, gap_y - 0.2, 3.1, gap_y + 0.2, "vdd")
-via(2, 0.0, gap_y, "vdd")
-box(METAL[2], -0.16, gap_y, 0.16, -94.3, "vdd")
+# The crossing joints are one and two tracks from latch and the StrongARM, so the upper one would
+# see more of latch. A vdd track shields both from it, and the joints that mirror each other take
+# the track beside the StrongARM.
+shield_y = ch_rb.tracks["shield"]
+box(METAL[3], -14.4, shield_y - 0.2, 14.4, shield_y + 0.2, "vdd")
+via(2, 0.0, shield_y, "vdd")
+box(METAL[2], -0.16, shield_y, 0.16, -94.3, "vdd")
 via(1, 0.0, -94.3, "vdd")
 
 # StrongARM: PMOS resets and cross-coupled pair above, NMOS below, set half left of the axis.
