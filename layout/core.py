@@ -393,9 +393,9 @@ for output, chain in (("pre_p", CHAIN), ("pre_n", [15 - piece for piece in CHAIN
         elif k % 2 == 0:
             sys.exit(f"core.py: top joint {a}-{b} of {output} is not between neighbours")
 
-# The crossing joints are one and two tracks from latch and the StrongARM, so the upper one would
-# see more of latch. A vdd track shields both from it, and the joints that mirror each other take
-# the track beside the StrongARM.
+# The joints 8-2 and 7-13 cross the axis on two tracks, so one of them would see more of latch and
+# the other more of the StrongARM. A vdd track keeps latch off both, and the joints that mirror each
+# other exactly take the track beside the StrongARM.
 shield_y = ch_rb.tracks["shield"]
 box(METAL[3], -14.4, shield_y - 0.2, 14.4, shield_y + 0.2, "vdd")
 via(2, 0.0, shield_y, "vdd")
@@ -493,7 +493,8 @@ for x in (-3.6, 3.6):
     ch_q2.land("ptail.upper", x)
 via(3, 0.0, ch_q2.tracks["ptail.upper"], "ptail")
 
-# the output pin and the trunk's via are too close on the load channel's track, so the notch between is filled
+# An output's pin and its trunk's via are 0.75 um apart on the load channel's track, and the notch
+# between them would break the met3 spacing rule, so it is filled.
 output_y = ch_rb.tracks["pre_p"]
 for side, net in ((-1, "pre_p"), (1, "pre_n")):
     box(METAL[3], side * 7.25, output_y - 0.25, side * 6.0, output_y + 0.25, net)
