@@ -489,7 +489,8 @@ def main(argv):
         raise SystemExit("usage: model.py [compare|parameters]")
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"])
-        channel = threshold.Channel(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        channel = threshold.Channel(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                    strobe_steps=threshold.strobe_steps_from(os.environ))
         parameters = block_parameters(channel)
         parameter_file = workdir / PARAMETER_FILE
         write_parameters(parameter_file, parameters)

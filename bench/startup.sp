@@ -15,6 +15,15 @@
 Vevent1 vq 0 pwl(0 0 {r0 + 1*pitch + 1.5u} 0 {r0 + 1*pitch + 1.5u + 1n} {4.5f/cinj})
 Xsensor in 0 vq sensor cinj={cinj} leak_on=0
 
+* Breakpoints around each judged latch edge; the control section fills in the points, unless
+* strobe_steps = 0 (ngspice's own step control, which moved the flip point by up to 0.9 mV)
+.param strobe_steps=1 strobe_start=0.5n strobe_end=4.5n strobe_step=0.03n
+.csparam strobe_steps={strobe_steps}
+.csparam strobe_start={strobe_start}
+.csparam strobe_end={strobe_end}
+.csparam strobe_step={strobe_step}
+Vstrobe strobe 0 pwl(0 0 1 0)
+
 .control
 * calibration step for 3.0 fC at the corner, from the lone Ccal
 let ccal = @c.xccal_lone.xdevice.c1[capacitance]
@@ -25,9 +34,50 @@ let ccal_ff = ccal * 1e15
 echo "ccal_ff = $&ccal_ff"
 echo "cal_step_v = $&cal_step_v"
 
+* breakpoints every strobe_step from strobe_start to strobe_end after each judged latch's clock edge
+if strobe_steps > 0
+  compose offsets start=$&strobe_start stop=$&strobe_end step=$&strobe_step
+  compose judged values 1 2
+  let count = length(offsets)
+  let points = vector(2 + 2 * count * length(judged))
+  let points[0] = 0
+  let points[1] = 0
+  let index = 2
+  let w = 0
+  while w < length(judged)
+    let edge = r0 + judged[w] * pitch + latch_time
+    let k = 0
+    while k < count
+      let points[index] = edge + offsets[k]
+      let points[index + 1] = (k % 2) * 1m
+      let index = index + 2
+      let k = k + 1
+    end
+    let w = w + 1
+  end
+  alter @Vstrobe[pwl] = points
+end
+
 save v(vdd) v(hit) v(valid)
 let stop = r0 + 2 * pitch + hit_time + 0.2u
 tran 2n $&stop 0 20n uic
+
+* every judged latch edge must have run on the breakpoints
+if strobe_steps > 0
+  let strobe_points = length(time)
+  let w = 0
+  while w < length(judged)
+    let window_start = r0 + judged[w] * pitch + latch_time + strobe_start
+    let inside = (time ge window_start) * (time le window_start + strobe_end - strobe_start)
+    let strobe_points = min(strobe_points, mean(inside) * length(inside))
+    let w = w + 1
+  end
+  echo "strobe_points = $&strobe_points"
+  if strobe_points < count
+    echo "breakpoints around the latch were not taken"
+    quit 1
+  end
+end
 
 let vhalf = 0.5 * v(vdd)[length(v(vdd)) - 1]
 let t1 = r0 + 1 * pitch + hit_time

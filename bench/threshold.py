@@ -5,6 +5,10 @@ trials give the analog crossing from V(Cs) - V(C2); the comparator's own
 offset is then bracketed by decisions and bisected to RESOLUTION_FC. The
 step on vcall that sets each threshold comes from the corner's Ccal, read
 from a lone copy of the device in an AC run.
+
+Each decision runs with breakpoints packed around its latch edge (STROBE_*).
+SIGNOFF_STROBE_STEPS=0 (--at strobe_steps=0) leaves them out, as the bench
+ran before, for the decisions record.
 """
 
 import math
@@ -24,6 +28,14 @@ GAIN_STEP_FC = 0.5
 MAX_TRIALS = 12
 
 EVENT_DELAY = 1.0e-6
+
+# Breakpoints from STROBE_START to STROBE_END after the clock edge that raises latch, every
+# STROBE_STEP. With ngspice's own step control the StrongARM's flip point moved by up to
+# 0.9 mV; with these it stays within 0.012 mV of a reltol 1e-5 run at every corner. The
+# latch driver crosses vdd/2 about 1.7 ns after the clock edge at tt.
+STROBE_START = 0.5e-9
+STROBE_END = 4.5e-9
+STROBE_STEP = 0.03e-9
 CELL_FILES = ("integrator.spice", "gain8.spice", "core.spice", "bias.spice", "drivers.spice")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z_0-9]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
@@ -122,10 +134,11 @@ class Search:
 class Channel:
     """Writes and runs whole-channel decks with the sign-off header and netlist."""
 
-    def __init__(self, workdir, header, netlist):
+    def __init__(self, workdir, header, netlist, strobe_steps=True):
         self.workdir = Path(workdir)
         self.header = Path(header)
         self.netlist = Path(netlist)
+        self.strobe_steps = strobe_steps
         self.count = 0
         self.ccal = None
         for path in (self.header, self.netlist):
@@ -167,6 +180,28 @@ class Channel:
         if result.returncode != 0 or re.search(r"^\s*Error", log, re.MULTILINE):
             raise BenchError(f"{name}: ngspice failed, see {self.workdir / (name + '.log')}")
         return parse_figures(log)
+
+
+def strobe_steps_from(environment):
+    """Whether decisions get their breakpoints, from SIGNOFF_STROBE_STEPS (1 when unset)."""
+    word = environment.get("SIGNOFF_STROBE_STEPS", "1")
+    try:
+        value = float(word)
+    except ValueError as error:
+        raise BenchError(f"strobe_steps '{word}' is not 0 or 1") from error
+    if value not in (0.0, 1.0):
+        raise BenchError(f"strobe_steps {word} is not 0 or 1")
+    return value == 1.0
+
+
+def strobe_source(windows):
+    """A source that only sets breakpoints around the latch edge of each judged data window."""
+    count = round((STROBE_END - STROBE_START) / STROBE_STEP)
+    points = ["0 0"]
+    for window in sorted(windows):
+        edge = R0 + window * PITCH + LATCH_TIME
+        points += [f"{edge + STROBE_START + index * STROBE_STEP:.12g} {(index % 2) * 1e-3:g}" for index in range(count + 1)]
+    return "Vstrobe strobe 0 pwl(" + " ".join(points) + ")"
 
 
 def stimulus(cal_step, events):
@@ -217,6 +252,8 @@ def trial(channel, setting_fc, charge_fc, tag):
     """One short master period; the event sits in data window 1."""
     events = [(R0 + PITCH + EVENT_DELAY, charge_fc * 1e-15)]
     body = stimulus(cal_step(setting_fc, channel.ccal), events)
+    if channel.strobe_steps:
+        body += "\n" + strobe_source([1])
     figures = channel.run(tag, body, window_control([1], R0 + PITCH + HIT_TIME + 0.1e-6))
     difference, decision = require(figures, ["difference_1", "decision_1"], tag)
     if decision < 0:
@@ -278,7 +315,8 @@ def main(argv):
         raise SystemExit("usage: threshold.py threshold|spread")
     try:
         workdir = os.environ["SIGNOFF_DIR"]
-        channel = Channel(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        channel = Channel(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          strobe_steps=strobe_steps_from(os.environ))
         ccal = ccal_at_corner(channel, (ROOT / "ip" / "integrator.spice").read_text())
         channel.ccal = ccal
         if argv[1] == "spread":

@@ -119,3 +119,34 @@ def test_stimulus_stacks_event_steps():
 @pytest.mark.parametrize("first, second, expected", [(0.1, -0.3, -0.3), (-0.3, 0.1, -0.3), (0.25, 0.05, 0.25), (0.05, 0.25, 0.25)])
 def test_worse_window_in_both_orders(first, second, expected):
     assert threshold.worse(first, second) == expected
+
+
+def strobe_times(line):
+    words = line[line.index("(") + 1:line.rindex(")")].split()
+    return [float(word) for word in words[0::2]]
+
+
+def test_strobe_breakpoints_sit_after_each_judged_latch():
+    from timing import LATCH_TIME, PITCH, R0
+
+    times = strobe_times(threshold.strobe_source([3, 1]))
+    count = round((threshold.STROBE_END - threshold.STROBE_START) / threshold.STROBE_STEP) + 1
+    assert len(times) == 1 + 2 * count
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    for window, group in ((1, times[1:count + 1]), (3, times[count + 1:])):
+        edge = R0 + window * PITCH + LATCH_TIME
+        assert group[0] == pytest.approx(edge + threshold.STROBE_START, abs=1e-15)
+        assert edge + threshold.STROBE_END - threshold.STROBE_STEP < group[-1] <= edge + threshold.STROBE_END + 1e-15
+        assert group[1] - group[0] == pytest.approx(threshold.STROBE_STEP, rel=1e-3)
+
+
+@pytest.mark.parametrize("word, expected", [(None, True), ("1", True), ("1.0", True), ("0", False), ("0.0", False)])
+def test_strobe_steps_switch(word, expected):
+    environment = {} if word is None else {"SIGNOFF_STROBE_STEPS": word}
+    assert threshold.strobe_steps_from(environment) is expected
+
+
+@pytest.mark.parametrize("word", ["2", "yes", ""])
+def test_strobe_steps_refuses_other_values(word):
+    with pytest.raises(BenchError):
+        threshold.strobe_steps_from({"SIGNOFF_STROBE_STEPS": word})
