@@ -205,3 +205,47 @@ def test_run_log_must_be_exactly_one(tmp_path):
     (tmp_path / "spec" / "ripple" / "tt_vcalh_step_10m" / "run.log").write_text("")
     with pytest.raises(RecordError):
         records.run_log(tmp_path)
+
+
+def test_command_log_of_one_decisions_run(tmp_path):
+    with pytest.raises(RecordError):
+        records.command_log(tmp_path, "threshold", "tt*")
+    folder = tmp_path / "spec" / "threshold" / "tt_strobe_steps_0.0"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(case("threshold_command.txt"))
+    figures = records.read_figures(records.command_log(tmp_path, "threshold", "tt*"), records.THRESHOLD_FIGURES)
+    assert figures["error_3p0_fc"] == pytest.approx(0.027519)
+    assert figures["trials"] == 9
+    # a second matching run is not taken
+    (tmp_path / "spec" / "threshold" / "tt_strobe_steps_1.0").mkdir()
+    (tmp_path / "spec" / "threshold" / "tt_strobe_steps_1.0" / "command.log").write_text("")
+    with pytest.raises(RecordError):
+        records.command_log(tmp_path, "threshold", "tt*")
+
+
+def test_threshold_figures_must_all_be_there():
+    text = case("threshold_command.txt").replace("error_1p5_fc", "error_1p5")
+    with pytest.raises(RecordError):
+        records.read_figures(text, records.THRESHOLD_FIGURES)
+
+
+def test_spread_seed_folders_are_told_apart(tmp_path):
+    for seed, name in ((1, "tt_strobe_steps_1.0_sample_1"), (11, "tt_sample_11_strobe_steps_1.0")):
+        folder = tmp_path / "spec" / "spread" / name
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"threshold_fc = 3.0{seed}\n")
+    assert read_threshold(records.command_log(tmp_path, "spread", records.seed_folder(1))) == pytest.approx(3.01)
+    assert read_threshold(records.command_log(tmp_path, "spread", records.seed_folder(11))) == pytest.approx(3.011)
+
+
+@pytest.mark.parametrize("old, new, move", [(3.01, 3.03, "+0.0200"), (3.03, 3.01, "-0.0200")])
+def test_difference_line_gives_new_less_old(old, new, move):
+    assert records.difference_line("seed 1", old, new).endswith(f"new - old {move}")
+
+
+def test_timed_counts_the_cpu_of_a_command():
+    output, code, cpu = records.timed(["python3", "-c", "sum(range(3000000)); print('done')"])
+    assert code == 0 and output.strip() == "done"
+    assert 0 < cpu < 30
+    _, code, _ = records.timed(["python3", "-c", "raise SystemExit(3)"])
+    assert code == 3

@@ -1,8 +1,9 @@
-"""Runs too long for CI, written into records/*.txt: crossings, mismatch, range and ripple."""
+"""Runs too long for CI, written into records/*.txt: crossings, mismatch, range, ripple and decisions."""
 
 import argparse
 import datetime
 import math
+import os
 import re
 import statistics
 import subprocess
@@ -36,6 +37,11 @@ RIPPLE_WINDOWS = 5
 VCALH_STEP_MV = 10
 VCALH_WINDOW = 3
 PATHS = ["ota1", "ota2", "networks", "phases", "bias", "core", "all"]
+DECISION_CORNERS = ["tt", "ss_cold", "ff_hot"]
+DECISION_SEEDS = 4
+# strobe_steps of the threshold search: 0 is ngspice's own step control, 1 the breakpoints at the latch
+DECISION_WAYS = [("old", 0), ("new", 1)]
+THRESHOLD_FIGURES = ["error_1p5_fc", "error_3p0_fc", "threshold_1p5_fc", "threshold_3p0_fc", "gain_mv_fc", "trials"]
 
 ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[a-z ]+?)(?: on the schematic)?: (?P<rest>.*)$")
 STATUSES = ("met", "missed", "measured", "not measured")
@@ -511,6 +517,120 @@ def ripple(args):
     return 1 if failed else 0
 
 
+# Decisions with the old and the new step control
+
+
+def timed(command):
+    """Output, exit code and CPU seconds (user and system, with every process it waited for) of a command."""
+    with subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True) as process:
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    return output, process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def command_log(out, bench, pattern):
+    """The command.log of the one run of BENCH under OUT whose folder matches PATTERN (a glob, or a
+    compiled regular expression that must match a whole folder name)."""
+    if isinstance(pattern, str):
+        logs = sorted(Path(out).glob(f"spec/{bench}/{pattern}/command.log"))
+    else:
+        logs = sorted(log for log in Path(out).glob(f"spec/{bench}/*/command.log") if pattern.fullmatch(log.parent.name))
+    if len(logs) != 1:
+        raise RecordError(f"{len(logs)} command logs of {bench} matching {pattern} under {out}, one was expected")
+    return logs[0].read_text()
+
+
+def seed_folder(seed):
+    """The run folder of one seed, wherever signoff puts the --at part of its name."""
+    return re.compile(rf"(?:.*_)?sample_{seed}(?:_.*)?")
+
+
+def difference_line(label, old, new, digits=4):
+    return f"{label}: old {old:+.{digits}f}, new {new:+.{digits}f}, new - old {new - old:+.{digits}f}"
+
+
+def decisions(args):
+    lines = header("decisions", "tools/records.py decisions", MAIN_CONFIG)
+    lines.append("Each case runs twice: old with ngspice's own step control at the latch (--at strobe_steps=0),")
+    lines.append("new with breakpoints every 0.03 ns from 0.5 to 4.5 ns after each judged latch's clock edge")
+    lines.append("(--at strobe_steps=1). The threshold bench searches to 0.05 fC, so a difference below that")
+    lines.append("is within one step of the search. CPU is user and system time of the signoff sim run.")
+    lines.append("")
+    RUNS.mkdir(parents=True, exist_ok=True)
+    jobs = [("threshold", corner, way, steps) for corner in args.corners for way, steps in DECISION_WAYS]
+    jobs += [("spread", "tt", way, steps) for way, steps in DECISION_WAYS] if args.seeds else []
+
+    def one(job):
+        bench, corner, way, steps = job
+        out = RUNS / "decisions" / f"{bench}_{corner}_{way}"
+        command = [SIGNOFF, "sim", MAIN_CONFIG, bench, "--corner", corner, "--out", str(out), "--at", f"strobe_steps={steps}"]
+        if bench == "spread":
+            command += ["--samples", str(args.seeds), "-j", str(args.cores)]
+        else:
+            command += ["-j", "1"]
+        text, code, cpu = timed(command)
+        (out.parent / f"{out.name}.out").write_text(text)
+        return job, out, code, cpu, text
+
+    # the spread runs take the cores themselves, so they run one after the other, after the rest
+    with ThreadPoolExecutor(max_workers=args.cores) as pool:
+        results = {job[:3]: result for job, *result in pool.map(one, [job for job in jobs if job[0] == "threshold"])}
+    for job in (job for job in jobs if job[0] == "spread"):
+        _, *result = one(job)
+        results[job[:3]] = result
+
+    failed = 0
+    lines.append("== threshold bench (fC, and CPU seconds)")
+    for corner in args.corners:
+        found = {}
+        for way, _ in DECISION_WAYS:
+            out, code, cpu, text = results[("threshold", corner, way)]
+            try:
+                if code not in (0, 1):
+                    raise RecordError(f"signoff sim exited with {code}: {last_words(text)}")
+                found[way] = (read_figures(command_log(out, "threshold", f"{corner}*"), THRESHOLD_FIGURES), cpu)
+            except (RecordError, OSError) as error:
+                lines.append(f"RUN FAILED  threshold at {corner}, {way}: {error}")
+                failed += 1
+        if len(found) < len(DECISION_WAYS):
+            continue
+        (old, old_cpu), (new, new_cpu) = found["old"], found["new"]
+        for name in ("error_1p5_fc", "error_3p0_fc"):
+            lines.append(difference_line(f"{corner} {name}", old[name], new[name]))
+        lines.append(f"{corner} trials: old {old['trials']:.0f}, new {new['trials']:.0f}; charge gain {old['gain_mv_fc']:.3f} "
+                     f"and {new['gain_mv_fc']:.3f} mV/fC; CPU old {old_cpu:.0f} s, new {new_cpu:.0f} s")
+    lines.append("")
+
+    if args.seeds:
+        seeds = sample_seeds(args.seeds)
+        lines.append(f"== spread bench at tt, seeds {seeds[0]} to {seeds[-1]} (fC)")
+        thresholds = {}
+        for way, _ in DECISION_WAYS:
+            out, code, cpu, text = results[("spread", "tt", way)]
+            thresholds[way] = {}
+            lines.append(f"{way}: signoff sim exit {code}, CPU {cpu:.0f} s for {args.seeds} samples")
+            for seed in seeds:
+                try:
+                    thresholds[way][seed] = read_threshold(command_log(out, "spread", seed_folder(seed)))
+                except (RecordError, OSError) as error:
+                    lines.append(f"RUN FAILED  spread seed {seed}, {way}: {error}")
+                    failed += 1
+        moves = []
+        for seed in seeds:
+            if all(seed in thresholds[way] for way, _ in DECISION_WAYS):
+                old, new = thresholds["old"][seed], thresholds["new"][seed]
+                moves.append(new - old)
+                lines.append(difference_line(f"seed {seed}", old, new))
+        if moves:
+            lines.append(f"mean of new - old {statistics.fmean(moves):+.4f} fC, largest in size "
+                         f"{max(moves, key=abs):+.4f} fC, over {len(moves)} seeds")
+        lines.append("")
+    lines.append(f"{failed} failures" if failed else "no failures")
+    write(ROOT / "records" / "decisions.txt", lines)
+    return 1 if failed else 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="records.py")
     parser.add_argument("-j", dest="cores", type=int, default=2, help="cores to use")
@@ -525,9 +645,13 @@ def main(argv):
     ranged.add_argument("--corners", nargs="+", default=RANGE_CORNERS)
     rippled = targets.add_parser("ripple")
     rippled.add_argument("--corners", nargs="+", default=RIPPLE_CORNERS)
+    decided = targets.add_parser("decisions")
+    decided.add_argument("--corners", nargs="+", default=DECISION_CORNERS)
+    decided.add_argument("--seeds", type=int, default=DECISION_SEEDS, help="spread seeds at tt, 0 for none")
     args = parser.parse_args(argv[1:])
     try:
-        return {"crossings": crossings, "mismatch": mismatch, "range": range_record, "ripple": ripple}[args.target](args)
+        return {"crossings": crossings, "mismatch": mismatch, "range": range_record, "ripple": ripple,
+                "decisions": decisions}[args.target](args)
     except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
