@@ -80,19 +80,18 @@ echo "strongarm_gm_s = $&strongarm_gm"
 echo "strongarm_id_a = $&strongarm_id"
 echo "preamp_out_v = $&preamp_out_v"
 
-* C1 and Cfb as drawn, each unit a kit MIM capacitor
-let c1_f = 0
-foreach unit a b c d e f g h
-  let c1_f = c1_f + @c.xprobe_network.xc1$unit.c1[capacitance]
-end
-let cfb_f = @c.xprobe_network.xcfb.c1[capacitance]
-echo "c1_f = $&c1_f"
-echo "cfb_f = $&cfb_f"
-
 * charge gain at 20 kHz, V/C; the summing node's capacitance and the preamplifier's gain there too
 ac lin 1 20k 20k
 let charge_gain = abs(v(vamp)) * 2 * pi * 20e3
 echo "charge_gain_v_per_c = $&charge_gain"
+* C1 and Cfb as drawn, each unit a kit MIM capacitor
+let c1_f = @c.xprobe_network.xc1a.c1[capacitance] + @c.xprobe_network.xc1b.c1[capacitance]
+let c1_f = c1_f + @c.xprobe_network.xc1c.c1[capacitance] + @c.xprobe_network.xc1d.c1[capacitance]
+let c1_f = c1_f + @c.xprobe_network.xc1e.c1[capacitance] + @c.xprobe_network.xc1f.c1[capacitance]
+let c1_f = c1_f + @c.xprobe_network.xc1g.c1[capacitance] + @c.xprobe_network.xc1h.c1[capacitance]
+let cfb_f = @c.xprobe_network.xcfb.c1[capacitance]
+echo "c1_f = $&c1_f"
+echo "cfb_f = $&cfb_f"
 let sum_f = abs(imag(i(Vprobe_sum))) / (2 * pi * 20e3)
 let cp_f = sum_f - c1_f - cfb_f
 echo "sum_node_f = $&sum_f"
