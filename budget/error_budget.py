@@ -124,9 +124,11 @@ def mean_error():
     return terms, sum(terms.values())
 
 
-# Noise terms from the noise bench at tt (signoff sim signoff/donqs.toml noise --corner tt)
-NOISE_QUAD = 0.132e-15      # both amplifiers, amplifying state, through the quad difference
-NOISE_RESET = 0.070e-15     # gain stage reset sample, times C1/Cfb, in both windows
+# Noise terms from the noise bench at tt (signoff sim signoff/donqs.toml noise --corner tt, commit
+# 679e9e4), at the worst data window (the first, 8 us from the threshold window's release)
+NOISE_QUAD = 0.1297e-15        # both amplifiers, amplifying state, through the quad difference
+NOISE_RESET = 0.0551e-15       # summing node's reset sample, (C1 + Cp)/Cfb to vamp, less the threshold window's
+NOISE_COMPARATOR = 0.0131e-15  # preamplifier over its band and the StrongARM's input pair, at Cs - C2
 LEAKAGE_SHOT = math.sqrt(2 * 1.602176634e-19 * 1e-9 * WINDOW)
 
 
@@ -134,8 +136,9 @@ def noise():
     """Input-referred noise, root sum of squares; the sensor's shot noise is stated apart."""
     terms = {
         "integrator and gain stage through the quad difference": NOISE_QUAD * 1e15,
-        "gain stage reset sample": NOISE_RESET * 1e15,
+        "gain stage reset sample, difference of the two releases": NOISE_RESET * 1e15,
         "kT/C on C2 and Cs": volts_to_fc(math.sqrt(2 * KT / C_SAMPLE)),
+        "comparator (preamplifier and StrongARM)": NOISE_COMPARATOR * 1e15,
     }
     return terms, math.sqrt(sum(value**2 for value in terms.values()))
 

@@ -99,3 +99,10 @@ def test_ccal_area_follows_the_integrator():
     ((_, parameters),) = ccal.ccal_instances((ROOT / "ip" / "integrator.spice").read_text())
     sizes = dict(word.lower().split("=") for word in parameters.split())
     assert budget.CCAL_AREA_UM2 == pytest.approx(float(sizes["w"]) * float(sizes["l"]), rel=1e-9)
+
+
+def test_noise_total_is_the_root_sum_of_its_terms_with_the_comparator():
+    terms, total = budget.noise()
+    assert any(name.startswith("comparator") for name in terms)
+    assert total == pytest.approx(math.sqrt(sum(value**2 for value in terms.values())))
+    assert total >= max(terms.values())
