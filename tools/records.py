@@ -38,7 +38,7 @@ VCALH_STEP_MV = 10
 VCALH_WINDOW = 3
 PATHS = ["ota1", "ota2", "networks", "phases", "bias", "core", "all"]
 DECISION_CORNERS = ["tt", "ss_cold", "ff_hot"]
-DECISION_SEEDS = 4
+DECISION_SEEDS = 8
 # strobe_steps of the threshold search: 0 is ngspice's own step control, 1 the breakpoints at the latch
 DECISION_WAYS = [("old", 0), ("new", 1)]
 THRESHOLD_FIGURES = ["error_1p5_fc", "error_3p0_fc", "threshold_1p5_fc", "threshold_3p0_fc", "gain_mv_fc", "trials"]
