@@ -1,10 +1,14 @@
 * Donqs core decide: 1.5 mV either side of C2, with C2 at vdd/2 and at vdd/2 + 0.4 V
 .include ip/core.spice
+.include ip/drivers.spice
 
 * Six slots: threshold, data, data, threshold, data, data. Each slot precharges, releases at R,
 * samples ts later and strobes the latch 100 ns after the sample, as the sequencer does. The
-* sample comes 1.2 us after R instead of 4.5 us, which the core's own settling allows.
-.param r0=0.5u ts=1.2u slot=1.9u tr=2n dv=1.5m span=0.4
+* sample comes 1.2 us after R instead of 6.0 us, which the core's own settling allows.
+.param r0=0.5u ts=1.2u slot=1.9u tr=1n dv=1.5m span=0.4
+.csparam r0={r0}
+.csparam ts={ts}
+.csparam slot={slot}
 
 * Supplies and bias
 vdd vdd 0 {vdd}
@@ -20,39 +24,30 @@ vabove amp_above amp_span pulse(0 {dv} {r0+slot+0.1u} {tr} {tr} {ts+0.1u-tr} {3*
 vbelow amp_drive amp_above pulse(0 {-dv} {r0+2*slot+0.1u} {tr} {tr} {ts+0.1u-tr} {3*slot})
 ramp amp_drive vamp 1k
 
-* Phases: precharge opens 200 ns before R, the sampling switches close 100 ns before R
-vpre2 pre2_drive 0 pulse({vdd} 0 {r0-0.2u} {tr} {tr} {3*slot-0.3u-tr} {3*slot})
-vpres pres_drive 0 pulse({vdd} 0 {r0-0.2u} {tr} {tr} {slot-0.3u-tr} {slot})
-vsthr sthr_drive 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {ts+0.1u-tr} {3*slot})
-vssig ssig_drive 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {ts+0.1u-tr} {slot})
-vstrobe strobe 0 pulse(0 {vdd} {r0+ts+0.1u} {tr} {tr} {0.1u-tr} {slot})
-vstrobe_thr strobe_thr 0 pulse(0 {vdd} {r0+ts+0.1u} {tr} {tr} {0.1u-tr} {3*slot})
+* Driver inputs as the logic bridge gives them, 1 ns edges
+* Precharge opens 200 ns before R, the sampling switches close 100 ns before R. sdum and the
+* latch run in data slots only, each as two pulses in series, one for each data slot.
+vpre2 pre2_i 0 pulse({vdd} 0 {r0-0.2u} {tr} {tr} {3*slot-0.3u-tr} {3*slot})
+vpres pres_i 0 pulse({vdd} 0 {r0-0.2u} {tr} {tr} {slot-0.3u-tr} {slot})
+vsthr sthr_i 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {ts+0.1u-tr} {3*slot})
+vssig ssig_i 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {ts+0.1u-tr} {slot})
+vsdum_first sdum_first 0 pulse(0 {vdd} {r0+slot-0.1u} {tr} {tr} {ts+0.1u-tr} {3*slot})
+vsdum_second sdum_i sdum_first pulse(0 {vdd} {r0+2*slot-0.1u} {tr} {tr} {ts+0.1u-tr} {3*slot})
+vlatch_first latch_first 0 pulse(0 {vdd} {r0+slot+ts+0.1u} {tr} {tr} {0.1u-tr} {3*slot})
+vlatch_second latch_i latch_first pulse(0 {vdd} {r0+2*slot+ts+0.1u} {tr} {tr} {0.1u-tr} {3*slot})
+* Pairs of ip/drivers.spice with the sizes that the drivers subcircuit gives each phase. The
+* other phases' pairs would only load the ideal supply, so they are left out to halve the run.
+xpre2 pre2_i pre2 pre2_b vdd 0 drivers_pair wnx=0.7 wpx=1.4 wnb=0.7 wpb=1.4
+xpres pres_i pres pres_b vdd 0 drivers_pair wnx=0.7 wpx=1.4 wnb=0.7 wpb=1.4
+xsthr sthr_i sthr sthr_b vdd 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+xssig ssig_i ssig ssig_b vdd 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+xsdum sdum_i sdum sdum_b vdd 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+xlatch latch_i latch latch_b vdd 0 drivers_pair wnx=0.9 wpx=1.8 wnb=0.9 wpb=1.8
 
-* sdum and latch only in data slots
-bsdum sdum_drive 0 v = v(ssig_drive) - v(sthr_drive)
-blatch latch_drive 0 v = v(strobe) - v(strobe_thr)
-
-* Complements
-bpre2_b pre2_b_drive 0 v = {vdd} - v(pre2_drive)
-bpres_b pres_b_drive 0 v = {vdd} - v(pres_drive)
-bsthr_b sthr_b_drive 0 v = {vdd} - v(sthr_drive)
-bssig_b ssig_b_drive 0 v = {vdd} - v(ssig_drive)
-bsdum_b sdum_b_drive 0 v = {vdd} - v(sdum_drive)
-blatch_b latch_b_drive 0 v = {vdd} - v(latch_drive)
-
-* Driver output resistance
-rpre2 pre2_drive pre2 200
-rpre2_b pre2_b_drive pre2_b 200
-rpres pres_drive pres 200
-rpres_b pres_b_drive pres_b 200
-rsthr sthr_drive sthr 200
-rsthr_b sthr_b_drive sthr_b 200
-rssig ssig_drive ssig 200
-rssig_b ssig_b_drive ssig_b 200
-rsdum sdum_drive sdum 200
-rsdum_b sdum_b_drive sdum_b 200
-rlatch latch_drive latch 200
-rlatch_b latch_b_drive latch_b 200
+* Time points around each strobe
+* The control section fills this source with corners every 10 ps from 0.2 ns before each
+* latch input edge to 4 ns after it, so the regeneration never takes a longer step.
+vguard guard 0 pwl(0 0 1 0)
 
 * Sequencer input
 cdec dec 0 5f
@@ -62,16 +57,46 @@ xcore vdd 0 vamp vpre ib sthr sthr_b ssig ssig_b sdum sdum_b pre2 pre2_b pres pr
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .control
+set guard_points = ( 0 0 )
+foreach slot_index 1 2 4 5
+  let guard_start = r0 + $slot_index*slot + ts + 0.1u - 0.2n
+  let step = 0
+  while step le 420
+    let guard_time = guard_start + step*10p
+    let guard_level = step % 2
+    set guard_points = ( $guard_points $&guard_time $&guard_level )
+    let step = step + 1
+  end
+end
+alter @vguard[pwl] = [ $guard_points ]
+
 save dec vdd
-tran 1n 11.55u
+let stop = r0 + 5*slot + ts + 0.35u
+tran 1n $&stop
 
 * dec is read 300 ns after each sample (R + 1.5 us), as the sequencer registers hit
+* Each measure starts from a value no run can give, so one that failed is caught.
 let half = 0.5 * v(vdd)[0]
-meas tran dec_mid_above find v(dec) at=3.9u
-meas tran dec_mid_below find v(dec) at=5.8u
-meas tran dec_high_above find v(dec) at=9.6u
-meas tran dec_high_below find v(dec) at=11.5u
-let correct = (dec_mid_above gt half) + (dec_mid_below lt half) + (dec_high_above gt half) + (dec_high_below lt half)
+compose read_slots values 1 2 4 5
+compose expected values 1 0 1 0
+let missed = 0
+let correct = 0
+let k = 0
+foreach name mid_above mid_below high_above high_below
+  let read_time = r0 + read_slots[k]*slot + ts + 0.3u
+  let decision = -1
+  meas tran decision find v(dec) at=$&read_time
+  if decision lt -0.5
+    let missed = missed + 1
+  end
+  echo "dec_$name = $&decision"
+  let correct = correct + ((decision gt half) eq expected[k])
+  let k = k + 1
+end
+if missed gt 0
+  echo "core: $&missed decisions were not measured"
+  quit 1
+end
 echo "correct = $&correct"
 .endc
 .end
