@@ -15,7 +15,7 @@ RECORD_CORES ?= 2
 CASES    ?=
 
 .PHONY: all sim test history budget pytest signoff signoff-core layout-png pending clean crossings mismatch range \
-	ripple logic flow model-transfer model-range model-train model-noise plots
+	ripple comparator-offset logic flow model-transfer model-range model-train model-noise plots
 
 all: build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds build/model/channel.vvp
 
@@ -97,6 +97,10 @@ range: all
 
 ripple: all
 	$(PYTHON) tools/records.py -j $(RECORD_CORES) ripple $(CASES)
+
+# core_tran's flip point under mismatch, 50 seeds a run (CASES="--runs tt:50" for one)
+comparator-offset: all
+	$(PYTHON) tools/records.py -j $(RECORD_CORES) offset $(CASES)
 
 # datasheet plots, from the records and from runs of their own under build/plots
 # Each run keeps the commit it started from, since signoff sim empties its folder first.

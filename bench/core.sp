@@ -45,9 +45,12 @@ xsdum sdum_i sdum sdum_b vdd 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
 xlatch latch_i latch latch_b vdd 0 drivers_pair wnx=0.9 wpx=1.8 wnb=0.9 wpb=1.8
 
 * Time points around each strobe
-* The control section fills this source with corners every 10 ps from 0.2 ns before each
-* latch input edge to 4 ns after it, so the regeneration never takes a longer step.
-vguard guard 0 pwl(0 0 1 0)
+* Each source has a corner at least every 20 ps from 0.2 ns before a latch input edge to 3.8 ns
+* after it, so the regeneration never takes a longer step while the rest of the run may take 20 ns.
+vguard1 guard1 0 pulse(0 1 {r0+1*slot+ts+0.1u-0.2n} 20p 20p 10p 50p 80)
+vguard2 guard2 0 pulse(0 1 {r0+2*slot+ts+0.1u-0.2n} 20p 20p 10p 50p 80)
+vguard4 guard4 0 pulse(0 1 {r0+4*slot+ts+0.1u-0.2n} 20p 20p 10p 50p 80)
+vguard5 guard5 0 pulse(0 1 {r0+5*slot+ts+0.1u-0.2n} 20p 20p 10p 50p 80)
 
 * Sequencer input
 cdec dec 0 5f
@@ -57,22 +60,9 @@ xcore vdd 0 vamp vpre ib sthr sthr_b ssig ssig_b sdum sdum_b pre2 pre2_b pres pr
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .control
-set guard_points = ( 0 0 )
-foreach slot_index 1 2 4 5
-  let guard_start = r0 + $slot_index*slot + ts + 0.1u - 0.2n
-  let step = 0
-  while step le 420
-    let guard_time = guard_start + step*10p
-    let guard_level = step % 2
-    set guard_points = ( $guard_points $&guard_time $&guard_level )
-    let step = step + 1
-  end
-end
-alter @vguard[pwl] = [ $guard_points ]
-
 save dec vdd
 let stop = r0 + 5*slot + ts + 0.35u
-tran 1n $&stop
+tran 1n $&stop 0 20n
 
 * dec is read 300 ns after each sample (R + 1.5 us), as the sequencer registers hit
 * Each measure starts from a value no run can give, so one that failed is caught.

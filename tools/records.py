@@ -1,4 +1,4 @@
-"""Runs too long for CI, written into records/*.txt: crossings, mismatch, range and ripple."""
+"""Runs too long for CI, written into records/*.txt: crossings, mismatch, range, ripple and the comparator offset."""
 
 import argparse
 import datetime
@@ -36,12 +36,18 @@ RIPPLE_WINDOWS = 5
 VCALH_STEP_MV = 10
 VCALH_WINDOW = 3
 PATHS = ["ota1", "ota2", "networks", "phases", "bias", "core", "all"]
+# each run is CORNER:SAMPLES with :schematic for the schematic core; the drawn core is extracted
+OFFSET_RUNS = [("tt", 50, "extracted"), ("tt", 50, "schematic"), ("ss_cold", 50, "extracted"), ("ff_hot", 50, "extracted")]
+OFFSET_RESOLUTION_MV = 0.02
+# the error budget's charge gain, (C1/Cfb)/Cf
+BUDGET_GAIN_MV_FC = 16.0
 
 ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[a-z ]+?)(?: on the schematic)?: (?P<rest>.*)$")
 STATUSES = ("met", "missed", "measured", "not measured")
 NUMBER = r"[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?"
 THRESHOLD_LINE = re.compile(rf"^threshold_fc = ({NUMBER})\s*$")
 FIGURE_LINE = re.compile(rf"^(\w+) = ({NUMBER})\s*$")
+CHARGE_GAIN_LINE = re.compile(rf"^reference: charge gain ({NUMBER}) mV/fC")
 
 
 class RecordError(RuntimeError):
@@ -231,8 +237,8 @@ def git(*words):
     return done.stdout
 
 
-def simulate(config, bench, corner, out, samples=None, cores=1, draw=0):
-    command = [SIGNOFF, "sim", config, bench, "--corner", corner, "--out", str(out), "-j", str(cores)]
+def simulate(config, bench, corner, out, samples=None, cores=1, draw=0, extra=()):
+    command = [SIGNOFF, "sim", config, bench, "--corner", corner, "--out", str(out), "-j", str(cores), *extra]
     if samples:
         command += ["--samples", str(samples)]
     if draw:
@@ -419,9 +425,9 @@ def worst_shift(shifts):
     return window + 1, shifts[window]
 
 
-def run_log(out):
-    """The run.log of the one run that signoff sim left under OUT."""
-    logs = sorted(Path(out).glob("spec/*/*/run.log"))
+def run_log(out, pattern="spec/*/*/run.log"):
+    """The run.log of the one run under OUT that PATTERN matches."""
+    logs = sorted(Path(out).glob(pattern))
     if len(logs) != 1:
         raise RecordError(f"{len(logs)} run logs under {out}, one was expected")
     return logs[0].read_text()
@@ -511,6 +517,106 @@ def ripple(args):
     return 1 if failed else 0
 
 
+# Comparator offset
+
+
+def sigma_interval(sigma, count, confidence=0.95):
+    """Confidence interval of a sample sigma from COUNT normal samples, chi-square by Wilson and Hilferty."""
+    if count < 3:
+        raise RecordError(f"{count} samples, an interval needs at least 3")
+    freedom = count - 1
+    normal = statistics.NormalDist()
+
+    def chi_square(probability):
+        z = normal.inv_cdf(probability)
+        return freedom * (1 - 2 / (9 * freedom) + z * math.sqrt(2 / (9 * freedom))) ** 3
+
+    tail = (1 - confidence) / 2
+    return sigma * math.sqrt(freedom / chi_square(1 - tail)), sigma * math.sqrt(freedom / chi_square(tail))
+
+
+def read_flip_point(text):
+    """Flip point of one core_tran search, mV; its bracket must be within OFFSET_RESOLUTION_MV."""
+    figures = read_figures(text, ["probe_ends", "offset_mv", "offset_bracket_mv"])
+    if figures["probe_ends"] != 10:
+        raise RecordError(f"the search's ends decided {figures['probe_ends']:g}, 10 was expected")
+    if not 0 < figures["offset_bracket_mv"] <= OFFSET_RESOLUTION_MV:
+        raise RecordError(f"bracket of {figures['offset_bracket_mv']:g} mV, at most {OFFSET_RESOLUTION_MV:g} mV was expected")
+    return figures["offset_mv"]
+
+
+def charge_gains(text):
+    """mV/fC at each corner from the ripple record's reference runs."""
+    gains, corner = {}, None
+    for line in text.splitlines():
+        if line.startswith("== "):
+            corner = line[3:].split(",")[0].strip()
+        match = CHARGE_GAIN_LINE.match(line)
+        if match and corner:
+            gains[corner] = float(match[1])
+    return gains
+
+
+def offset_lines(label, samples, channel_gain):
+    found = spread(samples)
+    low, high = sigma_interval(found["sigma"], found["count"])
+    error = found["sigma"] / math.sqrt(found["count"])
+    lines = [
+        f"{label}: {found['count']} samples, mean {found['mean']:+.4f} mV (standard error {error:.4f} mV), "
+        f"sigma {found['sigma']:.4f} mV, 95% interval {low:.4f} to {high:.4f} mV",
+        f"  minimum {found['min'][1]:+.4f} mV (seed {found['min'][0]}), maximum {found['max'][1]:+.4f} mV (seed {found['max'][0]})",
+        f"  sigma {found['sigma'] / BUDGET_GAIN_MV_FC:.4f} fC at the budget's {BUDGET_GAIN_MV_FC:g} mV/fC "
+        f"({low / BUDGET_GAIN_MV_FC:.4f} to {high / BUDGET_GAIN_MV_FC:.4f} fC)",
+    ]
+    if channel_gain:
+        lines.append(f"  sigma {found['sigma'] / channel_gain:.4f} fC at the channel's {channel_gain:.3f} mV/fC "
+                     f"({low / channel_gain:.4f} to {high / channel_gain:.4f} fC)")
+    for seed in found["outliers"]:
+        lines.append(f"  seed {seed} is {(samples[seed] - found['mean']) / found['sigma']:+.2f} sigma from the mean")
+    if not found["outliers"]:
+        lines.append("  no sample is more than 3 sigma from the mean")
+    return lines
+
+
+def offset(args):
+    runs = " ".join(f"{corner}:{count}" + (":schematic" if netlist == "schematic" else "") for corner, count, netlist in args.runs)
+    lines = header("comparator-offset", f"tools/records.py offset --runs {runs}", RECORDS_CONFIG)
+    lines.append("The flip point is core_tran's search in data window 1 (bench/block/core_tran.sp, search_only=1):")
+    lines.append("vamp's level there less its level in the threshold window at which the decision changes,")
+    lines.append(f"bisected to a bracket of at most {OFFSET_RESOLUTION_MV:g} mV, one sample a seed. The channel's charge gain")
+    lines.append("at each corner is the reference run's in records/ripple.txt.")
+    lines.append("")
+    gains = charge_gains((ROOT / "records" / "ripple.txt").read_text())
+    failed = 0
+    for corner, count, netlist in args.runs:
+        out = RUNS / "offset" / f"{corner}_{netlist}"
+        extra = ["--at", "search_only=1"] + (["--schematic"] if netlist == "schematic" else [])
+        text, code = simulate(RECORDS_CONFIG, "core_tran", corner, out, samples=count, cores=args.cores, extra=extra)
+        seeds = sample_seeds(count)
+        samples, failures = {}, []
+        for seed in seeds:
+            try:
+                samples[seed] = read_flip_point(run_log(out, f"spec/core_tran/*_sample_{seed}/run.log"))
+            except (RecordError, OSError) as error:
+                failures.append(f"seed {seed}: {error}")
+        lines.append(f"== {corner}, {netlist} core, seeds {seeds[0]} to {seeds[-1]}, signoff sim exit {code}")
+        lines += [f"seed {seed:6d}  {value:+.4f} mV" for seed, value in sorted(samples.items())]
+        lines += [f"RUN FAILED  {failure}" for failure in failures]
+        run_failed = len(failures) + (code not in (0, 1))
+        try:
+            lines += offset_lines(f"{corner}, {netlist}", samples, gains.get(corner))
+            if corner not in gains:
+                lines.append(f"  no charge gain for {corner} in records/ripple.txt")
+        except RecordError as error:
+            lines.append(f"RUN FAILED  statistics: {error}")
+            run_failed += 1
+        lines.append("")
+        failed += run_failed
+    lines.append(f"{failed} failures" if failed else "no failures")
+    write(ROOT / "records" / "comparator_offset.txt", lines)
+    return 1 if failed else 0
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="records.py")
     parser.add_argument("-j", dest="cores", type=int, default=2, help="cores to use")
@@ -525,9 +631,13 @@ def main(argv):
     ranged.add_argument("--corners", nargs="+", default=RANGE_CORNERS)
     rippled = targets.add_parser("ripple")
     rippled.add_argument("--corners", nargs="+", default=RIPPLE_CORNERS)
+    offsets = targets.add_parser("offset")
+    offsets.add_argument("--runs", nargs="+", type=offset_run, default=OFFSET_RUNS,
+                         help="CORNER:SAMPLES[:schematic], for example tt:50 or tt:50:schematic")
     args = parser.parse_args(argv[1:])
     try:
-        return {"crossings": crossings, "mismatch": mismatch, "range": range_record, "ripple": ripple}[args.target](args)
+        return {"crossings": crossings, "mismatch": mismatch, "range": range_record, "ripple": ripple,
+                "offset": offset}[args.target](args)
     except (RecordError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
@@ -538,6 +648,14 @@ def corner_count(word):
     if len(words) not in (2, 3) or not words[0] or not all(part.isdigit() for part in words[1:]) or int(words[1]) < 2:
         raise argparse.ArgumentTypeError(f"'{word}' is not CORNER:SAMPLES[:DRAW] with 2 or more samples")
     return words[0], int(words[1]), int(words[2]) if len(words) == 3 else 0
+
+
+def offset_run(word):
+    words = word.split(":")
+    if (len(words) not in (2, 3) or not words[0] or not words[1].isdigit() or int(words[1]) < 3
+            or (len(words) == 3 and words[2] != "schematic")):
+        raise argparse.ArgumentTypeError(f"'{word}' is not CORNER:SAMPLES[:schematic] with 3 or more samples")
+    return words[0], int(words[1]), "schematic" if len(words) == 3 else "extracted"
 
 
 if __name__ == "__main__":

@@ -1,73 +1,80 @@
 * core block transient: decisions, flip point and supply current
 .include ip/core.spice
+.include ip/drivers.spice
 
-.param tedge=1n
-.param tr1=1u
-.param tw=4.9u
-.param v0=1.0
-.param vreset={0.5*vdd}
-.param dv2=-2m
-.param dv3=0.5m
-.param dv4=-0.5m
-.param dv5=400m
-.param dv6=-0.5m
+* Sequencer timing, copied from bench/stimulus.spice (tests/test_timing.py holds the copy to it)
+.param clock_period=100n setup_clocks=12 reset_clocks=18 sample_clocks=60 cal_step_clocks=30 windows=5
+.param pitch={(reset_clocks + sample_clocks + 2)*clock_period} sample_time={sample_clocks*clock_period}
+.param latch_time={sample_time + clock_period} hit_time={sample_time + 3.5*clock_period}
+.param cal_time={cal_step_clocks*clock_period}
+
+* R of the threshold window, then six data windows a pitch apart. search_only = 1 runs the
+* flip-point search alone (make comparator-offset).
+.param r0=1.1u tedge=1n v0=1.0 vreset={0.5*vdd} search_only=0
+.param dv2=-2m dv3=0.5m dv4=-0.5m dv5=400m dv6=-0.5m
+.csparam r0={r0}
+.csparam pitch={pitch}
+.csparam sample_time={sample_time}
+.csparam latch_time={latch_time}
+.csparam hit_time={hit_time}
+.csparam cal_time={cal_time}
+.csparam search_only={search_only}
+.csparam supply={vdd}
 
 * Supplies and bias
+* The drivers have their own source so that i(vdd) is the core's alone.
 vdd vdd 0 {vdd}
+vdrivers vdd_drivers 0 {vdd}
 vpre_src vpre_drive 0 {0.5*vdd}
 rpre vpre_drive vpre 1k
 iib 0 ib 5u
 
 * Gain stage output
-* Every window steps from the reset level to v0 at R + 3.0 us and returns at R + 4.7 us.
-* Data windows 2 to 6 add their own dv, and window 1 adds the value of vprobe so that
-* the flip point can be searched without touching the rest of the run.
-vbase base 0 pulse({vreset} {v0} {tr1+3u} {tedge} {tedge} {1.7u-tedge} {tw})
-vhist hist base pwl(0 0
-+ {tr1+2*tw+3u} 0 {tr1+2*tw+3u+tedge} {dv2} {tr1+2*tw+4.7u} {dv2} {tr1+2*tw+4.7u+tedge} 0
-+ {tr1+3*tw+3u} 0 {tr1+3*tw+3u+tedge} {dv3} {tr1+3*tw+4.7u} {dv3} {tr1+3*tw+4.7u+tedge} 0
-+ {tr1+4*tw+3u} 0 {tr1+4*tw+3u+tedge} {dv4} {tr1+4*tw+4.7u} {dv4} {tr1+4*tw+4.7u+tedge} 0
-+ {tr1+5*tw+3u} 0 {tr1+5*tw+3u+tedge} {dv5} {tr1+5*tw+4.7u} {dv5} {tr1+5*tw+4.7u+tedge} 0
-+ {tr1+6*tw+3u} 0 {tr1+6*tw+3u+tedge} {dv6} {tr1+6*tw+4.7u} {dv6} {tr1+6*tw+4.7u+tedge} 0)
-vgate1 gate1 0 pulse(0 1 {tr1+tw+3u} {tedge} {tedge} {1.7u-tedge} 1)
-vprobe probe 0 dc 2m
-bamp amp_drive 0 v = v(hist) + v(probe)*v(gate1)
+* Every window steps from the reset level to v0 at R + cal_time, as the calibration step or an
+* event would, and returns when the next slot's reset starts. Data windows 2 to 6 add their own
+* dv, and window 1 adds vprobe's level, which the flip-point search alters.
+vbase amp_base 0 pulse({vreset} {v0} {r0+cal_time} {tedge} {tedge} {latch_time+0.1u-cal_time-tedge} {pitch})
+vhist amp_hist amp_base pwl(0 0
++ {r0+2*pitch+cal_time} 0 {r0+2*pitch+cal_time+tedge} {dv2} {r0+2*pitch+latch_time+0.1u} {dv2} {r0+2*pitch+latch_time+0.1u+tedge} 0
++ {r0+3*pitch+cal_time} 0 {r0+3*pitch+cal_time+tedge} {dv3} {r0+3*pitch+latch_time+0.1u} {dv3} {r0+3*pitch+latch_time+0.1u+tedge} 0
++ {r0+4*pitch+cal_time} 0 {r0+4*pitch+cal_time+tedge} {dv4} {r0+4*pitch+latch_time+0.1u} {dv4} {r0+4*pitch+latch_time+0.1u+tedge} 0
++ {r0+5*pitch+cal_time} 0 {r0+5*pitch+cal_time+tedge} {dv5} {r0+5*pitch+latch_time+0.1u} {dv5} {r0+5*pitch+latch_time+0.1u+tedge} 0
++ {r0+6*pitch+cal_time} 0 {r0+6*pitch+cal_time+tedge} {dv6} {r0+6*pitch+latch_time+0.1u} {dv6} {r0+6*pitch+latch_time+0.1u+tedge} 0)
+vprobe amp_drive amp_hist pwl(0 0
++ {r0+pitch+cal_time} 0 {r0+pitch+cal_time+tedge} 2m {r0+pitch+latch_time+0.1u} 2m {r0+pitch+latch_time+0.1u+tedge} 0)
 ramp amp_drive vamp 1k
 
-* Phases
-* Precharge opens 10 ns before the sample switches close, as the drivers break before make.
-vpre2 pre2_drive 0 pwl(0 {vdd} {tr1-0.11u} {vdd} {tr1-0.11u+tedge} 0)
-vsthr sthr_drive 0 pwl(0 0 {tr1-0.1u} 0 {tr1-0.1u+tedge} {vdd} {tr1+4.5u} {vdd} {tr1+4.5u+tedge} 0)
-vssig ssig_drive 0 pulse(0 {vdd} {tr1-0.1u} {tedge} {tedge} {4.6u-tedge} {tw})
-vsdum sdum_drive 0 pulse(0 {vdd} {tr1+tw-0.1u} {tedge} {tedge} {4.6u-tedge} {tw})
-vlatch latch_drive 0 pulse(0 {vdd} {tr1+tw+4.6u} {tedge} {tedge} {0.1u-tedge} {tw})
+* Driver inputs as the logic bridge gives them, 1 ns edges, at the sequencer's times
+* Precharge opens 200 ns before R and the sampling switches close 100 ns before R. pres closes
+* again when the next slot starts, 100 ns after the latch.
+vpre2 pre2_i 0 pwl(0 {vdd} {r0-0.2u} {vdd} {r0-0.2u+tedge} 0)
+vsthr sthr_i 0 pwl(0 0 {r0-0.1u} 0 {r0-0.1u+tedge} {vdd} {r0+sample_time} {vdd} {r0+sample_time+tedge} 0)
+vssig ssig_i 0 pulse(0 {vdd} {r0-0.1u} {tedge} {tedge} {sample_time+0.1u-tedge} {pitch})
+vsdum sdum_i 0 pulse(0 {vdd} {r0+pitch-0.1u} {tedge} {tedge} {sample_time+0.1u-tedge} {pitch})
+vlatch latch_i 0 pulse(0 {vdd} {r0+pitch+latch_time} {tedge} {tedge} {0.1u-tedge} {pitch})
+vpres_first pres_first 0 pwl(0 {vdd} {r0-0.2u} {vdd} {r0-0.2u+tedge} 0)
+vpres_data pres_i pres_first pulse(0 {vdd} {r0+latch_time+0.1u} {tedge} {tedge} {pitch-latch_time-0.3u-tedge} {pitch})
 
-* pres is the sum of a threshold-window part and a data-window part that never overlap
-vpres_thr pres_thr 0 pwl(0 {vdd} {tr1-0.11u} {vdd} {tr1-0.11u+tedge} 0
-+ {tr1+4.6u} 0 {tr1+4.6u+tedge} {vdd} {tr1+tw-0.11u} {vdd} {tr1+tw-0.11u+tedge} 0)
-vpres_data pres_drive pres_thr pulse(0 {vdd} {tr1+tw+4.7u} {tedge} {tedge} {0.09u-tedge} {tw})
+* Pairs of ip/drivers.spice with the sizes that the drivers subcircuit gives each phase
+xpre2 pre2_i pre2 pre2_b vdd_drivers 0 drivers_pair wnx=0.7 wpx=1.4 wnb=0.7 wpb=1.4
+xpres pres_i pres pres_b vdd_drivers 0 drivers_pair wnx=0.7 wpx=1.4 wnb=0.7 wpb=1.4
+xsthr sthr_i sthr sthr_b vdd_drivers 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+xssig ssig_i ssig ssig_b vdd_drivers 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+xsdum sdum_i sdum sdum_b vdd_drivers 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+xlatch latch_i latch latch_b vdd_drivers 0 drivers_pair wnx=0.9 wpx=1.8 wnb=0.9 wpb=1.8
 
-* Complements
-bpre2_b pre2_b_drive 0 v = {vdd} - v(pre2_drive)
-bsthr_b sthr_b_drive 0 v = {vdd} - v(sthr_drive)
-bssig_b ssig_b_drive 0 v = {vdd} - v(ssig_drive)
-bsdum_b sdum_b_drive 0 v = {vdd} - v(sdum_drive)
-bpres_b pres_b_drive 0 v = {vdd} - v(pres_drive)
-blatch_b latch_b_drive 0 v = {vdd} - v(latch_drive)
-
-* Driver output resistance
-rpre2 pre2_drive pre2 200
-rpre2_b pre2_b_drive pre2_b 200
-rsthr sthr_drive sthr 200
-rsthr_b sthr_b_drive sthr_b 200
-rssig ssig_drive ssig 200
-rssig_b ssig_b_drive ssig_b 200
-rsdum sdum_drive sdum 200
-rsdum_b sdum_b_drive sdum_b 200
-rpres pres_drive pres 200
-rpres_b pres_b_drive pres_b 200
-rlatch latch_drive latch 200
-rlatch_b latch_b_drive latch_b 200
+* Time points around each strobe
+* Each source has a corner at least every 20 ps from 0.2 ns before a latch input edge to 3.8 ns
+* after it, so the regeneration never takes a longer step while the rest of the run may take
+* max_step.
+.param max_step=20n
+.csparam max_step={max_step}
+vguard1 guard1 0 pulse(0 1 {r0+1*pitch+latch_time-0.2n} 20p 20p 10p 50p 80)
+vguard2 guard2 0 pulse(0 1 {r0+2*pitch+latch_time-0.2n} 20p 20p 10p 50p 80)
+vguard3 guard3 0 pulse(0 1 {r0+3*pitch+latch_time-0.2n} 20p 20p 10p 50p 80)
+vguard4 guard4 0 pulse(0 1 {r0+4*pitch+latch_time-0.2n} 20p 20p 10p 50p 80)
+vguard5 guard5 0 pulse(0 1 {r0+5*pitch+latch_time-0.2n} 20p 20p 10p 50p 80)
+vguard6 guard6 0 pulse(0 1 {r0+6*pitch+latch_time-0.2n} 20p 20p 10p 50p 80)
 
 * Load of the sequencer input
 cdec dec 0 5f
@@ -77,85 +84,148 @@ xcore vdd 0 vamp vpre ib sthr sthr_b ssig ssig_b sdum sdum_b pre2 pre2_b pres pr
 .option reltol=1e-5 vntol=1e-8 abstol=1e-14
 
 .control
+* vprobe's corners in window 1; the search sets the level in $probe_level
+let probe_rise = r0 + pitch + cal_time
+let probe_fall = r0 + pitch + latch_time + 0.1u
+set probe_rise = "$&probe_rise"
+set probe_rise_end = "$&probe_rise"
+let probe_edge = probe_rise + 1n
+set probe_rise_end = "$&probe_edge"
+set probe_fall = "$&probe_fall"
+let probe_edge = probe_fall + 1n
+set probe_fall_end = "$&probe_edge"
+
+* Search state is kept in set variables, since let vectors belong to the plot of the last run.
 save dec xcore.c2 xcore.cs vdd#branch
-set tr1 = 1e-6
-set tw = 4.9e-6
-set half = 0.9
+let half = 0.5*supply
+set half = "$&half"
+set missed = 0
 
-* Full sequence
-tran 1n 35.4u
-let held = v(xcore.cs) - v(xcore.c2)
-compose expected values 1 0 1 0 1 0
-let correct = 0
-let k = 1
-foreach name plus2mv minus2mv plus0p5mv minus0p5mv plus400mv after400mv
-  let tread = $tr1 + k*$tw + 4.8u
-  let tlatch = $tr1 + k*$tw + 4.6u
-  let vdec = v(dec)[floor(length(time) - mean(time ge tread)*length(time) + 0.5)]
-  let vheld = held[floor(length(time) - mean(time ge tlatch)*length(time) + 0.5)]
-  let bit = vdec gt $half
-  let held_mv = vheld*1e3
-  echo "dec_$name = $&bit"
-  echo "held_$name = $&held_mv"
-  let correct = correct + (bit eq expected[k - 1])
-  let k = k + 1
-end
-echo "decisions_correct = $&correct"
-
-* C2 droop between windows 4 and 6, which hold the same difference
-let tlatch4 = $tr1 + 4*$tw + 4.6u
-let tlatch6 = $tr1 + 6*$tw + 4.6u
-let c2_w4 = v(xcore.c2)[floor(length(time) - mean(time ge tlatch4)*length(time) + 0.5)]
-let c2_w6 = v(xcore.c2)[floor(length(time) - mean(time ge tlatch6)*length(time) + 0.5)]
-let c2_droop_mv_40us = (c2_w6 - c2_w4)*1e3*40u/(2*$tw)
-echo "c2_droop_mv_40us = $&c2_droop_mv_40us"
-
-* Supply current
-let tq1 = $tr1 + 2*$tw + 0.2u
-let tq2 = $tr1 + 2*$tw + 4.5u
-meas tran ipre avg i(vdd) from=$&tq1 to=$&tq2
-let i_preamp_ua = -ipre*1e6
-echo "i_preamp_ua = $&i_preamp_ua"
-let tw1 = $tr1 + 2*$tw - 0.1u
-let tw2 = $tr1 + 3*$tw - 0.1u
-meas tran iwin avg i(vdd) from=$&tw1 to=$&tw2
-let i_core_ua = -iwin*1e6
-echo "i_core_ua = $&i_core_ua"
-
-* Flip point search in data window 1
-let tstop = $tr1 + $tw + 4.8u
-set tstop = "$&tstop"
-set lo = -8e-3
-set hi = 8e-3
-alter vprobe dc = $lo
-tran 1n $tstop
-let vdec = v(dec)[length(time) - 1]
-let bit = vdec gt $half
-set bit_lo = "$&bit"
-alter vprobe dc = $hi
-tran 1n $tstop
-let vdec = v(dec)[length(time) - 1]
-let bit = vdec gt $half
-set bit_hi = "$&bit"
-if $bit_lo = 0 and $bit_hi = 1
-  repeat 8
-    let mid = ($lo + $hi)/2
-    set mid = "$&mid"
-    alter vprobe dc = $mid
-    tran 1n $tstop
-    let vdec = v(dec)[length(time) - 1]
-    if vdec gt $half
-      set hi = $mid
-    else
-      set lo = $mid
+if search_only = 0
+  * Full sequence
+  let stop = r0 + 6*pitch + hit_time + 0.05u
+  tran 1n $&stop 0 $&max_step
+  let held = v(xcore.cs) - v(xcore.c2)
+  compose expected values 1 0 1 0 1 0
+  let correct = 0
+  let k = 1
+  foreach name plus2mv minus2mv plus0p5mv minus0p5mv plus400mv after400mv
+    let read_time = r0 + k*pitch + hit_time
+    let latch_rise = r0 + k*pitch + latch_time
+    let decision = -1
+    let held_latch = -10
+    meas tran decision find v(dec) at=$&read_time
+    meas tran held_latch find held at=$&latch_rise
+    if decision lt -0.5 or held_latch lt -5
+      let count = $missed + 1
+      set missed = "$&count"
     end
+    let bit = decision gt $half
+    let held_mv = held_latch*1e3
+    echo "dec_$name = $&bit"
+    echo "held_$name = $&held_mv"
+    let correct = correct + (bit eq expected[k - 1])
+    let k = k + 1
   end
-  let offset_mv = ($lo + $hi)/2*1e3
+  echo "decisions_correct = $&correct"
+
+  * C2 droop between windows 4 and 6, which hold the same difference, scaled to 40 us
+  let latch4 = r0 + 4*pitch + latch_time
+  let latch6 = r0 + 6*pitch + latch_time
+  let c2_w4 = -10
+  let c2_w6 = -10
+  meas tran c2_w4 find v(xcore.c2) at=$&latch4
+  meas tran c2_w6 find v(xcore.c2) at=$&latch6
+  if c2_w4 lt -5 or c2_w6 lt -5
+    let count = $missed + 1
+    set missed = "$&count"
+  end
+  let c2_droop_mv_40us = (c2_w6 - c2_w4)*1e3*40u/(2*pitch)
+  echo "c2_droop_mv_40us = $&c2_droop_mv_40us"
+
+  * Supply current: the preamplifier alone in window 2 before its step, and one whole window
+  let quiet_start = r0 + 2*pitch + 0.2u
+  let quiet_stop = r0 + 2*pitch + cal_time - 0.1u
+  let window_start = r0 + 2*pitch - 0.1u
+  let window_stop = r0 + 3*pitch - 0.1u
+  let ipre = 1
+  let iwin = 1
+  meas tran ipre avg i(vdd) from=$&quiet_start to=$&quiet_stop
+  meas tran iwin avg i(vdd) from=$&window_start to=$&window_stop
+  if ipre gt 0.5 or iwin gt 0.5
+    let count = $missed + 1
+    set missed = "$&count"
+  end
+  let i_preamp_ua = -ipre*1e6
+  echo "i_preamp_ua = $&i_preamp_ua"
+  let i_core_ua = -iwin*1e6
+  echo "i_core_ua = $&i_core_ua"
+end
+
+* Flip point in data window 1: vamp's level there less the threshold window's, bisected
+* from plus and minus 8 mV to a bracket of 16 uV
+let read_time = r0 + pitch + hit_time
+let stop = read_time + 0.05u
+set read_time = "$&read_time"
+set max_step = "$&max_step"
+set stop = "$&stop"
+set low = -8e-3
+set high = 8e-3
+set probe_level = $low
+alter @vprobe[pwl] = [ 0 0 $probe_rise 0 $probe_rise_end $probe_level $probe_fall $probe_level $probe_fall_end 0 ]
+tran 1n $stop 0 $max_step
+let decision = -1
+meas tran decision find v(dec) at=$read_time
+if decision lt -0.5
+  let count = $missed + 1
+  set missed = "$&count"
+end
+let bit = decision gt $half
+set bit_low = "$&bit"
+set probe_level = $high
+alter @vprobe[pwl] = [ 0 0 $probe_rise 0 $probe_rise_end $probe_level $probe_fall $probe_level $probe_fall_end 0 ]
+tran 1n $stop 0 $max_step
+let decision = -1
+meas tran decision find v(dec) at=$read_time
+if decision lt -0.5
+  let count = $missed + 1
+  set missed = "$&count"
+end
+let bit = decision gt $half
+set bit_high = "$&bit"
+let probe_ends = $bit_low + 10*$bit_high
+echo "probe_ends = $&probe_ends"
+if probe_ends = 10
+  repeat 10
+    let middle = ($low + $high)/2
+    set probe_level = "$&middle"
+    alter @vprobe[pwl] = [ 0 0 $probe_rise 0 $probe_rise_end $probe_level $probe_fall $probe_level $probe_fall_end 0 ]
+    tran 1n $stop 0 $max_step
+    let decision = -1
+    meas tran decision find v(dec) at=$read_time
+    if decision lt -0.5
+      let count = $missed + 1
+      set missed = "$&count"
+    end
+    if decision gt $half
+      set high = $probe_level
+    else
+      set low = $probe_level
+    end
+    end
+  let offset_mv = ($low + $high)/2*1e3
+  let offset_bracket_mv = ($high - $low)*1e3
+  * fC at the budget's charge gain, (C1/Cfb)/Cf = 16 mV/fC
   let offset_fc = offset_mv/16
   echo "offset_mv = $&offset_mv"
+  echo "offset_bracket_mv = $&offset_bracket_mv"
   echo "offset_fc = $&offset_fc"
 else
-  echo "error: flip point outside plus or minus 8 mV"
+  echo "core_tran: flip point outside plus or minus 8 mV"
+end
+if $missed gt 0
+  echo "core_tran: $missed measures failed"
+  quit 1
 end
 .endc
 .end
