@@ -298,8 +298,9 @@ def core_run(channel):
         return (f"alter @Vprobe[pwl] = [ 0 0 {CORE_R0 + CORE_PITCH + 1.0e-6:.6g} 0 {CORE_R0 + CORE_PITCH + 1.001e-6:.6g} {level} "
                 f"{CORE_R0 + CORE_PITCH + timing.SAMPLE_TIME:.6g} {level} {CORE_R0 + CORE_PITCH + timing.SAMPLE_TIME + 1e-9:.6g} 0 ]")
 
+    # the deck puts time points every 20 ps or less around window 1's strobe, so elsewhere the runs may take 20 ns
     def decide(into):
-        return "\n".join([f"tran 1n {read + 0.05e-6:.6g}", f"meas tran decision find v(dec) at={read:.6g}",
+        return "\n".join([f"tran 1n {read + 0.05e-6:.6g} 0 20n", f"meas tran decision find v(dec) at={read:.6g}",
                           f"meas tran cs_held find v(xcore.cs) at={latch[0]:.6g}",
                           f"meas tran c2_held find v(xcore.c2) at={latch[0]:.6g}",
                           "let held = cs_held - c2_held", f'set held_{into} = "$&held"',
@@ -307,7 +308,7 @@ def core_run(channel):
 
     # ngspice's let vectors belong to the plot of the last run, so the search keeps its state in set variables
     control = f"""save v(dec) v(xcore.c2) v(xcore.cs) v(vdd)
-tran 1n {latch[1] + 0.1e-6:.6g}
+tran 1n {latch[1] + 0.1e-6:.6g} 0 20n
 let half = 0.5 * v(vdd)[0]
 set half = "$&half"
 meas tran c2_first find v(xcore.c2) at={latch[0]:.6g}

@@ -2,7 +2,7 @@
 .include ip/core.spice
 .include ip/drivers.spice
 
-* Sequencer timing, copied from bench/stimulus.spice (tests/test_timing.py holds the copy to it)
+* Sequencer timing, copied from bench/stimulus.spice (tests/test_core_decks.py holds the copy to it)
 .param clock_period=100n setup_clocks=12 reset_clocks=18 sample_clocks=60 cal_step_clocks=30 windows=5
 .param pitch={(reset_clocks + sample_clocks + 2)*clock_period} sample_time={sample_clocks*clock_period}
 .param latch_time={sample_time + clock_period} hit_time={sample_time + 3.5*clock_period}

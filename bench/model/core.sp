@@ -20,35 +20,28 @@ Vprobe amp_drive amp_level pwl(0 0 {r0+pitch+1.0u} 0 {r0+pitch+1.0u+tr} {probe} 
 + {r0+pitch+sample_time+tr} 0)
 Ramp amp_drive vamp 1k
 
-* phases, each through 200 ohm with its complement
-Vpre2 pre2_drive 0 pwl(0 {vdd} {r0-0.2u} {vdd} {r0-0.2u+tr} 0)
-Vsthr sthr_drive 0 pwl(0 0 {r0-0.1u} 0 {r0-0.1u+tr} {vdd} {r0+sample_time} {vdd} {r0+sample_time+tr} 0)
-Vssig ssig_drive 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {sample_time+0.1u-tr} {pitch})
-Vsdum sdum_drive 0 pulse(0 {vdd} {r0+pitch-0.1u} {tr} {tr} {sample_time+0.1u-tr} {pitch})
-Vlatch latch_drive 0 pulse(0 {vdd} {r0+pitch+latch_time} {tr} {tr} {0.1u-tr} {pitch})
+* driver inputs as the logic bridge gives them, 1 ns edges
+Vpre2 pre2_i 0 pwl(0 {vdd} {r0-0.2u} {vdd} {r0-0.2u+tr} 0)
+Vsthr sthr_i 0 pwl(0 0 {r0-0.1u} 0 {r0-0.1u+tr} {vdd} {r0+sample_time} {vdd} {r0+sample_time+tr} 0)
+Vssig ssig_i 0 pulse(0 {vdd} {r0-0.1u} {tr} {tr} {sample_time+0.1u-tr} {pitch})
+Vsdum sdum_i 0 pulse(0 {vdd} {r0+pitch-0.1u} {tr} {tr} {sample_time+0.1u-tr} {pitch})
+Vlatch latch_i 0 pulse(0 {vdd} {r0+pitch+latch_time} {tr} {tr} {0.1u-tr} {pitch})
 * Cs and Cd precharge from the start of the next slot to R - 0.2 us
 Vpres_first pres_first 0 pwl(0 {vdd} {r0-0.2u} {vdd} {r0-0.2u+tr} 0)
-Vpres_data pres_drive pres_first pulse(0 {vdd} {r0+latch_time+0.1u} {tr} {tr} {pitch-latch_time-0.3u-tr} {pitch})
+Vpres_data pres_i pres_first pulse(0 {vdd} {r0+latch_time+0.1u} {tr} {tr} {pitch-latch_time-0.3u-tr} {pitch})
 
-Bpre2_b pre2_b_drive 0 v = {vdd} - v(pre2_drive)
-Bsthr_b sthr_b_drive 0 v = {vdd} - v(sthr_drive)
-Bssig_b ssig_b_drive 0 v = {vdd} - v(ssig_drive)
-Bsdum_b sdum_b_drive 0 v = {vdd} - v(sdum_drive)
-Bpres_b pres_b_drive 0 v = {vdd} - v(pres_drive)
-Blatch_b latch_b_drive 0 v = {vdd} - v(latch_drive)
+* phases and complements from the pairs of ip/drivers.spice, with the drivers subcircuit's sizes
+Xpre2 pre2_i pre2 pre2_b vdd 0 drivers_pair wnx=0.7 wpx=1.4 wnb=0.7 wpb=1.4
+Xpres pres_i pres pres_b vdd 0 drivers_pair wnx=0.7 wpx=1.4 wnb=0.7 wpb=1.4
+Xsthr sthr_i sthr sthr_b vdd 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+Xssig ssig_i ssig ssig_b vdd 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+Xsdum sdum_i sdum sdum_b vdd 0 drivers_pair wnx=0.5 wpx=1 wnb=0.5 wpb=1
+Xlatch latch_i latch latch_b vdd 0 drivers_pair wnx=0.9 wpx=1.8 wnb=0.9 wpb=1.8
 
-Rpre2 pre2_drive pre2 200
-Rpre2_b pre2_b_drive pre2_b 200
-Rsthr sthr_drive sthr 200
-Rsthr_b sthr_b_drive sthr_b 200
-Rssig ssig_drive ssig 200
-Rssig_b ssig_b_drive ssig_b 200
-Rsdum sdum_drive sdum 200
-Rsdum_b sdum_b_drive sdum_b 200
-Rpres pres_drive pres 200
-Rpres_b pres_b_drive pres_b 200
-Rlatch latch_drive latch 200
-Rlatch_b latch_b_drive latch_b 200
+* time points around the strobe of data window 1, where the decisions are read
+* A corner at least every 20 ps from 0.2 ns before the latch input edge to 3.8 ns after it keeps
+* the regeneration off long steps.
+Vguard guard 0 pulse(0 1 {r0+pitch+latch_time-0.2n} 20p 20p 10p 50p 80)
 
 * load of the sequencer input
 Cdec dec 0 5f
