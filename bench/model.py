@@ -59,6 +59,8 @@ CORE_R0 = 1.1e-6
 CORE_PITCH = timing.PITCH
 CORE_PROBE_SPAN_MV = 8.0
 CORE_BISECTIONS = 10
+# vamp's levels end as the next slot's reset starts, after the switches have opened
+CORE_LEVEL_END = timing.LATCH_TIME + 0.1e-6
 
 # the block decks take the sequencer's window times from here
 TIMING_PARAMETERS = (f".param pitch={timing.PITCH:.6g} sample_time={timing.SAMPLE_TIME:.6g} "
@@ -296,7 +298,7 @@ def core_run(channel):
     read = CORE_R0 + CORE_PITCH + timing.HIT_TIME
     def probe_at(level):
         return (f"alter @Vprobe[pwl] = [ 0 0 {CORE_R0 + CORE_PITCH + 1.0e-6:.6g} 0 {CORE_R0 + CORE_PITCH + 1.001e-6:.6g} {level} "
-                f"{CORE_R0 + CORE_PITCH + timing.SAMPLE_TIME:.6g} {level} {CORE_R0 + CORE_PITCH + timing.SAMPLE_TIME + 1e-9:.6g} 0 ]")
+                f"{CORE_R0 + CORE_PITCH + CORE_LEVEL_END:.6g} {level} {CORE_R0 + CORE_PITCH + CORE_LEVEL_END + 1e-9:.6g} 0 ]")
 
     # the deck puts time points every 20 ps or less around window 1's strobe, so elsewhere the runs may take 20 ns
     def decide(into):

@@ -12,12 +12,14 @@ Vpre_source vpre_drive 0 {0.5*vdd}
 Rpre vpre_drive vpre 1k
 Iib 0 ib 5u
 
-* gain stage output through 1 kohm: the reset level, and level above it from R + 1.0 us to the
-* end of each sample; data window 1 adds probe, which bench/model.py sets for each run
+* gain stage output through 1 kohm: the reset level, and level above it from R + 1.0 us until the
+* next slot's reset at R + latch_time + 0.1 us; data window 1 adds probe, which bench/model.py sets
+* for each run. The levels must outlast the sample, since the switches open a driver delay after
+* the sample edge.
 Vreset amp_base 0 {0.5*vdd}
-Vlevel amp_level amp_base pulse(0 {level} {r0+1.0u} {tr} {tr} {sample_time-1.0u-tr} {pitch})
-Vprobe amp_drive amp_level pwl(0 0 {r0+pitch+1.0u} 0 {r0+pitch+1.0u+tr} {probe} {r0+pitch+sample_time} {probe}
-+ {r0+pitch+sample_time+tr} 0)
+Vlevel amp_level amp_base pulse(0 {level} {r0+1.0u} {tr} {tr} {latch_time-0.9u-tr} {pitch})
+Vprobe amp_drive amp_level pwl(0 0 {r0+pitch+1.0u} 0 {r0+pitch+1.0u+tr} {probe} {r0+pitch+latch_time+0.1u} {probe}
++ {r0+pitch+latch_time+0.1u+tr} 0)
 Ramp amp_drive vamp 1k
 
 * driver inputs as the logic bridge gives them, 1 ns edges
