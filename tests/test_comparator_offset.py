@@ -18,9 +18,9 @@ def case(name):
 
 
 def test_flip_point_is_read_from_a_search_log():
-    assert records.read_flip_point(case("core_tran_search.txt")) == pytest.approx(0.132812)
-    negative = case("core_tran_search.txt").replace("offset_mv = 0.132812", "offset_mv = -0.742188")
-    assert records.read_flip_point(negative) == pytest.approx(-0.742188)
+    assert records.read_flip_point(case("core_tran_search.txt")) == pytest.approx((-0.742188, -0.6936))
+    positive = case("core_tran_search.txt").replace("= -0.742188", "= 2.02344").replace("= -0.6936", "= 1.9655")
+    assert records.read_flip_point(positive) == pytest.approx((2.02344, 1.9655))
 
 
 @pytest.mark.parametrize("text", [
@@ -28,8 +28,10 @@ def test_flip_point_is_read_from_a_search_log():
     case("core_tran_search.txt").replace("offset_bracket_mv = 0.015625", "offset_bracket_mv = 0.03125"),
     case("core_tran_search.txt").replace("offset_bracket_mv = 0.015625", "offset_bracket_mv = 0"),
     case("core_tran_search.txt").replace("probe_ends = 10", "probe_ends = 1"),
-    case("core_tran_search.txt").replace("offset_mv = 0.132812", "offset_mv = 0.13x"),
-    case("core_tran_search.txt").replace("offset_mv = 0.132812", "offset_mv = nan"),
+    case("core_tran_search.txt").replace("offset_mv = -0.742188", "offset_mv = -0.74x"),
+    case("core_tran_search.txt").replace("offset_mv = -0.742188", "offset_mv = nan"),
+    case("core_tran_search.txt").replace("offset_held_mv = -0.6936\n", ""),
+    case("core_tran_search.txt").replace("hold_gain = 0.938", "hold_gain = 0.3"),
     case("core_tran_search.txt") + "offset_mv = 0.2\n",
     "",
 ])
@@ -60,7 +62,8 @@ def test_charge_gains_are_read_for_each_corner():
 def test_offset_lines_give_sigma_in_mv_and_fc_and_the_extremes_in_both_orders(order):
     values = [0.5, -1.5, 2.5, 0.0, 1.0]
     samples = dict(zip(range(1, 6), values[::order]))
-    lines = records.offset_lines("tt, extracted", samples, 15.0)
+    held = {seed: 0.9 * value for seed, value in samples.items()}
+    lines = records.offset_lines("tt, extracted", samples, held, 15.0)
     sigma = statistics.stdev(values)
     assert f"sigma {sigma:.4f} mV" in lines[0] and "mean +0.5000 mV" in lines[0]
     low_seed = 2 if order == 1 else 4
@@ -68,7 +71,8 @@ def test_offset_lines_give_sigma_in_mv_and_fc_and_the_extremes_in_both_orders(or
     assert f"minimum -1.5000 mV (seed {low_seed})" in lines[1]
     assert f"maximum +2.5000 mV (seed {high_seed})" in lines[1]
     assert f"sigma {sigma / 16:.4f} fC at the budget's 16 mV/fC" in lines[2]
-    assert f"sigma {sigma / 15:.4f} fC at the channel's 15.000 mV/fC" in lines[3]
+    assert f"sigma {0.9 * sigma:.4f} mV" in lines[3]
+    assert f"sigma {0.9 * sigma / 15:.4f} fC at the channel's 15.000 mV/fC" in lines[4]
 
 
 def test_offset_run_argument():

@@ -536,13 +536,19 @@ def sigma_interval(sigma, count, confidence=0.95):
 
 
 def read_flip_point(text):
-    """Flip point of one core_tran search, mV; its bracket must be within OFFSET_RESOLUTION_MV."""
-    figures = read_figures(text, ["probe_ends", "offset_mv", "offset_bracket_mv"])
+    """Flip point of one core_tran search in vamp's terms and at the preamplifier's inputs (Cs - C2), mV.
+
+    The bracket must be within OFFSET_RESOLUTION_MV, and the held share of a sampled difference
+    near one.
+    """
+    figures = read_figures(text, ["probe_ends", "offset_mv", "offset_bracket_mv", "offset_held_mv", "hold_gain"])
     if figures["probe_ends"] != 10:
         raise RecordError(f"the search's ends decided {figures['probe_ends']:g}, 10 was expected")
     if not 0 < figures["offset_bracket_mv"] <= OFFSET_RESOLUTION_MV:
         raise RecordError(f"bracket of {figures['offset_bracket_mv']:g} mV, at most {OFFSET_RESOLUTION_MV:g} mV was expected")
-    return figures["offset_mv"]
+    if not 0.5 < figures["hold_gain"] < 1.5:
+        raise RecordError(f"Cs - C2 held {figures['hold_gain']:g} of the sampled difference")
+    return figures["offset_mv"], figures["offset_held_mv"]
 
 
 def charge_gains(text):
@@ -557,20 +563,26 @@ def charge_gains(text):
     return gains
 
 
-def offset_lines(label, samples, channel_gain):
+def offset_lines(label, samples, held, channel_gain):
+    """Statistics of the flip points in vamp's terms, in fC at the budget's gain, and of the same
+    points at the preamplifier's inputs, in fC at the channel's gain (which is Cs - C2 per fC)."""
     found = spread(samples)
     low, high = sigma_interval(found["sigma"], found["count"])
     error = found["sigma"] / math.sqrt(found["count"])
+    at_inputs = spread(held)
+    held_low, held_high = sigma_interval(at_inputs["sigma"], at_inputs["count"])
     lines = [
         f"{label}: {found['count']} samples, mean {found['mean']:+.4f} mV (standard error {error:.4f} mV), "
         f"sigma {found['sigma']:.4f} mV, 95% interval {low:.4f} to {high:.4f} mV",
         f"  minimum {found['min'][1]:+.4f} mV (seed {found['min'][0]}), maximum {found['max'][1]:+.4f} mV (seed {found['max'][0]})",
         f"  sigma {found['sigma'] / BUDGET_GAIN_MV_FC:.4f} fC at the budget's {BUDGET_GAIN_MV_FC:g} mV/fC "
         f"({low / BUDGET_GAIN_MV_FC:.4f} to {high / BUDGET_GAIN_MV_FC:.4f} fC)",
+        f"  at the preamplifier's inputs: mean {at_inputs['mean']:+.4f} mV, sigma {at_inputs['sigma']:.4f} mV, "
+        f"95% interval {held_low:.4f} to {held_high:.4f} mV",
     ]
     if channel_gain:
-        lines.append(f"  sigma {found['sigma'] / channel_gain:.4f} fC at the channel's {channel_gain:.3f} mV/fC "
-                     f"({low / channel_gain:.4f} to {high / channel_gain:.4f} fC)")
+        lines.append(f"  sigma {at_inputs['sigma'] / channel_gain:.4f} fC at the channel's {channel_gain:.3f} mV/fC "
+                     f"({held_low / channel_gain:.4f} to {held_high / channel_gain:.4f} fC)")
     for seed in found["outliers"]:
         lines.append(f"  seed {seed} is {(samples[seed] - found['mean']) / found['sigma']:+.2f} sigma from the mean")
     if not found["outliers"]:
@@ -583,8 +595,9 @@ def offset(args):
     lines = header("comparator-offset", f"tools/records.py offset --runs {runs}", RECORDS_CONFIG)
     lines.append("The flip point is core_tran's search in data window 1 (bench/block/core_tran.sp, search_only=1):")
     lines.append("vamp's level there less its level in the threshold window at which the decision changes,")
-    lines.append(f"bisected to a bracket of at most {OFFSET_RESOLUTION_MV:g} mV, one sample a seed. The channel's charge gain")
-    lines.append("at each corner is the reference run's in records/ripple.txt.")
+    lines.append(f"bisected to a bracket of at most {OFFSET_RESOLUTION_MV:g} mV, one sample a seed. The same point at the")
+    lines.append("preamplifier's inputs is Cs - C2 as the latch rises, the mean of the bracket's two sides. The channel's")
+    lines.append("charge gain at each corner is Cs - C2 per fC in the reference run of records/ripple.txt.")
     lines.append("")
     gains = charge_gains((ROOT / "records" / "ripple.txt").read_text())
     failed = 0
@@ -593,18 +606,19 @@ def offset(args):
         extra = ["--at", "search_only=1"] + (["--schematic"] if netlist == "schematic" else [])
         text, code = simulate(RECORDS_CONFIG, "core_tran", corner, out, samples=count, cores=args.cores, extra=extra)
         seeds = sample_seeds(count)
-        samples, failures = {}, []
+        samples, held, failures = {}, {}, []
         for seed in seeds:
             try:
-                samples[seed] = read_flip_point(run_log(out, f"spec/core_tran/*_sample_{seed}/run.log"))
+                samples[seed], held[seed] = read_flip_point(run_log(out, f"spec/core_tran/*_sample_{seed}/run.log"))
             except (RecordError, OSError) as error:
                 failures.append(f"seed {seed}: {error}")
         lines.append(f"== {corner}, {netlist} core, seeds {seeds[0]} to {seeds[-1]}, signoff sim exit {code}")
-        lines += [f"seed {seed:6d}  {value:+.4f} mV" for seed, value in sorted(samples.items())]
+        lines.append(f"{'seed':>11}  {'vamp mV':>8}  {'inputs mV':>9}")
+        lines += [f"seed {seed:6d}  {value:+8.4f}  {held[seed]:+9.4f}" for seed, value in sorted(samples.items())]
         lines += [f"RUN FAILED  {failure}" for failure in failures]
         run_failed = len(failures) + (code not in (0, 1))
         try:
-            lines += offset_lines(f"{corner}, {netlist}", samples, gains.get(corner))
+            lines += offset_lines(f"{corner}, {netlist}", samples, held, gains.get(corner))
             if corner not in gains:
                 lines.append(f"  no charge gain for {corner} in records/ripple.txt")
         except RecordError as error:

@@ -163,62 +163,83 @@ if search_only = 0
 end
 
 * Flip point in data window 1: vamp's level there less the threshold window's, bisected
-* from plus and minus 8 mV to a bracket of 16 uV
+* from plus and minus 8 mV to a bracket of 16 uV. Trials 1 and 2 are the ends. Cs - C2 as the
+* latch rises is kept for each side of the bracket, which gives the flip point at the
+* preamplifier's inputs as well.
 let read_time = r0 + pitch + hit_time
 let stop = read_time + 0.05u
+let latch_rise = r0 + pitch + latch_time
 set read_time = "$&read_time"
+set latch_rise = "$&latch_rise"
 set max_step = "$&max_step"
 set stop = "$&stop"
 set low = -8e-3
 set high = 8e-3
-set probe_level = $low
-alter @vprobe[pwl] = [ 0 0 $probe_rise 0 $probe_rise_end $probe_level $probe_fall $probe_level $probe_fall_end 0 ]
-tran 1n $stop 0 $max_step
-let decision = -1
-meas tran decision find v(dec) at=$read_time
-if decision lt -0.5
-  let count = $missed + 1
-  set missed = "$&count"
-end
-let bit = decision gt $half
-set bit_low = "$&bit"
-set probe_level = $high
-alter @vprobe[pwl] = [ 0 0 $probe_rise 0 $probe_rise_end $probe_level $probe_fall $probe_level $probe_fall_end 0 ]
-tran 1n $stop 0 $max_step
-let decision = -1
-meas tran decision find v(dec) at=$read_time
-if decision lt -0.5
-  let count = $missed + 1
-  set missed = "$&count"
-end
-let bit = decision gt $half
-set bit_high = "$&bit"
-let probe_ends = $bit_low + 10*$bit_high
-echo "probe_ends = $&probe_ends"
-if probe_ends = 10
-  repeat 10
-    let middle = ($low + $high)/2
-    set probe_level = "$&middle"
-    alter @vprobe[pwl] = [ 0 0 $probe_rise 0 $probe_rise_end $probe_level $probe_fall $probe_level $probe_fall_end 0 ]
-    tran 1n $stop 0 $max_step
-    let decision = -1
-    meas tran decision find v(dec) at=$read_time
-    if decision lt -0.5
-      let count = $missed + 1
-      set missed = "$&count"
+set trial = 0
+set probe_ends = 0
+repeat 12
+  let count = $trial + 1
+  set trial = "$&count"
+  if $trial = 1
+    set probe_level = $low
+  else
+    if $trial = 2
+      set probe_level = $high
+    else
+      let middle = ($low + $high)/2
+      set probe_level = "$&middle"
     end
-    if decision gt $half
+  end
+  alter @vprobe[pwl] = [ 0 0 $probe_rise 0 $probe_rise_end $probe_level $probe_fall $probe_level $probe_fall_end 0 ]
+  tran 1n $stop 0 $max_step
+  let decision = -1
+  let cs_latch = -10
+  let c2_latch = -10
+  meas tran decision find v(dec) at=$read_time
+  meas tran cs_latch find v(xcore.cs) at=$latch_rise
+  meas tran c2_latch find v(xcore.c2) at=$latch_rise
+  if decision lt -0.5 or cs_latch lt -5 or c2_latch lt -5
+    let count = $missed + 1
+    set missed = "$&count"
+  end
+  let held = cs_latch - c2_latch
+  let bit = decision gt $half
+  if $trial = 1
+    set bit_low = "$&bit"
+    set held_low = "$&held"
+    set held_end_low = "$&held"
+  end
+  if $trial = 2
+    set held_high = "$&held"
+    set held_end_high = "$&held"
+    let ends = $bit_low + 10*bit
+    set probe_ends = "$&ends"
+    echo "probe_ends = $probe_ends"
+    if $probe_ends ne 10
+      break
+    end
+  end
+  if $trial gt 2
+    if bit = 1
       set high = $probe_level
+      set held_high = "$&held"
     else
       set low = $probe_level
+      set held_low = "$&held"
     end
-    end
+  end
+end
+if $probe_ends = 10
   let offset_mv = ($low + $high)/2*1e3
   let offset_bracket_mv = ($high - $low)*1e3
+  let offset_held_mv = ($held_low + $held_high)/2*1e3
+  let hold_gain = ($held_end_high - $held_end_low)/16m
   * fC at the budget's charge gain, (C1/Cfb)/Cf = 16 mV/fC
   let offset_fc = offset_mv/16
   echo "offset_mv = $&offset_mv"
   echo "offset_bracket_mv = $&offset_bracket_mv"
+  echo "offset_held_mv = $&offset_held_mv"
+  echo "hold_gain = $&hold_gain"
   echo "offset_fc = $&offset_fc"
 else
   echo "core_tran: flip point outside plus or minus 8 mV"
