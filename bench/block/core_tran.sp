@@ -163,7 +163,7 @@ if search_only = 0
 end
 
 * Flip point in data window 1: vamp's level there less the threshold window's, bisected
-* from plus and minus 8 mV to a bracket of 16 uV. Trials 1 and 2 are the ends. Cs - C2 as the
+* from plus and minus 16 mV to a bracket of 16 uV. Trials 1 and 2 are the ends. Cs - C2 as the
 * latch rises is kept for each side of the bracket, which gives the flip point at the
 * preamplifier's inputs as well.
 let read_time = r0 + pitch + hit_time
@@ -173,11 +173,11 @@ set read_time = "$&read_time"
 set latch_rise = "$&latch_rise"
 set max_step = "$&max_step"
 set stop = "$&stop"
-set low = -8e-3
-set high = 8e-3
+set low = -16e-3
+set high = 16e-3
 set trial = 0
 set probe_ends = 0
-repeat 12
+repeat 13
   let count = $trial + 1
   set trial = "$&count"
   if $trial = 1
@@ -233,7 +233,7 @@ if $probe_ends = 10
   let offset_mv = ($low + $high)/2*1e3
   let offset_bracket_mv = ($high - $low)*1e3
   let offset_held_mv = ($held_low + $held_high)/2*1e3
-  let hold_gain = ($held_end_high - $held_end_low)/16m
+  let hold_gain = ($held_end_high - $held_end_low)/32m
   * fC at the budget's charge gain, (C1/Cfb)/Cf = 16 mV/fC
   let offset_fc = offset_mv/16
   echo "offset_mv = $&offset_mv"
@@ -242,7 +242,7 @@ if $probe_ends = 10
   echo "hold_gain = $&hold_gain"
   echo "offset_fc = $&offset_fc"
 else
-  echo "core_tran: flip point outside plus or minus 8 mV"
+  echo "core_tran: flip point outside plus or minus 16 mV"
 end
 if $missed gt 0
   echo "core_tran: $missed measures failed"
