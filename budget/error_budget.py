@@ -1,7 +1,7 @@
 """Donqs threshold error budget at the 3.0 fC setting, referred to the input.
 
-Block figures come from the block benches named beside them (tt, schematic);
-the rest are computed from the sizes in ip/ and the kit's constants.
+Block figures come from the block benches named beside them (tt, schematic,
+and the comparator's on the extracted core); the rest are computed from the sizes in ip/ and the kit's constants.
 """
 
 import math
@@ -31,8 +31,11 @@ WINDOW_LENGTH_DIFFERENCE = 0.0  # both windows are SAMPLE clocks long
 CAP_MATCHING = 0.0047    # relative sigma of cap_mim_m3_1 for 1 um2
 
 # Block figures
-COMPARATOR_OFFSET = 1.11e-3    # sigma, preamp and StrongARM, 10 seeds (bench/block/core_tran.sp)
-COMPARATOR_SYSTEMATIC = 0.03e-3  # flip point at tt (bench/block/core_tran.sp)
+# Comparator on the drawn core, extracted: sigma of core_tran's flip point over seeds 1 to 50 at tt
+# (make comparator-offset, records/comparator_offset.txt), and the worst corner of core_flip
+# (signoff run signoff/donqs_core.toml at ee2ddb7, ff_hot)
+COMPARATOR_OFFSET = 2.49e-3
+COMPARATOR_SYSTEMATIC = 0.071e-3
 SWITCH_CHARGE = 1.5e-15        # channel charge each sampling TG returns to its capacitor
 SWITCH_CHARGE_MISMATCH = 0.05  # relative, between the C2 and Cs switches
 C2_LEAKAGE = 0.375e-12         # 0.015 mV of droop over 40 us on 1 pF at ff_hot (bench/block/core_tran.sp)
@@ -175,7 +178,7 @@ def main():
     )
     print(
         f"  comparator's part {MEASURED_COMPARATOR_SIGMA * 1e15:.3f} fC,"
-        f" against {sigma_terms['comparator offset (preamp and StrongARM)']:.3f} fC from its block bench"
+        f" against {sigma_terms['comparator offset (preamp and StrongARM)']:.3f} fC from 50 seeds of the core alone"
     )
     print(f"  not covered by the budget: {unexplained(MEASURED_SIGMA * 1e15, sigma):.3f} fC")
     print()

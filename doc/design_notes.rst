@@ -238,6 +238,26 @@ threshold at ff_hot is nevertheless lower than the datasheet's charge gain.
 A knee closer to vdd would bring back C2's leakage after a high clip, so the
 clamp stays as it is for now, and a sharper clamp is open.
 
+**Reset noise in the noise estimate.** The estimate first read the gain
+stage's reset noise at vamp, carried it by C1/Cfb and added the two windows'
+resets as independent down to 10 Hz. The noise that a release leaves is what
+the summing node holds, together with S2's kT/C, and it reaches vamp through
+(C1 + Cp)/Cfb, where Cp is the summing node's own 125 to 137 fF (OTA2's gate,
+S2's junctions and wiring, from a 20 kHz drive of the node in a copy of the
+stage). Two releases 8 to 40 us apart also cancel what is slower than their
+separation. bench/noise_estimate.py now reads the reset state at the summing
+node and weights it by the difference of the two releases, as the amplifying
+term is weighted, and it adds the comparator's own noise (the preamplifier's
+output noise over its band referred by its gain of about 8, and the StrongARM
+pair's 4kT/(gm T) referred by the same gain). The reset term fell from 0.070
+to 0.055 fC at tt and from 0.101 to 0.051 fC at ss_cold, and the comparator
+adds 0.011 to 0.015 fC. The totals are 0.142, 0.120 and 0.166 fC at tt,
+ss_cold and ff_hot (noise bench on the tolerance branch at adaf94c, schematic
+blocks, drawn core extracted). At ff_hot the amplifiers' noise through the
+quad difference (0.154 fC) is nearly all of it, so the stretch row stays open
+there and circuit effort belongs in the integrator's input pair and the gain
+stage, not in the resets.
+
 Core
 ----
 
@@ -265,6 +285,91 @@ beside it, which brings C2 to Cd down to 0.67 fF, and all four decisions are
 right at every corner even with levels 0.5 mV apart. Cs's coupling to Cd does
 no harm, because Cs and Cd are sampled together.
 
+**Comparator wiring not a mirror.** The first drawing mirrored the devices
+but not their wires. In the extracted core latch coupled 0.713 fF into pre_n
+and 0.378 fF into pre_p, set_b and rst_b ran on separate tracks (1.208 fF from
+set_b to xset against 0.974 fF from rst_b to xrst), c2 coupled 0.761 fF to
+pre_n where cs coupled 0.182 fF to pre_p, and Cd's met5 strap crossed two C2
+lines (0.673 fF from C2 to Cd, 0.370 fF from Cs to Cd). With C2 and Cs held,
+the StrongARM decides within about 100 ps of the strobe while pre_p and pre_n
+are 80 kohm nodes, so any charge the strobe couples onto them is still there
+at the decision. Copies of the extracted netlist with one group of couplings
+made equal put the latch's part at -3.7 mV and the set_b and rst_b part at
++2.4 mV at ff_hot, which cancelled by accident. The flip-point bench
+(bench/core_flip.sp) gave -0.012, +0.247 and -0.427 mV at tt, ss_cold and
+ff_hot on that drawing. Roughly, 1 fF of latch coupling into one preamplifier
+output is worth 10 mV, 1 fF of extra load on set_b or rst_b 3 mV and 1 fF on
+pre_p or pre_n 0.6 mV.
+The right half is now the mirror of the left, wires included: the
+cross-coupled input quad with c2 and cs each reaching its far device through
+its own drop, the loads in the order N N P P P P N N P P N N N N P P with
+mirrored series joints, the tail pair with the ib track running on to the
+mirror of the bias diode, the StrongARM with its tail as two halves, latch
+down two trunks at plus and minus 12 um, and the SR latch with the dec buffer
+on the axis. Cd moved to the array's top row, above every C2 and Cs line, with
+a vss shield under it (C2 to Cd 0.051 fF, Cs to Cd 0.029 fF). The flip point
+is +0.042, +0.022 and +0.071 mV (``signoff run signoff/donqs_core.toml`` at
+e605c60, extracted). Three drawings on the way came closer to zero only
+through imbalances that cancelled, and the symmetric one was kept.
+
+What is not mirrored: set_b and rst_b must each cross the axis once, which no
+mirror can draw, so each crossing has a met4 riser on its own side and a met2
+riser on the far side. The residue (pre_n to rst_b 0.700 against pre_p to
+set_b 0.673 fF, rst_b to stail 0.121 against set_b to stail 0.095 fF) is most
+of the remaining flip point: balanced by hand in the ff_hot netlist it went
+from +0.071 to +0.027 mV. The C2 bus sits above the Cs bus, q and q_b are on
+stacked tracks, and Cd's precharge shares pres with Cs, so pres runs past C2's
+switches (c2 to pres 1.989 fF, cs to pre2 0.003 fF). pres is at the same level
+when C2 is sampled and at every decision, so that coupling is reversible and
+the flip-point bench, which holds C2 and Cs, does not see it.
+
+**The decision and the time step.** On the core alone, ngspice's own step
+control moved the StrongARM's flip point by 0.32 mV at tt and 0.87 mV at
+ss_cold against a run with reltol 1e-6 and 0.02 ns steps, and gave no
+decision at all at ff_hot. reltol 1e-5 over a whole channel trial costs nine
+times the CPU, reltol 1e-4 2.2 times, and ngspice does not take a new
+tolerance in the middle of a run. Breakpoints every 0.03 ns from 0.5 to 4.5 ns
+after the clock edge of each judged latch hold the core within 0.012 mV of the
+reference for about 1 s a decision. In the channel the latch comes through
+the phase drivers, whose edges already shorten the step, and the old settings
+were within 0.023 mV at tt and 0.026 mV at ff_hot. The threshold searches,
+decide, top and startup decks set the breakpoints (``--at strobe_steps=0``
+turns them off), and each deck stops if a judged latch missed them.
+``make decisions`` (records/decisions.txt) runs the threshold rows and eight
+spread seeds both ways: the rows are unchanged and one seed of eight moved by
+0.028 fC, about half the search's bracket.
+
+**Phases through the drivers in the core's decks.** bench/core.sp,
+bench/block/core_tran.sp and bench/model/core.sp drive every phase and its
+complement through the drivers' pairs of ip/drivers.spice, from ideal inputs
+with 1 ns edges, and place only the six pairs the core uses. They take steps
+of up to 20 ns, and a pulse source at each strobe forces a time point at least
+every 20 ps from 0.2 ns before the latch edge to 3.8 ns after it. The flip
+point at tt was 0.1328 mV with steps of 1, 5 and 20 ns. Time points built in
+the control section collapsed, because ``$&`` prints five significant digits,
+and a PWL with ``r=`` sets no breakpoints after its first period.
+
+**vamp must outlast the sample.** With real drivers the sampling switches
+open a driver delay after the sample edge. The model deck's vamp levels ended
+exactly at that edge, so Cs followed part of the fall, the held share dropped
+from 0.939 to 0.854 and the model's gain from 14.83 to 13.51 mV/fC (model
+bench, tt). The levels now last until the next slot's reset.
+
+**Comparator offset from 50 seeds.** core_tran's flip-point search under
+mismatch (``make comparator-offset``, records/comparator_offset.txt at
+c3c85bf) gives the extracted core's flip point a sigma of 2.49 mV at vamp at
+tt (95% interval 2.08 to 3.10 mV), 0.158 fC at the channel's gain, 1.86 mV at
+ss_cold and 3.38 mV at ff_hot. The spread run's comparator part (0.127 fC)
+lies just under that interval. The error budget now takes 2.49 mV. Seed 45 is
+the largest at every corner (-8.57 mV at tt, -11.7 mV at ff_hot). The
+schematic core gives 1.47 mV on its own draws. The difference is beyond
+chance at 50 samples and its cause is not found. Injection mismatch between
+the sthr and ssig switches adds about 0.06 mV. On seeds 1 to 12 the real
+pairs raise the sigma by about 15% over ideal complements on the same draws.
+A first run of the record searched from plus and minus 8 mV and lost seed 45
+at tt and ff_hot and seed 16 at ff_hot, so the search now starts at plus and
+minus 16 mV.
+
 Channel
 -------
 
@@ -288,10 +393,10 @@ crossing, 3.0 fC less V(Cs) - V(C2) over the charge gain. Over the 24 samples
 the crossing has a sigma of 0.011 fC and the rest, between the crossing and
 the decided threshold, has 0.127 fC (0.014 and 0.102 fC in the CI run with the
 drawn core). The analog chain agrees with the error budget's analog terms
-(0.012 fC), and nearly all of the spread is the comparator, whose offset in
-the channel (1.5 mV in the CI run) is larger than the 1.11 mV that the core's
-block bench gave over 10 seeds. The budget prints both figures. The cause of
-the difference is not found yet.
+(0.012 fC), and nearly all of the spread is the comparator. Its offset in the
+channel (1.5 to 1.9 mV in the CI runs) was larger than the 1.11 mV that the
+core's block bench gave over 10 seeds of an older netlist. 50 seeds of the
+same bench on the present drawing settle it (next note).
 
 **Five data windows.** The settling time had to come from the window. At six
 data windows the rule 12 + 7 x (reset_len + sample + 2) <= 500 left four

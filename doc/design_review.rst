@@ -8,7 +8,9 @@ landed channel, and each was run again on that channel before it was mended.
 Cases C1 and C2 come from building the sequencer's register interface and
 running its flow. Cases D1 to D5 come from running the signed-off channel
 where its benches did not look, and each of D1 to D4 was run again on that
-channel before it was mended.
+channel before it was mended. Cases E1 to E5 come from measuring the
+extracted core and reading the benches that judge it, and E1, E3 and E5 were
+run again before the change.
 Each row gives the failing case, its
 severity, what the design does about it, and the bench or run that exercises
 the case. "Open" means the covering run does not exist yet and the item is on
@@ -299,3 +301,69 @@ the pending list.
      - xrtailp is 2.85 um wide with its length scaled. The comments give true
        figures, and the design notes say which run gave 0.150 fC.
      - stability and margins benches at every corner.
+   * - E1
+     - The drawn comparator mirrored its devices but not its wires. In the
+       extracted core latch coupled 0.713 fF into pre_n and 0.378 fF into
+       pre_p, set_b and rst_b loaded their nodes unequally, c2 coupled
+       0.761 fF to pre_n against 0.182 fF from cs to pre_p, and Cd's strap
+       crossed two C2 lines. The flip point with C2 and Cs held was made of
+       parts of about plus and minus 3 mV that cancelled by accident. Run
+       again before the change with the new flip-point bench: -0.012,
+       +0.247 and -0.427 mV at tt, ss_cold and ff_hot.
+     - Medium
+     - The right half is drawn as the mirror of the left, wires included,
+       with the input quad cross-coupled and the loads common-centroid. Cd
+       moved to the top row above every C2 and Cs line. The error budget
+       takes the systematic comparator term from the extracted flip point.
+     - core_flip bench (bench/core_flip.sp), project row core_flip in the
+       core's configuration (at most 0.1 mV at every corner): +0.042,
+       +0.022 and +0.071 mV (``signoff run signoff/donqs_core.toml`` at
+       ee2ddb7, extracted).
+   * - E2
+     - The planted layout fault was a 48 um met4 stub ending in the air at
+       both ends, which no layout script would draw and which was caught
+       about five times over.
+     - Medium
+     - tests/faults/pre_n_trunk_off_mirror.patch moves one number: pre_n's
+       trunk is drawn half a micron off the mirror of pre_p's. DRC and LVS
+       stay clean.
+     - core_flip on the extracted copy: 0.188, 0.159 and 0.237 mV at tt,
+       ss_cold and ff_hot against 0.1 mV, caught.
+   * - E3
+     - The channel decided with ngspice's own step control. Run again on
+       the core alone against reltol 1e-6 with 0.02 ns steps: the flip
+       point moved by 0.32 mV at tt and 0.87 mV at ss_cold, and at ff_hot no
+       decision was made.
+     - Medium
+     - Breakpoints every 0.03 ns from 0.5 to 4.5 ns after each judged
+       latch's clock edge in the threshold searches and the decide, top
+       and startup decks (within 0.012 mV of the reference on the core);
+       the core's decks take a time point every 20 ps at each strobe.
+     - ``make decisions`` (records/decisions.txt): threshold rows at three
+       corners and eight spread seeds, with and without the breakpoints.
+       The rows did not move, one seed moved by 0.028 fC.
+   * - E4
+     - The noise estimate read the gain stage's reset noise at vamp, scaled
+       it by C1/Cfb and took the two windows' resets as independent down
+       to 10 Hz. The comparator's own noise was left out.
+     - Medium
+     - The reset term is read at the summing node, carried by
+       (C1 + Cp)/Cfb and weighted by the difference of the two releases.
+       The comparator's noise is a term of its own.
+     - noise bench at every corner. The stretch at ff_hot stays open,
+       because the amplifiers' noise through the quad difference is
+       0.154 fC of the 0.166 fC there.
+   * - E5
+     - The core's benches made each switch complement from a B-source, with
+       no skew, while the phase drivers show 15 to 49 ps of pair skew. The
+       budget's comparator sigma (1.11 mV) came from 10 seeds, against
+       1.9 mV implied by the spread run. Run on seeds 1 to 12 at tt with both
+       drives, the real pairs gave a sigma of 2.92 mV against 2.53 mV with
+       ideal complements.
+     - Minor
+     - bench/core.sp, bench/block/core_tran.sp and bench/model/core.sp drive
+       every phase through the drivers' pairs. The budget takes the sigma
+       from 50 seeds.
+     - core bench at every corner, 4 of 4. ``make comparator-offset``
+       (records/comparator_offset.txt): 50 seeds at tt on the extracted and
+       the schematic core, and at ss_cold and ff_hot on the extracted core.

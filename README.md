@@ -122,12 +122,16 @@ changed netlist gives every seed a different draw. The model's threshold is
 2.983, 3.007 and 2.975 fC at tt, ss_cold and ff_hot, against 3.028, 3.041 and
 3.025 fC on transistors.
 
-The model's core run found that ngspice's default tolerances move the
-StrongARM's flip point by 0.33 mV at tt (about 0.02 fC at the comparator), and
-at ff_hot made it resolve to neither side, so that run takes tighter ones
-(reltol 1e-5). The channel benches run with the default tolerances. They were
-not run again with tighter ones, so their thresholds may carry a bias of that
-size.
+A StrongARM strobed with ngspice's own step control can decide on the time
+step rather than on its inputs: on the core alone the flip point moved by
+0.32 mV at tt and 0.87 mV at ss_cold, and at ff_hot it resolved to neither
+side. Every deck that decides sets breakpoints every 0.03 ns from 0.5 to
+4.5 ns after each judged latch's clock edge (the core's decks a time point
+every 20 ps around each strobe), which holds the core within 0.012 mV of a
+run with reltol 1e-6 for about 1 s a decision. `make decisions`
+(records/decisions.txt) runs the threshold rows and eight spread seeds both
+ways. The rows did not move, and one seed of eight moved by 0.028 fC, about
+half of the search's 0.05 fC bracket.
 
 ### Planted faults
 
@@ -137,7 +141,7 @@ project, and signoff runs the row it names at every corner of that row.
 | Fault | Slip | Caught by |
 |---|---|---|
 | s1_width_slip.patch | S1 drawn at w = 2.4 um instead of 24 um | pm_integrator: 35.4 deg at ss_cold and below 60 deg at tt (68.5 deg at ff_hot) |
-| sthr_beside_c2.patch | sthr carried on a met4 riser beside C2's line, with no mirror beside Cs | core_decide on the extracted core: 2 of 4 at every corner |
+| pre_n_trunk_off_mirror.patch | pre_n's met4 trunk drawn at x = 7.5 um, half a micron off the mirror of pre_p's; DRC and LVS stay clean | core_flip on the extracted core: 0.188, 0.159 and 0.237 mV at tt, ss_cold and ff_hot against 0.1 mV |
 | cal_switch_no_pmos.patch | the calibration switch to vcalh left as a lone NMOS | model: the transistor threshold fell to 1.395 fC at tt and 0.289 fC at ss_cold, differences of 1.59 and 2.72 fC; at ff_hot the NMOS alone still passes the step (3.025 fC, a difference of 0.050 fC), so that corner does not catch it |
 | registers_at_once.patch | the active registers take the staged copy on every clock, so a write acts in the middle of a master period | logic_bench: 14 failed checks |
 
@@ -153,17 +157,33 @@ vss:
 
 ```
  .   .   .   .   .   .
- .   C2  Cs  C2  Cs  .
  .   Cd  Cd  Cd  Cd  .
+ .   C2  Cs  C2  Cs  .
  .   Cs  C2  Cs  C2  .
  .   .   .   .   .   .
 ```
 
-C2 and Cs share the array's centre, and a mirror about the vertical axis turns
-one into the other, together with their lines, switches, preamplifier halves
-(the cross-coupled quad), StrongARM halves and latch halves. The Cd row is
-shielded from C2 by grounded met4 (see the design notes). Each 170 um load is
-drawn as eight 21.25 um pieces in series, interleaved with the other load's.
+C2 and Cs share the array's centre, and the right half of the core is the
+mirror of the left about the vertical axis, wires included, with every C2-side
+part mapping onto its Cs-side twin:
+
+- the C2 and Cs lines, drops and sampling switches,
+- the cross-coupled input quad (thr devices upper left and lower right), with
+  c2 and cs each reaching its far device through a drop of its own,
+- the loads, sixteen 21.25 um pieces in the order N N P P P P N N P P N N N N
+  P P, common-centroid, with mirrored series joints,
+- the tail pair, the bias diode and its mirror's ib track,
+- the StrongARM, its tail drawn as two halves, and latch brought down two
+  trunks at plus and minus 12 um,
+- the SR latch, with the dec buffer on the axis.
+
+Four things are not mirrored. set_b and rst_b each cross the axis once, which
+no mirror can draw, and their risers differ in length (pre_p to set_b 0.673 fF
+against pre_n to rst_b 0.700 fF, extracted). The C2 bus lies above the Cs bus,
+q and q_b run on stacked tracks, and Cd's precharge shares pres with Cs, so
+pres passes C2's switches. pres is at the same level when C2 is sampled and at
+every decision, so its 2.0 fF to C2 does not move the threshold. Cd's row sits
+above every C2 and Cs line with a vss shield under it.
 
 ![Core layout](doc/core_layout.png)
 
@@ -171,17 +191,18 @@ drawn as eight 21.25 um pieces in series, interleaved with the other load's.
 |---|---|
 | DRC, KLayout deck and Magic full rules | 0 errors |
 | LVS (Magic, netgen) | match |
-| Wiring capacitance between C2 and Cd, extracted | 0.67 fF (C2 to sthr 0.11 fF, Cs to ssig 0.11 fF) |
+| Wiring capacitance, extracted | 634.7 fF in all; C2 to Cd 0.051 fF, Cs to Cd 0.029 fF |
 | core_decide, extracted: levels 1.5 mV apart, C2 at vdd/2 and vdd/2 + 0.4 V | 4 of 4 at tt, ss_cold and ff_hot |
-| The same with levels 0.5 mV apart | 4 of 4 at tt, ss_cold and ff_hot |
-| Planted fault tests/faults/sthr_beside_c2.patch (5.3 fF from C2 to sthr) | 2 of 4 at tt, ss_cold and ff_hot, caught |
+| core_flip, extracted: flip point with C2 and Cs held, worse of the two levels | +0.042, +0.022 and +0.071 mV at tt, ss_cold and ff_hot (at most 0.1 mV) |
+| Planted fault tests/faults/pre_n_trunk_off_mirror.patch | core_flip 0.188, 0.159 and 0.237 mV, caught |
 
-The 0.5 mV line comes from `signoff sim signoff/donqs_core.toml core --corner
-CORNER --at dv=0.5m`. `signoff run signoff/donqs_core.toml`, the fault
-included, ended `SIGNOFF PASS` in 28 to 35 s of wall time (69 to 86 s of
-CPU) in two runs on 2026-12-21, and again in the CI runs of 15ad5d4,
-16ffe6e, 5379c06, 37ee253, f771db4 and ed82c6f. The core bench is one 11.6 us transient of the extracted core and
-takes about 10 s at a corner.
+The figures come from `signoff run signoff/donqs_core.toml` on 2026-12-22 at
+commit ee2ddb7. The core bench drives every phase and its complement through
+the phase drivers' pairs and runs in about 8 s at a corner. The flip-point
+bench (bench/core_flip.sp) holds C2 and Cs from sources with every switch
+open, strobes the latch through the drivers' pair and bisects Cs - C2 to
+0.005 mV at each level, in about 21 s at a corner. The fault check runs the
+flip-point bench on the patched copy.
 
 ### Benches
 
