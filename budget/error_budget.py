@@ -54,12 +54,12 @@ BRANCH_SIGMA = 0.069           # relative sigma of the folded branch current, sa
 SEARCH_RESOLUTION = 0.05e-15   # bracket that the threshold search stops at (bench/threshold.py)
 
 # Spread bench at tt, seeds 1 to 24, with the drawn core extracted (signoff run signoff/donqs.toml
-# in the clean-clone CI run of commit f771db4, 2026-12-22). The
+# in the clean-clone CI run of commit 1b5fdb9, 2026-12-22). The
 # analog crossing of each sample is 3.0 fC less its first trial's V(Cs) - V(C2) over the charge
 # gain, and the comparator's part is the decided threshold less that crossing.
-MEASURED_SIGMA = 0.128e-15
-MEASURED_ANALOG_SIGMA = 0.007e-15
-MEASURED_COMPARATOR_SIGMA = 0.127e-15
+MEASURED_SIGMA = 0.150e-15
+MEASURED_ANALOG_SIGMA = 0.008e-15
+MEASURED_COMPARATOR_SIGMA = 0.149e-15
 ANALOG_TERMS = (
     "injection mismatch of the C2 and Cs switches",
     "Ccal mismatch",

@@ -140,7 +140,7 @@ bench decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
 Performance
 -----------
 
-The figures come from the CI run of ed82c6f on 2026-12-22, in which
+The figures come from the CI run of 1b5fdb9 on 2026-12-22, in which
 ``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
 The core (C2, Cs, Cd, their switches and the comparator) is its drawn layout,
 extracted with capacitance only, and the integrator, gain stage, bias and
@@ -150,33 +150,34 @@ routed sequencer. Typ is tt, and Min and Max are taken over tt, ss_cold (ss,
 1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The limits are the
 specification's, except the ones marked as the project's.
 
-=====================================================  =======  =======  =======  =================  =========
-Parameter                                              Min      Typ      Max      Limit              Bench
-=====================================================  =======  =======  =======  =================  =========
-0, 1.5 and 4.5 fC against 3.0 fC, decided right        3 of 3   3 of 3   3 of 3   3 of 3             decide
-Mean threshold error at the 1.5 fC setting (fC)        +0.025   +0.028   +0.042   within 0.4         threshold
-Mean threshold error at the 3.0 fC setting (fC)        +0.025   +0.028   +0.040   within 0.4         threshold
-Mean threshold error at the 20 fC setting (fC)         +0.023   +0.059   +0.085   within 0.4 (proj.) leakage
-Threshold sigma under mismatch, 24 seeds (fC)                   0.128             at most 0.45       spread
-Input-referred noise, estimate from .noise (fC rms)    0.147    0.147    0.166    at most 0.25       noise
-Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.001    0.003    0.003    at most 0.15       leakage
-The same at 1.5 fC (fC)                                0.001    0.001    0.001    0.15 (project)     leakage
-The same at 20 fC, window position out (fC)            0.006    0.008    0.013    0.15 (project)     leakage
-Shift from a 10 mV supply step (fC)                    0.015    0.043    0.074    0.1 (project)      supply
-Shift from a 10 mV supply pulse (fC)                   0.033    0.033    0.055    0.1 (project)      supply
-Shift after +100, -100 or 20 fC (fC)                   0.013    0.031    0.031    0.1 (project)      history
-Supply power (uW)                                      311.5    339.5    370.6    at most 360 at tt  decide
-0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2   2 of 2 (project)   top
-Integrator phase margin, worst state (deg)             65.4     77.6     78.7     at least 60        stability
-Gain stage phase margin, worst state (deg)             80.6     86.2     86.4     at least 60        stability
-First two data windows right after a cold start        1        1        1        1                  startup
-Model threshold against transistors (fC)               0.033    0.044    0.050    at most 0.2        model
-Sequencer testbench failures, reset unknowns                    0, 0              0                  logic
-Sequencer routing and antenna violations                        0                 0                  flow
-Sequencer setup slack, slow and fast, 5% derate (ns)            56.374            at least 0         flow
-Sequencer hold slack, slow and fast, 5% derate (ns)             0.184             at least 0         flow
-Sequencer power at 10 MHz, typical (uW)                         18.8              20 (project)       flow
-=====================================================  =======  =======  =======  =================  =========
+=====================================================  =======  =======  =======  ===================  =========
+Parameter                                              Min      Typ      Max      Limit                Bench
+=====================================================  =======  =======  =======  ===================  =========
+0, 1.5 and 4.5 fC against 3.0 fC, decided right        3 of 3   3 of 3   3 of 3   3 of 3               decide
+Mean threshold error at the 1.5 fC setting (fC)        +0.025   +0.025   +0.042   within 0.4           threshold
+Mean threshold error at the 3.0 fC setting (fC)        +0.022   +0.025   +0.041   within 0.4           threshold
+Mean threshold error at the 20 fC setting (fC)         +0.016   +0.044   +0.065   within 0.4 (proj.)   leakage
+Threshold sigma under mismatch, 24 seeds (fC)                   0.150             at most 0.45         spread
+Input-referred noise, estimate from .noise (fC rms)    0.120    0.142    0.166    at most 0.25         noise
+Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.001    0.003    0.003    at most 0.15         leakage
+The same at 1.5 fC (fC)                                0.001    0.001    0.001    0.15 (project)       leakage
+The same at 20 fC, window position out (fC)            0.006    0.008    0.013    0.15 (project)       leakage
+Shift from a 10 mV supply step (fC)                    0.015    0.044    0.075    0.1 (project)        supply
+Shift from a 10 mV supply pulse (fC)                   0.032    0.032    0.054    0.1 (project)        supply
+Shift after +100, -100 or 20 fC (fC)                   0.014    0.031    0.031    0.1 (project)        history
+Supply power (uW)                                      311.5    339.5    370.6    at most 360 at tt    decide
+0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2   2 of 2 (project)     top
+Integrator phase margin, worst state (deg)             65.4     77.6     78.7     at least 60          stability
+Gain stage phase margin, worst state (deg)             80.6     86.2     86.4     at least 60          stability
+First two data windows right after a cold start        1        1        1        1                    startup
+Comparator flip point, C2 and Cs held (mV)             +0.022   +0.042   +0.071   within 0.1 (proj.)   core_flip
+Model threshold against transistors (fC)               0.027    0.028    0.044    at most 0.2          model
+Sequencer testbench failures, reset unknowns                    0, 0              0                    logic
+Sequencer routing and antenna violations                        0                 0                    flow
+Sequencer setup slack, slow and fast, 5% derate (ns)            56.374            at least 0           flow
+Sequencer hold slack, slow and fast, 5% derate (ns)             0.184             at least 0           flow
+Sequencer power at 10 MHz, typical (uW)                         18.8              20 (project)         flow
+=====================================================  =======  =======  =======  ===================  =========
 
 The stretch targets are 0.3 fC of sigma, which is met, and 0.15 fC of noise,
 which is missed at ff_hot (0.166 fC). The noise figure leaves out the shot
@@ -192,9 +193,12 @@ sequencer 18.8 uW at typical with the switching activity of a gate-level run,
 inside the 20 uW that the power figure carries for it.
 
 The noise plot comes from ``signoff sim`` of the noise bench at each corner,
-run by ``make plots`` on commit c2d010a, which gave the same figures as the CI
-run. The crossings record is beside it (grey). The spread plot comes from the
-mismatch records.
+run by ``make plots`` on commit 1b5fdb9, which gave the same figures as the CI
+run. The crossings record is beside it (grey). Its noise figures come from the
+estimate before the reset term was read at the summing node and the
+comparator's noise was counted, and that record was not made again. The
+spread plot comes from the mismatch records, which were made before the core
+was redrawn.
 
 .. image:: noise_corners.png
 

@@ -252,11 +252,11 @@ output noise over its band referred by its gain of about 8, and the StrongARM
 pair's 4kT/(gm T) referred by the same gain). The reset term fell from 0.070
 to 0.055 fC at tt and from 0.101 to 0.051 fC at ss_cold, and the comparator
 adds 0.011 to 0.015 fC. The totals are 0.142, 0.120 and 0.166 fC at tt,
-ss_cold and ff_hot (noise bench on the tolerance branch at adaf94c, schematic
-blocks, drawn core extracted). At ff_hot the amplifiers' noise through the
-quad difference (0.154 fC) is nearly all of it, so the stretch row stays open
-there and circuit effort belongs in the integrator's input pair and the gain
-stage, not in the resets.
+ss_cold and ff_hot (noise bench at adaf94c before the core was redrawn, and
+the CI run of 1b5fdb9 after it, schematic blocks, drawn core extracted). At
+ff_hot the amplifiers' noise through the quad difference (0.154 fC) is nearly
+all of it, so the stretch row stays open there and circuit effort belongs in
+the integrator's input pair and the gain stage, not in the resets.
 
 Core
 ----

@@ -43,7 +43,7 @@ on-chip sequencer.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit ed82c6f on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
+commit 1b5fdb9 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
 each bench at each corner and ended `SIGNOFF PASS`. The core (C2, Cs, Cd,
 their switches and the comparator) is its drawn layout, extracted with
 capacitance only. The integrator, gain stage, bias and phase drivers are
@@ -54,25 +54,25 @@ project's.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
-| Mean threshold error at 1.5 fC | within 0.4 fC | +0.028 fC | +0.042 fC | +0.025 fC | threshold |
-| Mean threshold error at 3.0 fC | within 0.4 fC | +0.028 fC | +0.040 fC | +0.025 fC | threshold |
-| Mean threshold error at 20 fC (project row) | within 0.4 fC | +0.059 fC | +0.023 fC | +0.085 fC | leakage |
-| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.128 fC | (tt only) | (tt only) | spread |
-| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.147 fC | 0.147 fC | 0.166 fC | noise |
+| Mean threshold error at 1.5 fC | within 0.4 fC | +0.025 fC | +0.042 fC | +0.025 fC | threshold |
+| Mean threshold error at 3.0 fC | within 0.4 fC | +0.025 fC | +0.041 fC | +0.022 fC | threshold |
+| Mean threshold error at 20 fC (project row) | within 0.4 fC | +0.044 fC | +0.016 fC | +0.065 fC | leakage |
+| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.150 fC | (tt only) | (tt only) | spread |
+| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.142 fC | 0.120 fC | 0.166 fC | noise |
 | Threshold shift, 1 nA, event 0 to 3 us after release, 3.0 fC | at most 0.15 fC | 0.003 fC | 0.001 fC | 0.003 fC | leakage |
 | The same at 1.5 fC (project row) | at most 0.15 fC | 0.001 fC | 0.001 fC | 0.001 fC | leakage |
 | The same at 20 fC, window position taken out (project row) | at most 0.15 fC | 0.008 fC | 0.006 fC | 0.013 fC | leakage |
-| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.043 fC | 0.015 fC | 0.074 fC | supply |
-| Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.033 fC | 0.055 fC | 0.043 fC | supply |
-| Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.031 fC | 0.013 fC | 0.021 fC | history |
+| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.044 fC | 0.015 fC | 0.075 fC | supply |
+| Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.032 fC | 0.054 fC | 0.043 fC | supply |
+| Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.031 fC | 0.014 fC | 0.021 fC | history |
 | Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.5 uW | 311.5 uW | 370.6 uW | decide |
 | Integrator phase margin, worst state | at least 60 deg (project: 65) | 77.6 deg | 65.4 deg | 78.7 deg | stability |
 | Gain stage phase margin, worst state | at least 60 deg (project: 65) | 86.2 deg | 80.6 deg | 86.4 deg | stability |
 | First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
 | 0.95 and 1.05 of the threshold at the 20 fC setting decided right (project row) | 2 of 2 | 2 | 2 | 2 | top |
 | Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 102.3 mV | 87.8 mV | 93.1 mV | margins |
-| The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 90.4 mV | 72.4 mV | 85.1 mV | margins |
-| Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.044 fC | 0.033 fC | 0.050 fC | model |
+| The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 90.1 mV | 74.5 mV | 82.6 mV | margins |
+| Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.028 fC | 0.044 fC | 0.027 fC | model |
 | Failed checks of the sequencer's testbench, around the model | 0 | 0 | (once) | (once) | logic |
 | Outputs unknown after reset, Icarus | 0 | 0 | (once) | (once) | logic |
 | Routing and antenna violations of the routed sequencer | 0 | 0 | (once) | (once) | flow |
@@ -95,7 +95,8 @@ bench, which keeps the 0.8 V step, while the leakage bench sets its step for
 20 fC at the corner. Power is judged at tt only, and the ff_hot figure is
 given for information. The noise estimate does not include the shot noise of
 the sensor's 1 nA leakage, 0.044 fC over both 6.0 us windows, which belongs
-to the sensor. The noise stretch row is missed at ff_hot (0.166 fC).
+to the sensor. The noise stretch row is missed at ff_hot (0.166 fC), where the amplifiers'
+noise through the quad difference is 0.154 fC of it.
 
 The 20 fC error row is the analog crossing of the window whose event equals
 the setting, V(Cs) - V(C2) over the charge gain measured in the same run,
@@ -114,13 +115,13 @@ position_fc. The supply pulse is judged in its window, the two after it and
 data window 1 after the next threshold window, and the step in its window and
 data window 1 after the next threshold window.
 
-The 24 spread samples run from 2.83 to 3.35 fC around a mean of 3.03 fC, and
-their charge gain from 14.79 to 14.85 mV/fC. Nearly all of the spread is the
-comparator's (see the error budget). The sigma was 0.103 fC in the CI runs
-before the gain stage's bias and the held vmid changed the netlist, and a
-changed netlist gives every seed a different draw. The model's threshold is
-2.983, 3.007 and 2.975 fC at tt, ss_cold and ff_hot, against 3.028, 3.041 and
-3.025 fC on transistors.
+The 24 spread samples run from 2.78 to 3.37 fC around a mean of 3.06 fC, and
+their charge gain from 14.78 to 14.85 mV/fC. Nearly all of the spread is the
+comparator's (see the error budget). The sigma was 0.128 fC in the CI run of
+ed82c6f, before the core was redrawn as a mirror with its quad cross-coupled,
+and a changed netlist gives every seed a different draw. The model's threshold
+is 2.996, 2.997 and 2.995 fC at tt, ss_cold and ff_hot, against 3.025, 3.041
+and 3.022 fC on transistors.
 
 A StrongARM strobed with ngspice's own step control can decide on the time
 step rather than on its inputs: on the core alone the flip point moved by
@@ -145,7 +146,9 @@ project, and signoff runs the row it names at every corner of that row.
 | cal_switch_no_pmos.patch | the calibration switch to vcalh left as a lone NMOS | model: the transistor threshold fell to 1.395 fC at tt and 0.289 fC at ss_cold, differences of 1.59 and 2.72 fC; at ff_hot the NMOS alone still passes the step (3.025 fC, a difference of 0.050 fC), so that corner does not catch it |
 | registers_at_once.patch | the active registers take the staged copy on every clock, so a write acts in the middle of a master period | logic_bench: 14 failed checks |
 
-All four were caught in the CI runs of f771db4 and ed82c6f, with the figures above.
+All four were caught in the CI run of 1b5fdb9: s1_width_slip at 35.4 deg
+(ss_cold), cal_switch_no_pmos at 2.76 fC (ss_cold), registers_at_once with 14
+failed checks, and pre_n_trunk_off_mirror at 0.159 to 0.237 mV.
 
 ### Drawn core
 
@@ -197,7 +200,7 @@ above every C2 and Cs line with a vss shield under it.
 | Planted fault tests/faults/pre_n_trunk_off_mirror.patch | core_flip 0.188, 0.159 and 0.237 mV, caught |
 
 The figures come from `signoff run signoff/donqs_core.toml` on 2026-12-22 at
-commit ee2ddb7. The core bench drives every phase and its complement through
+commit ee2ddb7, and the CI run of 1b5fdb9 gave the same. The core bench drives every phase and its complement through
 the phase drivers' pairs and runs in about 8 s at a corner. The flip-point
 bench (bench/core_flip.sp) holds C2 and Cs from sources with every switch
 open, strobes the latch through the drivers' pair and bisects Cs - C2 to
@@ -234,55 +237,63 @@ simulations on the machine, so the figures are only a guide.
 ## Error budget
 
 `make budget` prints the budget that splits the threshold error at the 3.0 fC
-setting. Its comparator, droop, settling and noise inputs are the block and
-channel figures at tt named in budget/error_budget.py, on the schematic, and
-its spread figures are the CI run's, with the drawn core extracted. The rest is
-computed from the sizes.
+setting. Its droop, settling and noise inputs are the block and channel
+figures at tt named in budget/error_budget.py, on the schematic. Its
+comparator terms come from the drawn core extracted: the sigma from 50 seeds
+of the core's block bench at tt (records/comparator_offset.txt) and the
+systematic term from the flip-point row's worst corner (0.071 mV at ff_hot).
+Its spread figures are the CI run's, and the rest is computed from the sizes.
 
 ```
 Threshold sigma under mismatch (tt)                fC
-comparator offset (preamp and StrongARM)        0.069
+comparator offset (preamp and StrongARM)        0.156
 injection mismatch of the C2 and Cs switches    0.005
 Ccal mismatch                                   0.004
 integrator and gain-stage offsets (cancel)      0.000
 integrator settling, tail and branch currents   0.000
 search resolution (uniform over the bracket)    0.014
-total, root sum of squares (limit 0.45)         0.071
+total, root sum of squares (limit 0.45)         0.156
 
-spread bench (tt, 24 seeds): 0.128 fC in all
-  analog crossing alone 0.007 fC, against 0.006 fC from the analog terms above
-  comparator's part 0.127 fC, against 0.069 fC from its block bench
-  not covered by the budget: 0.106 fC
+spread bench (tt, 24 seeds): 0.150 fC in all
+  analog crossing alone 0.008 fC, against 0.006 fC from the analog terms above
+  comparator's part 0.149 fC, against 0.156 fC from 50 seeds of the core alone
+  not covered by the budget: 0.000 fC
 
 Mean threshold error (worst corner)                    fC
 settling of an event against the calibration step   0.004
 C2 droop over 40 us                                 0.001
 sensor leakage over unequal windows                 0.000
 integrator gain against its output level            0.003
-systematic comparator offset                        0.002
+systematic comparator offset                        0.004
 S1 injection left at the first release              0.009
-total, linear (limit 0.4)                           0.019
+total, linear (limit 0.4)                           0.022
 
-Noise (tt, 10 pF)                                      fC rms
-integrator and gain stage through the quad difference   0.132
-gain stage reset sample                                 0.070
-kT/C on C2 and Cs                                       0.006
-total, root sum of squares (limit 0.25)                 0.150
+Noise (tt, 10 pF)                                        fC rms
+integrator and gain stage through the quad difference     0.130
+gain stage reset sample, difference of the two releases   0.055
+kT/C on C2 and Cs                                         0.006
+comparator (preamplifier and StrongARM)                   0.013
+total, root sum of squares (limit 0.25)                   0.142
 shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.044 fC
 
 charge gain at the comparator: 16.0 mV/fC
 ```
 
-The analog crossings of the spread run of f771db4 (3.0 fC less the first
-trial's V(Cs) - V(C2) over the charge gain) scatter by 0.007 fC, which the
-budget's analog terms cover (0.006 fC). The settling term is now near zero,
-because the calibration step has 3.0 us to settle. The part between the
-crossing and the decision is 0.127 fC, 1.9 mV at the comparator, against the
-1.11 mV sigma that 10 seeds of the core's block bench gave. That difference,
-0.106 fC, is what the budget leaves out. A larger run of the comparator alone
-under mismatch was not made. With the netlist before this change the same
-split gave 0.014 and 0.102 fC (CI run of 15ad5d4), and seeds 1 to 72 of the
-tt mismatch record gave 0.116 fC in all.
+The analog crossings of the spread run of 1b5fdb9 (3.0 fC less the first
+trial's V(Cs) - V(C2) over the charge gain) scatter by 0.008 fC, which the
+budget's analog terms cover (0.006 fC). The part between the crossing and the
+decision is 0.149 fC, and 50 seeds of the comparator alone give 0.156 fC
+(95% interval 0.130 to 0.194 fC at the budget's 16 mV/fC), so the budget now
+covers the spread. The 1.11 mV that the budget used before came from 10 seeds
+of an older netlist. The extracted core's comparator sigma (2.49 mV) is
+larger than the schematic core's (1.47 mV) on the same bench, and the cause
+is not found (see the design notes).
+
+The noise terms follow the corrected estimate. The gain stage's reset noise
+is read at the summing node, which also holds S2's kT/C, carried to vamp by
+(C1 + Cp)/Cfb with Cp of 125 to 137 fF, and weighted by the difference of the
+two releases, which cancels what is slower than their separation. The
+comparator's own noise is a term of its own.
 
 ## Using it
 
@@ -308,6 +319,8 @@ The project needs, on the machine:
 | `make layout-png` | renders the core's layout to doc/core_layout.png |
 | `make history` | the history bench at tt: +100, -100 and 20 fC at R + 3.0 us and the windows and threshold after them |
 | `make ripple` | 10 mV of supply ripple at 100 kHz and 1 MHz, a vcalh step and the supply paths block by block, into records/ripple.txt |
+| `make decisions` | the threshold rows at tt, ss_cold and ff_hot and eight spread seeds at tt, with and without the breakpoints at each judged latch, into records/decisions.txt |
+| `make comparator-offset` | the core's flip point under mismatch, 50 seeds at tt on the extracted and the schematic core and at ss_cold and ff_hot on the extracted core, into records/comparator_offset.txt |
 | `make budget` | prints the error budget |
 | `make logic` | the sequencer's self-checking testbench and reset test around the model |
 | `make flow` | the stock OpenROAD flow on the sequencer, with its slack, violations and power |
@@ -318,20 +331,20 @@ The project needs, on the machine:
 | `make plots` | the datasheet's plots into doc/: noise by corner and the channel's waveform from runs of their own under build/plots, the model's threshold transfer and the mismatch spread from the records, and the core's layout; it installs matplotlib into a venv under build/ |
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
-commit ed82c6f with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
+commit 1b5fdb9 with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
 default) and a read-only copy of shared/ beside it, on this 8-core machine,
 on 2026-12-22, with nothing else running, it ended `SIGNOFF PASS` for the core
-and `SIGNOFF PASS` for the channel, all 28 rows and all three of the
-channel's faults, and exited 0. It took 28 min 46 s of wall time and 169.8
-minutes of CPU (10036 s of user and 153 s of system time under
-`/usr/bin/time -v`), of which the channel's row check took 1302 s and its
-faults 397 s. That is inside the 30 minutes the project aims at, and inside
-the 200 CPU-minutes that keep a 2-core machine within two hours. The 24
-spread samples (67 CPU-minutes) are the largest part of it. The same run of
-f771db4, which differs only in the supply bench, took 30 min 33 s and 183.0
-CPU-minutes, so two runs of the same work differ by about 8%. The run of
-37ee253 before it took 32 min 01 s and 185.5 CPU-minutes and failed one
-mismatch sample of the margins bench (see the design notes, Benches).
+(both rows and its fault) and `SIGNOFF PASS` for the channel, all 28 rows and
+all three of the channel's faults, and exited 0. It took 29 min 50 s of wall
+time and 180.6 minutes of CPU (10672 s of user and 163 s of system time under
+`/usr/bin/time -v`), of which the channel's faults took 350 s. That is inside
+the 30 minutes the project aims at, with little to spare, and inside the 200
+CPU-minutes that keep a 2-core machine within two hours. The 24 spread
+samples are the largest part of it. The run of ed82c6f before the core was
+redrawn took 28 min 46 s and 169.8 CPU-minutes, and the run of f771db4, which
+differed from it only in the supply bench, 30 min 33 s and 183.0
+CPU-minutes, so two runs of the same work differ by about 8%. The breakpoints
+at each judged latch add about 1 s a decision.
 
 Note that the spread and threshold commands have a 20 minute limit each.
 An earlier CI run that shared the cores with 10 record runs from its start
@@ -404,6 +417,16 @@ holds there too. The gain stage's margin was at least 79.7 degrees. Power,
 whose row applies at tt only, reached 367.6 uW at ff_cold_hv and 366.0 uW at
 ff_hot_rc_high. The noise stretch row is missed at ss_hot_lv (0.173 fC),
 ff_hot_lv (0.169 fC) and ff_hot_rc_high (0.157 fC).
+
+`make decisions` (records/decisions.txt, commit 25eb4fb, the cross-coupled
+drawing) gives the same errors both ways to 0.0001 fC at every corner, and
+seven of eight spread seeds the same threshold. Seed 8 moved from 3.094 to
+3.066 fC, about half of the search's 0.05 fC bracket.
+
+`make comparator-offset` (records/comparator_offset.txt, commit c3c85bf)
+gives the core's flip point a sigma of 2.49 mV at tt, 1.86 mV at ss_cold and
+3.38 mV at ff_hot on the extracted core and 1.47 mV at tt on the schematic
+core, 50 seeds each, bisected to 0.016 mV at vamp.
 
 `make ripple` (records/ripple.txt, commit a68eb97) runs one master period
 with 10 mV of sine on vdd at 100 kHz and at 1 MHz, one with a 10 mV step of
