@@ -1,7 +1,8 @@
 """Donqs threshold error budget at the 3.0 fC setting, referred to the input.
 
 Block figures come from the block benches named beside them (tt, schematic,
-and the comparator's on the extracted core); the rest are computed from the sizes in ip/ and the kit's constants.
+and the comparator's on the extracted core); the rest are computed from the
+sizes in ip/ and the kit's constants.
 """
 
 import math
@@ -127,11 +128,11 @@ def mean_error():
     return terms, sum(terms.values())
 
 
-# Noise terms from the noise bench at tt (signoff sim signoff/donqs.toml noise --corner tt, commit
-# 679e9e4), at the worst data window (the first, 8 us from the threshold window's release)
-NOISE_QUAD = 0.1297e-15        # both amplifiers, amplifying state, through the quad difference
-NOISE_RESET = 0.0551e-15       # summing node's reset sample, (C1 + Cp)/Cfb to vamp, less the threshold window's
-NOISE_COMPARATOR = 0.0131e-15  # preamplifier over its band and the StrongARM's input pair, at Cs - C2
+# Noise terms from the noise bench at tt (signoff run signoff/donqs.toml in the clean-clone CI run of
+# commit 1b5fdb9), at the worst data window (the first, 8 us from the threshold window's release)
+NOISE_QUAD = 0.1299e-15        # both amplifiers, amplifying state, through the quad difference
+NOISE_RESET = 0.0552e-15       # summing node's reset sample, (C1 + Cp)/Cfb to vamp, less the threshold window's
+NOISE_COMPARATOR = 0.0132e-15  # preamplifier over its band and the StrongARM's input pair, at Cs - C2
 LEAKAGE_SHOT = math.sqrt(2 * 1.602176634e-19 * 1e-9 * WINDOW)
 
 

@@ -293,9 +293,10 @@ pre_n where cs coupled 0.182 fF to pre_p, and Cd's met5 strap crossed two C2
 lines (0.673 fF from C2 to Cd, 0.370 fF from Cs to Cd). With C2 and Cs held,
 the StrongARM decides within about 100 ps of the strobe while pre_p and pre_n
 are 80 kohm nodes, so any charge the strobe couples onto them is still there
-at the decision. Copies of the extracted netlist with one group of couplings
-made equal put the latch's part at -3.7 mV and the set_b and rst_b part at
-+2.4 mV at ff_hot, which cancelled by accident. The flip-point bench
+at the decision. In copies of the extracted netlist at ff_hot, making only
+latch's couplings equal moved the flip point to -3.66 mV, and making only
+those of set_b, rst_b, xset and xrst equal moved it to +2.38 mV, so two parts
+of about 3 mV had cancelled by accident. The flip-point bench
 (bench/core_flip.sp) gave -0.012, +0.247 and -0.427 mV at tt, ss_cold and
 ff_hot on that drawing. Roughly, 1 fF of latch coupling into one preamplifier
 output is worth 10 mV, 1 fF of extra load on set_b or rst_b 3 mV and 1 fF on
@@ -310,7 +311,13 @@ on the axis. Cd moved to the array's top row, above every C2 and Cs line, with
 a vss shield under it (C2 to Cd 0.051 fF, Cs to Cd 0.029 fF). The flip point
 is +0.042, +0.022 and +0.071 mV (``signoff run signoff/donqs_core.toml`` at
 e605c60, extracted). Three drawings on the way came closer to zero only
-through imbalances that cancelled, and the symmetric one was kept.
+through imbalances that cancelled, and the symmetric one was kept. The first
+common-centroid cut put latch on the load channel's track beside the
+StrongARM, where it shielded the two joints that cross the axis unequally
+(0.16 against 0.05 fF to latch), and the flip point went to +0.16 to
++0.36 mV. That cut also failed DRC on a met3 notch between each output's pin
+and its trunk via. latch now runs one track higher, a vdd track keeps it off
+the crossing joints, and the notch is filled.
 
 What is not mirrored: set_b and rst_b must each cross the axis once, which no
 mirror can draw, so each crossing has a met4 riser on its own side and a met2

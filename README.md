@@ -237,8 +237,9 @@ simulations on the machine, so the figures are only a guide.
 ## Error budget
 
 `make budget` prints the budget that splits the threshold error at the 3.0 fC
-setting. Its droop, settling and noise inputs are the block and channel
-figures at tt named in budget/error_budget.py, on the schematic. Its
+setting. Its droop and settling inputs are the block and channel figures at
+tt named in budget/error_budget.py, on the schematic, and its noise inputs
+are the noise bench's terms at tt in the CI run of 1b5fdb9. Its
 comparator terms come from the drawn core extracted: the sigma from 50 seeds
 of the core's block bench at tt (records/comparator_offset.txt) and the
 systematic term from the flip-point row's worst corner (0.071 mV at ff_hot).
