@@ -110,7 +110,8 @@ comparator-offset: all
 # Each run keeps the commit it started from, since signoff sim empties its folder first.
 PLOTS_VENV := build/plots-venv
 PLOTS_PYTHON := $(PLOTS_VENV)/bin/python
-PLOTS := doc/threshold_transfer.png doc/noise_corners.png doc/threshold_spread.png doc/channel_waveform.png
+PLOTS := doc/threshold_transfer.png doc/noise_corners.png doc/threshold_spread.png doc/channel_waveform.png \
+	doc/sequencer_timing.png
 BUILT := build/cosim/sequencer.vvp build/kit/sc_hd_cells.spice build/bench/ccal.spice build/gds/core.gds
 CHANNEL := $(wildcard ip/*.spice) bench/sensor.spice bench/stimulus.spice
 
@@ -138,6 +139,15 @@ doc/threshold_spread.png: tools/plots.py $(foreach corner,tt ss_cold ff_hot,reco
 
 doc/channel_waveform.png: tools/plots.py build/plots/waveform/spec/waveform/tt/waveform.txt | $(PLOTS_PYTHON)
 	$(PLOTS_PYTHON) tools/plots.py waveform $@
+
+build/plots/diagram/diagram.vcd: rtl/sequencer.sv tb/diagram_tb.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -s diagram_tb -o build/plots/diagram/diagram.vvp $^
+	cd build/plots/diagram && vvp -n diagram.vvp
+	git describe --always --dirty --abbrev=7 > build/plots/diagram/commit.txt
+
+doc/sequencer_timing.png: tools/timing_diagram.py build/plots/diagram/diagram.vcd | $(PLOTS_PYTHON)
+	$(PLOTS_PYTHON) tools/timing_diagram.py build/plots/diagram/diagram.vcd build/plots/diagram/commit.txt $@
 
 doc/threshold_transfer.png: tools/plots.py records/model_transfer.txt | $(PLOTS_PYTHON)
 	$(PLOTS_PYTHON) tools/plots.py transfer $@
