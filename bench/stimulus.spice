@@ -47,7 +47,35 @@ Rclk clk_source clk 50
 Vrst rst_source 0 pwl(0 0 {reset_release} 0 {reset_release + 1n} {vdd})
 Rrst rst_source rst_n 50
 
-Xdut vdd 0 in iref vcalh vcall clk rst_n hit valid channel
+* register port held idle through 50 ohm; a deck writes by altering these pwl sources
+Vwrite_enable write_enable_source 0 pwl(0 0 1 0)
+Rwrite_enable write_enable_source write_enable 50
+Vaddress2 address2_source 0 pwl(0 0 1 0)
+Raddress2 address2_source address2 50
+Vaddress1 address1_source 0 pwl(0 0 1 0)
+Raddress1 address1_source address1 50
+Vaddress0 address0_source 0 pwl(0 0 1 0)
+Raddress0 address0_source address0 50
+Vwrite_data7 write_data7_source 0 pwl(0 0 1 0)
+Rwrite_data7 write_data7_source write_data7 50
+Vwrite_data6 write_data6_source 0 pwl(0 0 1 0)
+Rwrite_data6 write_data6_source write_data6 50
+Vwrite_data5 write_data5_source 0 pwl(0 0 1 0)
+Rwrite_data5 write_data5_source write_data5 50
+Vwrite_data4 write_data4_source 0 pwl(0 0 1 0)
+Rwrite_data4 write_data4_source write_data4 50
+Vwrite_data3 write_data3_source 0 pwl(0 0 1 0)
+Rwrite_data3 write_data3_source write_data3 50
+Vwrite_data2 write_data2_source 0 pwl(0 0 1 0)
+Rwrite_data2 write_data2_source write_data2 50
+Vwrite_data1 write_data1_source 0 pwl(0 0 1 0)
+Rwrite_data1 write_data1_source write_data1 50
+Vwrite_data0 write_data0_source 0 pwl(0 0 1 0)
+Rwrite_data0 write_data0_source write_data0 50
+
+Xdut vdd 0 in iref vcalh vcall clk rst_n hit valid write_enable address2 address1 address0
++ write_data7 write_data6 write_data5 write_data4 write_data3 write_data2 write_data1 write_data0
++ read_data7 read_data6 read_data5 read_data4 read_data3 read_data2 read_data1 read_data0 refused channel
 
 * The analog chain starts in its reset state, where the last master period left it. At the
 * operating point every phase is low, so S1, S2 and mr_ref are open and these nodes float;
