@@ -5,11 +5,13 @@
 // of clocks after R, so leakage and reset injection are the same on C2 and Cs.
 // Register writes are checked and go into a staging copy that is taken over only
 // at the start of the next master period, and each data window's decision is
-// registered into hit with valid high for one clock.
+// registered into hit with valid high for one clock. rst_n is asserted at once
+// and released through a two-flop synchroniser, so the first period starts on
+// the third rising edge that sees rst_n high.
 
 `timescale 1ns / 1ps
 
-// Register map (one clock is 100 ns)
+// Register map (clk is 9.9 to 10.1 MHz, one clock about 100 ns)
 //
 //   addr  name       reset  legal            write
 //   0     windows    5      1 to 5           data windows per master period
@@ -20,11 +22,17 @@
 //   5     hits       0      write 0          clears the hit counter at once
 //   6, 7  -          0      none             refused
 //
-// A write is refused (refused set, staged copy unchanged) when the value is out
-// of its range, or when together with the other staged registers it gives
+// A write is refused (refused set, staged copy unchanged) when the whole byte is
+// out of its range, or when together with the other staged registers it gives
 // sample - cal_step below SETTLE (25 clocks) or a master period of
-// 12 + (windows + 1) * (reset_len + sample + 2) clocks above 500. refused stays
-// high until the next accepted write, and a read returns the staged value.
+// 12 + (windows + 1) * (reset_len + sample + 2) clocks above MAX_PERIOD (495,
+// which is 50.0 us at 9.9 MHz). refused stays high until the next accepted write,
+// and a read returns the staged value. The reset values give 492 clocks.
+// A write accepted on the rising edge at which mr rises, or earlier, acts from
+// the master period that this edge starts; a later one acts from the next.
+// The hit counter is a status that firmware reads and then clears, so its clear
+// acts at once: a clear that waited for the period would drop the hits counted
+// between the read and the period's end.
 // reset_len starts at 18 because the first release must come at least 2.0 us
 // after S1 opens (mr falls 10 clocks into the period, R is 12 + reset_len).
 // cal_step starts at 30 because events are accepted from R to R + cal_step and
@@ -39,8 +47,10 @@ module sequencer #(
     parameter int MR_REF      = 8,   // vhold tied to vmid, released before S1 opens
     parameter int PRE_OPEN    = 2,   // precharge opens this long before R
     parameter int SWITCH_LEAD = 1,   // sampling switches close this long before R
-    parameter int MAX_PERIOD  = 500, // 50 us at 10 MHz
-    parameter int SETTLE      = 25   // calibration step to sample, 2.5 us
+    parameter int MAX_PERIOD  = 495, // 50.0 us at the slowest clock, 9.9 MHz
+    parameter int SETTLE      = 25,  // calibration step to sample, 2.5 us
+    // simulation only: a delay on every clock gate's enable, for the reset test
+    parameter real GATE_ENABLE_DELAY_NS = 0.0
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -76,6 +86,33 @@ module sequencer #(
     localparam logic [7:0] RESET_CAL_STEP  = 8'd30;
     localparam logic [7:0] RESET_RESET_LEN = 8'd18;
 
+    // Reset synchroniser
+    // Every flip-flop below takes reset_n, which is released just after the second rising
+    // edge that sees rst_n high, so its release lands a clock away from the next edge.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Largest slot (reset_len + sample + 2) for each window count within MAX_PERIOD
+    // A count outside 1 to 5 gets 0, which no slot meets.
+    localparam int SLOT_BITS = 9;
+
+    function automatic logic [8 * SLOT_BITS - 1:0] largest_slots();
+        logic [8 * SLOT_BITS - 1:0] table_bits;
+        table_bits = '0;
+        for (int count = 1; count <= 5; count++)
+            table_bits[count * SLOT_BITS +: SLOT_BITS] = SLOT_BITS'((MAX_PERIOD - SETUP) / (count + 1));
+        return table_bits;
+    endfunction
+
+    localparam logic [8 * SLOT_BITS - 1:0] LARGEST_SLOT = largest_slots();
+
     // Staged and active registers
     logic [2:0] staged_windows, windows;
     logic [7:0] staged_sample, sample;
@@ -88,8 +125,7 @@ module sequencer #(
     logic [2:0]  try_windows;
     logic [7:0]  try_sample, try_cal_step, try_reset_len;
     logic        field_ok, timing_ok, write_ok;
-    logic [8:0]  try_slot;
-    logic [11:0] try_period;
+    logic [8:0]  try_slot, slot_limit;
     logic [2:0]  written_windows;
 
     assign written_windows = write_data[2:0];
@@ -124,9 +160,8 @@ module sequencer #(
         endcase
 
         try_slot   = 9'(try_reset_len) + 9'(try_sample) + 9'd2;
-        try_period = 12'(SETUP) + 12'(try_slot) * (12'(try_windows) + 12'd1);
-        timing_ok  = 9'(try_sample) >= 9'(try_cal_step) + 9'(SETTLE)
-                  && try_period <= 12'(MAX_PERIOD);
+        slot_limit = LARGEST_SLOT[try_windows * SLOT_BITS +: SLOT_BITS];
+        timing_ok  = 9'(try_sample) >= 9'(try_cal_step) + 9'(SETTLE) && try_slot <= slot_limit;
         write_ok   = field_ok && timing_ok;
     end
 
@@ -134,11 +169,10 @@ module sequencer #(
     logic       in_setup, next_in_setup;
     logic [7:0] position, next_position;
     logic [2:0] slot, next_slot;
-    logic       period_end;
+    logic       take;
     logic [7:0] last_position;
 
     assign last_position = reset_len + sample + 8'd1;
-    assign period_end    = !in_setup && position == last_position && slot == windows;
 
     always_comb begin
         next_in_setup = in_setup;
@@ -160,26 +194,29 @@ module sequencer #(
         end
     end
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) position <= '0;
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) position <= '0;
         else position <= next_position;
     end
+
+    // The active copy is taken on the edge after mr rises, which no phase notices because
+    // the registers are read only outside the setup, so a write on the edge at which mr
+    // rises still acts in the period that edge starts.
+    assign take = in_setup && position == 8'd1;
 
     // Register banks on gated clocks, because a flip-flop clocked every cycle costs about
     // 0.4 uW at 10 MHz and these change a few times a master period at most
     logic write_clk, take_clk, count_clk, edge_clk;
     logic count_enable, clear_hits, count_hit, edge_enable;
 
-    // The gates also open while rst_n is low, so the banks are reset by the clock as well
-    // as by the reset edge, which a simulator can miss at time zero.
-    sequencer_clock_gate write_gate (.clk, .enable(write_enable || !rst_n), .gated_clk(write_clk));
-    sequencer_clock_gate take_gate  (.clk, .enable(period_end || !rst_n),   .gated_clk(take_clk));
-    sequencer_clock_gate count_gate (.clk, .enable(count_enable || !rst_n), .gated_clk(count_clk));
-    sequencer_clock_gate edge_gate  (.clk, .enable(edge_enable || !rst_n),  .gated_clk(edge_clk));
+    sequencer_clock_gate #(GATE_ENABLE_DELAY_NS) write_gate (.clk, .enable(write_enable), .gated_clk(write_clk));
+    sequencer_clock_gate #(GATE_ENABLE_DELAY_NS) take_gate  (.clk, .enable(take),         .gated_clk(take_clk));
+    sequencer_clock_gate #(GATE_ENABLE_DELAY_NS) count_gate (.clk, .enable(count_enable), .gated_clk(count_clk));
+    sequencer_clock_gate #(GATE_ENABLE_DELAY_NS) edge_gate  (.clk, .enable(edge_enable),  .gated_clk(edge_clk));
 
     // Staged copy and the refusal flag, on every write
-    always_ff @(posedge write_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge write_clk or negedge reset_n) begin
+        if (!reset_n) begin
             staged_windows    <= RESET_WINDOWS[2:0];
             staged_sample     <= RESET_SAMPLE;
             staged_cal_step   <= RESET_CAL_STEP;
@@ -201,9 +238,9 @@ module sequencer #(
         end
     end
 
-    // Active copy, taken over on the last clock of a master period
-    always_ff @(posedge take_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // Active copy
+    always_ff @(posedge take_clk or negedge reset_n) begin
+        if (!reset_n) begin
             windows    <= RESET_WINDOWS[2:0];
             sample     <= RESET_SAMPLE;
             cal_step   <= RESET_CAL_STEP;
@@ -275,8 +312,8 @@ module sequencer #(
                               latch, decided, next_hit};
     assign edge_enable     = next_edge_state != edge_state;
 
-    always_ff @(posedge edge_clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge edge_clk or negedge reset_n) begin
+        if (!reset_n) begin
             in_setup <= 1'b1;
             slot     <= '0;
             {mr, mr_ref, gsr, pre2, pres} <= 5'b11111;
@@ -293,8 +330,8 @@ module sequencer #(
     assign clear_hits   = write_enable && write_ok && address == ADDR_HITS;
     assign count_enable = clear_hits || (count_hit && hits != 8'hff);
 
-    always_ff @(posedge count_clk or negedge rst_n) begin
-        if (!rst_n) hits <= 8'd0;
+    always_ff @(posedge count_clk or negedge reset_n) begin
+        if (!reset_n) hits <= 8'd0;
         else if (clear_hits) hits <= {7'd0, count_hit};
         else hits <= hits + 8'd1;
     end
@@ -302,7 +339,9 @@ module sequencer #(
 endmodule
 
 // Clock gate: the kit's latch-and-AND cell in synthesis, its behaviour in simulation
-module sequencer_clock_gate (
+module sequencer_clock_gate #(
+    parameter real ENABLE_DELAY_NS = 0.0
+) (
     input  logic clk,
     input  logic enable,
     output logic gated_clk
@@ -311,9 +350,11 @@ module sequencer_clock_gate (
 `ifdef SYNTHESIS
     OPENROAD_CLKGATE gate (.CK(clk), .E(enable), .GCK(gated_clk));
 `else
-    logic enable_latched;
+    logic enable_late, enable_latched;
 
-    always_latch if (!clk) enable_latched = enable;
+    assign #(ENABLE_DELAY_NS) enable_late = enable;
+
+    always_latch if (!clk) enable_latched = enable_late;
 
     assign gated_clk = clk & enable_latched;
 `endif
