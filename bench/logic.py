@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl/sequencer.sv", ROOT / "model/donqs_channel.sv"]
 PARAMETERS = ROOT / "tb/channel.params"
 RUN_MINUTES = 10
+# what the self-checking testbench ran: the longest master period it measured on the design in
+# clocks, and the register writes that its model accepted and refused
+COVERAGE = ("longest_period_clocks", "writes_accepted", "writes_refused")
 
 
 class BenchError(Exception):
@@ -25,28 +28,34 @@ def count_line(text, name):
     return int(values[0])
 
 
-def read_bench(text):
-    """Failed check names and their count from the self-checking testbench's output."""
-    if not re.search(r"^logic_tb done\s*$", text, re.MULTILINE):
-        raise BenchError("the testbench did not finish")
+def failed_checks(text, top):
+    """Failed check names from a testbench that prints FAIL lines, checks and failures."""
+    if not re.search(rf"^{top} done\s*$", text, re.MULTILINE):
+        raise BenchError(f"{top} did not finish")
     names = re.findall(r"^FAIL (\S+): ", text, re.MULTILINE)
     failures = count_line(text, "failures")
     if count_line(text, "checks") == 0:
-        raise BenchError("the testbench made no checks")
+        raise BenchError(f"{top} made no checks")
     if failures != len(names) or len(set(names)) != len(names):
         raise BenchError(f"failures = {failures} against {len(names)} FAIL lines")
     return names
 
 
+def read_bench(text):
+    """Failed checks of the self-checking testbench, and its coverage figures."""
+    names = failed_checks(text, "logic_tb")
+    figures = {name: count_line(text, name) for name in COVERAGE}
+    return names, figures
+
+
 def read_reset(text):
-    """Output bits that were unknown after reset, from the reset test's output."""
-    if not re.search(r"^reset_tb done\s*$", text, re.MULTILINE):
-        raise BenchError("the reset test did not finish")
-    names = re.findall(r"^UNKNOWN (\S+) at ", text, re.MULTILINE)
-    unknown = count_line(text, "unknown_outputs")
-    if unknown != len(names) or len(set(names)) != len(names):
-        raise BenchError(f"unknown_outputs = {unknown} against {len(names)} UNKNOWN lines")
-    return names
+    """Failed checks of the reset test, and the output bits that were ever unknown after reset."""
+    names = failed_checks(text, "reset_tb")
+    unknown = re.findall(r"^UNKNOWN (\S+) at ", text, re.MULTILINE)
+    count = count_line(text, "unknown_outputs")
+    if count != len(unknown) or len(set(unknown)) != len(unknown):
+        raise BenchError(f"unknown_outputs = {count} against {len(unknown)} UNKNOWN lines")
+    return names, unknown
 
 
 def simulate(top, testbench, work):
@@ -75,14 +84,18 @@ def main():
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
-    failed = read_bench(simulate("logic_tb", ROOT / "tb/logic_tb.sv", work))
-    unknown = read_reset(simulate("reset_tb", ROOT / "tb/reset_tb.sv", work))
+    failed, coverage = read_bench(simulate("logic_tb", ROOT / "tb/logic_tb.sv", work))
+    reset_failed, unknown = read_reset(simulate("reset_tb", ROOT / "tb/reset_tb.sv", work))
 
     for name in failed:
-        print(f"failed check: {name}")
+        print(f"failed check: logic_tb {name}")
+    for name in reset_failed:
+        print(f"failed check: reset_tb {name}")
     for name in unknown:
         print(f"unknown after reset: {name}")
-    print(f"failures = {len(failed)}")
+    for name, value in coverage.items():
+        print(f"{name} = {value}")
+    print(f"failures = {len(failed) + len(reset_failed)}")
     print(f"unknown_outputs = {len(unknown)}")
 
 

@@ -4,9 +4,15 @@
 
 module logic_tb;
 
-    localparam real CLOCK_NS = 100.0;
+    localparam real CLOCK_NS   = 100.0;
+    localparam int  SETUP      = 12;
+    localparam int  MAX_PERIOD = 495;
+    localparam int  SETTLE     = 25;
+    // rising edges with rst_n high up to and including the one that starts the first period
+    localparam int  RELEASE_EDGES = 3;
+    localparam int  PERIODS = 256;
 
-    logic       clk = 1'b0, rst_n = 1'b0;
+    logic       clk = 1'b0, rst_n;  // unknown at power-up until the scenario asserts it
     logic       write_enable = 1'b0;
     logic [2:0] address = '0;
     logic [7:0] write_data = '0;
@@ -47,7 +53,7 @@ module logic_tb;
         #(CLOCK_NS / 2) clk = 1'b0;
     end
 
-    // Register settings, as the testbench expects them
+    // Register settings and the legality rule, written from the register map
 
     typedef struct packed {
         int windows;
@@ -67,32 +73,47 @@ module logic_tb;
         return s;
     endfunction
 
-    settings_t staged = reset_settings();
-    settings_t active = reset_settings();
-    int        hit_count = 0;
-
     function automatic int pitch(input settings_t s);
         return s.reset_len + s.sample + 2;
     endfunction
 
     function automatic int period_clocks(input settings_t s);
-        return 12 + (s.windows + 1) * pitch(s);
+        return SETUP + (s.windows + 1) * pitch(s);
+    endfunction
+
+    function automatic bit field_legal(input int where, input int value);
+        case (where)
+            0: return value >= 1 && value <= 5;
+            1: return value >= 55 && value <= 120;
+            2: return value >= 30 && value <= 95;
+            3: return value >= 18 && value <= 100;
+            4: return value <= 1;
+            5: return value == 0;
+            default: return 1'b0;
+        endcase
     endfunction
 
     function automatic bit legal(input settings_t s);
-        return s.windows >= 1 && s.windows <= 5
-            && s.sample >= 55 && s.sample <= 120
-            && s.cal_step >= 30 && s.cal_step <= 95
-            && s.reset_len >= 18 && s.reset_len <= 100
-            && s.sample - s.cal_step >= 25
-            && period_clocks(s) <= 500;
+        return s.sample - s.cal_step >= SETTLE && period_clocks(s) <= MAX_PERIOD;
+    endfunction
+
+    function automatic settings_t with_field(input settings_t s, input int where, input int value);
+        case (where)
+            0: s.windows = value;
+            1: s.sample = value;
+            2: s.cal_step = value;
+            3: s.reset_len = value;
+            4: s.cal_enable = value;
+            default: ;
+        endcase
+        return s;
     endfunction
 
     // Expected phases: R of window w (0 is the threshold window) lies 12 + reset_len + w * pitch
     // clocks after the period starts, gsr is high for reset_len clocks before it, precharge opens
     // 2 clocks before R, the sampling switches close 1 clock before R and open at R + sample, the
     // strobe is one clock at R + sample + 1 and the calibration step comes at R + cal_step of
-    // the threshold window.
+    // the threshold window. In reset every phase is as at clock 0.
 
     typedef struct packed {
         bit mr, mr_ref, gsr, cal, pre2, pres, sthr, ssig, sdum, latch;
@@ -103,9 +124,9 @@ module logic_tb;
         int window, from_release;
         bit in_setup, sampling;
 
-        in_setup     = k < 12;
-        window       = in_setup ? 0 : (k - 12) / pitch(s);
-        from_release = in_setup ? -s.reset_len : (k - 12) % pitch(s) - s.reset_len;
+        in_setup     = k < SETUP;
+        window       = in_setup ? 0 : (k - SETUP) / pitch(s);
+        from_release = in_setup ? -s.reset_len : (k - SETUP) % pitch(s) - s.reset_len;
         sampling     = !in_setup && from_release >= -1 && from_release < s.sample;
 
         p.mr     = k < 10;
@@ -121,58 +142,148 @@ module logic_tb;
         return p;
     endfunction
 
-    // Position in the master period, counted on clk
+    // Register model, updated on every rising edge as the sequencer samples the port
 
-    bit in_reset = 1'b1;
-    int clock = 0;          // clocks since the period started
-    int period = 0;         // master periods since the run started
-    bit latch_due[2] = '{0, 0};
-    bit valid_due = 1'b0;
+    settings_t staged = reset_settings();
+    settings_t active = reset_settings();
+    settings_t finished = reset_settings();
+    int        hit_count = 0;
+    bit        expect_refused = 1'b0;
+    int        release_edges = 0;     // rising edges that saw rst_n high since the last reset
+    int        clock = -1;            // clocks since the period started, -1 in reset
+    int        period = 0;            // master periods since the run started
+    int        period_windows[PERIODS];
+    bit        period_cut[PERIODS];
+    bit        latch_due[2] = '{0, 0};
+    bit        valid_due = 1'b0;
+    bit        counting = 1'b0;       // the register checks are on
+    int        accepted_writes = 0, refused_writes = 0;
+    event      clock_counted;
+
+    function automatic bit in_reset();
+        return release_edges < RELEASE_EDGES;
+    endfunction
+
+    function automatic int model_read(input int where);
+        case (where)
+            0: return staged.windows;
+            1: return staged.sample;
+            2: return staged.cal_step;
+            3: return staged.reset_len;
+            4: return staged.cal_enable;
+            5: return hit_count;
+            default: return 0;
+        endcase
+    endfunction
+
+    function automatic void apply_write(input int where, input int value);
+        settings_t next;
+        next = with_field(staged, where, value);
+        expect_refused = !(field_legal(where, value) && legal(next));
+        if (expect_refused) begin
+            refused_writes++;
+            return;
+        end
+        accepted_writes++;
+        staged = next;
+        if (where == 5) hit_count = 0;
+    endfunction
+
+    // Master period on the design, from one rise of mr to the next, counted in clocks
+    int edges_since_mr = 0;
+    bit mr_counted = 1'b0;
+    int longest_period[1:5] = '{0, 0, 0, 0, 0};
+
+    function automatic void start_period();
+        // the first period after a reset is measured from the edge that starts it
+        if (clock < 0) begin
+            edges_since_mr = 0;
+            mr_counted = 1'b1;
+        end
+        finished = active;
+        active = staged;
+        clock = 0;
+        if (period > 0 && period < PERIODS) period_windows[period] = finished.windows;
+        period++;
+    endfunction
 
     always @(posedge clk) begin
         phases_t now;
-        if (rst_n) begin
-            if (in_reset) begin
-                in_reset = 1'b0;
-                clock = 0;
-                period++;
-                active = staged;
-            end else if (clock + 1 == period_clocks(active)) begin
-                clock = 0;
-                period++;
-                active = staged;
-            end else begin
-                clock++;
+
+        // the port as it stood before this edge
+        if (counting && rst_n === 1'b1) begin
+            check("register_read", read_data === 8'(model_read(address)),
+                  $sformatf("period %0d clock %0d: address %0d reads %0d, expected %0d", period, clock,
+                            address, read_data, model_read(address)));
+            check("refused_flag", refused === expect_refused,
+                  $sformatf("period %0d clock %0d: refused %b, expected %b", period, clock, refused,
+                            expect_refused));
+        end
+
+        edges_since_mr++;
+        if (rst_n === 1'b1) begin
+            if (release_edges < RELEASE_EDGES) release_edges++;
+            if (!in_reset()) begin
+                if (write_enable) apply_write(address, write_data);
+                if (clock < 0 || clock + 1 == period_clocks(active)) start_period();
+                else clock++;
             end
             now          = expected_phases(clock, active);
             valid_due    = latch_due[1];
             latch_due[1] = latch_due[0];
-            latch_due[0] = now.latch;
+            latch_due[0] = !in_reset() && now.latch;
         end
+        -> clock_counted;
     end
 
     always @(negedge rst_n) begin
-        in_reset = 1'b1;
+        if (period > 0 && period < PERIODS) period_cut[period] = 1'b1;
+        release_edges = 0;
+        clock = -1;
         staged = reset_settings();
         active = reset_settings();
         hit_count = 0;
+        expect_refused = 1'b0;
         latch_due = '{0, 0};
         valid_due = 1'b0;
+        mr_counted = 1'b0;
     end
 
-    // Phases against their expected values, mid-clock
+    always @(posedge mr) begin
+        if (mr_counted && rst_n === 1'b1 && !in_reset()) begin
+            check("period_within_limit", edges_since_mr <= MAX_PERIOD,
+                  $sformatf("period %0d ran %0d clocks", period - 1, edges_since_mr));
+            check("master_period", edges_since_mr == period_clocks(finished),
+                  $sformatf("period %0d ran %0d clocks, expected %0d", period - 1, edges_since_mr,
+                            period_clocks(finished)));
+            if (finished.windows >= 1 && finished.windows <= 5
+                && edges_since_mr > longest_period[finished.windows])
+                longest_period[finished.windows] = edges_since_mr;
+        end
+        edges_since_mr = 0;
+    end
+
+    // MAX_PERIOD + 1 clocks without a rise of mr is a hung or overlong period
+    always @(negedge clk) if (mr_counted && rst_n === 1'b1)
+        check("period_watchdog", edges_since_mr <= MAX_PERIOD,
+              $sformatf("no rise of mr for %0d clocks after period %0d began", edges_since_mr, period));
+
+    // Every output against its expected value, mid-clock, in reset and out of it
 
     bit      compare_phases = 1'b0;
     phases_t held_phases;
+    logic    last_hit = 1'b0, last_valid = 1'b0;
 
     task automatic phase(input string name, input bit got, input bit want);
-        check({"phase_", name}, got === want,
-              $sformatf("period %0d clock %0d: %b, expected %b", period, clock, got, want));
+        string where;
+        if (in_reset()) where = $sformatf("in reset after period %0d", period);
+        else where = $sformatf("period %0d clock %0d", period, clock);
+        check({"phase_", name}, got === want, $sformatf("%s: %b, expected %b", where, got, want));
     endtask
 
-    always @(negedge clk) if (rst_n && !in_reset && compare_phases) begin
+    always @(negedge clk) if (compare_phases && rst_n !== 1'bx) begin
         phases_t want;
-        want = expected_phases(clock, active);
+        want = expected_phases(in_reset() ? 0 : clock, active);
         phase("mr", mr, want.mr);
         phase("mr_ref", mr_ref, want.mr_ref);
         phase("gsr", gsr, want.gsr);
@@ -184,33 +295,17 @@ module logic_tb;
         phase("sdum", sdum, want.sdum);
         phase("latch", latch, want.latch);
         phase("valid", valid, valid_due);
-        check("period_within_50us", period_clocks(active) <= 500,
-              $sformatf("period %0d runs %0d clocks", period, period_clocks(active)));
+        if (rst_n === 1'b0 || in_reset())
+            check("reset_hit", hit === 1'b0, $sformatf("hit %b in reset", hit));
+        else
+            check("hit_changes_only_with_valid", hit === last_hit || (valid === 1'b1 && last_valid === 1'b0),
+                  $sformatf("period %0d clock %0d: hit went %b to %b with valid %b", period, clock,
+                            last_hit, hit, valid));
+        last_hit = hit;
+        last_valid = valid;
     end
 
-    // Master period, from one rise of mr to the next
-
-    realtime last_mr_rise = -1.0;
-    int      last_mr_period = 0;
-    bit      period_stretched = 1'b0;
-    settings_t mr_settings;
-
-    always @(posedge mr) begin
-        if (last_mr_rise >= 0 && rst_n && period == last_mr_period + 1 && compare_phases) begin
-            realtime want_ns;
-            want_ns = period_clocks(mr_settings) * CLOCK_NS + (period_stretched ? 2000.0 : 0.0);
-            check("master_period", $realtime - last_mr_rise > want_ns - 0.5
-                                   && $realtime - last_mr_rise < want_ns + 0.5,
-                  $sformatf("period %0d lasted %0.1f ns, expected %0.1f ns", period - 1,
-                            $realtime - last_mr_rise, want_ns));
-        end
-        last_mr_rise = $realtime;
-        last_mr_period = period;
-        period_stretched = 1'b0;
-        #1 mr_settings = active;
-    end
-
-    // Sequence table at the reset values, in time from the rise of mr
+    // Sequence table at the reset values, in time from the start of the period
 
     realtime gsr_rise_ns = 0.0;
 
@@ -259,26 +354,31 @@ module logic_tb;
     bit   strobe_judged[$];
     bit   strobe_want[$];
     logic dec_before_edge;
-    int   valid_count[0:63];
+    int   valid_count[PERIODS];
+    bit   random_events = 1'b0;
 
     function automatic bit planned(input int p, input int w);
         return p < PLANNED && w >= 1 && w <= 5 && plan_judged[p][w];
     endfunction
 
-    always @(negedge gsr) if (rst_n) window = (clock - 12) / pitch(active);
+    always @(negedge gsr) if (rst_n === 1'b1 && !in_reset()) window = (clock - SETUP) / pitch(active);
 
-    always @(posedge latch) if (rst_n) begin
+    always @(posedge latch) if (rst_n === 1'b1) begin
         strobe_period.push_back(period);
         strobe_judged.push_back(planned(period, window));
         strobe_want.push_back(planned(period, window) && plan_charge[period][window] > 3.0);
     end
 
-    always @(negedge gsr) if (rst_n) begin
+    always @(negedge gsr) if (rst_n === 1'b1 && !in_reset()) begin
         int p, w;
         #1;
         p = period;
         w = window;
-        if (planned(p, w)) #(plan_delay[p][w]) dut.inject(plan_charge[p][w]);
+        if (planned(p, w)) begin
+            #(plan_delay[p][w]) dut.inject(plan_charge[p][w]);
+        end else if (random_events && $urandom_range(0, 2) == 0) begin
+            #($urandom_range(100, 2500)) dut.inject($urandom_range(0, 90) / 10.0);
+        end
     end
 
     always @(negedge rst_n) begin
@@ -287,7 +387,7 @@ module logic_tb;
         strobe_want.delete();
     end
 
-    always @(negedge clk) if (rst_n) begin
+    always @(negedge clk) if (rst_n === 1'b1) begin
         if (valid === 1'b1) begin
             int p;
             bit judged, want;
@@ -297,7 +397,7 @@ module logic_tb;
                 p      = strobe_period.pop_front();
                 judged = strobe_judged.pop_front();
                 want   = strobe_want.pop_front();
-                if (p < 64) valid_count[p]++;
+                if (p < PERIODS) valid_count[p]++;
                 if (judged)
                     check(want ? "decision_above_threshold" : "decision_below_threshold", hit === want,
                           $sformatf("period %0d: hit %b, expected %b", p, hit, want));
@@ -311,80 +411,82 @@ module logic_tb;
         dec_before_edge = dec;
     end
 
-    // Register access, driven mid-clock and sampled on the next rising edge
+    // Decisions of every whole period: the last one's valid comes early in the next period
+    always @(clock_counted) if (!in_reset() && clock == 5 && period >= 2 && period - 1 < PERIODS
+                                && !period_cut[period - 1])
+        check("decisions_per_period", valid_count[period - 1] == period_windows[period - 1],
+              $sformatf("period %0d gave %0d decisions, expected %0d", period - 1, valid_count[period - 1],
+                        period_windows[period - 1]));
 
-    task automatic write_register(input int where, input int value);
-        @(negedge clk);
-        write_enable = 1'b1;
-        address      = 3'(where);
-        write_data   = 8'(value);
-        @(negedge clk);
-        write_enable = 1'b0;
-        address      = 3'd0;
-        write_data   = 8'd0;
-    endtask
+    // Register port: one access a clock from a queue, driven mid-clock and sampled on the next
+    // rising edge. An idle port reads every address in turn, so each read is compared.
 
-    task automatic read_register(input int where, output int value);
-        @(negedge clk);
-        address = 3'(where);
-        #1 value = read_data;
-        address = 3'd0;
-    endtask
+    bit access_write[$];
+    int access_where[$];
+    int access_value[$];
+    int issued = 0;
+    int requested = 0;
+    int idle_address = 0;
 
-    function automatic int staged_field(input int where);
-        case (where)
-            0: return staged.windows;
-            1: return staged.sample;
-            2: return staged.cal_step;
-            3: return staged.reset_len;
-            4: return staged.cal_enable;
-            5: return hit_count;
-            default: return 0;
-        endcase
+    function automatic int request(input bit is_write, input int where, input int value);
+        access_write.push_back(is_write);
+        access_where.push_back(where);
+        access_value.push_back(value);
+        return ++requested;
     endfunction
 
-    task automatic check_registers(input string name);
-        int value;
-        for (int where = 0; where < 8; where++) begin
-            read_register(where, value);
-            check(name, value == staged_field(where),
-                  $sformatf("address %0d reads %0d, expected %0d", where, value, staged_field(where)));
+    always @(negedge clk) begin
+        if (access_write.size() > 0) begin
+            write_enable = access_write.pop_front();
+            address      = 3'(access_where.pop_front());
+            write_data   = 8'(access_value.pop_front());
+            issued++;
+        end else begin
+            write_enable = 1'b0;
+            address      = 3'(idle_address);
+            write_data   = 8'd0;
+            idle_address = (idle_address + 1) % 8;
         end
+    end
+
+    task automatic write_register(input int where, input int value);
+        int ticket;
+        ticket = request(1'b1, where, value);
+        wait (issued >= ticket);
+        @(clock_counted);
+        #1;
     endtask
 
-    // A legal write, staged for the next period
+    task automatic read_register(input int where, output int value, output logic refused_now);
+        int ticket;
+        ticket = request(1'b0, where, 0);
+        wait (issued >= ticket);
+        #1;
+        value = read_data;
+        refused_now = refused;
+    endtask
+
+    // A write the scenario means to be legal; the model must agree, or the scenario is wrong
     task automatic stage(input int where, input int value);
-        settings_t next;
-        next = staged;
-        case (where)
-            0: next.windows = value;
-            1: next.sample = value;
-            2: next.cal_step = value;
-            3: next.reset_len = value;
-            4: next.cal_enable = value;
-            default: ;
-        endcase
-        if (!legal(next)) $fatal(1, "logic_tb: the write %0d to address %0d is not legal", value, where);
         write_register(where, value);
-        check("legal_write_accepted", refused === 1'b0,
-              $sformatf("%0d to address %0d refused", value, where));
-        staged = next;
-        if (where == 5) hit_count = 0;
+        if (expect_refused) $fatal(1, "logic_tb: the write %0d to address %0d is not legal", value, where);
+        check("legal_write_accepted", refused === 1'b0, $sformatf("%0d to address %0d refused", value, where));
     endtask
 
+    // An illegal write, then a read-back that must give the old value with refused high
     task automatic refuse(input string name, input int where, input int value);
+        int   got;
+        logic flag;
         write_register(where, value);
-        check({"refused_", name}, refused === 1'b1,
-              $sformatf("%0d to address %0d was not refused", value, where));
-        check_registers({"unchanged_after_", name});
-    endtask
-
-    task automatic wait_clocks(input int count);
-        repeat (count) @(posedge clk);
+        if (!expect_refused) $fatal(1, "logic_tb: the write %0d to address %0d is legal", value, where);
+        read_register(where, got, flag);
+        check({"refused_", name}, flag === 1'b1 && got == model_read(where),
+              $sformatf("%0d to address %0d: refused %b, reads %0d, expected %0d", value, where, flag, got,
+                        model_read(where)));
     endtask
 
     task automatic wait_period_clock(input int target_period, input int target_clock);
-        while (!(period == target_period && clock == target_clock)) @(posedge clk);
+        while (!(period == target_period && clock == target_clock && !in_reset())) @(clock_counted);
     endtask
 
     task automatic plan(input int p, input int w, input real charge_fc, input real delay_us);
@@ -393,45 +495,93 @@ module logic_tb;
         plan_judged[p][w] = 1'b1;
     endtask
 
+    // Constrained-random writes: mostly near each field's range, some whole bytes, some on the
+    // clocks around the rise of mr
+
+    integer seed = 1;
+
+    function automatic int pick(input int low, input int high);
+        return low + ($unsigned($random(seed)) % (high - low + 1));
+    endfunction
+
+    function automatic int random_value(input int where);
+        if (pick(0, 3) == 0) return pick(0, 255);
+        case (where)
+            0: return pick(0, 6);
+            1: return pick(52, 123);
+            2: return pick(27, 98);
+            3: return pick(15, 103);
+            4: return pick(0, 2);
+            5: return pick(0, 1);
+            default: return pick(0, 255);
+        endcase
+    endfunction
+
+    task automatic random_period();
+        int p, length, at, last_at, where;
+        p = period;
+        length = period_clocks(active);
+        last_at = clock;
+        repeat (pick(2, 6)) begin
+            case (pick(0, 5))
+                0: at = length - 1;
+                1: at = length - 2;
+                2: at = 0;
+                default: at = pick(1, length - 3);
+            endcase
+            if (at <= last_at) continue;
+            last_at = at;
+            wait_period_clock(p, at);
+            where = pick(0, 7);
+            void'(request(1'b1, where, random_value(where)));
+        end
+        while (period == p) @(clock_counted);
+    endtask
+
     // Scenario
 
     initial begin
-        int value;
+        int   value;
+        logic flag;
         realtime start;
 
         dut.cal_step_v = 0.12;  // 3.0 fC with Ccal at 25 fF
         dut.leakage_na = 1.0;
 
-        // Every event lies well above or below 3.0 fC and inside R to R + 3.0 us. Period 5 runs
-        // without the calibration step, and the window of period 6 that the held clock
-        // stretches is not judged.
+        // Events lie well above or below 3.0 fC and inside R to R + 2.9 us. Period 7 runs without
+        // the calibration step, and the window of period 9 that the held clock stretches is not
+        // judged.
         plan(1, 1, 6.0, 0.5);  plan(1, 2, 0.0, 1.0);  plan(1, 3, 9.0, 2.9);
         plan(1, 4, 1.0, 0.2);  plan(1, 5, 12.0, 1.5);
-        plan(2, 1, 6.0, 0.1);  plan(2, 2, 0.0, 0.1);  plan(2, 3, 6.0, 2.5);
-        plan(2, 4, 0.0, 2.5);  plan(2, 5, 6.0, 1.0);
+        plan(2, 1, 6.0, 0.1);  plan(2, 2, 0.0, 0.1);  plan(2, 3, 6.0, 2.5);  plan(2, 4, 0.0, 2.5);
         plan(3, 1, 1.0, 0.3);  plan(3, 2, 9.0, 2.0);  plan(3, 3, 0.0, 1.0);
-        plan(4, 1, 0.0, 1.0);  plan(4, 2, 6.0, 0.2);  plan(4, 3, 1.0, 2.4);
-        plan(6, 1, 6.0, 0.5);  plan(6, 3, 6.0, 0.5);
-        plan(6, 4, 0.0, 0.5);  plan(6, 5, 9.0, 0.5);
-        plan(7, 1, 0.0, 1.0);  plan(7, 2, 6.0, 1.0);  plan(7, 3, 1.0, 1.0);
+        plan(4, 1, 0.0, 1.0);  plan(4, 2, 6.0, 0.2);
+        plan(5, 1, 6.0, 2.9);
+        plan(6, 1, 0.0, 1.0);  plan(6, 2, 6.0, 1.0);  plan(6, 3, 1.0, 1.0);
+        plan(6, 4, 9.0, 0.5);  plan(6, 5, 0.0, 2.0);
         plan(8, 1, 6.0, 2.0);  plan(8, 2, 0.0, 2.0);  plan(8, 3, 9.0, 2.0);
-        plan(8, 4, 1.0, 2.0);  plan(8, 5, 6.0, 2.0);
+        plan(9, 1, 6.0, 0.5);  plan(9, 3, 6.0, 0.5);  plan(9, 4, 0.0, 0.5);  plan(9, 5, 9.0, 0.5);
+        plan(10, 1, 0.0, 1.0); plan(10, 2, 6.0, 1.0);
+        plan(11, 1, 6.0, 2.0); plan(11, 2, 0.0, 2.0); plan(11, 3, 9.0, 2.0);
+        plan(11, 4, 1.0, 2.0); plan(11, 5, 6.0, 2.0);
 
-        // Power-up reset
-        #230 rst_n = 1'b1;
+        // Power-up: rst_n unknown, then asserted, then released mid-clock
+        #10 rst_n = 1'b0;
         compare_phases = 1'b1;
-        @(posedge mr or posedge clk);
+        counting = 1'b1;
+        #220 rst_n = 1'b1;
 
-        // Period 1: the sequence table, the reset values, and every illegal write
+        // Period 1: the sequence table at the reset values, and every illegal write
+        wait_period_clock(1, 0);
         fork
             check_sequence_table();
             begin
-                wait_period_clock(1, 1);
-                check_registers("reset_values");
-
                 wait_period_clock(1, 150);
                 refuse("windows_0", 0, 0);
                 refuse("windows_6", 0, 6);
+                refuse("windows_9_low_bits_1", 0, 9);
+                refuse("windows_14_low_bits_6", 0, 14);
+                refuse("windows_0x86_low_bits_6", 0, 8'h86);
                 refuse("sample_54", 1, 54);
                 refuse("sample_121", 1, 121);
                 refuse("cal_step_29_events_under_3us", 2, 29);
@@ -439,55 +589,73 @@ module logic_tb;
                 refuse("cal_step_too_close_to_sample", 2, 36);
                 refuse("reset_len_17_first_release_under_2us", 3, 17);
                 refuse("reset_len_101", 3, 101);
-                refuse("period_over_500_clocks", 1, 62);
+                refuse("period_498_clocks", 1, 61);
                 refuse("control_2", 4, 2);
+                refuse("control_3_low_bit_1", 4, 3);
+                refuse("control_0x81_low_bit_1", 4, 8'h81);
                 refuse("hits_clear_nonzero", 5, 1);
+                refuse("hits_clear_0x80", 5, 8'h80);
                 refuse("address_6", 6, 1);
                 refuse("address_7", 7, 0);
 
-                // a legal write lowers the flag, and the largest legal period is accepted
-                stage(1, 61);
-                check("refused_clears", refused === 1'b0, "refused stays high after a legal write");
-                stage(1, 60);
+                // a legal write lowers the flag; 4 windows at their largest slot from period 2
+                stage(0, 4);
+                stage(1, 76);
+                refuse("period_497_clocks_at_4_windows", 1, 77);
+                refuse("windows_5_with_4_windows_slot", 0, 5);
             end
         join
 
-        // Period 2: a write in the middle must not act before period 3
-        wait_period_clock(2, 200);
+        // Period 2: 4 windows, 492 clocks; 3 windows at their largest slot from period 3, and
+        // one clock more refused
+        wait_period_clock(2, 100);
         stage(0, 3);
-        stage(1, 70);
-        stage(2, 40);
-        read_register(0, value);
-        check("staged_read_back", value == 3, $sformatf("windows reads %0d after a write of 3", value));
-        wait_period_clock(3, 5);
-        check("mid_period_write", valid_count[2] == 5,
-              $sformatf("period 2 gave %0d decisions, expected 5", valid_count[2]));
+        stage(1, 100);
+        refuse("period_496_clocks_max_plus_one", 1, 101);
 
-        // Period 3: 3 windows; longer sample and reset from period 4
+        // Period 3: 3 windows, 492 clocks; 2 windows and exactly MAX_PERIOD from period 4
         wait_period_clock(3, 100);
-        stage(1, 80);
-        stage(3, 30);
+        stage(0, 2);
+        stage(1, 120);
+        stage(3, 39);
+        refuse("period_498_clocks_at_2_windows", 3, 40);
 
-        // Period 4: calibration off from period 5
+        // Period 4: 2 windows, 495 clocks; one window with the longest slot from period 5
         wait_period_clock(4, 100);
-        check("mid_period_write", valid_count[3] == 3,
-              $sformatf("period 3 gave %0d decisions, expected 3", valid_count[3]));
+        stage(0, 1);
+        stage(3, 100);
+        stage(2, 95);
+        refuse("windows_2_with_longest_slot", 0, 2);
+        refuse("cal_step_96_with_sample_120", 2, 96);
+
+        // Period 5: reset_len 100 and sample 120, 456 clocks; 5 windows with another split of
+        // their 80-clock slot from period 6
+        wait_period_clock(5, 100);
+        refuse("sample_55_under_cal_step", 1, 55);
+        stage(2, 30);
+        stage(1, 55);
+        stage(3, 23);
+        stage(0, 5);
+
+        // Period 6: 5 windows, sample 55; the reset values with calibration off from period 7
+        wait_period_clock(6, 100);
+        stage(3, 18);
+        stage(1, 60);
         stage(4, 0);
 
-        // Period 5: back to the reset values, in an order that keeps every step legal
-        wait_period_clock(5, 100);
-        refuse("windows_5_with_long_windows", 0, 5);
-        stage(2, 30);
-        stage(1, 60);
-        stage(3, 18);
-        stage(0, 5);
+        // Period 7: calibration off. A write on the period's last clock acts from period 8, and
+        // one on the first clock after the rise of mr from period 9.
+        wait_period_clock(7, 100);
         stage(4, 1);
+        wait_period_clock(7, period_clocks(active) - 1);
+        stage(0, 3);
+        wait_period_clock(8, 0);
+        stage(0, 5);
 
-        // Period 6: the clock held for 2 us in data window 2, after R
-        wait_period_clock(6, 12 + 2 * pitch(active) + 18 + 10);
+        // Period 9: the clock held for 2 us in data window 2, after R
+        wait_period_clock(9, SETUP + 2 * pitch(active) + 18 + 10);
         @(negedge clk);
         hold_clock = 1'b1;
-        period_stretched = 1'b1;
         @(posedge clk);
         #1 held_phases = {mr, mr_ref, gsr, cal, pre2, pres, sthr, ssig, sdum, latch};
         #1500;
@@ -495,44 +663,48 @@ module logic_tb;
               && held_phases == {mr, mr_ref, gsr, cal, pre2, pres, sthr, ssig, sdum, latch},
               "a phase moved while the clock was held");
 
-        // Period 7: decisions right again; rst_n low in data window 3, with a write staged
-        wait_period_clock(7, 100);
+        // Period 10: rst_n low in data window 3, with a write staged
+        wait_period_clock(10, 100);
         stage(0, 2);
-        wait_period_clock(7, 12 + 3 * pitch(active) + 18 + 20);
+        wait_period_clock(10, SETUP + 3 * pitch(active) + 18 + 20);
         #30;
         rst_n = 1'b0;
         start = $realtime;
-        repeat (15) begin
-            @(negedge clk);
-            check("reset_hold_high", {mr, mr_ref, gsr, pre2, pres} === 5'b11111,
-                  $sformatf("%0.0f ns into reset: mr %b mr_ref %b gsr %b pre2 %b pres %b",
-                            $realtime - start, mr, mr_ref, gsr, pre2, pres));
-            check("reset_hold_low", {cal, latch, valid} === 3'b000,
-                  $sformatf("%0.0f ns into reset: cal %b latch %b valid %b",
-                            $realtime - start, cal, latch, valid));
-        end
+        repeat (15) @(negedge clk);
         #20 rst_n = 1'b1;
 
-        // Period 8: reset values again, and the hit counter
-        wait_period_clock(8, 1);
-        check_registers("reset_after_rst_n");
-        wait_period_clock(9, 5);
-        check("decisions_after_reset", valid_count[8] == 5,
-              $sformatf("period 8 gave %0d decisions", valid_count[8]));
-        read_register(5, value);
+        // Period 11: reset values again, and the hit counter
+        wait_period_clock(12, 5);
+        read_register(5, value, flag);
         check("hit_counter", value == hit_count && value == 3,
               $sformatf("reads %0d, testbench counted %0d", value, hit_count));
         stage(5, 0);
-        read_register(5, value);
+        read_register(5, value, flag);
         check("hit_counter_clear", value == 0, $sformatf("reads %0d after a clear", value));
 
         // Every window a hit until the counter saturates (vcalh below vcall)
         dut.cal_step_v = -0.12;
-        wait_period_clock(9 + 52, 5);
-        read_register(5, value);
+        wait_period_clock(12 + 52, 5);
+        read_register(5, value, flag);
         check("hit_counter_saturates", value == 255 && hit_count == 255,
               $sformatf("reads %0d, testbench counted %0d", value, hit_count));
 
+        // Random writes and events, every phase checked against the model
+        dut.cal_step_v = 0.12;
+        random_events = 1'b1;
+        repeat (24) random_period();
+
+        // Each window count at its largest legal period
+        for (int w = 1; w <= 5; w++)
+            check("largest_periods_run", longest_period[w] == (w == 1 ? 456 : w == 2 ? 495 : 492),
+                  $sformatf("%0d windows: longest period %0d clocks", w, longest_period[w]));
+
+        value = 0;
+        for (int w = 1; w <= 5; w++) if (longest_period[w] > value) value = longest_period[w];
+        $display("longest_period_clocks = %0d", value);
+        $display("writes_accepted = %0d", accepted_writes);
+        $display("writes_refused = %0d", refused_writes);
+        $display("periods = %0d", period);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $display("logic_tb done");
@@ -541,7 +713,7 @@ module logic_tb;
 
     // A run that hangs is a failure of the bench, not a pass
     initial begin
-        #5ms;
+        #10ms;
         $display("logic_tb timed out");
         $fatal(1, "logic_tb: timed out");
     end
