@@ -251,6 +251,10 @@ module donqs_channel (
     // Comparator, strobed by latch; the SR latch holds dec until the next strobe
     // The preamplifier's gates couple part of each Cs step into the floating C2, so the held
     // difference is core_hold_gain of the sampled one; the decision is the same either way.
+    // dec settles a few ns after the strobe rises, as the SR latch's does, so the sequencer
+    // sees it change between clock edges.
+    localparam real DECISION_NS = 5.0;
+
     always @(posedge latch or negedge rst_n) begin
         if (!rst_n) begin
             dec <= 1'b0;
@@ -262,7 +266,7 @@ module donqs_channel (
                 noise_mv = noise_fc * integrator_gain_mv_per_fc * gain8_gain
                          * $dist_normal(noise_seed, 0, 1000000) * 1e-6;
             difference_mv = core_hold_gain * (1e3 * (v_cs - v_c2) + noise_mv);
-            dec <= difference_mv > core_hold_gain * comparator_offset_mv;
+            dec <= #(DECISION_NS) difference_mv > core_hold_gain * comparator_offset_mv;
         end
     end
 

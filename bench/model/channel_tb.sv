@@ -4,7 +4,7 @@
 
 module channel_tb;
 
-    logic       clk = 1'b0, rst_n = 1'b0;
+    logic       clk = 1'b0, rst_n;  // unknown at power-up, asserted just after time zero
     logic       write_enable = 1'b0;
     logic [2:0] address = '0;
     logic [7:0] write_data = '0;
@@ -83,7 +83,8 @@ module channel_tb;
     always #50 clk = ~clk;
 
     initial begin
-        #(reset_release_ns);
+        #1 rst_n = 1'b0;
+        #(reset_release_ns - 1.0);
         rst_n = 1'b1;
     end
 
