@@ -18,7 +18,8 @@ save v(xdut.vint) v(xdut.vamp) v(xdut.xintegrator.xota.fold1) v(xdut.xintegrator
 * R + 2.0 us of the threshold window, ahead of the calibration step
 * A 5 ns step limit keeps ngspice from rejecting a time point behind a clock edge that
 * Icarus has already taken, which the co-simulation reports as a time reversal.
-tran 2n 5.25u 0 5n
+let stop = r0 + 2.0u
+tran 2n $&stop 0 5n
 
 * BSIM4 gives vds and vdsat in the device's own polarity, so the margin of a PMOS is
 * |vds| - |vdsat| as well. bench/margins.py turns these lines into figures.

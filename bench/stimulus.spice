@@ -2,14 +2,15 @@
 * A deck sets cal_step (V across Ccal, vcalh - vcall), reset_release, supply_start (1, or 0
 * for a ramp from zero over supply_ramp), and vcall_move at vcall_move_time (0 for none).
 
-* Sequencer timing at its reset values. r0 is the first release, 30 clocks after the first
-* rising clock edge that sees rst_n high. Decks and bench/timing.py take every time from these.
+* Sequencer timing at its reset values. r0 is the first release, 32 clocks after the first
+* rising clock edge that sees rst_n high: two for the reset synchroniser, then setup and reset.
+* Decks and bench/timing.py take every time from these.
 .param clock_period=100n setup_clocks=12 reset_clocks=18 sample_clocks=60 cal_step_clocks=30 windows=5
 .param pitch={(reset_clocks + sample_clocks + 2)*clock_period} sample_time={sample_clocks*clock_period}
 .param latch_time={sample_time + clock_period} hit_time={sample_time + 3.5*clock_period}
 .param cal_time={cal_step_clocks*clock_period}
 .param master_period={(setup_clocks + (windows + 1)*(reset_clocks + sample_clocks + 2))*clock_period}
-.param r0={50n + ceil((reset_release - 50n)/clock_period)*clock_period + (setup_clocks + reset_clocks)*clock_period}
+.param r0={50n + ceil((reset_release - 50n)/clock_period)*clock_period + (2 + setup_clocks + reset_clocks)*clock_period}
 .csparam r0={r0}
 .csparam pitch={pitch}
 .csparam sample_time={sample_time}

@@ -12,6 +12,8 @@ NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([fpnumk]?)$")
 # the benches release rst_n here; the clock rises at 50 ns + k x clock_period
 RESET_RELEASE = 200e-9
 FIRST_EDGE = 50e-9
+# clocks of the sequencer's reset synchroniser between the first edge with rst_n high and the period
+SYNCHRONISER_CLOCKS = 2
 
 
 class TimingError(RuntimeError):
@@ -70,7 +72,8 @@ class Timing:
     def first_release(self, reset_release=RESET_RELEASE):
         """R of the threshold window, as the deck's r0 parameter computes it."""
         edges = math.ceil((reset_release - FIRST_EDGE) / self.clock_period - 1e-9)
-        return FIRST_EDGE + edges * self.clock_period + (self.setup_clocks + self.reset_clocks) * self.clock_period
+        clocks = SYNCHRONISER_CLOCKS + self.setup_clocks + self.reset_clocks
+        return FIRST_EDGE + edges * self.clock_period + clocks * self.clock_period
 
 
 def parse(text):

@@ -21,14 +21,14 @@ def test_known_timing():
     assert found.hit_time == pytest.approx(2.425e-6)
     assert found.cal_time == pytest.approx(1.25e-6)
     assert found.master_clocks == 12 + 4 * 67
-    # the first rising edge after the release, then setup and reset clocks
-    assert found.first_release(180e-9) == pytest.approx(200e-9 + 32 * 50e-9)
-    assert found.first_release(210e-9) == pytest.approx(250e-9 + 32 * 50e-9)
+    # the first rising edge after the release, two synchroniser clocks, then setup and reset clocks
+    assert found.first_release(180e-9) == pytest.approx(200e-9 + 34 * 50e-9)
+    assert found.first_release(210e-9) == pytest.approx(250e-9 + 34 * 50e-9)
 
 
 def test_stimulus_gives_the_decks_times():
-    assert timing.R0 == pytest.approx(3.25e-6)
-    assert timing.TIMING.first_release(10e-6) == pytest.approx(13.05e-6)
+    assert timing.R0 == pytest.approx(3.45e-6)
+    assert timing.TIMING.first_release(10e-6) == pytest.approx(13.25e-6)
     assert timing.MASTER_PERIOD == pytest.approx(timing.TIMING.master_clocks * 100e-9)
 
 
