@@ -316,6 +316,8 @@ module logic_tb;
               $sformatf("at %0.1f ns from the period start, expected %0.1f ns", got, want));
     endtask
 
+    bit table_done = 1'b0;
+
     task automatic check_sequence_table();
         realtime start, released;
         start = $realtime;
@@ -340,6 +342,7 @@ module logic_tb;
             @(posedge valid) edge_time("valid_R+6.3us", $realtime - released, 6300.0);
             @(negedge valid) edge_time("valid_one_clock", $realtime - released, 6400.0);
         end
+        table_done = 1'b1;
     endtask
 
     // Events and decisions
@@ -571,40 +574,44 @@ module logic_tb;
         counting = 1'b1;
         #220 rst_n = 1'b1;
 
-        // Period 1: the sequence table at the reset values, and every illegal write
+        // Period 1: the sequence table at the reset values, and every illegal write. A table that
+        // waits for an edge which never comes is stopped early in period 2.
         wait_period_clock(1, 0);
         fork
             check_sequence_table();
-            begin
-                wait_period_clock(1, 150);
-                refuse("windows_0", 0, 0);
-                refuse("windows_6", 0, 6);
-                refuse("windows_9_low_bits_1", 0, 9);
-                refuse("windows_14_low_bits_6", 0, 14);
-                refuse("windows_0x86_low_bits_6", 0, 8'h86);
-                refuse("sample_54", 1, 54);
-                refuse("sample_121", 1, 121);
-                refuse("cal_step_29_events_under_3us", 2, 29);
-                refuse("cal_step_96", 2, 96);
-                refuse("cal_step_too_close_to_sample", 2, 36);
-                refuse("reset_len_17_first_release_under_2us", 3, 17);
-                refuse("reset_len_101", 3, 101);
-                refuse("period_498_clocks", 1, 61);
-                refuse("control_2", 4, 2);
-                refuse("control_3_low_bit_1", 4, 3);
-                refuse("control_0x81_low_bit_1", 4, 8'h81);
-                refuse("hits_clear_nonzero", 5, 1);
-                refuse("hits_clear_0x80", 5, 8'h80);
-                refuse("address_6", 6, 1);
-                refuse("address_7", 7, 0);
+        join_none
 
-                // a legal write lowers the flag; 4 windows at their largest slot from period 2
-                stage(0, 4);
-                stage(1, 76);
-                refuse("period_497_clocks_at_4_windows", 1, 77);
-                refuse("windows_5_with_4_windows_slot", 0, 5);
-            end
-        join
+        wait_period_clock(1, 150);
+        refuse("windows_0", 0, 0);
+        refuse("windows_6", 0, 6);
+        refuse("windows_9_low_bits_1", 0, 9);
+        refuse("windows_14_low_bits_6", 0, 14);
+        refuse("windows_0x86_low_bits_6", 0, 8'h86);
+        refuse("sample_54", 1, 54);
+        refuse("sample_121", 1, 121);
+        refuse("cal_step_29_events_under_3us", 2, 29);
+        refuse("cal_step_96", 2, 96);
+        refuse("cal_step_too_close_to_sample", 2, 36);
+        refuse("reset_len_17_first_release_under_2us", 3, 17);
+        refuse("reset_len_101", 3, 101);
+        refuse("period_498_clocks", 1, 61);
+        refuse("control_2", 4, 2);
+        refuse("control_3_low_bit_1", 4, 3);
+        refuse("control_0x81_low_bit_1", 4, 8'h81);
+        refuse("hits_clear_nonzero", 5, 1);
+        refuse("hits_clear_0x80", 5, 8'h80);
+        refuse("address_6", 6, 1);
+        refuse("address_7", 7, 0);
+
+        // a legal write lowers the flag; 4 windows at their largest slot from period 2
+        stage(0, 4);
+        stage(1, 76);
+        refuse("period_497_clocks_at_4_windows", 1, 77);
+        refuse("windows_5_with_4_windows_slot", 0, 5);
+
+        wait_period_clock(2, 10);
+        check("sequence_table_complete", table_done, "an edge of the sequence table never came");
+        disable fork;
 
         // Period 2: 4 windows, 492 clocks; 3 windows at their largest slot from period 3, and
         // one clock more refused
