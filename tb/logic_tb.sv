@@ -210,8 +210,8 @@ module logic_tb;
     always @(posedge clk) begin
         phases_t now;
 
-        // the port as it stood before this edge
-        if (counting && rst_n === 1'b1) begin
+        // the port as it stood before this edge, in reset as well
+        if (counting && rst_n !== 1'bx) begin
             check("register_read", read_data === 8'(model_read(address)),
                   $sformatf("period %0d clock %0d: address %0d reads %0d, expected %0d", period, clock,
                             address, read_data, model_read(address)));
@@ -546,7 +546,6 @@ module logic_tb;
     initial begin
         int   value;
         logic flag;
-        realtime start;
 
         dut.cal_step_v = 0.12;  // 3.0 fC with Ccal at 25 fF
         dut.leakage_na = 1.0;
@@ -676,7 +675,6 @@ module logic_tb;
         wait_period_clock(10, SETUP + 3 * pitch(active) + 18 + 20);
         #30;
         rst_n = 1'b0;
-        start = $realtime;
         repeat (15) @(negedge clk);
         #20 rst_n = 1'b1;
 
