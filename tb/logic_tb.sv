@@ -508,32 +508,37 @@ module logic_tb;
     endfunction
 
     function automatic int random_value(input int where);
-        if (pick(0, 3) == 0) return pick(0, 255);
+        int low, high;
         case (where)
-            0: return pick(0, 6);
-            1: return pick(52, 123);
-            2: return pick(27, 98);
-            3: return pick(15, 103);
-            4: return pick(0, 2);
-            5: return pick(0, 1);
+            0: begin low = 1; high = 5; end
+            1: begin low = 55; high = 120; end
+            2: begin low = 30; high = 95; end
+            3: begin low = 18; high = 100; end
+            4: begin low = 0; high = 1; end
+            5: begin low = 0; high = 0; end
             default: return pick(0, 255);
+        endcase
+        case (pick(0, 5))
+            0: return pick(0, 255);
+            1: return pick(low < 3 ? 0 : low - 3, high + 3);
+            default: return pick(low, high);
         endcase
     endfunction
 
     task automatic random_period();
-        int p, length, at, last_at, where;
+        int p, length, at, next_at, where;
         p = period;
         length = period_clocks(active);
-        last_at = clock;
-        repeat (pick(2, 6)) begin
+        at = clock - 1;
+        repeat (pick(4, 10)) begin
             case (pick(0, 5))
-                0: at = length - 1;
-                1: at = length - 2;
-                2: at = 0;
-                default: at = pick(1, length - 3);
+                0: next_at = length - 1;
+                1: next_at = length - 2;
+                2: next_at = at + 1;
+                default: next_at = at + pick(1, length / 5);
             endcase
-            if (at <= last_at) continue;
-            last_at = at;
+            if (next_at <= at || next_at >= length) continue;
+            at = next_at;
             wait_period_clock(p, at);
             where = pick(0, 7);
             void'(request(1'b1, where, random_value(where)));
@@ -544,7 +549,7 @@ module logic_tb;
     // Scenario
 
     initial begin
-        int   value;
+        int   value, accepted_before, refused_before;
         logic flag;
 
         dut.cal_step_v = 0.12;  // 3.0 fC with Ccal at 25 fF
@@ -697,7 +702,11 @@ module logic_tb;
         // Random writes and events, every phase checked against the model
         dut.cal_step_v = 0.12;
         random_events = 1'b1;
+        accepted_before = accepted_writes;
+        refused_before = refused_writes;
         repeat (24) random_period();
+        $display("random writes: %0d accepted, %0d refused", accepted_writes - accepted_before,
+                 refused_writes - refused_before);
 
         // Each window count at its largest legal period
         for (int w = 1; w <= 5; w++)
