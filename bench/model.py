@@ -31,6 +31,7 @@ PARAMETERS = (
     "gain8_low_v",
     "gain8_high_v",
     "ccal_ff",
+    "cal_charge_ff",
     "vpre_v",
     "hold_droop_mv_per_us",
     "comparator_offset_mv",
@@ -49,6 +50,15 @@ AMPS_SAMPLE = AMPS_RELEASE + timing.SAMPLE_TIME - 0.05e-6
 AMPS_STEP = 5e-9
 AMPS_CINJ = 50e-15
 AMPS_RUNS = (("zero", 0.0), ("event", 5.0), ("high", 1000.0), ("low", -1000.0))
+# calibration runs: the drivers raise cal at R + cal_time, as in the threshold window, with the
+# step of the model row's setting and the 20 fC setting's 0.8 V; the event runs raise it during reset
+AMPS_CAL_EDGE = AMPS_RELEASE + timing.CAL_TIME
+AMPS_CAL_READ = AMPS_SAMPLE
+AMPS_EVENT_CAL_EDGE = 0.5e-6
+TOP_STEP_V = 0.8
+VCALH = 1.25
+# before the step, a calibration run must follow the zero run to this charge
+CAL_BEFORE_FC = 0.02
 # a rail is taken only where the output stopped this far short of the linear move, and at least
 # RAIL_LEAST_V away from where it started
 RAIL_SHORTFALL = 0.8
@@ -64,7 +74,12 @@ CORE_LEVEL_END = timing.LATCH_TIME + 0.1e-6
 
 # the block decks take the sequencer's window times from here
 TIMING_PARAMETERS = (f".param pitch={timing.PITCH:.6g} sample_time={timing.SAMPLE_TIME:.6g} "
-                     f"latch_time={timing.LATCH_TIME:.6g}")
+                     f"latch_time={timing.LATCH_TIME:.6g} cal_time={timing.CAL_TIME:.6g}")
+
+# calibration deck: S1 opens at 1.0 us, cal rises at 1.5 us and C2 would sample sample_time - cal_time later
+CAL_EDGE = 1.5e-6
+CAL_READ = CAL_EDGE + timing.SAMPLE_TIME - timing.CAL_TIME
+CAL_NEVER = 1.0
 
 WRDATA_ROW = re.compile(r"^\s*[-+0-9.eE]+(\s+[-+0-9.eE]+)+\s*$")
 
@@ -208,10 +223,11 @@ def rail(move, expected, what):
 # Runs
 
 
-def deck(channel, name, fragment, control):
+def deck(channel, name, fragment, control, parameters=""):
     text = (
         f"* Donqs model block run {name}\n.include {channel.header}\n.include {channel.netlist}\n"
-        f".include {BENCH / 'sensor.spice'}\n{TIMING_PARAMETERS}\n.include {fragment}\n.control\n{control}\n.endc\n.end\n"
+        f".include {BENCH / 'sensor.spice'}\n{TIMING_PARAMETERS}\n{parameters}\n.include {fragment}\n"
+        f".control\n{control}\n.endc\n.end\n"
     )
     path = channel.workdir / f"{name}.sp"
     path.write_text(text)
@@ -223,27 +239,66 @@ def deck(channel, name, fragment, control):
     return log
 
 
-def amps_run(channel):
-    """Integrator and gain stage parameters from bench/model/amps.sp."""
+def step_run(label, vectors, charge, cal_step, cal_edge, event, stop):
+    """Control lines of one transient with its calibration step and event, written to a table."""
+    step = charge * 1e-15 / AMPS_CINJ
+    return [
+        f"alterparam cal_step = {cal_step:.9g}",
+        f"alterparam cal_edge = {cal_edge:.9g}",
+        "reset",
+        f"save {vectors}",
+        f"alter @Vq[pwl] = [ 0 0 {event:.6g} 0 {event + 1e-9:.6g} {step:.6g} ]",
+        f"tran {AMPS_STEP:.3g} {stop:.6g} 0 {AMPS_STEP:.3g}",
+        f"linearize {vectors}",
+        f"wrdata {label}.txt {vectors}",
+        "destroy all",
+    ]
+
+
+def amps_run(channel, cal_steps):
+    """Integrator, gain stage and calibration parameters from bench/model/amps.sp.
+
+    cal_steps is {label: volts across Ccal} for the calibration runs.
+    """
     vectors = "v(vint) v(vamp) v(vpre)"
-    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10", f"save {vectors}"]
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for label, charge in AMPS_RUNS:
-        step = charge * 1e-15 / AMPS_CINJ
-        control += [
-            f"alter @Vq[pwl] = [ 0 0 {AMPS_EVENT:.6g} 0 {AMPS_EVENT + 1e-9:.6g} {step:.6g} ]",
-            f"tran {AMPS_STEP:.3g} {AMPS_SAMPLE + 0.05e-6:.6g} 0 {AMPS_STEP:.3g}",
-            f"linearize {vectors}",
-            f"wrdata amps_{label}.txt {vectors}",
-            "destroy all",
-        ]
+        control += step_run(f"amps_{label}", vectors, charge, 0.0, AMPS_EVENT_CAL_EDGE, AMPS_EVENT, AMPS_SAMPLE + 0.05e-6)
+    for label, cal_step in cal_steps.items():
+        control += step_run(f"amps_{label}", vectors, 0.0, cal_step, AMPS_CAL_EDGE, AMPS_EVENT, AMPS_SAMPLE + 0.05e-6)
     deck(channel, "amps", BENCH / "model" / "amps.sp", "\n".join(control))
+    labels = [label for label, _ in AMPS_RUNS] + list(cal_steps)
     tables = {label: read_table((channel.workdir / f"amps_{label}.txt").read_text(), ["v(vint)", "v(vamp)", "v(vpre)"])
-              for label, _ in AMPS_RUNS}
-    return amps_parameters(tables, dict(AMPS_RUNS))
+              for label in labels}
+    return amps_parameters(tables, dict(AMPS_RUNS), cal_steps)
 
 
-def amps_parameters(tables, charges):
-    """Model parameters from the zero, event, high and low runs of the amps deck."""
+def delivered_charge(zero, event, calibration, event_charge, event_time, cal_edge, read_time):
+    """Charge that a calibration step put into the integrator by read_time, in fC.
+
+    vint's move from the zero run is compared with the event run's move the same time after
+    its own edge, so the integrator's settling drops out.
+    """
+    before = cal_edge - 0.01e-6
+    event_move = value_at(zero, "v(vint)", event_time + read_time - cal_edge) - value_at(event, "v(vint)", event_time + read_time - cal_edge)
+    if event_move * event_charge <= 0:
+        raise BenchError(f"the {event_charge:g} fC event moved vint {event_move * 1e3:.3f} mV the wrong way")
+    per_fc = event_move / event_charge
+    drift = (value_at(zero, "v(vint)", before) - value_at(calibration, "v(vint)", before)) / per_fc
+    if abs(drift) > CAL_BEFORE_FC:
+        raise BenchError(f"the calibration run stood {drift:.4f} fC from the zero run before its step")
+    return (value_at(zero, "v(vint)", read_time) - value_at(calibration, "v(vint)", read_time)) / per_fc
+
+
+def charge_per_volt(points):
+    """Least-squares slope through zero of [(step V, charge fC)], in fC/V."""
+    if not points or any(step == 0 for step, _ in points):
+        raise BenchError("the calibration fit needs steps other than zero")
+    return sum(step * charge for step, charge in points) / sum(step * step for step, _ in points)
+
+
+def amps_parameters(tables, charges, cal_steps):
+    """Model parameters from the zero, event, high, low and calibration runs of the amps deck."""
     zero, event = tables["zero"], tables["event"]
     charge = charges["event"]
     times, int_moves, amp_moves = [], [], []
@@ -284,11 +339,18 @@ def amps_parameters(tables, charges):
         rail(vamp - base_vamp, gain_mv_fc * gain8 * moved * 1e-3, f"vamp after {moved:g} fC")
         parameters[vint_name] = vint
         parameters[vamp_name] = vamp
-    return parameters
+
+    # calibration: the charge each step delivered by the sample, and its slope against the step
+    delivered = {label: delivered_charge(zero, event, tables[label], charge, AMPS_EVENT, AMPS_CAL_EDGE, AMPS_CAL_READ)
+                 for label in cal_steps}
+    parameters["cal_charge_ff"] = charge_per_volt([(cal_steps[label], delivered[label]) for label in cal_steps])
+    return parameters, delivered
 
 
-def core_run(channel):
+def core_run(channel, amp_reset):
     """Comparator offset, C2's hold droop and the held share of a sampled difference, from bench/model/core.sp.
+
+    vamp rests at amp_reset, the gain stage's reset level, and the bias block gives vpre and the current.
 
     The offset is the sampled difference (vamp in the data window less vamp in the threshold window)
     at the flip point. The held share is less than one because the preamplifier's input
@@ -342,7 +404,7 @@ if $bit_low = 0 and $bit_high = 1
   let offset_mv = ($low + $high) / 2 * 1e3
   echo "offset_mv = $&offset_mv"
 end"""
-    figures = parse_figures(deck(channel, "core", BENCH / "model" / "core.sp", control))
+    figures = parse_figures(deck(channel, "core", BENCH / "model" / "core.sp", control, f".param amp_reset={amp_reset:.9g}"))
     droop, ends, hold_gain = require(figures, ["droop_mv_per_us", "probe_ends", "hold_gain"], "core")
     if ends != 10:
         raise BenchError(f"core: the flip point is not within plus and minus {CORE_PROBE_SPAN_MV:g} mV")
@@ -353,14 +415,33 @@ end"""
 
 
 def block_parameters(channel):
-    """Every model parameter at the corner, from the block runs."""
+    """Every model parameter at the corner from the block runs, with each calibration step's delivered charge in fC."""
     ccal = threshold.ccal_at_corner(channel, (ROOT / "ip" / "integrator.spice").read_text())
     channel.ccal = ccal
+    cal_steps = {"cal_setting": threshold.cal_step(SETTING_FC, ccal), "cal_top": TOP_STEP_V}
     parameters = {"ccal_ff": ccal * 1e15}
-    parameters.update(amps_run(channel))
-    parameters.update(core_run(channel))
+    amps, delivered = amps_run(channel, cal_steps)
+    parameters.update(amps)
+    parameters.update(core_run(channel, parameters["gain8_reset_v"]))
     check_parameters(parameters)
-    return parameters
+    return parameters, delivered
+
+
+def calibration_charge(channel):
+    """Charge that the 20 fC setting's step delivers by the sample, and Ccal x step, both in fC."""
+    ccal = threshold.ccal_at_corner(channel, (ROOT / "ip" / "integrator.spice").read_text())
+    channel.ccal = ccal
+    target = ccal * TOP_STEP_V * 1e15
+    stop = CAL_READ + 0.05e-6
+    control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
+    control += step_run("cal_zero", "v(vint)", 0.0, TOP_STEP_V, CAL_NEVER, CAL_EDGE, stop)
+    control += step_run("cal_event", "v(vint)", target, TOP_STEP_V, CAL_NEVER, CAL_EDGE, stop)
+    control += step_run("cal_step", "v(vint)", 0.0, TOP_STEP_V, CAL_EDGE, CAL_EDGE, stop)
+    deck(channel, "calibration", BENCH / "model" / "calibration.sp", "\n".join(control))
+    tables = {label: read_table((channel.workdir / f"cal_{label}.txt").read_text(), ["v(vint)"])
+              for label in ("zero", "event", "step")}
+    delivered = delivered_charge(tables["zero"], tables["event"], tables["step"], target, CAL_EDGE, CAL_EDGE, CAL_READ)
+    return delivered, target
 
 
 def check_parameters(parameters):
@@ -488,36 +569,42 @@ def model_threshold(model, setting_fc, cal_step_v, label="m"):
 
 def main(argv):
     mode = argv[1] if len(argv) > 1 else "compare"
-    if len(argv) > 2 or mode not in ("compare", "parameters"):
-        raise SystemExit("usage: model.py [compare|parameters]")
+    if len(argv) > 2 or mode not in ("compare", "parameters", "calibration"):
+        raise SystemExit("usage: model.py [compare|parameters|calibration]")
+    # figures are printed only once every run has succeeded
+    figures = []
     try:
         workdir = Path(os.environ["SIGNOFF_DIR"])
         channel = threshold.Channel(workdir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                     strobe_steps=threshold.strobe_steps_from(os.environ))
-        parameters = block_parameters(channel)
-        parameter_file = workdir / PARAMETER_FILE
-        write_parameters(parameter_file, parameters)
-        for name in PARAMETERS:
-            print(f"{name} = {parameters[name]:.6g}")
-        if mode == "parameters":
-            return 0
-
-        model = Model(workdir, parameter_file)
-        cal_step_v = threshold.cal_step(SETTING_FC, channel.ccal)
-        model_fc, model_gain = model_threshold(model, SETTING_FC, cal_step_v)
-        print(f"model_gain_mv_fc = {model_gain * 1e3:.5g}")
-        print(f"model_trials = {model.count}")
-        print(f"model_threshold_fc = {model_fc:.5g}")
-
-        transistor_fc, transistor_gain, _ = threshold.search_threshold(channel, SETTING_FC, label="s3p0")
-        print(f"transistor_gain_mv_fc = {transistor_gain * 1e3:.5g}")
-        print(f"transistor_trials = {channel.count}")
-        print(f"transistor_threshold_fc = {transistor_fc:.5g}")
-        print(f"threshold_diff_fc = {abs(model_fc - transistor_fc):.5g}")
-        return 0
+        if mode == "calibration":
+            delivered, target = calibration_charge(channel)
+            figures += [("ccal_ff", channel.ccal * 1e15), ("step_v", TOP_STEP_V), ("target_fc", target),
+                        ("delivered_fc", delivered), ("error_fc", delivered - target)]
+        else:
+            parameters, delivered = block_parameters(channel)
+            parameter_file = workdir / PARAMETER_FILE
+            write_parameters(parameter_file, parameters)
+            figures += [(name, parameters[name]) for name in PARAMETERS]
+            figures += [(f"{label}_fc", charge) for label, charge in delivered.items()]
+        if mode == "compare":
+            model = Model(workdir, parameter_file)
+            cal_step_v = threshold.cal_step(SETTING_FC, channel.ccal)
+            model_fc, model_gain = model_threshold(model, SETTING_FC, cal_step_v)
+            transistor_fc, transistor_gain, _ = threshold.search_threshold(channel, SETTING_FC, label="s3p0")
+            figures += [("model_gain_mv_fc", model_gain * 1e3), ("model_trials", model.count),
+                        ("model_threshold_fc", model_fc), ("transistor_gain_mv_fc", transistor_gain * 1e3),
+                        ("transistor_trials", channel.count), ("transistor_threshold_fc", transistor_fc),
+                        ("threshold_diff_fc", abs(model_fc - transistor_fc))]
+        for name, value in figures:
+            if not isinstance(value, (int, float)) or math.isnan(value) or math.isinf(value):
+                raise BenchError(f"{name} is not a number: {value!r}")
     except (BenchError, KeyError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -37,7 +37,8 @@ module donqs_channel (
     real gain8_reset_v;              // vamp with S2 closed
     real gain8_low_v;
     real gain8_high_v;
-    real ccal_ff;
+    real ccal_ff;                    // the reference the calibration charge is held against
+    real cal_charge_ff;              // charge per volt of step that the switches deliver by the sample
     real vpre_v;
     real hold_droop_mv_per_us;       // drift of a held sampling capacitor, signed
     real comparator_offset_mv;       // sampled difference at the flip point
@@ -107,6 +108,13 @@ module donqs_channel (
         return 0.0;
     endfunction
 
+    function automatic bit given(input string name);
+        string text;
+        if ($value$plusargs({name, "=%s"}, text)) return 1'b1;
+        foreach (parameter_name[k]) if (parameter_name[k] == name) return 1'b1;
+        return 1'b0;
+    endfunction
+
     function automatic void positive(input string name, input real value);
         if (!(value > 0.0)) $fatal(1, "donqs_channel: parameter %s must be positive, got %g", name, value);
     endfunction
@@ -128,6 +136,12 @@ module donqs_channel (
         gain8_low_v               = required("gain8_low_v");
         gain8_high_v              = required("gain8_high_v");
         ccal_ff                   = required("ccal_ff");
+        // Parameter sets made from the sizes give no block run to take this from, and get Ccal's ideal step.
+        if (given("cal_charge_ff")) cal_charge_ff = required("cal_charge_ff");
+        else begin
+            cal_charge_ff = ccal_ff;
+            $display("donqs_channel: no cal_charge_ff, the calibration charge is ccal_ff x step");
+        end
         vpre_v                    = required("vpre_v");
         hold_droop_mv_per_us      = required("hold_droop_mv_per_us");
         comparator_offset_mv      = required("comparator_offset_mv");
@@ -139,6 +153,7 @@ module donqs_channel (
         positive("gain8_gain", gain8_gain);
         positive("gain8_tau_ns", gain8_tau_ns);
         positive("ccal_ff", ccal_ff);
+        positive("cal_charge_ff", cal_charge_ff);
         positive("core_hold_gain", core_hold_gain);
         if (integrator_tail_fraction < 0.0 || integrator_tail_fraction > 1.0)
             $fatal(1, "donqs_channel: integrator_tail_fraction %g is outside 0 to 1", integrator_tail_fraction);
@@ -240,12 +255,12 @@ module donqs_channel (
     // Calibration: Ccal's bottom plate moves from vcall to vcalh when cal rises, and back
     always @(posedge cal) if (ready) begin
         advance();
-        held_fc += ccal_ff * cal_step_v;
+        held_fc += cal_charge_ff * cal_step_v;
     end
 
     always @(negedge cal) if (ready) begin
         advance();
-        held_fc -= ccal_ff * cal_step_v;
+        held_fc -= cal_charge_ff * cal_step_v;
     end
 
     // Comparator, strobed by latch; the SR latch holds dec until the next strobe

@@ -1,8 +1,10 @@
 * Integrator and gain stage for the model: one event after the release, and the rails
 * bench/model.py includes this after the sign-off header and netlist and the sensor model.
 * The phases follow the threshold window: mr_ref opens at 0.8 us, S1 at 1.0 us, S2 at R = 3.0 us,
-* and C2 and Cs load vamp from R - 0.1 us to R + sample_time, which bench/model.py sets. Ccal sits
-* on vcalh with vcall equal, so it carries no step.
+* and C2 and Cs load vamp from R - 0.1 us to R + sample_time, which bench/model.py sets along with
+* cal_time. The drivers raise cal at cal_edge, and Ccal's bottom plate moves by cal_step from vcall to
+* vcalh through the integrator's own switches. The event runs raise cal before S1 opens, as in a data
+* window, and the calibration runs at R + cal_time, as in the threshold window.
 .param cinj=50f
 .csparam injection={cinj}
 
@@ -10,10 +12,12 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 5u
 
-* calibration levels equal
-Vcal cal_source 0 1.25
-Rcalh cal_source vcalh 1k
-Rcall cal_source vcall 1k
+* calibration levels through 1 kohm, vcalh at 1.25 V as in bench/stimulus.spice
+.param cal_step=0 cal_edge=0.5u
+Vcalh vcalh_source 0 1.25
+Rcalh vcalh_source vcalh 1k
+Vcall vcall_source 0 pwl(0 {1.25 - cal_step})
+Rcall vcall_source vcall 1k
 
 * phases through 200 ohm, 1 ns edges
 Vmr mr_source 0 pwl(0 {vdd} 1.0u {vdd} 1.001u 0)
@@ -22,7 +26,7 @@ Vmr_ref mr_ref_source 0 pwl(0 {vdd} 0.8u {vdd} 0.801u 0)
 Rmr_ref mr_ref_source mr_ref_i 200
 Vgsr gsr_source 0 pwl(0 {vdd} 3.0u {vdd} 3.001u 0)
 Rgsr gsr_source gsr_i 200
-Vcal_phase cal_phase_source 0 {vdd}
+Vcal_phase cal_phase_source 0 pwl(0 0 {cal_edge} 0 {cal_edge + 1n} {vdd})
 Rcal_phase cal_phase_source cal_i 200
 Vpre pre_source 0 pwl(0 {vdd} 2.8u {vdd} 2.801u 0)
 Rpre2 pre_source pre2_i 200

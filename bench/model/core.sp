@@ -1,22 +1,29 @@
 * Core for the model: C2 sampled in a threshold window, then the data windows on Cs
 * bench/model.py includes this after the sign-off header and netlist, with pitch, sample_time and
-* latch_time from the sequencer. R comes at 1.1 us and every pitch after, the sampling switches
-* close from R - 0.1 us to R + sample_time, precharge lasts until R - 0.2 us and the latch is one
-* clock at R + latch_time in data windows. vamp steps from the reset level to the sampled level
-* at R + 1.0 us, as an event would.
+* latch_time from the sequencer and amp_reset, the gain stage's reset level from the amps run. R
+* comes at 1.1 us and every pitch after, the sampling switches close from R - 0.1 us to
+* R + sample_time, precharge lasts until R - 0.2 us and the latch is one clock at R + latch_time in
+* data windows. vamp steps from the reset level to the sampled level at R + 1.0 us, as an event would.
 .param r0=1.1u tr=1n level=0.05 probe=0
 
-* supplies and bias
+* supply, and the bias block for vpre and the core's current
 Vdd vdd 0 {vdd}
-Vpre_source vpre_drive 0 {0.5*vdd}
-Rpre vpre_drive vpre 1k
-Iib 0 ib 5u
+Iref vdd iref 5u
+Vmr_ref mr_ref 0 {vdd}
+Vmr_ref_b mr_ref_b 0 0
+Xbias vdd 0 iref vmid vmid_held vpre ib_int ib_gain ib mr_ref mr_ref_b bias
+* the other bias outputs into levels near their own diodes
+Vib_int ib_int 0 0.6
+Vib_gain ib_gain 0 0.6
+Cw_vpre vpre 0 30f
+Cw_vmid vmid 0 20f
+Cw_vmid_held vmid_held 0 20f
 
 * gain stage output through 1 kohm: the reset level, and level above it from R + 1.0 us until the
 * next slot's reset at R + latch_time + 0.1 us; data window 1 adds probe, which bench/model.py sets
 * for each run. The levels must outlast the sample, since the switches open a driver delay after
 * the sample edge.
-Vreset amp_base 0 {0.5*vdd}
+Vreset amp_base 0 {amp_reset}
 Vlevel amp_level amp_base pulse(0 {level} {r0+1.0u} {tr} {tr} {latch_time-0.9u-tr} {pitch})
 Vprobe amp_drive amp_level pwl(0 0 {r0+pitch+1.0u} 0 {r0+pitch+1.0u+tr} {probe} {r0+pitch+latch_time+0.1u} {probe}
 + {r0+pitch+latch_time+0.1u+tr} 0)
