@@ -76,15 +76,23 @@ def test_gain_stage_fit(gain8, gain8_tau):
     assert found_tau == pytest.approx(gain8_tau, rel=0.02)
 
 
-def synthetic_tables(gain=2.0, gain8=8.0, swap_rails=False):
-    """Amps tables from the model's equations: vint falls and vamp rises with positive charge."""
+CAL_STEPS = {"cal_setting": 0.12, "cal_top": 0.8}
+
+
+def synthetic_tables(gain=2.0, gain8=8.0, swap_rails=False, cal_charge=lambda step: 24.0 * step):
+    """Amps tables from the model's equations: vint falls and vamp rises with positive charge.
+
+    The calibration runs step cal_charge(step) fC at the calibration edge.
+    """
     charges = dict(model.AMPS_RUNS)
     times = [k * model.AMPS_STEP for k in range(int(round((model.AMPS_SAMPLE + 0.05e-6) / model.AMPS_STEP)) + 1)]
+    runs = [(label, charge, model.AMPS_EVENT) for label, charge in model.AMPS_RUNS]
+    runs += [(label, cal_charge(step), model.AMPS_CAL_EDGE) for label, step in CAL_STEPS.items()]
     tables = {}
-    for label, charge in model.AMPS_RUNS:
+    for label, charge, edge in runs:
         vint, vamp = [], []
         for time in times:
-            after = (time - model.AMPS_EVENT) * 1e9
+            after = (time - edge) * 1e9
             integrator = chain(after, gain, 0.4, 150.0, 400.0) if after > 0 else 0.0
             amplified = chain(after, gain, 0.4, 150.0, 400.0, gain8, 100.0) if after > 0 else 0.0
             vint.append(min(max(0.9 - 1e-3 * charge * integrator, 0.2), 1.6))
@@ -97,7 +105,7 @@ def synthetic_tables(gain=2.0, gain8=8.0, swap_rails=False):
 
 def test_amps_parameters_from_known_responses():
     tables, charges = synthetic_tables()
-    found = model.amps_parameters(tables, charges)
+    found, delivered = model.amps_parameters(tables, charges, CAL_STEPS)
     assert found["integrator_gain_mv_per_fc"] == pytest.approx(2.0, rel=0.005)
     assert found["gain8_gain"] == pytest.approx(8.0, rel=0.005)
     assert found["gain8_tau_ns"] == pytest.approx(100.0, rel=0.03)
@@ -105,16 +113,59 @@ def test_amps_parameters_from_known_responses():
     assert found["gain8_reset_v"] == pytest.approx(0.897)
     assert (found["integrator_low_v"], found["integrator_high_v"]) == pytest.approx((0.2, 1.6))
     assert (found["gain8_low_v"], found["gain8_high_v"]) == pytest.approx((0.1, 1.7))
+    assert delivered["cal_setting"] == pytest.approx(2.88, rel=1e-4)
+    assert delivered["cal_top"] == pytest.approx(19.2, rel=1e-4)
+    assert found["cal_charge_ff"] == pytest.approx(24.0, rel=1e-4)
+
+
+def test_a_short_calibration_step_is_fitted_through_zero():
+    # a switch that stops 50 mV short of vcalh delivers 24 fF x (step - 0.05 V)
+    tables, charges = synthetic_tables(cal_charge=lambda step: 24.0 * (step - 0.05))
+    found, delivered = model.amps_parameters(tables, charges, CAL_STEPS)
+    assert delivered["cal_setting"] == pytest.approx(1.68, rel=1e-4)
+    assert delivered["cal_top"] == pytest.approx(18.0, rel=1e-4)
+    assert found["cal_charge_ff"] == pytest.approx((0.12 * 1.68 + 0.8 * 18.0) / (0.12 ** 2 + 0.8 ** 2), rel=1e-4)
+
+
+def test_charge_per_volt():
+    assert model.charge_per_volt([(0.12, 3.0), (0.8, 20.0)]) == pytest.approx(25.0)
+    assert model.charge_per_volt([(0.8, 20.0), (0.12, 3.0)]) == pytest.approx(25.0)
+    assert model.charge_per_volt([(0.5, -10.0)]) == pytest.approx(-20.0)
+    with pytest.raises(BenchError):
+        model.charge_per_volt([])
+    with pytest.raises(BenchError):
+        model.charge_per_volt([(0.0, 1.0)])
+
+
+def test_delivered_charge_against_a_known_event():
+    tables, charges = synthetic_tables()
+    delivered = model.delivered_charge(tables["zero"], tables["event"], tables["cal_top"], charges["event"],
+                                       model.AMPS_EVENT, model.AMPS_CAL_EDGE, model.AMPS_CAL_READ)
+    assert delivered == pytest.approx(19.2, rel=1e-4)
+    # an event run that moved vint up is refused, and so is a calibration run that left the zero run early
+    with pytest.raises(BenchError):
+        model.delivered_charge(tables["zero"], tables["event"], tables["cal_top"], -charges["event"],
+                               model.AMPS_EVENT, model.AMPS_CAL_EDGE, model.AMPS_CAL_READ)
+    with pytest.raises(BenchError):
+        model.delivered_charge(tables["zero"], tables["event"], tables["event"], charges["event"],
+                               model.AMPS_EVENT, model.AMPS_CAL_EDGE, model.AMPS_CAL_READ)
 
 
 def test_amps_parameters_refuse_swapped_runs_and_missing_rails():
     tables, charges = synthetic_tables(swap_rails=True)
     with pytest.raises(BenchError):
-        model.amps_parameters(tables, charges)
+        model.amps_parameters(tables, charges, CAL_STEPS)
     tables, charges = synthetic_tables()
     tables["high"] = tables["event"]
     with pytest.raises(BenchError):
-        model.amps_parameters(tables, charges)
+        model.amps_parameters(tables, charges, CAL_STEPS)
+
+
+def test_amps_parameters_need_every_calibration_run():
+    tables, charges = synthetic_tables()
+    del tables["cal_top"]
+    with pytest.raises(KeyError):
+        model.amps_parameters(tables, charges, CAL_STEPS)
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -189,6 +240,33 @@ def test_bench_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     assert model.main(["model.py"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_calibration_bench_without_a_netlist_prints_no_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert model.main(["model.py", "calibration"]) == 1
+    printed = capsys.readouterr()
+    assert "error_fc" not in printed.out and "missing" in printed.err
+
+
+def test_a_failed_late_run_prints_no_figure(monkeypatch, tmp_path, capsys):
+    # the block runs succeed and the transistor search fails: nothing may reach the output
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setattr(model.threshold, "Channel", lambda *args, **kwargs: type("C", (), {"ccal": 25e-15, "count": 0})())
+    parameters = model.read_parameters(NOMINAL)
+    monkeypatch.setattr(model, "block_parameters", lambda channel: (parameters, {"cal_setting": 3.0, "cal_top": 20.0}))
+    monkeypatch.setattr(model, "model_threshold", lambda *args: (3.0, 0.016))
+
+    def broken(*args, **kwargs):
+        raise BenchError("s3p0_gain_a: ngspice failed")
+    monkeypatch.setattr(model.threshold, "search_threshold", broken)
+    tmp_path.joinpath("SIGNOFF_DIR").mkdir()
+    assert model.main(["model.py"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and "ngspice failed" in printed.err
 
 
 def test_bench_refuses_an_unknown_mode():

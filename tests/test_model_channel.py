@@ -66,3 +66,30 @@ def test_garbled_parameter_stops_the_model(model, tmp_path, text):
     done, decisions = run(model, tmp_path, [(1, 4.5)], parameters=garbled)
     assert done.returncode != 0 and "ccal_ff is not a number" in done.stdout + done.stderr
     assert not decisions
+
+
+def test_the_delivered_calibration_charge_sets_the_threshold(model, tmp_path):
+    # 0.12 V at 25 fF/V puts the threshold near 3.0 fC, at 20 fF/V near 2.4 fC
+    done, decisions = run(model, tmp_path, [(1, 2.7)])
+    assert done.returncode == 0 and decisions[1][1] == 0
+    done, decisions = run(model, tmp_path, [(1, 2.7)], extra=["+cal_charge_ff=20"])
+    assert done.returncode == 0 and decisions[1][1] == 1
+    done, decisions = run(model, tmp_path, [(1, 2.2)], extra=["+cal_charge_ff=20"])
+    assert decisions[1][1] == 0
+
+
+def test_a_parameter_set_from_the_sizes_takes_ccal(model, tmp_path):
+    sized = tmp_path / "sized.params"
+    sized.write_text("".join(line + "\n" for line in (CASES / "model_nominal.params").read_text().splitlines()
+                             if not line.startswith("cal_charge_ff")))
+    done, decisions = run(model, tmp_path, [(1, 2.7), (2, 3.2)], parameters=sized)
+    assert done.returncode == 0 and "no cal_charge_ff" in done.stdout
+    assert [decisions[window][1] for window in (1, 2)] == [0, 1]
+
+
+def test_a_garbled_calibration_charge_stops_the_model(model, tmp_path):
+    garbled = tmp_path / "garbled.params"
+    garbled.write_text((CASES / "model_nominal.params").read_text().replace("cal_charge_ff = 25.0", "cal_charge_ff = -3"))
+    done, decisions = run(model, tmp_path, [(1, 4.5)], parameters=garbled)
+    assert done.returncode != 0 and "cal_charge_ff must be positive" in done.stdout + done.stderr
+    assert not decisions

@@ -121,6 +121,8 @@ def transfer(args):
     lines += [
         "The model's threshold in data window 1 (event at R + 1.0 us), searched to 0.01 fC, at each setting.",
         f"The step is the setting over the design's {CCAL_DESIGN_FF:g} fF, so the target is the corner's Ccal times the step.",
+        "The model's calibration charge is cal_charge_ff (in the parameters) times the step, fitted from the block",
+        "runs' steps through the integrator's switches; the error is the threshold against Ccal x step.",
         "Figures come from the model, with its parameters from the block runs of bench/model.py at the corner.",
         "",
     ]
