@@ -56,7 +56,6 @@ AMPS_CAL_EDGE = AMPS_RELEASE + timing.CAL_TIME
 AMPS_CAL_READ = AMPS_SAMPLE
 AMPS_EVENT_CAL_EDGE = 0.5e-6
 TOP_STEP_V = 0.8
-VCALH = 1.25
 # before the step, a calibration run must follow the zero run to this charge
 CAL_BEFORE_FC = 0.02
 # a rail is taken only where the output stopped this far short of the linear move, and at least
@@ -79,6 +78,7 @@ TIMING_PARAMETERS = (f".param pitch={timing.PITCH:.6g} sample_time={timing.SAMPL
 # calibration deck: S1 opens at 1.0 us, cal rises at 1.5 us and C2 would sample sample_time - cal_time later
 CAL_EDGE = 1.5e-6
 CAL_READ = CAL_EDGE + timing.SAMPLE_TIME - timing.CAL_TIME
+# the runs without a step put their edge far beyond the end
 CAL_NEVER = 1.0
 
 WRDATA_ROW = re.compile(r"^\s*[-+0-9.eE]+(\s+[-+0-9.eE]+)+\s*$")
@@ -280,7 +280,8 @@ def delivered_charge(zero, event, calibration, event_charge, event_time, cal_edg
     its own edge, so the integrator's settling drops out.
     """
     before = cal_edge - 0.01e-6
-    event_move = value_at(zero, "v(vint)", event_time + read_time - cal_edge) - value_at(event, "v(vint)", event_time + read_time - cal_edge)
+    matching = event_time + read_time - cal_edge
+    event_move = value_at(zero, "v(vint)", matching) - value_at(event, "v(vint)", matching)
     if event_move * event_charge <= 0:
         raise BenchError(f"the {event_charge:g} fC event moved vint {event_move * 1e3:.3f} mV the wrong way")
     per_fc = event_move / event_charge
