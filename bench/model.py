@@ -51,10 +51,12 @@ AMPS_STEP = 5e-9
 AMPS_CINJ = 50e-15
 AMPS_RUNS = (("zero", 0.0), ("event", 5.0), ("high", 1000.0), ("low", -1000.0))
 # calibration runs: the drivers raise cal at R + cal_time, as in the threshold window, with the
-# step of the model row's setting and the 20 fC setting's 0.8 V; the event runs raise it during reset
+# step of the model row's setting and the 20 fC setting's 0.8 V
+# The event runs keep cal low throughout, so that up to its edge a calibration run is the zero run.
+# With cal raised before S1 opened, a lone NMOS switch was still pulling Ccal's plate up after the
+# release and the zero run drifted 0.09 fC from the calibration runs before their step.
 AMPS_CAL_EDGE = AMPS_RELEASE + timing.CAL_TIME
 AMPS_CAL_READ = AMPS_SAMPLE
-AMPS_EVENT_CAL_EDGE = 0.5e-6
 TOP_STEP_V = 0.8
 # before the step, a calibration run must follow the zero run to this charge
 CAL_BEFORE_FC = 0.02
@@ -78,7 +80,8 @@ TIMING_PARAMETERS = (f".param pitch={timing.PITCH:.6g} sample_time={timing.SAMPL
 # calibration deck: S1 opens at 1.0 us, cal rises at 1.5 us and C2 would sample sample_time - cal_time later
 CAL_EDGE = 1.5e-6
 CAL_READ = CAL_EDGE + timing.SAMPLE_TIME - timing.CAL_TIME
-# the runs without a step put their edge far beyond the end
+
+# runs without a calibration step put its edge far beyond their end
 CAL_NEVER = 1.0
 
 WRDATA_ROW = re.compile(r"^\s*[-+0-9.eE]+(\s+[-+0-9.eE]+)+\s*$")
@@ -263,7 +266,7 @@ def amps_run(channel, cal_steps):
     vectors = "v(vint) v(vamp) v(vpre)"
     control = ["set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
     for label, charge in AMPS_RUNS:
-        control += step_run(f"amps_{label}", vectors, charge, 0.0, AMPS_EVENT_CAL_EDGE, AMPS_EVENT, AMPS_SAMPLE + 0.05e-6)
+        control += step_run(f"amps_{label}", vectors, charge, 0.0, CAL_NEVER, AMPS_EVENT, AMPS_SAMPLE + 0.05e-6)
     for label, cal_step in cal_steps.items():
         control += step_run(f"amps_{label}", vectors, 0.0, cal_step, AMPS_CAL_EDGE, AMPS_EVENT, AMPS_SAMPLE + 0.05e-6)
     deck(channel, "amps", BENCH / "model" / "amps.sp", "\n".join(control))

@@ -1,10 +1,10 @@
-* Integrator and gain stage for the model: one event after the release, and the rails
+* Integrator and gain stage for the model: one event after the release, the rails and the calibration steps
 * bench/model.py includes this after the sign-off header and netlist and the sensor model.
 * The phases follow the threshold window: mr_ref opens at 0.8 us, S1 at 1.0 us, S2 at R = 3.0 us,
 * and C2 and Cs load vamp from R - 0.1 us to R + sample_time, which bench/model.py sets along with
 * cal_time. The drivers raise cal at cal_edge, and Ccal's bottom plate moves by cal_step from vcall to
-* vcalh through the integrator's own switches. The event runs raise cal before S1 opens, as in a data
-* window, and the calibration runs at R + cal_time, as in the threshold window.
+* vcalh through the integrator's own switches. The calibration runs raise cal at R + cal_time, as in the
+* threshold window, and the event runs not at all.
 .param cinj=50f
 .csparam injection={cinj}
 
@@ -13,7 +13,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 5u
 
 * calibration levels through 1 kohm, vcalh at 1.25 V as in bench/stimulus.spice
-.param cal_step=0 cal_edge=0.5u
+.param cal_step=0 cal_edge=1
 Vcalh vcalh_source 0 1.25
 Rcalh vcalh_source vcalh 1k
 Vcall vcall_source 0 pwl(0 {1.25 - cal_step})
