@@ -172,3 +172,15 @@ def test_a_garbled_or_missing_activity_annotation_fails(old, new):
     assert old in text
     with pytest.raises(flow.ReportError):
         flow.annotated_share(text.replace(old, new))
+
+
+def test_the_routed_sequencers_report_reads_whole():
+    # report.log of the flow bench on the routed sequencer
+    text = case("flow_report_routed.txt")
+    assert flow.worst_slacks(text) == pytest.approx((56.3744, 0.184410), abs=1e-4)
+    assert flow.reset_slacks(text) == pytest.approx((78.749229, 18.145725))
+    assert flow.setup_checks(text) == {"no_clock": [], "unconstrained_endpoints": []}
+    assert flow.limit_violations(text) == {"slew": 0, "capacitance": 0, "fanout": 0}
+    assert not flow.fanout_limited(text)
+    assert flow.annotated_share(text) == pytest.approx(2863 / 2865)
+    assert flow.total_power_w(text) == pytest.approx(18.8e-6, rel=0.01)
