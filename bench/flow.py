@@ -308,6 +308,9 @@ def main():
     power = total_power_w(report)
 
     print(f"routing DRC violations: {drc}, antenna nets: {antenna}")
+    for kind in ("recovery", "removal"):
+        slack = corner_values(report, (kind,))
+        print(f"{kind} slack in ns: " + ", ".join(f"{corner} {slack[(kind, corner)]:.3f}" for corner in CORNERS))
     for pin in unchecked["no_clock"]:
         print(f"unclocked register pin: {pin}")
     for pin in unchecked["unconstrained_endpoints"]:
