@@ -108,13 +108,6 @@ module donqs_channel (
         return 0.0;
     endfunction
 
-    function automatic bit given(input string name);
-        string text;
-        if ($value$plusargs({name, "=%s"}, text)) return 1'b1;
-        foreach (parameter_name[k]) if (parameter_name[k] == name) return 1'b1;
-        return 1'b0;
-    endfunction
-
     function automatic void positive(input string name, input real value);
         if (!(value > 0.0)) $fatal(1, "donqs_channel: parameter %s must be positive, got %g", name, value);
     endfunction
@@ -136,12 +129,7 @@ module donqs_channel (
         gain8_low_v               = required("gain8_low_v");
         gain8_high_v              = required("gain8_high_v");
         ccal_ff                   = required("ccal_ff");
-        // Parameter sets made from the sizes give no block run to take this from, and get Ccal's ideal step.
-        if (given("cal_charge_ff")) cal_charge_ff = required("cal_charge_ff");
-        else begin
-            cal_charge_ff = ccal_ff;
-            $display("donqs_channel: no cal_charge_ff, the calibration charge is ccal_ff x step");
-        end
+        cal_charge_ff             = required("cal_charge_ff");
         vpre_v                    = required("vpre_v");
         hold_droop_mv_per_us      = required("hold_droop_mv_per_us");
         comparator_offset_mv      = required("comparator_offset_mv");

@@ -78,13 +78,13 @@ def test_the_delivered_calibration_charge_sets_the_threshold(model, tmp_path):
     assert decisions[1][1] == 0
 
 
-def test_a_parameter_set_from_the_sizes_takes_ccal(model, tmp_path):
+def test_a_parameter_set_without_the_calibration_charge_stops_the_model(model, tmp_path):
     sized = tmp_path / "sized.params"
     sized.write_text("".join(line + "\n" for line in (CASES / "model_nominal.params").read_text().splitlines()
                              if not line.startswith("cal_charge_ff")))
     done, decisions = run(model, tmp_path, [(1, 2.7), (2, 3.2)], parameters=sized)
-    assert done.returncode == 0 and "no cal_charge_ff" in done.stdout
-    assert [decisions[window][1] for window in (1, 2)] == [0, 1]
+    assert done.returncode != 0 and "cal_charge_ff is not given" in done.stdout + done.stderr
+    assert not decisions
 
 
 def test_a_garbled_calibration_charge_stops_the_model(model, tmp_path):
