@@ -316,7 +316,7 @@ def main():
     for pin in unchecked["unconstrained_endpoints"]:
         print(f"unconstrained endpoint: {pin}")
     if not fanout_limited(report):
-        print("max fanout: neither the SDC nor the Liberty sets a limit, so no fanout is judged")
+        raise ReportError("report_check_types judged no fanout limit at some corner; the SDC must set one")
     print(f"violations = {drc + antenna}")
     print(f"setup_slack_ns = {setup:.3f}")
     print(f"hold_slack_ns = {hold:.3f}")

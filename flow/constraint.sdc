@@ -12,6 +12,9 @@ set_input_delay $io_delay -clock clk [get_ports {dec write_enable address[*] wri
 set_output_delay $io_delay -clock clk [all_outputs]
 set_load 0.01 [all_outputs]
 
+# The Liberty gives no fanout limit, so the flow buffers and reports against this one
+set_max_fanout 20 [current_design]
+
 # Reset
 # rst_n only reaches the synchroniser, which it clears at once, so its path is not timed.
 # Every other flip-flop is cleared by the synchroniser's output, a path launched on clk,
