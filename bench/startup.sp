@@ -2,7 +2,7 @@
 .include ip/channel.spice
 .include bench/sensor.spice
 
-* reset held 9 us after the ramp ends, as the datasheet asks, so r0 = 13.05 us
+* reset held 9 us after the ramp ends, as the datasheet asks, so r0 = 13.25 us
 .param cinj=50f
 * cal_step is nominal here; the control section sets the step for 3.0 fC at the corner
 .param cal_step=0.12 reset_release=10u supply_start=0 supply_ramp=1u
