@@ -1,102 +1,181 @@
 Donqs datasheet
 ===============
 
-Donqs is a charge-threshold front end for one sensing channel on SKY130 at
-1.8 V (1.7 to 1.9 V, -40 to 85 C). It decides whether a charge packet from a
-10 pF sensor exceeds a programmed threshold of 1.5 to 20 fC, and reports the
-decision on ``hit`` with a ``valid`` strobe. The threshold is a calibration
-charge, Ccal x (vcalh - vcall) with Ccal = 25 fF on chip, and every figure
-below is untrimmed.
+Donqs is a charge-threshold front end for one sensing channel of a
+microcontroller, on SKY130 at 1.8 V (1.7 to 1.9 V, -40 to 85 C). It decides
+whether a charge packet from a 10 pF sensor exceeds a programmed threshold of
+1.5 to 20 fC and reports each decision on ``hit`` with a ``valid`` strobe. The
+threshold is a calibration charge, Ccal x (vcalh - vcall) with Ccal = 25 fF on
+chip, and every figure below is untrimmed.
 
-The channel uses quad correlated sampling. A charge integrator (Cf 0.5 pF)
-holds every packet until a master reset. A gain-of-eight stage behind a
-coupling capacitor is reset before every window, so it only sees what the
-integrator gained since its release (R). In the threshold window the
-calibration charge is injected and the gain stage's output is stored on C2. In
-each data window the output is stored on Cs after the same 6.0 us from R, and
-a comparator decides whether Cs lies above C2. Both windows integrate the same
+The channel uses quad correlated sampling. A charge integrator holds every
+packet until a master reset. A gain-of-eight stage behind a coupling
+capacitor is reset before every window and released at R, so it only sees
+what the integrator gained since R. In the threshold window the calibration
+charge is injected and the gain stage's output is stored on C2. In each data
+window the output is stored on Cs the same number of clocks after R, and a
+comparator decides whether Cs lies above C2. Both windows integrate the same
 sensor leakage and see the same reset injection and amplifier offsets, so
-these cancel. An on-chip sequencer counts the windows from the clock.
-
-::
-
-                     Ccal 25f        Cf 0.5p, S1 (mr)
-     vcalh/vcall --TG--||--+     +------||------+
-                           |     |              |
-     sensor ---- in -------+-----+--(-)         |
-     10 pF, 1 nA                     OTA1 ------+---- vint --+-- CL 5.5p
-                   vhold -----------(+)                     |
-          (Cref 10.7p, tied to vmid by mr_ref)            C1 2p   Cfb 0.25p, S2 (gsr)
-                                                            |  +----||----+
-                                                            +--+--(-)     |
-                                                   vmid_held ---(+) OTA2 +---- vamp
-     vamp --TG (sthr)--+-- C2 1p
-                       +------------------> preamp --> StrongARM --> SR latch --> dec
-     vamp --TG (ssig)--+-- Cs 1p                  ^
-                       +--------------------------+
-     vamp --TG (sdum)----- Cd 1p   (C2, Cs and Cd precharge to vpre before each window)
-     clk, rst_n, dec --> sequencer --> phase drivers --> every switch
-     iref --> bias (cascode mirrors, vmid tap and its hold, vpre) --> every block
+these cancel. An on-chip sequencer counts the windows from the clock, and a
+small register file sets their timing. The block diagram is in the README.
 
 Pins
 ----
 
-============  =========  ==========================================================
-Pin           Direction  Function
-============  =========  ==========================================================
-vdd, vss      supply     1.7 to 1.9 V
-in            analog in  sensor electrode, held near vdd/2 by the integrator
-iref          analog in  5 uA reference current, sunk by the bias block
-vcalh         analog in  upper calibration level, held fixed (1.25 V in the benches)
-vcall         analog in  lower calibration level, programs the threshold
-clk           input      10 MHz clock, must run continuously
-rst_n         input      asynchronous reset, active low
-hit           output     decision of the last data window (high when above threshold)
-valid         output     high for one clock when hit is updated
-============  =========  ==========================================================
+===============  =========  =======  =======================================================
+Pin              Direction  Kind     Function
+===============  =========  =======  =======================================================
+vdd, vss         supply              1.7 to 1.9 V
+in               in/out     analog   sensor electrode, held near vdd/2 by the integrator
+iref             in         analog   5 uA reference current, sunk by the bias block
+vcalh            in         analog   upper calibration level, held fixed (1.25 V typical)
+vcall            in         analog   lower calibration level, programs the threshold
+clk              in         digital  9.9 to 10.1 MHz, must run continuously
+rst_n            in         digital  reset, active low, asserted asynchronously
+write_enable     in         digital  writes write_data to address on the rising clock edge
+address[2:0]     in         digital  register address, for writes and reads
+write_data[7:0]  in         digital  value to write
+read_data[7:0]   out        digital  staged value of the register at address
+refused          out        digital  high after a refused write, until the next accepted one
+hit              out        digital  decision of the last data window, high above threshold
+valid            out        digital  high for one clock when hit is updated
+===============  =========  =======  =======================================================
 
-Sequence
---------
+The digital pins are at the core supply (vdd) and pass the kit's
+sky130_fd_sc_hd buf_2 between the pin and the sequencer. The analog pins carry
+no ESD structure and are meant for on-chip connection only.
 
-One clock is 100 ns. A master period starts with 1.2 us of reset, then runs
-one threshold window and five data windows of 8.0 us each, 49.2 us in all. Each
-window begins with 1.8 us of gain-stage reset (gsr) and releases it at R. The
-first R comes 3.0 us after the start of the master period. Times below are
-from R of the window they belong to.
+Clock, reset and register port timing
+-------------------------------------
+
+Every register of the sequencer takes the rising edge of clk. The clock may
+lie anywhere from 9.9 to 10.1 MHz. The register rule keeps the master period
+within 495 clocks, which is 50.0 us at 9.9 MHz, and the 2.5 us that the
+calibration step is given to settle is judged at 10.1 MHz (clock period
+99 ns). The flow times the sequencer at a 99.0 ns clock with 50% duty.
+
+rst_n resets every register at once when it goes low. Its release passes a
+two-flop synchroniser, so the sequencer leaves reset on the second rising edge
+of clk after rst_n rises, and the first master period starts there. With
+rst_n released between two edges, the first R comes 32 clocks after the first
+rising edge at which rst_n is high (3.2 us). rst_n must stay low for at least
+9 us after vdd and iref reach their levels, so that the bias taps and the
+integrator settle in reset. While rst_n is low, mr, mr_ref, gsr, pre2 and pres
+are high, every other phase, hit, valid and refused are low, and every
+register reads its reset value.
+
+The register port is synchronous to clk. The flow times its inputs as
+arriving 20 ns after a rising edge and its outputs as needed 20 ns before the
+next, so write_enable, address and write_data must come from registers on the
+same clock, changing no earlier than 20 ns after a rising edge and settling
+before the next rising edge less the setup slack's margin given in the table
+below. read_data follows address and the staged registers combinationally and
+is valid at the next rising edge after address changes. refused, hit and valid
+change 0 to 20 ns after a rising edge.
+
+===============================================  ==================  ==========================
+Parameter                                        Value               Source
+===============================================  ==================  ==========================
+clk frequency                                    9.9 to 10.1 MHz     register rule and settling
+rst_n low after vdd and iref settle              at least 9 us       startup bench
+rst_n release to the sequencer leaving reset     2 clocks            two-flop synchroniser
+Port inputs changing after a rising edge of clk  20 ns               flow constraint
+Outputs valid before the next rising edge        20 ns               flow constraint
+An accepted write acts                           next master period  register staging
+===============================================  ==================  ==========================
+
+Timing diagram
+--------------
+
+The diagram comes from an Icarus run of the sequencer at its reset values
+(tb/diagram_tb.sv, ``make plots``), with the comparator's decision set high in
+data windows 1 and 3. The top panel shows one master period, the middle ones
+the reset release with the clock and one data window, and the bottom ones the
+sample, strobe and decision of that window and three register writes. The
+commit it was made on is in its title.
+
+.. image:: sequencer_timing.png
+
+At the reset values one clock is 100 ns and a master period is 492 clocks:
+1.2 us of setup, then one threshold window and five data windows of 80 clocks
+each. Each window begins with 1.8 us of gain-stage reset (gsr) and releases it
+at R. Times below are from R of the window they belong to.
 
 ==========  ==========================  ==================================================
 Phase       Switch                      Timing
 ==========  ==========================  ==================================================
-mr          S1 across Cf                first 1.0 us of the master period
-mr_ref      Cref and the gain stage's   first 0.8 us of the master period
+mr          S1 across Cf                first 10 clocks of the master period
+mr_ref      Cref and the gain stage's   first 8 clocks of the master period
             reference hold to vmid
-gsr         S2 across Cfb               1.8 us before every R (from the start of the master
-                                        period before the threshold window)
-pre         C2, Cs and Cd to vpre       from the start of each window to R - 0.2 us (C2
-                                        only in the threshold window)
-sthr        C2 to vamp                  threshold window, R - 0.1 us to R + 6.0 us
-ssig        Cs to vamp                  every window, R - 0.1 us to R + 6.0 us
+gsr         S2 across Cfb               reset_len clocks before every R (from the start of
+                                        the master period before the threshold window)
+pre2, pres  C2, and Cs with Cd, to      from the start of each window to R - 2 clocks (pre2
+            vpre                        only in the threshold window)
+sthr        C2 to vamp                  threshold window, R - 1 clock to R + sample
+ssig        Cs to vamp                  every window, R - 1 clock to R + sample
 sdum        Cd to vamp                  data windows, with ssig
-cal         Ccal to vcalh               from R + 3.0 us of the threshold window to the
+cal         Ccal to vcalh               from R + cal_step of the threshold window to the
                                         next mr
-latch       StrongARM clock             data windows, R + 6.1 us to R + 6.2 us
-hit, valid  outputs                     registered at R + 6.3 us, valid high for one clock
+latch       StrongARM clock             data windows, R + sample + 1 clock, one clock long
+hit, valid  outputs                     registered 2 clocks after latch rises, valid high
+                                        for one clock
 ==========  ==========================  ==================================================
 
-Events are accepted from R to R + 3.0 us of each data window. The plot below
-shows one master period at tt with events of 4.5, 0, 1.5 (at R + 2.0 us),
-4.5 (at R + 3.0 us) and 1.5 fC in data windows 1 to 5 against the 3.0 fC
-setting. vamp rises in every window with no event,
-because the sensor's 1 nA of leakage is integrated, and C2 holds the same rise
-plus the calibration step. It comes from the waveform bench of the records
-configuration at tt, with the drawn core extracted and the other blocks as
-schematics, run by ``make plots`` on commit 9ad7673 (with uncommitted changes
-to the documents only).
+Events are accepted from R to R + cal_step of each data window, 0 to 3.0 us
+at the reset values.
 
-.. image:: channel_waveform.png
+Registers
+---------
 
-Programming the threshold
--------------------------
+A write sets refused high or low on the rising edge at which write_enable is
+high. An accepted write goes into a staged copy, and the whole staged copy
+takes effect at the start of the next master period, so a period's data
+windows always run with the timing of its threshold window. A read returns
+the staged value, which is what the next period will use. The hit counter is
+the exception. It is a status that firmware reads and then clears, so a clear
+acts at once.
+
+=======  ==========  =====  =========  ======================================================
+Address  Register    Reset  Legal      Function
+=======  ==========  =====  =========  ======================================================
+0        windows     5      1 to 5     data windows in a master period
+1        sample      60     55 to 120  R to the sample, in clocks
+2        cal_step    30     30 to 95   R to the calibration step in the threshold window,
+                                       in clocks, and the end of the event span
+3        reset_len   18     18 to 100  gain-stage reset before every R, in clocks
+4        control     1      0 or 1     bit 0 enables the calibration step
+5        hits        0      write 0    data windows that ended in a hit since the last
+                                       clear, stopping at 255; a write of 0 clears it
+6, 7     (none)      0      none       a write is refused, a read gives 0
+=======  ==========  =====  =========  ======================================================
+
+A window is reset_len + sample + 2 clocks long, and a master period is
+12 + (windows + 1) x (reset_len + sample + 2) clocks. A write is refused when
+its value is out of its range (a value with bits above the field, such as
+windows = 9, is refused, not truncated), or when, together with the other
+staged registers, it would put the calibration step less than 25 clocks
+before the sample or the master period over 495 clocks. refused then stays
+high until the next accepted write, and the staged copy keeps its value.
+Because each write is checked against the staged copy, a change that passes
+through an illegal combination must be written in a legal order. For example,
+going from 3 windows with sample 100 back to 5 windows needs sample written
+before windows.
+
+The largest legal slot (reset_len + sample + 2) for each window count follows
+from the 495 clocks.
+
+=======  ====================  ==========================================
+windows  largest slot, clocks  example at the limit
+=======  ====================  ==========================================
+1        241                   reset_len 100, sample 120 (222 clocks)
+2        161                   reset_len 39, sample 120
+3        120                   reset_len 18, sample 100
+4        96                    reset_len 18, sample 76
+5        80                    reset_len 18, sample 60 (the reset values)
+=======  ====================  ==========================================
+
+Programming and checking the threshold
+--------------------------------------
 
 The threshold charge is Ccal x (vcalh - vcall). vcalh must be held fixed and
 the threshold programmed through vcall, for example vcall = vcalh - 0.12 V for
@@ -106,8 +185,10 @@ leaves vcall at 0.45 V, inside the rails at 1.7 V.
 Ccal's bottom plate sits on vcall only during the master reset and on vcalh
 through every data window. A change of vcall therefore takes effect at the
 next master period and injects nothing, while a change of vcalh during a data
-window is read as an event of Ccal times the change. A vcall change during the
-first 3.0 us of the threshold window moves that period's threshold.
+window is read as an event of Ccal times the change, 0.025 fC per mV at tt
+(0.029 at ss_cold, 0.021 at ff_hot). vcalh therefore needs the quiet of the
+threshold it sets, for example 0.4 mV for 0.01 fC. A vcall change during the
+first cal_step clocks of the threshold window moves that period's threshold.
 
 Ccal follows the kit's capacitor corner, so a fixed step gives a different
 threshold at each corner:
@@ -120,35 +201,42 @@ ss_cold  29.47 fF  3.54 fC                        23.57 fC
 ff_hot   21.13 fF  2.54 fC                        16.90 fC
 =======  ========  =============================  ==============================
 
-The Ccal values are those that the benches read from the integrator's
-netlist at each corner. Where an absolute threshold matters, the step must follow the
+The Ccal values are those that the benches read from the integrator's netlist
+at each corner. Where an absolute threshold matters, the step must follow the
 capacitor corner, as the benches' step does.
 
-The plot below gives the threshold against the setting from the real-number
-model, with its parameters taken from block runs at each corner
-(records/model_transfer.txt, made by ``make model-transfer`` on commit
-9ad7673). The step is the setting over 25 fF, so the dotted lines are the
-corner's Ccal times the step. The model puts the threshold within 0.04 fC of
-Ccal times the step at every setting from 1.5 to 20 fC (-0.017 to -0.025 fC at
-tt, +0.004 to +0.008 fC at ss_cold, -0.025 to -0.039 fC at ff_hot). These are
-model figures. On transistors, the threshold bench gives the errors at 1.5 and
-3.0 fC in the table below, the leakage bench the error at 20 fC, and the top
-bench decides 0.95 and 1.05 of the 20 fC threshold right at every corner.
+A typical start-up:
 
-.. image:: threshold_transfer.png
+1. Hold rst_n low while vdd, iref, vcalh and vcall settle, and at least 9 us
+   after they do. Keep clk running.
+2. Release rst_n. The channel runs at the reset values (five data windows,
+   sample 60, cal_step 30) with the threshold set by vcall.
+3. To change the timing, write each register in a legal order with
+   write_enable high for one clock, read it back on read_data and check that
+   refused is low. The new timing acts from the next master period.
+4. Write 0 to hits to clear the counter. From then on, each rising edge at
+   which valid is high carries a new hit, and hits counts them.
 
-Performance
------------
+A quiet sensor must give no hits, so reading hits over many master periods
+with no sensor activity checks the programmed threshold against noise and
+offset. By the noise estimate (0.166 fC at worst) and the threshold's spread,
+even the 1.5 fC setting lies more than six sigma above a quiet input. The
+model's records give the error rate 0.5 fC either side of the threshold
+(below).
+
+Characteristics
+---------------
 
 The figures come from the CI run of 1b5fdb9 on 2026-12-22, in which
 ``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
-The core (C2, Cs, Cd, their switches and the comparator) is its drawn layout,
-extracted with capacitance only, and the integrator, gain stage, bias and
-phase drivers are schematics. The model row compares the real-number model
+The core (C2, Cs, Cd, their switches and the comparator) is its drawn
+layout, extracted with capacitance only, and the integrator, gain stage, bias
+and phase drivers are schematics. The model row compares the real-number model
 with those transistors, and the sequencer rows come from Icarus and from the
 routed sequencer. Typ is tt, and Min and Max are taken over tt, ss_cold (ss,
-1.7 V, -40 C) and ff_hot (ff, 1.9 V, 85 C). The limits are the
-specification's, except the ones marked as the project's.
+1.7 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.9 V, 85 C,
+resistors and capacitors low). The limits are the specification's, except
+the ones marked as the project's.
 
 =====================================================  =======  =======  =======  ===================  =========
 Parameter                                              Min      Typ      Max      Limit                Bench
@@ -165,7 +253,7 @@ The same at 20 fC, window position out (fC)            0.006    0.008    0.013  
 Shift from a 10 mV supply step (fC)                    0.015    0.044    0.075    0.1 (project)        supply
 Shift from a 10 mV supply pulse (fC)                   0.032    0.032    0.054    0.1 (project)        supply
 Shift after +100, -100 or 20 fC (fC)                   0.014    0.031    0.031    0.1 (project)        history
-Supply power (uW)                                      311.5    339.5    370.6    at most 360 at tt    decide
+Supply power at tt, ss_cold and ff_hot (uW)            311.5    339.5    370.6    at most 360 at tt    decide
 0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2   2 of 2 (project)     top
 Integrator phase margin, worst state (deg)             65.4     77.6     78.7     at least 60          stability
 Gain stage phase margin, worst state (deg)             80.6     86.2     86.4     at least 60          stability
@@ -179,56 +267,37 @@ Sequencer hold slack, slow and fast, 5% derate (ns)             0.184           
 Sequencer power at 10 MHz, typical (uW)                         18.8              20 (project)         flow
 =====================================================  =======  =======  =======  ===================  =========
 
-The stretch targets are 0.3 fC of sigma, which is met, and 0.15 fC of noise,
-which is missed at ff_hot (0.166 fC). The noise figure leaves out the shot
+Power is judged at tt only, and the ss_cold and ff_hot figures are given for
+information. It is measured over whole data windows of the channel's
+transient and includes 20 uW budgeted for the sequencer, whose routed netlist
+the flow gives 18.8 uW at typical with the switching activity of a gate-level
+run. The decide bench sets its calibration step from Ccal at the corner, so
+every corner judges a 3.0 fC threshold. The top bench keeps the 0.8 V step,
+so it judges 20.05, 23.57 and 16.90 fC. The noise figure leaves out the shot
 noise of the sensor's 1 nA leakage (0.044 fC over both 6.0 us windows), which
-belongs to the sensor. The decide bench sets its calibration step from Ccal
-at the corner, so every corner judges a 3.0 fC threshold. Power is judged at
-tt only, and the other corners are given for information.
-
-Supply power is measured over whole data windows of the channel's transient
-and includes 20 uW budgeted for the sequencer, so the analog blocks and phase
-drivers draw 319.5 uW (177.5 uA at 1.8 V). The flow gives the routed
-sequencer 18.8 uW at typical with the switching activity of a gate-level run,
-inside the 20 uW that the power figure carries for it.
-
-The noise plot comes from ``signoff sim`` of the noise bench at each corner,
-run by ``make plots`` on commit 1b5fdb9, which gave the same figures as the CI
-run. The crossings record is beside it (grey). Its noise figures come from the
-estimate before the reset term was read at the summing node and the
-comparator's noise was counted, and that record was not made again. The
-spread plot comes from the mismatch records, which were made before the core
-was redrawn.
+belongs to the sensor. The stretch targets are 0.3 fC of sigma, which is met,
+and 0.15 fC of noise, which is missed at ff_hot (0.166 fC).
 
 .. image:: noise_corners.png
 
-.. image:: threshold_spread.png
+Beyond the corners
+------------------
 
-Supply rejection
-----------------
+The threshold over the setting range comes from the real-number model, with
+its parameters taken from block runs at each corner
+(records/model_transfer.txt, ``make model-transfer``). The dotted lines are
+the corner's Ccal times the step. These are model figures. On transistors,
+the threshold bench gives the errors at 1.5 and 3.0 fC, the leakage bench the
+error at 20 fC, and the top bench decides 0.95 and 1.05 of the 20 fC
+threshold right at every corner.
 
-The gain stage's reference and the integrator's vhold are sampled from the
-vdd/2 divider at the start of each master period and held, so a supply move
-inside a period reaches the threshold only through the amplifiers' own
-rejection, about 0.004 fC per mV at tt and 0.007 fC per mV at ff_hot (all
-blocks together, 20 kHz, bench/block/supply_paths.sp in ``make ripple``).
-A 10 mV step of vdd moves the threshold by at most 0.074 fC and a 10 mV pulse
-inside a window by at most 0.055 fC, in that window and every later one up to
-the next threshold window (table above). 10 mV of ripple at 100 kHz
-moves a window by up to 0.094 fC at tt and 0.206 fC at ff_hot
-(records/ripple.txt). vcalh is not rejected at all: a move of vcalh between
-the threshold window and a data window is read as Ccal times the move,
-0.025 fC per mV at tt (0.029 at ss_cold, 0.021 at ff_hot).
+.. image:: threshold_transfer.png
 
-Crossings and mismatch records
-------------------------------
-
-Beyond the three corners, the shortest bench of each block and the decide
-bench were run at the crossings of the supply, temperature and passive ranges
-(records/crossings.txt, 2026-12-22, commit a68eb97, core extracted, other
-blocks schematic). Every crossing decided 3 of 3, the noise stayed at or below
-0.173 fC (ss_hot_lv), and the integrator's phase margin at or above 65.7
-degrees (ss_cold_rc_low).
+The shortest bench of each block and the decide bench were run at the
+crossings of the supply, temperature and passive ranges (records/crossings.txt,
+2026-12-22, commit a68eb97, core extracted, other blocks schematic). Every
+crossing decided 3 of 3, the noise stayed at or below 0.173 fC (ss_hot_lv),
+and the integrator's phase margin at or above 65.7 degrees (ss_cold_rc_low).
 
 =================  =======  ======  ===========  ==========  ===========  ===========
 Crossing           Process  Supply  Temperature  Res, cap    Noise (fC)   Power (uW)
@@ -241,14 +310,11 @@ ss_cold_rc_low     ss       1.7 V   -40 C        low         0.148        316.0
 ff_hot_rc_high     ff       1.9 V   85 C         high        0.157        366.0
 =================  =======  ======  ===========  ==========  ===========  ===========
 
-The power limit applies at tt only, so the two figures above 360 uW are given
-for information.
-
 The mismatch records run the spread bench's 3.0 fC search once for each seed,
-with the core extracted and the other blocks as schematics. They were made
-on commits 15ad5d4 and 81cae1b, before the channel took five data windows,
-the held vmid and the gain stage's new bias, and were not made again. The CI
-spread run of ed82c6f gives 0.128 fC at tt over seeds 1 to 24.
+with the core extracted and the other blocks as schematics. They were made on
+commits 15ad5d4 and 81cae1b, before the channel took five data windows, the
+held vmid, the gain stage's new bias and the redrawn core, and were not made
+again.
 
 =======  ======  =========  ==========  ===========  ============
 Corner   Seeds   Mean (fC)  Sigma (fC)  Lowest (fC)  Highest (fC)
@@ -260,78 +326,85 @@ ss_cold  1-24    2.981      0.090       2.759        3.141
 ff_hot   1-24    2.930      0.119       2.675        3.141
 =======  ======  =========  ==========  ===========  ============
 
-Seeds 1 to 24 are the samples of the CI row. No sample lies more than 3 sigma
-from its mean.
+.. image:: threshold_spread.png
 
-Register interface
-------------------
+The gain stage's reference and the integrator's vhold are sampled from the
+vdd/2 divider at the start of each master period and held, so a supply move
+inside a period reaches the threshold only through the amplifiers' own
+rejection, about 0.004 fC per mV at tt and 0.007 fC per mV at ff_hot (all
+blocks together, 20 kHz, bench/block/supply_paths.sp in ``make ripple``).
+10 mV of ripple at 100 kHz moves a window by up to 0.094 fC at tt and
+0.206 fC at ff_hot (records/ripple.txt, commit a68eb97).
 
-The sequencer's registers are written through a synchronous port sampled on
-the rising edge of clk: address (3 bits), write_data (8 bits) and
-write_enable for one clock. read_data gives the register at address at once.
-A write goes into a staged copy, and the whole staged copy takes effect on the
-last clock of the master period, so a period's data windows always run with
-the timing that its threshold window had. A read returns the staged value,
-which is what the next period will use. The hit counter is the exception: a
-clear acts at once.
+With seeded Gaussian noise at each decision, sized from the noise bench at the
+corner, the model gives an error rate 0.5 fC either side of the threshold of
+3.3e-4 at tt and ss_cold and 2.0e-3 at ff_hot (records/model_noise.txt,
+commit 7816fb4). Each rate rests on 1 to 6 wrong decisions out of 3000.
 
-=======  ================  =======  ===========  ===================================================
-Address  Register          Reset    Legal        Function
-=======  ================  =======  ===========  ===================================================
-0        windows           5        1 to 5       data windows in a master period
-1        sample            60       55 to 120    release (R) to sample, in clocks
-2        cal_step          30       30 to 95     R to the calibration step in the threshold window
-3        reset_len         18       18 to 100    gain-stage reset before every R, in clocks
-4        control           1        0 or 1       bit 0 enables the calibration step
-5        hits              0        write 0      data windows that ended in a hit since the last
-                                                 clear, stopping at 255; a write of 0 clears it
-6, 7     (none)            0        none         a write is refused, a read gives 0
-=======  ================  =======  ===========  ===================================================
+The waveform below shows one master period at tt with events of 4.5, 0, 1.5
+(at R + 2.0 us), 4.5 (at R + 3.0 us) and 1.5 fC in data windows 1 to 5
+against the 3.0 fC setting, from the waveform bench of the records
+configuration (drawn core extracted, other blocks schematic, ``make plots`` on
+commit 9ad7673). vamp rises in every window with no event, because the
+sensor's 1 nA of leakage is integrated, and C2 holds the same rise plus the
+calibration step.
 
-A window is reset_len + sample + 2 clocks long, and a master period is
-12 + (windows + 1) x (reset_len + sample + 2) clocks, 492 clocks (49.2 us) at
-the reset values. A write is refused when its value is out of its range, or
-when, together with the other staged registers, it would put the calibration
-step less than 25 clocks before the sample or the master period over 500
-clocks (50 us). The 25 clocks come from the 20 fC setting at ff_hot, where
-2.5 us of settling leaves 0.04 fC of threshold shift over the event time, and
-cal_step starts at 30 so that events from 0 to 3.0 us after R are accepted. refused is then high until the next accepted write, and the
-staged copy keeps its value. Because each write is checked against the staged
-copy, a change that passes through an illegal combination must be written in
-a legal order. For example, going from 3 windows with sample 100 back to
-5 windows needs sample written before windows.
+.. image:: channel_waveform.png
 
-Events are accepted from R to the calibration step's time in each data
-window, 3.0 us at the reset values. With the calibration step disabled, cal
-stays low and the threshold is the channel's own offset.
+What is drawn
+-------------
 
-Only the reset values are simulated on transistors. Every other setting is
-checked on the real-number model by the sequencer's testbench.
+The core (C2, Cs and Cd with their switches, the preamplifier, the StrongARM
+and the SR latch) is drawn, passes DRC and LVS, and its extracted netlist
+(capacitance only) is the one in every transistor figure above. It is
+104.0 x 184.8 um. The integrator, gain stage, bias and phase drivers are
+schematics with estimated wire loads on vint, vamp, vmid, vmid_held and vpre.
+The sequencer is synthesised, placed and routed by the kit's stock OpenROAD
+flow on its own, and the channel's benches run its RTL in co-simulation. No
+layout joins the blocks yet.
+
+.. image:: core_layout.png
+
+Routing to the core
+-------------------
+
+The comparator decides Cs against C2, so any charge that reaches one of them
+and not the other between the sample and the strobe moves the threshold.
+1 fF from a net with a full 1.8 V edge to C2 alone moves the flip point by
+about 1.8 mV, which is 0.11 fC at the 16 mV/fC charge gain at the comparator.
+The core's own drawing keeps the flip point within 0.1 mV. Routing around the
+core must keep to the following.
+
+- Route nothing over the capacitor array (the upper part of the core, above
+  the switch channel). Its ring of dummy units is tied to vss, but the C2 and
+  Cs top plates are on met4 and see any met5 above them.
+- Bring vamp, vpre and each phase pair to their pins from outside the core on
+  paths that do not pass beside only one of the C2 or Cs buses. The pins are
+  met3 tracks that cross the core.
+- A net that switches between the sample and the strobe (clk, latch,
+  latch_b, hit, valid and the register port) must couple to C2 and Cs equally
+  within 0.05 fF, which holds its share of the threshold below 0.006 fC. Run
+  such nets outside the core, or shield them with vss.
+- Drive sthr and ssig with their own drivers' pairs and equal wire lengths,
+  because their opening edges set the injection that the quad difference
+  cancels.
+- Keep dec's load small (5 fF is in the benches), because the SR latch drives
+  it directly.
 
 Limitations
 -----------
 
-- An event is guaranteed only between R and R + 3.0 us of a data window
-  (37.5% of an 8.0 us window). An event inside the threshold window moves that
-  period's threshold.
-- An event after R + 3.0 us, during the gain stage's reset or during the
-  master reset is not guaranteed, and a large one after the sample may be
-  reported, reduced, in the next window.
-- The clock must run. A stopped clock lengthens a window and adds leakage.
-- rst_n must stay low for at least 9 us after vdd and iref reach their
-  levels, so that the bias taps and the integrator settle in reset.
+- An event is guaranteed only between R and R + cal_step of a data window
+  (3.0 us of an 8.0 us window at the reset values). An event inside the
+  threshold window moves that period's threshold. An event after R +
+  cal_step, during the gain stage's reset or during the master reset is not
+  guaranteed, and a large one after the sample may be reported, reduced, in
+  the next window.
+- The clock must run. A stopped clock lengthens a window and adds leakage,
+  and that window's decision is not guaranteed.
 - With no iref the comparator still latches its own offset and valid keeps
   pulsing.
-- With vcalh below vcall every window is a hit.
 - A change of vcalh during a data window is read as an event.
-
-Layout
-------
-
-The core (C2, Cs and Cd with their switches, the preamplifier, the StrongARM
-and the SR latch) is drawn as a common-centroid array of twelve 250 fF units
-in a ring of dummies, and is 104.0 x 184.8 um. It passes DRC and LVS, and its
-extracted netlist is the one in every figure above. The integrator, gain
-stage, bias and phase drivers are not drawn yet.
-
-.. image:: core_layout.png
+- Settings other than the reset values are simulated on transistors by one
+  bench (three data windows, sample 90, cal_step 65, at the 20 fC setting).
+  Every other setting is checked on the model.

@@ -3,7 +3,9 @@ Design notes
 
 Each note records a design failure met while building the channel, what
 caused it and what fixed it. Figures are from the block or channel runs named
-in each note, on the schematic.
+in each note, on the schematic unless the note says the core was extracted.
+The last section keeps how the benches judge the channel, the planted faults,
+the error budget and the records of runs too long for CI.
 
 Integrator
 ----------
@@ -529,6 +531,45 @@ held difference is 0.939 of the sampled one (core run at tt). The model
 scales its difference by that share, core_hold_gain, which leaves its
 decisions as they were.
 
+**The model was blind to the calibration switches.** The amps run held cal
+high with vcalh equal to vcall, and the model added an ideal Ccal x step.
+With cal_switch_no_pmos applied, the amps run at tt gave the same parameters
+to the fourth digit, so the model row caught that fault only because the
+model could not see it. The amps run now steps cal through the integrator's
+own switches and drivers at the 3 fC setting's step (0.1197 V at tt) and the
+20 fC setting's 0.8 V, with vcalh at 1.25 V. The charge each step delivers by
+the sample is found by comparing vint's move with a 5 fC event's move at the
+same delay after its edge, so the integrator's settling cancels. The slope
+through zero is the model's cal_charge_ff (25.068 fF at tt against Ccal
+25.063 fF, 29.471 against 29.465 at ss_cold, 21.127 against 21.125 at
+ff_hot), and Ccal stays as the reference. The core's run now takes vpre and
+ib_core from the bias block, which left the flip point where it was at the
+search's 0.016 mV. The model row moved from 0.0285, 0.0438 and 0.0271 fC
+to 0.0282, 0.0435 and 0.0269 fC (tt, ss_cold, ff_hot, ``signoff sim`` of the model bench
+before the merge of this work), and the transfer record (commit 51e2493) now puts the model within
+0.017 fC of Ccal x step from 1.5 to 20 fC. Most of that change from the
+earlier record is the comparator's offset since the core was redrawn.
+
+**The first stepped runs drifted apart before the step.** The event runs
+first raised cal before S1 opened, as in a data window. With the fault
+applied, the lone NMOS was still pulling Ccal's plate up after the release,
+so the zero run stood 0.09 fC from the calibration run before its step (tt),
+and the bench refused the run. The event runs keep cal low, so each
+calibration run is the zero run up to its edge.
+
+**The calibration fault is judged where it is cheap.** With the fault, the
+delivered charge is not proportional to the step (1.82 fC at 0.1197 V and
+18.79 fC at 0.8 V at tt), and the plate keeps creeping toward vcalh through
+the data windows, so the model row still disagrees with the transistors at
+tt and ss_cold (1.39 and 1.69 fC). The fault is now aimed at the cal_charge
+row, a calibration bench of about 10 s a corner that compares the charge
+delivered at the 0.8 V step with Ccal x step: -1.228 fC at tt and -8.147 fC
+at ss_cold. At ff_hot the lone NMOS brings the plate to vcalh before the
+sample (-0.00002 fC) and the channel's threshold is 3.0221 fC with and
+without the fault, so no row can catch it there. The fault run no longer
+repeats the whole model bench, which took about 6 minutes at the end of the
+CI run.
+
 Bias and drivers
 ----------------
 
@@ -770,6 +811,91 @@ known 21-bit concatenation of the routed netlist's outputs, so the activity
 run stopped as if an output were unknown. The testbenches compare each bit
 with 0 and 1, or test an XOR over the vector.
 
+**Reset released near a clock edge.** rst_n reached every flip-flop directly,
+and each clock-gate enable held an ``!rst_n`` term so that a testbench
+starting with rst_n low at time zero still reset the gated banks. A release
+exactly on a rising edge, or 0.1 ns before one with 0.3 ns on the enable
+path, let the still-open gates clock the banks out of reset, and the bare
+sequencer came up with refused at 1 and the hit counter at 1 with no write
+and no decision (Icarus). The reset test passed, because it only looked for
+unknown values. The sequencer now has a two-flop synchroniser. rst_n clears
+it at once, and its output is released just after the second rising edge
+that sees rst_n high. Every other flip-flop takes that output, and the gate
+enables no longer see rst_n. Time zero is handled in the testbenches, which
+start rst_n unknown and assert it after time zero. The first period starts
+on the third rising edge that sees rst_n high, so R moved two clocks later,
+from 3.25 to 3.45 us in the benches. decide, startup and leakage at tt gave
+3, 1 and 0.0026 fC with the new R (at 686a0fe). In the SDC rst_n is a false
+path, and OpenSTA times the synchronised reset's recovery and removal at
+every flip-flop.
+
+**The period limit at the slowest clock.** The 50 us limit was a count of
+500 clocks. With clk between 9.9 and 10.1 MHz, MAX_PERIOD is 495 clocks
+(50.0 us at 9.9 MHz), and the reset values give 492. Before the change,
+windows 2 with reset_len 40 and sample 120 was accepted and ran 498-clock
+periods, 50.3 us at 9.9 MHz. The rule reads a table of the largest slot for
+each window count, (495 - 12)/(windows + 1), built at elaboration. Synthesis
+had already made the old multiplier small, so the saving is modest (740 cells
+became 707). The flow times the sequencer at 99 ns, which took its power
+from 18.8 to 19.2 uW with the synchroniser's two flip-flops.
+
+**When a write acts.** The active copy used to be taken on the period's last
+clock, so a write in either of the last two clocks acted one period late.
+It is now taken on the edge after mr rises. The phases read the registers
+only outside the setup, so the move costs nothing, and a write accepted on
+the edge at which mr rises, or earlier, acts from the period that edge
+starts. The hit counter's clear still acts at once. The counter is a status
+that firmware reads and then clears, so a clear that waited for the period
+would drop the hits counted in between.
+
+**What the testbench checked.** The old bench held the period under 500
+clocks only in its own arithmetic, and only four register settings ever took
+effect, so no period over 467 clocks ran. A limit loosened by one clock, a
+7-bit position counter, a windows check on three bits and hit reset to 1 all
+passed it. The bench now keeps a register model that samples the port on
+every edge and compares every phase, register read and refused with it on
+every clock, in reset too. It measures each master period on mr, with a
+watchdog at 496 clocks, runs the largest legal period for each window count
+(456, 495, 492, 492 and 492 clocks), refuses 496, writes bytes with bits
+above each field with a read-back after each, and ends with 24 periods of
+random writes from a fixed seed (91 writes). The reset test releases rst_n
+on an edge and 0.1 ns either side of one, on a bare sequencer with and
+without 0.3 ns on its enables, and compares every output and register read
+with its documented value. Each slip above is a planted fault (design
+review, F1 and F3 to F5).
+
+**The register port on transistors.** The port is brought to the channel's
+pins like clk and rst_n: each input passes the kit's buf_2 and an adc_bridge,
+and read_data and refused leave through the dac_bridge and a buf_2. The bench
+drive holds every input at 0 V through 50 ohm, so every other bench runs at
+the reset values, and bench/registers.sp programs the port by altering those
+sources. decide at tt with the pins stayed at 3 of 3 and 339.54 uW. The
+registers bench runs at 99 ns, the fastest clock of the range. In the middle
+of the first master period it writes a refused windows = 6, then windows = 3,
+sample = 90 and cal_step = 65, which puts sample - cal_step exactly at the
+rule's 25 clocks, and reads each back through the pins. The first period
+keeps the reset timing to its end and the second runs exactly three windows
+at the new timing, every phase edge within 5 ns of its clock. Inputs 0.4 fC
+either side of the 20 fC threshold are decided right at every corner, and an
+event at R + cal_step moves the threshold by 0.045, 0.028 and 0.061 fC
+(tt, ss_cold, ff_hot) against one 20 ns after R, so 2.475 us of settling is
+enough at the fastest clock. That figure also holds the drift between windows
+1 and 3.
+
+**Three slips in the first registers run.** ``compose ... values 5 3 -1``
+reads ``3 -1`` as a difference, so the vectors of expected reads came out
+short and the reads past their end gave only warnings. The "no check" markers
+are positive now. A pin at 0 V can read a few microvolts below zero, which a
+``< 0`` test on a -1 marker counted as a missed measurement. And every phase is
+low at the operating point, so mr rises when reset is asserted, and the second
+period starts at mr's second rising edge, not its first.
+
+**A flow report that judged no fanout.** The new report sections showed that
+neither the SDC nor the Liberty set a fanout limit, so the fanout row counted
+nothing. The SDC sets a limit of 20, and a report with no fanout limit fails
+the flow bench. The activity of the gate-level run reaches 99.9% of the pins
+(2863 of 2865, the two others antenna diodes).
+
 Benches
 -------
 
@@ -825,3 +951,549 @@ shared the eight cores lost the threshold bench at every corner and eight
 spread samples to the 20 minute limit of those command benches. The runs are
 correct alone (about 14 minutes for the threshold bench at tt), so records and
 CI are run apart, and the README says so.
+
+Verification and records
+------------------------
+
+This section keeps how the benches judge the channel, the planted faults, the
+error budget and the records of runs too long for CI.
+
+Make targets
+~~~~~~~~~~~~
+
+Beside ``make`` and ``make test``, the Makefile runs single benches, the
+records and the datasheet's plots.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it does
+   * - ``make sim``
+     - runs the whole channel at typical and prints its decisions and power
+   * - ``make signoff-core``
+     - signs off the drawn core alone
+   * - ``make layout-png``
+     - renders the core's layout to doc/core_layout.png
+   * - ``make history``
+     - the history bench at tt: +100, -100 and 20 fC at R + 3.0 us and the windows and threshold after them
+   * - ``make ripple``
+     - 10 mV of supply ripple at 100 kHz and 1 MHz, a vcalh step and the supply paths block by block, into records/ripple.txt
+   * - ``make decisions``
+     - the threshold rows at tt, ss_cold and ff_hot and eight spread seeds at tt, with and without the breakpoints at each judged latch, into records/decisions.txt
+   * - ``make comparator-offset``
+     - the core's flip point under mismatch, 50 seeds at tt on the extracted and the schematic core and at ss_cold and ff_hot on the extracted core, into records/comparator_offset.txt
+   * - ``make budget``
+     - prints the error budget
+   * - ``make logic``
+     - the sequencer's self-checking testbench and reset test around the model
+   * - ``make flow``
+     - the stock OpenROAD flow on the sequencer, with its slack, violations and power
+   * - ``make crossings``
+     - each block's shortest bench and the decide bench at the crossings of the ranges, into records/crossings.txt
+   * - ``make mismatch``
+     - the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), one record a run, into records/mismatch_CORNER.txt
+   * - ``make range``
+     - the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt
+   * - ``make model-transfer``, ``model-range``, ``model-train``, ``model-noise``
+     - the model's records, each with its parameters from block runs at the corner, into records/model_*.txt
+   * - ``make plots``
+     - the datasheet's plots into doc/: noise by corner, the channel's waveform and the sequencer's timing diagram from runs of their own under build/plots, the model's threshold transfer and the mismatch spread from the records, and the core's layout; it installs matplotlib into a venv under build/
+
+Reading the results
+~~~~~~~~~~~~~~~~~~~
+
+
+
+The model row compares the real-number model's threshold, with its
+parameters from block runs at the corner, with the transistor search of the
+spread bench at the same corner. The logic and flow benches run once, in
+Icarus and in the stock OpenROAD flow, which times its own slow and fast
+corners. The flow's power comes from the routed netlist with its extracted
+wiring and the switching activity of a gate-level run of three master
+periods (tb/power_tb.sv).
+
+The decide bench sets its step from Ccal at the corner (25.06, 29.47 and
+21.13 fF), so each corner judges a 3.0 fC threshold. The threshold at the
+20 fC setting is 20.05, 23.57 and 16.90 fC at the three corners in the top
+bench, which keeps the 0.8 V step, while the leakage bench sets its step for
+20 fC at the corner. Power is judged at tt only, and the ff_hot figure is
+given for information. The noise estimate does not include the shot noise of
+the sensor's 1 nA leakage, 0.044 fC over both 6.0 us windows, which belongs
+to the sensor. The noise stretch row is missed at ff_hot (0.166 fC), where the amplifiers'
+noise through the quad difference is 0.154 fC of it.
+
+The 20 fC error row is the analog crossing of the window whose event equals
+the setting, V(Cs) - V(C2) over the charge gain measured in the same run,
+without a decision search, so it leaves out the comparator's own offset
+(0.002 fC systematic in the error budget). Its charge gain comes from the
+25 fC and 20 fC windows, which the gain stage's clamp compresses at ff_hot
+(see the gain stage's notes), so the ff_hot error reads high rather than low.
+
+At the 20 fC setting the threshold also moves from window to window by
+0.083 fC at tt and 0.169 fC at ff_hot with every event at the same time,
+because the integrator's gain falls by about 1% near the bottom of its range
+after four 20 fC windows and the calibration charge. The 20 fC leakage row
+takes each window against the same window of a second period, so it judges
+the event time alone, and the leakage bench prints the window part as
+position_fc. The supply pulse is judged in its window, the two after it and
+data window 1 after the next threshold window, and the step in its window and
+data window 1 after the next threshold window.
+
+The 24 spread samples run from 2.78 to 3.37 fC around a mean of 3.06 fC, and
+their charge gain from 14.78 to 14.85 mV/fC. Nearly all of the spread is the
+comparator's (see the error budget). The sigma was 0.128 fC in the CI run of
+ed82c6f, before the core was redrawn as a mirror with its quad cross-coupled,
+and a changed netlist gives every seed a different draw. The model's threshold
+is 2.996, 2.997 and 2.995 fC at tt, ss_cold and ff_hot, against 3.025, 3.041
+and 3.022 fC on transistors.
+
+A StrongARM strobed with ngspice's own step control can decide on the time
+step rather than on its inputs: on the core alone the flip point moved by
+0.32 mV at tt and 0.87 mV at ss_cold, and at ff_hot it resolved to neither
+side. Every deck that decides sets breakpoints every 0.03 ns from 0.5 to
+4.5 ns after each judged latch's clock edge (the core's decks a time point
+every 20 ps around each strobe), which holds the core within 0.012 mV of a
+run with reltol 1e-6 for about 1 s a decision. ``make decisions``
+(records/decisions.txt) runs the threshold rows and eight spread seeds both
+ways. The rows did not move, and one seed of eight moved by 0.028 fC, about
+half of the search's 0.05 fC bracket.
+Planted faults
+~~~~~~~~~~~~~~
+
+
+Each fault is a patch in tests/faults that signoff applies to a copy of the
+project, and signoff runs the row it names at every corner of that row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - s1_width_slip.patch
+     - S1 drawn at w = 2.4 um instead of 24 um
+     - pm_integrator: 35.4 deg at ss_cold and below 60 deg at tt (68.5 deg at ff_hot)
+   * - pre_n_trunk_off_mirror.patch
+     - pre_n's met4 trunk drawn at x = 7.5 um, half a micron off the mirror of pre_p's; DRC and LVS stay clean
+     - core_flip on the extracted core: 0.188, 0.159 and 0.237 mV at tt, ss_cold and ff_hot against 0.1 mV
+   * - cal_switch_no_pmos.patch
+     - the calibration switch to vcalh left as a lone NMOS
+     - model: the transistor threshold fell to 1.395 fC at tt and 0.289 fC at ss_cold, differences of 1.59 and 2.72 fC; at ff_hot the NMOS alone still passes the step (3.025 fC, a difference of 0.050 fC), so that corner does not catch it
+   * - registers_at_once.patch
+     - the active registers take the staged copy on every clock, so a write acts in the middle of a master period
+     - logic_bench: 14 failed checks
+
+
+All four were caught in the CI run of 1b5fdb9: s1_width_slip at 35.4 deg
+(ss_cold), cal_switch_no_pmos at 2.76 fC (ss_cold), registers_at_once with 14
+failed checks, and pre_n_trunk_off_mirror at 0.159 to 0.237 mV.
+Drawn core
+~~~~~~~~~~
+
+
+The core (C2, Cs and Cd with their switches, the preamplifier, the StrongARM
+and the SR latch) is drawn by layout/core.py and signed off on its own with
+signoff/donqs_core.toml. It is 104.0 x 184.8 um (19217 um2). The twelve
+capacitor units sit in a ring of eighteen dummies whose top plates are tied to
+vss:
+
+::
+
+    .   .   .   .   .   .
+    .   Cd  Cd  Cd  Cd  .
+    .   C2  Cs  C2  Cs  .
+    .   Cs  C2  Cs  C2  .
+    .   .   .   .   .   .
+
+
+C2 and Cs share the array's centre, and the right half of the core is the
+mirror of the left about the vertical axis, wires included, with every C2-side
+part mapping onto its Cs-side twin:
+
+- the C2 and Cs lines, drops and sampling switches,
+- the cross-coupled input quad (thr devices upper left and lower right), with
+  c2 and cs each reaching its far device through a drop of its own,
+- the loads, sixteen 21.25 um pieces in the order N N P P P P N N P P N N N N
+  P P, common-centroid, with mirrored series joints,
+- the tail pair, the bias diode and its mirror's ib track,
+- the StrongARM, its tail drawn as two halves, and latch brought down two
+  trunks at plus and minus 12 um,
+- the SR latch, with the dec buffer on the axis.
+
+Four things are not mirrored. set_b and rst_b each cross the axis once, which
+no mirror can draw, and their risers differ in length (pre_p to set_b 0.673 fF
+against pre_n to rst_b 0.700 fF, extracted). The C2 bus lies above the Cs bus,
+q and q_b run on stacked tracks, and Cd's precharge shares pres with Cs, so
+pres passes C2's switches. pres is at the same level when C2 is sampled and at
+every decision, so its 2.0 fF to C2 does not move the threshold. Cd's row sits
+above every C2 and Cs line with a vss shield under it.
+
+.. image:: core_layout.png
+
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout deck and Magic full rules
+     - 0 errors
+   * - LVS (Magic, netgen)
+     - match
+   * - Wiring capacitance, extracted
+     - 634.7 fF in all; C2 to Cd 0.051 fF, Cs to Cd 0.029 fF
+   * - core_decide, extracted: levels 1.5 mV apart, C2 at vdd/2 and vdd/2 + 0.4 V
+     - 4 of 4 at tt, ss_cold and ff_hot
+   * - core_flip, extracted: flip point with C2 and Cs held, worse of the two levels
+     - +0.042, +0.022 and +0.071 mV at tt, ss_cold and ff_hot (at most 0.1 mV)
+   * - Planted fault tests/faults/pre_n_trunk_off_mirror.patch
+     - core_flip 0.188, 0.159 and 0.237 mV, caught
+
+
+The figures come from ``signoff run signoff/donqs_core.toml`` on 2026-12-22 at
+commit ee2ddb7, and the CI run of 1b5fdb9 gave the same. The core bench drives every phase and its complement through
+the phase drivers' pairs and runs in about 8 s at a corner. The flip-point
+bench (bench/core_flip.sp) holds C2 and Cs from sources with every switch
+open, strobes the latch through the drivers' pair and bisects Cs - C2 to
+0.005 mV at each level, in about 21 s at a corner. The fault check runs the
+flip-point bench on the patched copy.
+Benches
+~~~~~~~
+
+
+The table gives the time of one run of each bench inside the CI run of
+ed82c6f, from its run folder's first and last file, with eight runs sharing
+the eight cores. Every run is single-threaded, so this is close to its CPU
+time. Earlier runs of the same bench at tt differed by up to 40% with other
+simulations on the machine, so the figures are only a guide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it runs
+     - tt
+     - ss_cold
+     - ff_hot
+   * - decide
+     - one master period, five data windows
+     - 1.5 min
+     - 1.4 min
+     - 1.9 min
+   * - threshold
+     - short master periods of the 1.5 and 3.0 fC searches and one full period
+     - 5.3 min
+     - 4.5 min
+     - 5.1 min
+   * - spread
+     - the 3.0 fC search for each of 24 mismatch samples
+     - 67 min in all
+     - (tt only)
+     - (tt only)
+   * - margins
+     - the channel to R + 2 us of the threshold window, then vds and vdsat of every OTA device
+     - 0.2 min (24 samples at each corner, 15 min in all)
+     - 0.2 min
+     - 0.3 min
+   * - leakage, 3.0 and 1.5 fC
+     - one master period each
+     - 1.4 and 1.5 min
+     - 1.1 and 1.2 min
+     - 1.6 min each
+   * - leakage, 20 fC
+     - two master periods
+     - 2.8 min
+     - 2.3 min
+     - 3.0 min
+   * - supply
+     - two master periods, the next threshold window and one data window (pulse in the first, step in the second)
+     - 3.2 min
+     - 2.5 min
+     - 3.4 min
+   * - history
+     - two master periods
+     - 2.8 min
+     - 2.1 min
+     - 2.9 min
+   * - noise
+     - two .noise runs and one AC point
+     - under 3 s
+     - under 3 s
+     - under 3 s
+   * - stability
+     - loop gain of each amplifier in both states
+     - under 3 s
+     - under 3 s
+     - under 3 s
+   * - startup
+     - supply ramp, 9 us of reset, two data windows
+     - 1.0 min
+     - 0.9 min
+     - 1.1 min
+   * - top
+     - the threshold window and two data windows at the 20 fC setting
+     - 0.9 min
+     - 0.8 min
+     - 1.1 min
+   * - model
+     - the block runs, the model's search in Icarus, then the transistor search of the spread bench
+     - 4.1 min
+     - 3.7 min
+     - 4.2 min
+   * - logic
+     - the sequencer's testbench and reset test around the model, in Icarus
+     - 6 s
+     - (no corners)
+     - (no corners)
+   * - flow
+     - the stock OpenROAD flow on the sequencer, a gate-level activity run and the timing and power report
+     - 4.8 min of wall time on 2 cores
+     - (no corners)
+     - (no corners)
+   * - range
+     - the integrator alone, 25 charge steps of up to 200 fC (records/records.toml, not in CI)
+     - not run
+     - 1.3 min (earlier channel)
+     - not run
+
+Error budget
+~~~~~~~~~~~~
+
+
+``make budget`` prints the budget that splits the threshold error at the 3.0 fC
+setting. Its droop and settling inputs are the block and channel figures at
+tt named in budget/error_budget.py, on the schematic, and its noise inputs
+are the noise bench's terms at tt in the CI run of 1b5fdb9. Its
+comparator terms come from the drawn core extracted: the sigma from 50 seeds
+of the core's block bench at tt (records/comparator_offset.txt) and the
+systematic term from the flip-point row's worst corner (0.071 mV at ff_hot).
+Its spread figures are the CI run's, and the rest is computed from the sizes.
+
+::
+
+   Threshold sigma under mismatch (tt)                fC
+   comparator offset (preamp and StrongARM)        0.156
+   injection mismatch of the C2 and Cs switches    0.005
+   Ccal mismatch                                   0.004
+   integrator and gain-stage offsets (cancel)      0.000
+   integrator settling, tail and branch currents   0.000
+   search resolution (uniform over the bracket)    0.014
+   total, root sum of squares (limit 0.45)         0.156
+
+   spread bench (tt, 24 seeds): 0.150 fC in all
+     analog crossing alone 0.008 fC, against 0.006 fC from the analog terms above
+     comparator's part 0.149 fC, against 0.156 fC from 50 seeds of the core alone
+     not covered by the budget: 0.000 fC
+
+   Mean threshold error (worst corner)                    fC
+   settling of an event against the calibration step   0.004
+   C2 droop over 40 us                                 0.001
+   sensor leakage over unequal windows                 0.000
+   integrator gain against its output level            0.003
+   systematic comparator offset                        0.004
+   S1 injection left at the first release              0.009
+   total, linear (limit 0.4)                           0.022
+
+   Noise (tt, 10 pF)                                        fC rms
+   integrator and gain stage through the quad difference     0.130
+   gain stage reset sample, difference of the two releases   0.055
+   kT/C on C2 and Cs                                         0.006
+   comparator (preamplifier and StrongARM)                   0.013
+   total, root sum of squares (limit 0.25)                   0.142
+   shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.044 fC
+
+   charge gain at the comparator: 16.0 mV/fC
+
+
+The analog crossings of the spread run of 1b5fdb9 (3.0 fC less the first
+trial's V(Cs) - V(C2) over the charge gain) scatter by 0.008 fC, which the
+budget's analog terms cover (0.006 fC). The part between the crossing and the
+decision is 0.149 fC, and 50 seeds of the comparator alone give 0.156 fC
+(95% interval 0.130 to 0.194 fC at the budget's 16 mV/fC), so the budget now
+covers the spread. The 1.11 mV that the budget used before came from 10 seeds
+of an older netlist. The extracted core's comparator sigma (2.49 mV) is
+larger than the schematic core's (1.47 mV) on the same bench, and the cause
+is not found (see the core's notes).
+
+The noise terms follow the corrected estimate. The gain stage's reset noise
+is read at the summing node, which also holds S2's kT/C, carried to vamp by
+(C1 + Cp)/Cfb with Cp of 125 to 137 fF, and weighted by the difference of the
+two releases, which cancels what is slower than their separation. The
+comparator's own noise is a term of its own.
+Records
+~~~~~~~
+
+
+Runs too long for CI are make targets. Each writes records/TARGET.txt, whose
+first line names the target, with the date, the commit, every result and every
+failure. A failed run is written as RUN FAILED with its cause, never as a
+figure, and the target then exits non-zero. ``RECORD_CORES`` (default 2) sets
+the cores, and ``CASES`` narrows a target, for example `make crossings
+CASES="--corners ss_hot_lv --benches decide"`. The corners and benches that
+only the records use are in records/records.toml, outside signoff/, so that
+CI does not run them.
+
+``make crossings`` runs stability, noise, the four block benches in
+bench/block/ and the decide bench at six corners. Each row of the
+specification is marked PASS or FAIL against its limit. A row limited to tt
+(power) and the stretch rows are marked INFO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Res and cap
+   * - ss_cold_hv
+     - ss
+     - 1.9 V
+     - -40 C
+     - high
+   * - ss_hot_lv
+     - ss
+     - 1.7 V
+     - 85 C
+     - high
+   * - ff_cold_hv
+     - ff
+     - 1.9 V
+     - -40 C
+     - low
+   * - ff_hot_lv
+     - ff
+     - 1.7 V
+     - 85 C
+     - low
+   * - ss_cold_rc_low
+     - ss
+     - 1.7 V
+     - -40 C
+     - low
+   * - ff_hot_rc_high
+     - ff
+     - 1.9 V
+     - 85 C
+     - high
+
+
+The first four keep the passives that the locked corners pair with each
+process. The last two are ss_cold and ff_hot with only the passives flipped,
+so a difference from the locked corner comes from the passives alone. They
+keep the supply and temperature of the locked corner because those are
+already the worst ends for that process (ss at 1.7 V and -40 C for headroom
+and speed, ff at 1.9 V and 85 C for leakage and power).
+
+``make mismatch`` runs the spread bench with ``signoff sim --samples N``, whose
+samples are seeds 1 to N, and writes one record a run,
+records/mismatch_CORNER.txt. ``--runs CORNER:N:DRAW`` passes ``--seed DRAW``, whose
+samples are seeds DRAW x 10000 + 1 on, another draw that shares no seed with
+the row's. The script always passes ``-j``, because signoff uses every core
+without it. Each record lists every sample's threshold, the mean, sigma,
+minimum and maximum, and names any sample more than 3 sigma from the mean. A
+run of 72 at tt also gives seeds 1 to 24, the row's samples, and 25 to 72
+apart.
+
+``make range`` runs bench/range.sp, the integrator alone with its bias, the gain
+stage held in reset as its load, the core and the phase drivers. Each of 25
+charges from -200 to +200 fC is its own transient: master reset, release,
+one step through the sensor's injection capacitor, and vint 2 us later. The
+record gives vint against charge, the gain within 10 fC of zero and the worst
+deviation from the least-squares line. The model can take its gain curve from
+it.
+
+The records in records/ were made on 2026-12-22 with the drawn core
+extracted (capacitance only) and the other blocks as schematics. The
+crossings, ripple and model transfer records were made on the channel with
+five data windows, the held vmid, the gain stage's new bias and clamp and the
+vpre pull-up. The mismatch, range and other model records are older and were
+not made again; they describe the channel before those changes.
+
+``make crossings`` (records/crossings.txt, commit a68eb97 with uncommitted
+changes to the README and datasheet only) found no failure. At all six
+crossings the decide bench got 3 of 3, noise stayed at or below 0.173 fC
+(ss_hot_lv) against the 0.25 fC row, and the integrator's phase margin stayed
+at or above 65.7 degrees (ss_cold_rc_low), so the 65 degree project target
+holds there too. The gain stage's margin was at least 79.7 degrees. Power,
+whose row applies at tt only, reached 367.6 uW at ff_cold_hv and 366.0 uW at
+ff_hot_rc_high. The noise stretch row is missed at ss_hot_lv (0.173 fC),
+ff_hot_lv (0.169 fC) and ff_hot_rc_high (0.157 fC).
+
+``make decisions`` (records/decisions.txt, commit 25eb4fb, the cross-coupled
+drawing) gives the same errors both ways to 0.0001 fC at every corner, and
+seven of eight spread seeds the same threshold. Seed 8 moved from 3.094 to
+3.066 fC, about half of the search's 0.05 fC bracket.
+
+``make comparator-offset`` (records/comparator_offset.txt, commit c3c85bf)
+gives the core's flip point a sigma of 2.49 mV at tt, 1.86 mV at ss_cold and
+3.38 mV at ff_hot on the extracted core and 1.47 mV at tt on the schematic
+core, 50 seeds each, bisected to 0.016 mV at vamp.
+
+``make ripple`` (records/ripple.txt, commit a68eb97) runs one master period
+with 10 mV of sine on vdd at 100 kHz and at 1 MHz, one with a 10 mV step of
+vcalh in data window 3, and bench/block/supply_paths.sp, which moves one
+block's supply at a time. Each window is taken against the same window of a
+run with a flat supply. At 100 kHz the worst window moved by 0.094 fC at tt,
+0.094 fC at ss_cold and 0.206 fC at ff_hot, about the step sensitivity times
+the supply change between R and the sample. At 1 MHz it moved by 0.004, 0.007
+and 0.002 fC. Note that 1 MHz is a multiple of the window rate, so the ripple
+has the same phase at R and at the sample in every window, and that case is
+a best one. No limit applies to ripple. vcalh moved window 3 by 0.0251,
+0.0293 and 0.0211 fC per mV, Ccal times the step at each corner.
+
+``make mismatch`` was run at ss_cold and ff_hot with 24 seeds each
+(records/mismatch_ss_cold.txt and records/mismatch_ff_hot.txt, commit
+15ad5d4). The 3.0 fC threshold has a sigma of 0.090 fC at ss_cold (mean
+2.98 fC, 2.76 to 3.14 fC) and 0.119 fC at ff_hot (mean 2.93 fC, 2.68 to
+3.14 fC), and no sample lies more than 3 sigma from its mean.
+
+At tt, ``make mismatch CASES="--runs tt:72"`` (records/mismatch_tt.txt, commit
+81cae1b, 2026-12-22, run alone on the machine, 80 minutes of wall time on
+eight cores) gives seeds 1 to 24 at 0.1026 fC sigma (mean 2.972 fC, 2.725 to
+3.141 fC), the 0.103 fC of the CI spread run of 15ad5d4, and the 48 tail
+samples, seeds 25 to 72, at 0.122 fC sigma (mean 2.983 fC, 2.725 fC at
+seed 37 to 3.266 fC at seed 40). All 72 together give 0.116 fC. No sample
+of either set lies more than 3 sigma from its mean, so the tail shows no
+second outlier like the former seed 9; the highest of the 72, seed 40, lies
+2.5 sigma above their mean.
+
+``make range`` (records/range.txt) gives -1.762 mV/fC at vint near zero at
+ss_cold and -2.247 mV/fC at ff_hot. Over plus and minus 200 fC the integrator
+stays within 0.172 mV (0.098 fC) of a straight line at ss_cold and within
+1.29 mV (0.575 fC, 0.29% of full scale, at -200 fC) at ff_hot.
+
+Records on the model
+^^^^^^^^^^^^^^^^^^^^
+
+
+Four targets run the real-number model (model/donqs_channel.sv) around the
+sequencer, each with its parameters from the block runs of bench/model.py at
+the corner (``bench/model.py parameters``, a bench of records/records.toml).
+Their figures come from the model, whose blocks were run with the drawn core
+extracted and the other blocks as schematics.
+
+- ``make model-transfer`` (records/model_transfer.txt, commit e8efeb9) searches
+  the threshold at settings from 1.5 to 20 fC at tt, ss_cold and ff_hot. It
+  stays 1.3% to 5% below Ccal x step, 0.40 to 0.61 fC low at the 20 fC
+  setting, because the calibration step has only 1.5 us to settle before the
+  sample. On transistors the top bench decides 0.95 and 1.05 of the 20 fC
+  threshold right at every corner, which that shortfall leaves room for.
+- ``make model-range`` (records/model_range.txt, commit 964bba0) holds the
+  model's straight-line integrator against the transistor range record. They
+  differ by at most 0.21 fC at ss_cold and 0.44 fC at ff_hot, where the
+  transistors bend at plus and minus 200 fC.
+- ``make model-train`` (records/model_train.txt, commit 0dc37f8) runs a seeded
+  Poisson packet train of 30600 data windows at 1, 10 and 100 kHz at tt. Every
+  wrong decision in a window that no packet outside the accepted intervals
+  could reach lies within 0.2 fC of the threshold, and 59% to 73% of the
+  packets land outside the accepted intervals.
+- ``make model-noise`` (records/model_noise.txt) gives the error rate 0.5 fC
+  either side of the threshold with seeded Gaussian noise at each decision,
+  sized from the noise bench run at the corner in the same target (commit
+  7816fb4): 3.3e-4 at tt and ss_cold and 2.0e-3 at ff_hot, against 3.6e-4,
+  3.6e-4 and 1.4e-3 for Gaussian noise of the same rms. Each rate rests on
+  1 to 6 wrong decisions out of 3000, so it is known only to within a factor
+  of about two, and the run was not lengthened. The noise is an estimate, as
+  the noise bench's figure is.

@@ -10,7 +10,10 @@ running its flow. Cases D1 to D5 come from running the signed-off channel
 where its benches did not look, and each of D1 to D4 was run again on that
 channel before it was mended. Cases E1 to E5 come from measuring the
 extracted core and reading the benches that judge it, and E1, E3 and E5 were
-run again before the change.
+run again before the change. Cases F1 to F10 come from reading the sequencer,
+its testbenches, the model, the flow script and the datasheet as a chip
+integrator and a verification engineer would, with small Icarus runs, and
+F1, F3 to F6, F8 and F9 were run again before the change.
 Each row gives the failing case, its
 severity, what the design does about it, and the bench or run that exercises
 the case. "Open" means the covering run does not exist yet and the item is on
@@ -367,3 +370,136 @@ the pending list.
      - core bench at every corner, 4 of 4. ``make comparator-offset``
        (records/comparator_offset.txt): 50 seeds at tt on the extracted and
        the schematic core, and at ss_cold and ff_hot on the extracted core.
+   * - F1
+     - rst_n reached every flip-flop unsynchronised and every clock-gate
+       enable held a ``!rst_n`` term. Run again on the bare sequencer: a
+       release exactly on a rising edge, or 0.1 ns before one with 0.3 ns on
+       the enable path, left refused at 1 and the hit counter at 1 with no
+       write and no decision, and the reset test passed, because it looked
+       only for unknowns. The SDC timed rst_n as a synchronous input.
+     - Serious
+     - A two-flop synchroniser, asserted at once and released on the second
+       rising edge, feeds every other flip-flop, and the gate enables no
+       longer see rst_n. The testbenches start rst_n unknown and assert it
+       after time zero. rst_n is a false path in the SDC, and OpenSTA times
+       the synchronised reset's recovery and removal. The first R moves two
+       clocks later (3.45 us in the benches), from the one parameter in
+       bench/stimulus.spice.
+     - tb/reset_tb.sv (releases on an edge and 0.1 ns either side, with and
+       without 0.3 ns on the enables, every output and register read
+       compared), in logic_reset and logic_bench. Planted fault
+       reset_unsynchronised: 35 failures. Rows flow_recovery and
+       flow_removal. decide, startup and leakage at tt with the new R: 3,
+       1 and 0.003 fC.
+   * - F2
+     - The register port was not on the transistor channel. The d_cosim
+       wrapper tied it idle, so no transistor run had used a setting other
+       than the reset values.
+     - Serious
+     - write_enable, address, write_data, read_data and refused are channel
+       pins through the kit's buffers and the bridges. The bench drive holds
+       the inputs at 0 V, and a deck programs them by altering those
+       sources.
+     - registers bench (bench/registers.sp) at every corner at 10.1 MHz: a
+       refused write and a setting of three windows, sample 90 and cal_step
+       65 written in mid-period and read back through the pins, every phase
+       edge of two master periods, and decisions 0.4 fC either side of the
+       20 fC threshold. Rows register_port (13 of 13) and register_settle.
+   * - F3
+     - The logic bench's period check tested the testbench's own
+       arithmetic, and no period over 467 clocks ever ran. Run again on the
+       old bench: a limit check loosened to MAX_PERIOD + 1 and a 7-bit
+       position counter both gave 0 failures.
+     - Serious
+     - The bench measures each master period on mr with a watchdog at
+       MAX_PERIOD + 1 clocks, runs the largest legal period for one to five
+       windows (456, 495, 492, 492 and 492 clocks), accepts 495 and refuses
+       496, runs reset_len 100 with sample 120, and ends with 24 periods of
+       random writes from a fixed seed checked against its own register
+       model.
+     - logic_bench. Planted faults period_limit_plus_one (19 failures) and
+       position_seven_bits (14 failures, first the watchdog).
+   * - F4
+     - Only windows 0 and 7 were tried as refused values. Run again on the
+       old bench: a windows check on write_data[2:0], which accepts 9 as 1,
+       gave 0 failures.
+     - Medium
+     - Bytes with bits above each field are written for every register
+       (windows 9, 14 and 0x86, control 3 and 0x81, hits 0x80), each
+       followed by a read-back.
+     - logic_bench. Planted fault windows_low_bits (6 failures, 9 read back
+       as 1).
+   * - F5
+     - Reset values and hit timing were unchecked. Run again on the old
+       benches: hit reset to 1 gave 0 failures and 0 unknowns. hit taking
+       dec on every clock gave 0 failures in the logic bench, but the old
+       reset test flagged the bare sequencer's hit as unknown, so that slip
+       was already caught.
+     - Medium
+     - Every output and register read is compared with its documented value
+       during and after each reset, hit may change only on the edge where
+       valid rises, and the model's dec settles 5 ns after the strobe.
+     - logic_bench and logic_reset. Planted faults hit_reset_one (16
+       failures) and hit_follows_dec (9 failures and 2 unknown outputs).
+   * - F6
+     - The model's calibration charge came from no block run. Run again
+       with cal_switch_no_pmos applied: the amps run gave the same
+       parameters as without it (Ccal 25.063 fF in both), so the model row
+       caught the fault only because the model could not see it.
+     - Medium
+     - The amps run steps cal through the integrator's own switches at the
+       3 fC and 20 fC settings, and the delivered charge per volt is the
+       model's cal_charge_ff (25.068 fF at tt against Ccal 25.063 fF). The
+       core's model run takes the bias block's vpre and ib_core. No figure
+       is printed before every part has succeeded. The transfer record was
+       made again.
+     - Row cal_charge (calibration bench, delivered charge at the 0.8 V
+       step against Ccal x step). Planted fault cal_switch_no_pmos: -1.228
+       fC at tt and -8.147 fC at ss_cold, caught. At ff_hot the lone NMOS
+       still delivers the charge (-0.00002 fC) and the channel's threshold
+       is unchanged, so that corner does not catch it.
+   * - F7
+     - The flow's figures could pass on a silent loss: nothing checked
+       unclocked registers, unconstrained endpoints, annotated activity or
+       slew, capacitance and fanout limits.
+     - Medium
+     - flow/report.tcl reports each, and bench/flow.py fails on a missing
+       section or an unparsed number. The Liberty sets no fanout limit, so
+       the SDC sets one (20) and a report without a fanout limit fails.
+     - Rows flow_unclocked, flow_unconstrained, flow_recovery,
+       flow_removal, flow_slew, flow_capacitance, flow_fanout and
+       flow_activity (FLOW_FIGURES).
+   * - F8
+     - The 50 us limit was a count of clocks with no clock tolerance. Run
+       again: windows 2 with reset_len 40 and sample 120 was accepted and
+       ran 498-clock periods, 50.3 us at 9.9 MHz.
+     - Medium
+     - clk is given as 9.9 to 10.1 MHz. MAX_PERIOD is 495 clocks (50.0 us
+       at 9.9 MHz), the flow times the sequencer at 99 ns, and settling at
+       the register rule's edge is judged at 99 ns.
+     - logic_bench (495 accepted, 496 refused). register_settle at
+       10.1 MHz with sample - cal_step at 25 clocks and the 20 fC setting.
+   * - F9
+     - A write in either of the last two clocks of a master period acted one
+       period late (run again on the old sequencer). The hit counter's clear
+       acted at once with no reason given. The period rule was a 12 by 12
+       multiplier.
+     - Minor
+     - The active copy is taken on the edge after mr rises, so a write
+       accepted up to that edge acts from the period it starts. The clear
+       stays immediate, with the reason in the register comment and the
+       datasheet. The rule reads a table of the largest slot for each
+       window count (740 cells became 707, because synthesis had already
+       shrunk the multiplier).
+     - logic_bench (a write on the period's last clock and one on the
+       first clock after mr rises).
+   * - F10
+     - The datasheet read as a verification report and gave no port
+       timing, clock range, reset latency or routing rules.
+     - Minor
+     - The datasheet is written for integration: pins, clock, reset and
+       port timing, a timing diagram from a sequencer run, the register map,
+       programming and checking the threshold, characteristics, what is
+       drawn, routing near the core and limitations. The README and the
+       design notes keep the rest.
+     - ``make plots`` (doc/sequencer_timing.png from tb/diagram_tb.sv).
