@@ -41,9 +41,10 @@ hit              out        digital  decision of the last data window, high abov
 valid            out        digital  high for one clock when hit is updated
 ===============  =========  =======  =======================================================
 
-The digital pins are at the core supply (vdd) and pass the kit's
-sky130_fd_sc_hd buf_2 between the pin and the sequencer. The analog pins carry
-no ESD structure and are meant for on-chip connection only.
+The digital pins are at the core supply (vdd). In the benches clk, rst_n, hit
+and valid pass the kit's sky130_fd_sc_hd buf_2 between the pin and the
+sequencer, and the register port meets the sequencer's bridges directly. The
+analog pins carry no ESD structure and are meant for on-chip connection only.
 
 Clock, reset and register port timing
 -------------------------------------
@@ -55,23 +56,22 @@ calibration step is given to settle is judged at 10.1 MHz (clock period
 99 ns). The flow times the sequencer at a 99.0 ns clock with 50% duty.
 
 rst_n resets every register at once when it goes low. Its release passes a
-two-flop synchroniser, so the sequencer leaves reset on the second rising edge
-of clk after rst_n rises, and the first master period starts there. With
-rst_n released between two edges, the first R comes 32 clocks after the first
-rising edge at which rst_n is high (3.2 us). rst_n must stay low for at least
+two-flop synchroniser, which lets the sequencer out of reset just after the
+second rising edge of clk that sees rst_n high, and the first master period
+starts on the third. The first R comes 32 clocks after the first rising edge
+that sees rst_n high (3.2 us). rst_n needs no timing against clk. rst_n must stay low for at least
 9 us after vdd and iref reach their levels, so that the bias taps and the
 integrator settle in reset. While rst_n is low, mr, mr_ref, gsr, pre2 and pres
 are high, every other phase, hit, valid and refused are low, and every
 register reads its reset value.
 
 The register port is synchronous to clk. The flow times its inputs as
-arriving 20 ns after a rising edge and its outputs as needed 20 ns before the
-next, so write_enable, address and write_data must come from registers on the
-same clock, changing no earlier than 20 ns after a rising edge and settling
-before the next rising edge less the setup slack's margin given in the table
-below. read_data follows address and the staged registers combinationally and
-is valid at the next rising edge after address changes. refused, hit and valid
-change 0 to 20 ns after a rising edge.
+arriving 19.8 ns after a rising edge (20% of the 99 ns clock) and its outputs
+as needed 19.8 ns before the next one, so write_enable, address and
+write_data must come from registers on the same clock with no more than that
+delay. read_data follows address and the staged registers combinationally
+and is valid at the next rising edge after address changes. refused, hit and
+valid are registered and change just after a rising edge.
 
 ===============================================  ==================  ==========================
 Parameter                                        Value               Source
@@ -79,8 +79,8 @@ Parameter                                        Value               Source
 clk frequency                                    9.9 to 10.1 MHz     register rule and settling
 rst_n low after vdd and iref settle              at least 9 us       startup bench
 rst_n release to the sequencer leaving reset     2 clocks            two-flop synchroniser
-Port inputs changing after a rising edge of clk  20 ns               flow constraint
-Outputs valid before the next rising edge        20 ns               flow constraint
+Port inputs settled after a rising edge of clk   at most 19.8 ns     flow constraint
+Outputs needed before the next rising edge       19.8 ns             flow constraint
 An accepted write acts                           next master period  register staging
 ===============================================  ==================  ==========================
 
@@ -285,8 +285,11 @@ Beyond the corners
 
 The threshold over the setting range comes from the real-number model, with
 its parameters taken from block runs at each corner
-(records/model_transfer.txt, ``make model-transfer``). The dotted lines are
-the corner's Ccal times the step. These are model figures. On transistors,
+(records/model_transfer.txt, ``make model-transfer`` at 51e2493), with the
+calibration charge fitted from block runs that step cal through the
+integrator's own switches. The dotted lines are the corner's Ccal times the
+step. The model stays within 0.017 fC of them from 1.5 to 20 fC at every
+corner. These are model figures. On transistors,
 the threshold bench gives the errors at 1.5 and 3.0 fC, the leakage bench the
 error at 20 fC, and the top bench decides 0.95 and 1.05 of the 20 fC
 threshold right at every corner.

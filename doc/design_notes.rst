@@ -444,7 +444,8 @@ Model
 -----
 
 The model (model/donqs_channel.sv) is the channel written as its equations,
-around the real sequencer. The charge held on Cf drives vint through two first
+around the real sequencer, so its phases, the reset synchroniser's two clocks
+of latency included, are the sequencer's own. The charge held on Cf drives vint through two first
 order parts, a fast one and a slow tail, because a single time constant did
 not fit the integrator's step response. The gain stage follows vint through
 one more pole, and C2, Cs and Cd follow vamp while their switches are closed.
@@ -487,9 +488,10 @@ the NMOS alone, with its low threshold and a 1.9 V gate, still passes the
 
 Four make targets run the model for what is too long on transistors, each
 with its parameters from its own block runs at the corner (records/model_*.txt).
-``make model-transfer`` gives the model's threshold from 1.5 to 20 fC, which
-stays 1.3% to 5% below Ccal x step (0.4 to 0.6 fC at the 20 fC setting),
-from the calibration step's settling. ``make model-range`` holds the model's straight
+``make model-transfer`` gives the model's threshold from 1.5 to 20 fC. It
+stayed 1.3% to 5% below Ccal x step (0.4 to 0.6 fC at the 20 fC setting)
+while the calibration step had 1.5 us to settle, and is now within 0.017 fC
+of it (record of 51e2493, with the fitted calibration charge). ``make model-range`` holds the model's straight
 integrator against records/range.txt and differs by at most 0.21 fC at
 ss_cold and 0.44 fC at ff_hot, where the transistors bend at plus and minus
 200 fC. ``make model-train`` runs 30600 data windows of Poisson packets at 1,
@@ -865,10 +867,9 @@ with its documented value. Each slip above is a planted fault (design
 review, F1 and F3 to F5).
 
 **The register port on transistors.** The port is brought to the channel's
-pins like clk and rst_n: each input passes the kit's buf_2 and an adc_bridge,
-and read_data and refused leave through the dac_bridge and a buf_2. The bench
-drive holds every input at 0 V through 50 ohm, so every other bench runs at
-the reset values, and bench/registers.sp programs the port by altering those
+pins through the bridges, which give its outputs 1 ns edges. The bench drive
+holds every input at 0 V through 50 ohm, so every other bench runs at the
+reset values, and bench/registers.sp programs the port by altering those
 sources. decide at tt with the pins stayed at 3 of 3 and 339.54 uW. The
 registers bench runs at 99 ns, the fastest clock of the range. In the middle
 of the first master period it writes a refused windows = 6, then windows = 3,
@@ -881,6 +882,16 @@ event at R + cal_step moves the threshold by 0.045, 0.028 and 0.061 fC
 (tt, ss_cold, ff_hot) against one 20 ns after R, so 2.475 us of settling is
 enough at the fastest clock. That figure also holds the drift between windows
 1 and 3.
+
+**A kit buffer on every port bit cost half of CI.** The port's 21 bits first
+passed the kit's buf_2 each, as clk, rst_n, hit and valid do. The CI run of
+47d6d0c then took 35 min 31 s and 265.7 CPU-minutes against 29 min 50 s and
+180.6 before, and every channel bench ran about half again as long (decide at
+tt 140 s of CPU against 94 s, the registers bench 260 s). The buffers are 21
+more BSIM4 cells in every time step, and they carry nothing that the analog
+chain sees, so the port now meets the bridges directly. decide at tt then took
+84 s and the registers bench 152 s, with the same figures (3 of 3, 339.54 uW,
+13 of 13 and 0.045 fC).
 
 **Three slips in the first registers run.** ``compose ... values 5 3 -1``
 reads ``3 -1`` as a difference, so the vectors of expected reads came out
@@ -1003,8 +1014,6 @@ records and the datasheet's plots.
 Reading the results
 ~~~~~~~~~~~~~~~~~~~
 
-
-
 The model row compares the real-number model's threshold, with its
 parameters from block runs at the corner, with the transistor search of the
 spread bench at the same corner. The logic and flow benches run once, in
@@ -1058,9 +1067,9 @@ run with reltol 1e-6 for about 1 s a decision. ``make decisions``
 (records/decisions.txt) runs the threshold rows and eight spread seeds both
 ways. The rows did not move, and one seed of eight moved by 0.028 fC, about
 half of the search's 0.05 fC bracket.
+
 Planted faults
 ~~~~~~~~~~~~~~
-
 
 Each fault is a patch in tests/faults that signoff applies to a copy of the
 project, and signoff runs the row it names at every corner of that row.
@@ -1084,13 +1093,12 @@ project, and signoff runs the row it names at every corner of that row.
      - the active registers take the staged copy on every clock, so a write acts in the middle of a master period
      - logic_bench: 14 failed checks
 
-
 All four were caught in the CI run of 1b5fdb9: s1_width_slip at 35.4 deg
 (ss_cold), cal_switch_no_pmos at 2.76 fC (ss_cold), registers_at_once with 14
 failed checks, and pre_n_trunk_off_mirror at 0.159 to 0.237 mV.
+
 Drawn core
 ~~~~~~~~~~
-
 
 The core (C2, Cs and Cd with their switches, the preamplifier, the StrongARM
 and the SR latch) is drawn by layout/core.py and signed off on its own with
@@ -1105,7 +1113,6 @@ vss:
     .   C2  Cs  C2  Cs  .
     .   Cs  C2  Cs  C2  .
     .   .   .   .   .   .
-
 
 C2 and Cs share the array's centre, and the right half of the core is the
 mirror of the left about the vertical axis, wires included, with every C2-side
@@ -1131,7 +1138,6 @@ above every C2 and Cs line with a vss shield under it.
 
 .. image:: core_layout.png
 
-
 .. list-table::
    :header-rows: 1
 
@@ -1150,7 +1156,6 @@ above every C2 and Cs line with a vss shield under it.
    * - Planted fault tests/faults/pre_n_trunk_off_mirror.patch
      - core_flip 0.188, 0.159 and 0.237 mV, caught
 
-
 The figures come from ``signoff run signoff/donqs_core.toml`` on 2026-12-22 at
 commit ee2ddb7, and the CI run of 1b5fdb9 gave the same. The core bench drives every phase and its complement through
 the phase drivers' pairs and runs in about 8 s at a corner. The flip-point
@@ -1158,9 +1163,9 @@ bench (bench/core_flip.sp) holds C2 and Cs from sources with every switch
 open, strobes the latch through the drivers' pair and bisects Cs - C2 to
 0.005 mV at each level, in about 21 s at a corner. The fault check runs the
 flip-point bench on the patched copy.
+
 Benches
 ~~~~~~~
-
 
 The table gives the time of one run of each bench inside the CI run of
 ed82c6f, from its run folder's first and last file, with eight runs sharing
@@ -1260,7 +1265,6 @@ simulations on the machine, so the figures are only a guide.
 Error budget
 ~~~~~~~~~~~~
 
-
 ``make budget`` prints the budget that splits the threshold error at the 3.0 fC
 setting. Its droop and settling inputs are the block and channel figures at
 tt named in budget/error_budget.py, on the schematic, and its noise inputs
@@ -1305,7 +1309,6 @@ Its spread figures are the CI run's, and the rest is computed from the sizes.
 
    charge gain at the comparator: 16.0 mV/fC
 
-
 The analog crossings of the spread run of 1b5fdb9 (3.0 fC less the first
 trial's V(Cs) - V(C2) over the charge gain) scatter by 0.008 fC, which the
 budget's analog terms cover (0.006 fC). The part between the crossing and the
@@ -1321,9 +1324,9 @@ is read at the summing node, which also holds S2's kT/C, carried to vamp by
 (C1 + Cp)/Cfb with Cp of 125 to 137 fF, and weighted by the difference of the
 two releases, which cancels what is slower than their separation. The
 comparator's own noise is a term of its own.
+
 Records
 ~~~~~~~
-
 
 Runs too long for CI are make targets. Each writes records/TARGET.txt, whose
 first line names the target, with the date, the commit, every result and every
@@ -1377,7 +1380,6 @@ specification is marked PASS or FAIL against its limit. A row limited to tt
      - 1.9 V
      - 85 C
      - high
-
 
 The first four keep the passives that the locked corners pair with each
 process. The last two are ss_cold and ff_hot with only the passives flipped,
@@ -1467,19 +1469,17 @@ stays within 0.172 mV (0.098 fC) of a straight line at ss_cold and within
 Records on the model
 ^^^^^^^^^^^^^^^^^^^^
 
-
 Four targets run the real-number model (model/donqs_channel.sv) around the
 sequencer, each with its parameters from the block runs of bench/model.py at
 the corner (``bench/model.py parameters``, a bench of records/records.toml).
 Their figures come from the model, whose blocks were run with the drawn core
 extracted and the other blocks as schematics.
 
-- ``make model-transfer`` (records/model_transfer.txt, commit e8efeb9) searches
-  the threshold at settings from 1.5 to 20 fC at tt, ss_cold and ff_hot. It
-  stays 1.3% to 5% below Ccal x step, 0.40 to 0.61 fC low at the 20 fC
-  setting, because the calibration step has only 1.5 us to settle before the
-  sample. On transistors the top bench decides 0.95 and 1.05 of the 20 fC
-  threshold right at every corner, which that shortfall leaves room for.
+- ``make model-transfer`` (records/model_transfer.txt, commit 51e2493)
+  searches the threshold at settings from 1.5 to 20 fC at tt, ss_cold and
+  ff_hot, with the calibration charge fitted from the stepped block runs. The
+  error against Ccal x step is -0.0034 to -0.0081 fC at tt, -0.0030 to
+  -0.0040 fC at ss_cold and +0.0010 to -0.0171 fC at ff_hot.
 - ``make model-range`` (records/model_range.txt, commit 964bba0) holds the
   model's straight-line integrator against the transistor range record. They
   differ by at most 0.21 fC at ss_cold and 0.44 fC at ff_hot, where the

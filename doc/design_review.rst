@@ -397,7 +397,7 @@ the pending list.
        than the reset values.
      - Serious
      - write_enable, address, write_data, read_data and refused are channel
-       pins through the kit's buffers and the bridges. The bench drive holds
+       pins through the bridges, with real edges. The bench drive holds
        the inputs at 0 V, and a deck programs them by altering those
        sources.
      - registers bench (bench/registers.sp) at every corner at 10.1 MHz: a
