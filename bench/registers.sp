@@ -22,8 +22,10 @@
 .param written_cal_time={written_cal_step_clocks*clock_period}
 .param r1={r0 + master_period}
 
-* The port is driven on falling clock edges, from 10 clocks after R of data window 3
-.param port_start={r0 + 3*pitch + 10.5*clock_period}
+* The port is driven 15 ns after rising clock edges, inside the 19.8 ns the flow allows, from
+* 11 clocks after R of data window 3. Edges on the clock's falling edge made the co-simulation
+* report time reversals at ss_cold.
+.param port_start={r0 + 3*pitch + 11*clock_period + 15n}
 
 .csparam clock_period={clock_period}
 .csparam supply={vdd}

@@ -893,6 +893,15 @@ chain sees, so the port now meets the bridges directly. decide at tt then took
 84 s and the registers bench 152 s, with the same figures (3 of 3, 339.54 uW,
 13 of 13 and 0.045 fC).
 
+**Time reversals with the port's edges on the clock's falling edge.** With
+the buffers gone, the CI run of 9bf5fc1 lost the registers bench at ss_cold:
+ngspice printed "time reversal" in the Icarus shim 14 times, at the port's
+edges, which the deck placed on the clock's falling edges, and signoff took
+the run as giving no value. A 5 ns step limit did not help. The deck now
+drives the port 15 ns after rising edges, inside the 19.8 ns that the flow's
+input delay allows, and all three corners ran with no reversal and the same
+figures (13 of 13, 0.045, 0.028 and 0.061 fC).
+
 **Three slips in the first registers run.** ``compose ... values 5 3 -1``
 reads ``3 -1`` as a difference, so the vectors of expected reads came out
 short and the reads past their end gave only warnings. The "no check" markers
@@ -1088,14 +1097,30 @@ project, and signoff runs the row it names at every corner of that row.
      - core_flip on the extracted core: 0.188, 0.159 and 0.237 mV at tt, ss_cold and ff_hot against 0.1 mV
    * - cal_switch_no_pmos.patch
      - the calibration switch to vcalh left as a lone NMOS
-     - model: the transistor threshold fell to 1.395 fC at tt and 0.289 fC at ss_cold, differences of 1.59 and 2.72 fC; at ff_hot the NMOS alone still passes the step (3.025 fC, a difference of 0.050 fC), so that corner does not catch it
+     - cal_charge: -1.23 fC at tt and -8.15 fC at ss_cold against 0.4 fC; at ff_hot the NMOS alone still delivers the charge (-0.00002 fC), so that corner does not catch it
    * - registers_at_once.patch
      - the active registers take the staged copy on every clock, so a write acts in the middle of a master period
-     - logic_bench: 14 failed checks
+     - logic_bench: 26 failed checks
+   * - period_limit_plus_one.patch
+     - the period rule allows MAX_PERIOD + 1 clocks
+     - logic_bench: 19 failed checks, first the refused 496-clock write and the measured period
+   * - position_seven_bits.patch
+     - a 7-bit position counter
+     - logic_bench: 14 failed checks, first the period watchdog
+   * - windows_low_bits.patch
+     - the windows range checked on write_data[2:0]
+     - logic_bench: 6 failed checks (9 read back as 1)
+   * - hit_reset_one.patch
+     - hit reset to 1
+     - logic_bench: 16 failed checks
+   * - hit_follows_dec.patch
+     - hit takes dec on every clock
+     - logic_bench: 9 failed checks, first hit changing without valid
+   * - reset_unsynchronised.patch
+     - the synchroniser bypassed and the ``!rst_n`` gate terms back
+     - logic_bench: 35 failed checks, first the reset test's release on an edge
 
-All four were caught in the CI run of 1b5fdb9: s1_width_slip at 35.4 deg
-(ss_cold), cal_switch_no_pmos at 2.76 fC (ss_cold), registers_at_once with 14
-failed checks, and pre_n_trunk_off_mirror at 0.159 to 0.237 mV.
+FAULTS_CI
 
 Drawn core
 ~~~~~~~~~~
@@ -1171,7 +1196,11 @@ The table gives the time of one run of each bench inside the CI run of
 ed82c6f, from its run folder's first and last file, with eight runs sharing
 the eight cores. Every run is single-threaded, so this is close to its CPU
 time. Earlier runs of the same bench at tt differed by up to 40% with other
-simulations on the machine, so the figures are only a guide.
+simulations on the machine, so the figures are only a guide. The registers,
+cal_charge, logic and flow rows are newer: the CPU time of ``signoff sim`` at
+the corner on 2026-12-23 (the registers bench after the port's buffers were
+taken out, cal_charge and logic before the merge), and the flow's wall time
+with the fanout limit.
 
 .. list-table::
    :header-rows: 1
@@ -1246,14 +1275,24 @@ simulations on the machine, so the figures are only a guide.
      - 4.1 min
      - 3.7 min
      - 4.2 min
+   * - registers
+     - two master periods at 99 ns: writes and reads through the pins, then three data windows at the written timing
+     - 2.5 min
+     - not run alone
+     - not run alone
+   * - cal_charge
+     - the integrator with its calibration switches, cal stepped at 0.8 V
+     - about 10 s
+     - about 10 s
+     - about 11 s
    * - logic
      - the sequencer's testbench and reset test around the model, in Icarus
-     - 6 s
+     - 14 s
      - (no corners)
      - (no corners)
    * - flow
      - the stock OpenROAD flow on the sequencer, a gate-level activity run and the timing and power report
-     - 4.8 min of wall time on 2 cores
+     - 4.0 min of wall time on 2 cores
      - (no corners)
      - (no corners)
    * - range

@@ -37,13 +37,15 @@ module diagram_tb;
     end
 
     // A write of sample's reset value, then windows 6 (refused) and windows 5, one clock each,
-    // changed on the falling edge between rising edges
+    // driven 15 ns after a rising edge as the flow's input delay allows
     task automatic write(input logic [2:0] where, input logic [7:0] value);
-        @(negedge clk);
+        @(posedge clk);
+        #15;
         address      = where;
         write_data   = value;
         write_enable = 1'b1;
-        @(negedge clk);
+        @(posedge clk);
+        #15;
         write_enable = 1'b0;
         address      = 3'd1;
     endtask
