@@ -54,30 +54,36 @@ project's.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
-| Mean threshold error at 1.5 fC | within 0.4 fC | +0.025 fC | +0.042 fC | +0.025 fC | threshold |
+| Mean threshold error at 1.5 fC | within 0.4 fC | +0.025 fC | +0.043 fC | +0.025 fC | threshold |
 | Mean threshold error at 3.0 fC | within 0.4 fC | +0.025 fC | +0.041 fC | +0.022 fC | threshold |
 | Mean threshold error at 20 fC (project row) | within 0.4 fC | +0.044 fC | +0.016 fC | +0.065 fC | leakage |
 | Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.150 fC | (tt only) | (tt only) | spread |
 | Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.142 fC | 0.120 fC | 0.166 fC | noise |
 | Threshold shift, 1 nA, event 0 to 3 us after release, 3.0 fC | at most 0.15 fC | 0.003 fC | 0.001 fC | 0.003 fC | leakage |
 | The same at 1.5 fC (project row) | at most 0.15 fC | 0.001 fC | 0.001 fC | 0.001 fC | leakage |
-| The same at 20 fC, window position taken out (project row) | at most 0.15 fC | 0.008 fC | 0.006 fC | 0.013 fC | leakage |
-| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.044 fC | 0.015 fC | 0.075 fC | supply |
+| The same at 20 fC, window position taken out (project row) | at most 0.15 fC | 0.007 fC | 0.005 fC | 0.013 fC | leakage |
+| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.043 fC | 0.015 fC | 0.075 fC | supply |
 | Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.032 fC | 0.054 fC | 0.043 fC | supply |
 | Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.031 fC | 0.014 fC | 0.021 fC | history |
-| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.5 uW | 311.5 uW | 370.6 uW | decide |
-| Integrator phase margin, worst state | at least 60 deg (project: 65) | 77.6 deg | 65.4 deg | 78.7 deg | stability |
-| Gain stage phase margin, worst state | at least 60 deg (project: 65) | 86.2 deg | 80.6 deg | 86.4 deg | stability |
+| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.5 uW | (tt only) | (tt only) | decide |
+| Integrator phase margin, worst state | at least 60 deg | 77.6 deg | 65.4 deg | 78.7 deg | stability |
+| Gain stage phase margin, worst state | at least 60 deg | 86.2 deg | 80.6 deg | 86.4 deg | stability |
 | First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
 | 0.95 and 1.05 of the threshold at the 20 fC setting decided right (project row) | 2 of 2 | 2 | 2 | 2 | top |
+| Register port at 10.1 MHz: read-backs, refused, phase edges of two periods and decisions at the written setting (project row) | 13 of 13 | 13 | 13 | 13 | registers |
+| Threshold shift, event at R against R + cal_step, at the register rule's edge and 10.1 MHz, 20 fC (project row) | at most 0.15 fC | 0.045 fC | 0.028 fC | 0.061 fC | registers |
+| Calibration charge at the 0.8 V step against Ccal x step (project row) | within 0.4 fC | -0.00002 fC | -0.0001 fC | -0.00003 fC | cal_charge |
 | Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 102.3 mV | 87.8 mV | 93.1 mV | margins |
 | The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 90.1 mV | 74.5 mV | 82.6 mV | margins |
 | Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.028 fC | 0.044 fC | 0.027 fC | model |
-| Failed checks of the sequencer's testbench, around the model | 0 | 0 | (once) | (once) | logic |
+| Failed checks of the sequencer's testbench and reset test | 0 | 0 | (once) | (once) | logic |
 | Outputs unknown after reset, Icarus | 0 | 0 | (once) | (once) | logic |
 | Routing and antenna violations of the routed sequencer | 0 | 0 | (once) | (once) | flow |
-| Worst setup slack, ss_100C_1v60 and ff_n40C_1v95 Liberty, 5% derate | at least 0 | 56.374 ns | (once) | (once) | flow |
-| Worst hold slack, the same | at least 0 | 0.184 ns | (once) | (once) | flow |
+| Worst setup slack at 99 ns, ss_100C_1v60 and ff_n40C_1v95 Liberty, 5% derate | at least 0 | 55.311 ns | (once) | (once) | flow |
+| Worst hold slack, the same | at least 0 | 0.094 ns | (once) | (once) | flow |
+| Worst recovery and removal slack of the synchronised reset (project rows) | at least 0 | 96.329 and 0.094 ns | (once) | (once) | flow |
+| Unclocked registers, unconstrained endpoints, slew, capacitance and fanout violators (project rows) | 0 each | 0, 0, 0, 0, 0 | (once) | (once) | flow |
+| Pins whose activity came from the gate-level run (project row) | at least 95% | 100% | (once) | (once) | flow |
 | Sequencer power at 10 MHz, typical Liberty (project row) | at most 20 uW | 18.8 uW | (once) | (once) | flow |
 
 Typ and the corners are defined in the datasheet, which also gives every
