@@ -227,7 +227,7 @@ model's records give the error rate 0.5 fC either side of the threshold
 Characteristics
 ---------------
 
-The figures come from the CI run of 1b5fdb9 on 2026-12-22, in which
+The figures come from the CI run of 138d578 on 2026-12-23, in which
 ``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
 The core (C2, Cs, Cd, their switches and the comparator) is its drawn
 layout, extracted with capacitance only, and the integrator, gain stage, bias
@@ -238,34 +238,40 @@ routed sequencer. Typ is tt, and Min and Max are taken over tt, ss_cold (ss,
 resistors and capacitors low). The limits are the specification's, except
 the ones marked as the project's.
 
-=====================================================  =======  =======  =======  ===================  =========
-Parameter                                              Min      Typ      Max      Limit                Bench
-=====================================================  =======  =======  =======  ===================  =========
-0, 1.5 and 4.5 fC against 3.0 fC, decided right        3 of 3   3 of 3   3 of 3   3 of 3               decide
-Mean threshold error at the 1.5 fC setting (fC)        +0.025   +0.025   +0.042   within 0.4           threshold
-Mean threshold error at the 3.0 fC setting (fC)        +0.022   +0.025   +0.041   within 0.4           threshold
-Mean threshold error at the 20 fC setting (fC)         +0.016   +0.044   +0.065   within 0.4 (proj.)   leakage
-Threshold sigma under mismatch, 24 seeds (fC)                   0.150             at most 0.45         spread
-Input-referred noise, estimate from .noise (fC rms)    0.120    0.142    0.166    at most 0.25         noise
-Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.001    0.003    0.003    at most 0.15         leakage
-The same at 1.5 fC (fC)                                0.001    0.001    0.001    0.15 (project)       leakage
-The same at 20 fC, window position out (fC)            0.006    0.008    0.013    0.15 (project)       leakage
-Shift from a 10 mV supply step (fC)                    0.015    0.044    0.075    0.1 (project)        supply
-Shift from a 10 mV supply pulse (fC)                   0.032    0.032    0.054    0.1 (project)        supply
-Shift after +100, -100 or 20 fC (fC)                   0.014    0.031    0.031    0.1 (project)        history
-Supply power at tt, ss_cold and ff_hot (uW)            311.5    339.5    370.6    at most 360 at tt    decide
-0.95 and 1.05 of the 20 fC setting, decided right      2 of 2   2 of 2   2 of 2   2 of 2 (project)     top
-Integrator phase margin, worst state (deg)             65.4     77.6     78.7     at least 60          stability
-Gain stage phase margin, worst state (deg)             80.6     86.2     86.4     at least 60          stability
-First two data windows right after a cold start        1        1        1        1                    startup
-Comparator flip point, C2 and Cs held (mV)             +0.022   +0.042   +0.071   within 0.1 (proj.)   core_flip
-Model threshold against transistors (fC)               0.027    0.028    0.044    at most 0.2          model
-Sequencer testbench failures, reset unknowns                    0, 0              0                    logic
-Sequencer routing and antenna violations                        0                 0                    flow
-Sequencer setup slack, slow and fast, 5% derate (ns)            56.374            at least 0           flow
-Sequencer hold slack, slow and fast, 5% derate (ns)             0.184             at least 0           flow
-Sequencer power at 10 MHz, typical (uW)                         18.8              20 (project)         flow
-=====================================================  =======  =======  =======  ===================  =========
+=====================================================  ========  =============  ========  ====================  ==========
+Parameter                                              Min       Typ            Max       Limit                 Bench
+=====================================================  ========  =============  ========  ====================  ==========
+0, 1.5 and 4.5 fC against 3.0 fC, decided right        3 of 3    3 of 3         3 of 3    3 of 3                decide
+Mean threshold error at the 1.5 fC setting (fC)        +0.025    +0.025         +0.043    within 0.4            threshold
+Mean threshold error at the 3.0 fC setting (fC)        +0.022    +0.025         +0.041    within 0.4            threshold
+Mean threshold error at the 20 fC setting (fC)         +0.016    +0.044         +0.065    within 0.4 (proj.)    leakage
+Threshold sigma under mismatch, 24 seeds (fC)                    0.150                    at most 0.45          spread
+Input-referred noise, estimate from .noise (fC rms)    0.120     0.142          0.166     at most 0.25          noise
+Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.001     0.003          0.003     at most 0.15          leakage
+The same at 1.5 fC (fC)                                0.001     0.001          0.001     0.15 (project)        leakage
+The same at 20 fC, window position out (fC)            0.005     0.007          0.013     0.15 (project)        leakage
+Event-time shift at the rule's edge, 10.1 MHz (fC)     0.028     0.045          0.061     0.15 (project)        registers
+Shift from a 10 mV supply step (fC)                    0.015     0.043          0.075     0.1 (project)         supply
+Shift from a 10 mV supply pulse (fC)                   0.032     0.032          0.054     0.1 (project)         supply
+Shift after +100, -100 or 20 fC (fC)                   0.014     0.031          0.031     0.1 (project)         history
+Supply power at the three corners (uW)                 311.5     339.5          370.7     at most 360 at tt     decide
+0.95 and 1.05 of the 20 fC setting, decided right      2 of 2    2 of 2         2 of 2    2 of 2 (project)      top
+Register port checks at 10.1 MHz                       13 of 13  13 of 13       13 of 13  13 (project)          registers
+Calibration charge at 0.8 V against Ccal x step (fC)   -0.0001   -0.00002       -0.00002  within 0.4 (proj.)    cal_charge
+Integrator phase margin, worst state (deg)             65.4      77.6           78.7      at least 60           stability
+Gain stage phase margin, worst state (deg)             80.6      86.2           86.4      at least 60           stability
+First two data windows right after a cold start        1         1              1         1                     startup
+Comparator flip point, C2 and Cs held (mV)             +0.022    +0.042         +0.071    within 0.1 (proj.)    core_flip
+Model threshold against transistors (fC)               0.027     0.028          0.044     at most 0.2           model
+Sequencer testbench failures, reset unknowns                     0, 0                     0                     logic
+Sequencer routing and antenna violations                         0                        0                     flow
+Sequencer setup slack at 99 ns, 5% derate (ns)                   55.311                   at least 0            flow
+Sequencer hold slack, 5% derate (ns)                             0.094                    at least 0            flow
+Reset recovery and removal slack (ns)                            96.329, 0.094            at least 0 (proj.)    flow
+Unclocked, unconstrained, slew, cap, fanout                      0 each                   0 (project)           flow
+Pins with activity from the gate-level run                       100%                     at least 95% (proj.)  flow
+Sequencer power at 10 MHz, typical (uW)                          18.8                     20 (project)          flow
+=====================================================  ========  =============  ========  ====================  ==========
 
 Power is judged at tt only, and the ss_cold and ff_hot figures are given for
 information. It is measured over whole data windows of the channel's

@@ -936,7 +936,7 @@ file. The decks use ``lt`` and ``gt``.
 ff_hot (lone copy in an AC run), so the decide bench judged 0, 1.5 and
 4.5 fC against 3.54 and 2.54 fC there. The step is now set from Ccal at the
 corner, read from a lone copy of the integrator's xccal instance that ``make``
-generates. The benches also stepped vcalh, which the README's section on
+generates. The benches also stepped vcalh, which the datasheet's section on
 programming the threshold says must be held fixed. vcalh is held at 1.25 V
 and the step is taken off vcall.
 
@@ -1120,7 +1120,10 @@ project, and signoff runs the row it names at every corner of that row.
      - the synchroniser bypassed and the ``!rst_n`` gate terms back
      - logic_bench: 35 failed checks, first the reset test's release on an edge
 
-FAULTS_CI
+All nine channel faults and the core's were caught in the CI run of 138d578:
+s1_width_slip at 35.4 deg (ss_cold), cal_switch_no_pmos at -8.15 fC
+(ss_cold), the logic slips with 6 to 35 failed checks as in the table, and
+pre_n_trunk_off_mirror on the core.
 
 Drawn core
 ~~~~~~~~~~

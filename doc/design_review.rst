@@ -468,7 +468,8 @@ the pending list.
        the SDC sets one (20) and a report without a fanout limit fails.
      - Rows flow_unclocked, flow_unconstrained, flow_recovery,
        flow_removal, flow_slew, flow_capacitance, flow_fanout and
-       flow_activity (FLOW_FIGURES).
+       flow_activity, all met in the CI run of 138d578 (0, 0, 96.329 ns,
+       0.094 ns, 0, 0, 0 and 100%).
    * - F8
      - The 50 us limit was a count of clocks with no clock tolerance. Run
        again: windows 2 with reset_len 40 and sample 120 was accepted and

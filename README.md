@@ -43,7 +43,7 @@ on-chip sequencer.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 1b5fdb9 on 2026-12-22, in which `signoff run signoff/donqs.toml` ran
+commit 138d578 on 2026-12-23, in which `signoff run signoff/donqs.toml` ran
 each bench at each corner and ended `SIGNOFF PASS`. The core (C2, Cs, Cd,
 their switches and the comparator) is its drawn layout, extracted with
 capacitance only. The integrator, gain stage, bias and phase drivers are
@@ -123,7 +123,18 @@ The project needs, on the machine:
 The Makefile's other targets run single benches, the records and the
 datasheet's plots, and the design notes describe them.
 
-`.ci/run` installs what is missing and calls `make test`. CI_FIGURES
+`.ci/run` installs what is missing and calls `make test`. On a clean clone of
+commit 138d578 with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
+default) and a read-only copy of shared/ beside it, on this 8-core machine,
+on 2026-12-23, with nothing else running, it ended `SIGNOFF PASS` for the core
+(both rows and its fault) and `SIGNOFF PASS` for the channel, every row and
+all nine of the channel's faults, and exited 0. It took 24 min 37 s of wall
+time and 180.3 minutes of CPU (10654 s of user and 162 s of system time under
+`/usr/bin/time -v`), inside the 30 minutes the project aims at and the 200
+CPU-minutes that keep a 2-core machine within two hours. The 24 spread
+samples are the largest part of it. Records and CI must not share the
+machine, because the threshold and spread commands have a 20 minute limit
+each.
 
 signoff/pending lists what is not met yet, and `make test` prints it.
 
