@@ -130,7 +130,9 @@ Registers
 A write sets refused high or low on the rising edge at which write_enable is
 high. An accepted write goes into a staged copy, and the whole staged copy
 takes effect at the start of the next master period, so a period's data
-windows always run with the timing of its threshold window. A read returns
+windows always run with the timing of its threshold window. Exactly, a write
+accepted on the rising edge at which mr rises, or earlier, acts from the
+period that this edge starts, and a later one from the period after. A read returns
 the staged value, which is what the next period will use. The hit counter is
 the exception. It is a status that firmware reads and then clears, so a clear
 acts at once.
