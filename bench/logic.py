@@ -60,7 +60,7 @@ def read_reset(text):
 
 def simulate(top, testbench, work):
     image = work / f"{top}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(image),
+    build = subprocess.run(["iverilog", "-g2012", "-I", str(testbench.parent), "-s", top, "-o", str(image),
                             *map(str, SOURCES), str(testbench)], capture_output=True, text=True)
     if build.returncode != 0:
         raise BenchError(f"{top} does not compile:\n{build.stdout}{build.stderr}")

@@ -1201,9 +1201,9 @@ the eight cores. Every run is single-threaded, so this is close to its CPU
 time. Earlier runs of the same bench at tt differed by up to 40% with other
 simulations on the machine, so the figures are only a guide. The registers,
 cal_charge, logic and flow rows are newer: the CPU time of ``signoff sim`` at
-the corner on 2026-12-23 (the registers bench after the port's buffers were
-taken out, cal_charge and logic before the merge), and the flow's wall time
-with the fanout limit.
+the corner on 2026-12-23 (the registers bench with the port's buffers taken
+out and its edges after rising clock edges, three corners at once; cal_charge
+and logic before the merge), and the flow's wall time with the fanout limit.
 
 .. list-table::
    :header-rows: 1
@@ -1280,9 +1280,9 @@ with the fanout limit.
      - 4.2 min
    * - registers
      - two master periods at 99 ns: writes and reads through the pins, then three data windows at the written timing
-     - 2.5 min
-     - not run alone
-     - not run alone
+     - 2.7 min
+     - 2.1 min
+     - 2.8 min
    * - cal_charge
      - the integrator with its calibration switches, cal stepped at 0.8 V
      - about 10 s

@@ -23,19 +23,7 @@ module logic_tb;
     donqs_channel dut (.*);
 
     // Failures, each reported once by name with its first case
-
-    int    failures = 0;
-    int    checks = 0;
-    string failed[$];
-
-    task automatic check(input string name, input bit ok, input string detail);
-        checks++;
-        if (ok) return;
-        foreach (failed[i]) if (failed[i] == name) return;
-        failed.push_back(name);
-        failures++;
-        $display("FAIL %s: %s", name, detail);
-    endtask
+    `include "checks.svh"
 
     // Clock, with one 2 us hold on request
 

@@ -80,19 +80,7 @@ module reset_tb;
     endfunction
 
     // Failures, each reported once by name with its first case
-
-    int    failures = 0;
-    int    checks = 0;
-    string failed[$];
-
-    task automatic check(input string name, input bit ok, input string detail);
-        checks++;
-        if (ok) return;
-        foreach (failed[i]) if (failed[i] == name) return;
-        failed.push_back(name);
-        failures++;
-        $display("FAIL %s: %s", name, detail);
-    endtask
+    `include "checks.svh"
 
     // Unknown outputs, checked twice a clock once rst_n has been asserted
 
