@@ -12,7 +12,7 @@ K_BOLTZMANN = 1.380649e-23
 KT = K_BOLTZMANN * 300.0
 
 # Sizes
-CF = 0.5e-12             # integrator feedback capacitor
+CF = 0.65e-12            # integrator feedback capacitor
 C1 = 2.0e-12             # gain stage input capacitor, eight 250 fF units
 CFB = 0.25e-12           # gain stage feedback capacitor, one unit
 C_SAMPLE = 1.0e-12       # C2 and Cs, four units each

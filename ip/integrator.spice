@@ -57,11 +57,12 @@ xpcas2 out cascode top2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 a
 * The branch current through rself puts the cascode gates 0.14 V below the mirror gates, so
 * the split of the mirror's Vsg between the two devices follows the branch current and no
 * separate bias can drift apart from it.
-xrself mirror cascode vss sky130_fd_pr__res_high_po w=0.35 l=12
-* Strong inversion, because Vsg - Vdsat of the top must cover both devices' Vdsat at ff_hot
-xptop1 top1 mirror rtop1 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
-xptop2 top2 mirror rtop2 vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=2 as=3.48 ad=1.74 ps=25.16 pd=12.58
-* 70 mV of degeneration; more would cost the output's upper swing at ss_cold
+xrself mirror cascode vss sky130_fd_pr__res_high_po w=0.35 l=12.5
+* W/L of 18 for a low Vsg, so the output cascode stays saturated up to vint = 1.2 V at 1.7 V
+* and 85 C. l = 1 keeps the mirror node's gate area, and its pole, small.
+xptop1 top1 mirror rtop1 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 as=3.48 ad=3.48 ps=25.16 pd=25.16
+xptop2 top2 mirror rtop2 vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 nf=3 as=3.48 ad=3.48 ps=25.16 pd=25.16
+* 70 mV of degeneration; more would cost the output's upper swing at 1.7 V
 xrtop1 vdd rtop1 vss sky130_fd_pr__res_high_po w=0.35 l=6
 xrtop2 vdd rtop2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 .ends integrator_ota
@@ -69,7 +70,9 @@ xrtop2 vdd rtop2 vss sky130_fd_pr__res_high_po w=0.35 l=6
 .subckt integrator_network vdd vss in vint vhold vmid mr mr_b mr_ref mr_ref_b calh calh_b call call_b vcalh vcall
 
 * Feedback, reset switch and load
-xcf in vint sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* 0.65 pF: plus and minus 200 fC moves vint 0.35 V from vhold at the low cap corner, where the
+* OTA keeps a gain of 600 at 1.7 V and 85 C
+xcf in vint sky130_fd_pr__cap_mim_m3_1 w=17.88 l=17.88
 * S1 is 1.9 kohm at ss_cold (gate 1.7 V, source 0.85 V), so the reset loop keeps 65 degrees
 * The half-width dummy on mr_b takes back most of the channel charge S1 dumps on in
 xs1 vint mr in vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=1 as=6.96 ad=6.96 ps=48.58 pd=48.58

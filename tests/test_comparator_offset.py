@@ -70,7 +70,7 @@ def test_offset_lines_give_sigma_in_mv_and_fc_and_the_extremes_in_both_orders(or
     high_seed = 3 if order == 1 else 3
     assert f"minimum -1.5000 mV (seed {low_seed})" in lines[1]
     assert f"maximum +2.5000 mV (seed {high_seed})" in lines[1]
-    assert f"sigma {sigma / 16:.4f} fC at the budget's 16 mV/fC" in lines[2]
+    assert f"sigma {sigma / 12.31:.4f} fC at the budget's 12.31 mV/fC" in lines[2]
     assert f"sigma {0.9 * sigma:.4f} mV" in lines[3]
     assert f"sigma {0.9 * sigma / 15:.4f} fC at the channel's 15.000 mV/fC" in lines[4]
 

@@ -10,10 +10,10 @@ sys.path.insert(0, str(ROOT / "budget"))
 import error_budget as budget  # noqa: E402
 
 
-def test_charge_gain_is_16_mv_per_fc():
-    assert budget.CHARGE_GAIN * 1e-15 == pytest.approx(16e-3)
-    assert budget.volts_to_fc(16e-3) == pytest.approx(1.0)
-    assert budget.volts_to_fc(-8e-3) == pytest.approx(-0.5)
+def test_charge_gain_is_eight_over_cf():
+    assert budget.CHARGE_GAIN * 1e-15 == pytest.approx(8 / 0.65e-12 * 1e-15)
+    assert budget.volts_to_fc(12.3077e-3) == pytest.approx(1.0, rel=1e-4)
+    assert budget.volts_to_fc(-6.1538e-3) == pytest.approx(-0.5, rel=1e-4)
 
 
 def test_sigma_is_the_root_sum_of_squares():

@@ -25,10 +25,10 @@ RUNS = ROOT / "build" / "records"
 SIGNOFF = "signoff"
 
 CROSSING_CORNERS = ["ss_cold_hv", "ss_hot_lv", "ff_cold_hv", "ff_hot_lv", "ss_cold_rc_low", "ff_hot_rc_high"]
-CROSSING_BENCHES = ["stability", "noise", "amps_tran", "bias_dc", "core_tran", "drivers_tran", "decide"]
+CROSSING_BENCHES = ["stability", "noise", "amps_tran", "bias_dc", "core_tran", "drivers_tran", "decide", "held"]
 MISMATCH_RUNS = [("ss_cold", 24, 0), ("ff_hot", 24, 0), ("tt", 72, 0)]
 ROW_SAMPLES = 24
-RANGE_CORNERS = ["ss_cold", "ff_hot"]
+RANGE_CORNERS = ["ss_cold", "ff_hot", "ss_hot_lv", "ff_hot_lv"]
 RIPPLE_CORNERS = ["tt", "ss_cold", "ff_hot"]
 # each case is one --at of bench/ripple.sp; the first is the reference
 RIPPLE_CASES = [("reference", None), ("10 mV at 100 kHz", "ripple_frequency=100k"),
@@ -46,7 +46,7 @@ THRESHOLD_FIGURES = ["error_1p5_fc", "error_3p0_fc", "threshold_1p5_fc", "thresh
 OFFSET_RUNS = [("tt", 50, "extracted"), ("tt", 50, "schematic"), ("ss_cold", 50, "extracted"), ("ff_hot", 50, "extracted")]
 OFFSET_RESOLUTION_MV = 0.02
 # the error budget's charge gain, (C1/Cfb)/Cf
-BUDGET_GAIN_MV_FC = 16.0
+BUDGET_GAIN_MV_FC = 12.31
 
 ROW_LINE = re.compile(r"^row (?P<name>[\w.+-]+), (?P<status>[a-z ]+?)(?: on the schematic)?: (?P<rest>.*)$")
 STATUSES = ("met", "missed", "measured", "not measured")

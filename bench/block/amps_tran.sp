@@ -88,7 +88,7 @@ let gain = ($vamp_event - vamp[$k75])*1e3/3
 let slope = (vint[$k75] - vint[$k50])/2.5
 let residue = vint[$k30] - (vint[$k50] - 2.0*slope)
 let residue_uv = residue*1e6
-let residue_fc = residue*0.5e-12*1e15
+let residue_fc = residue*0.65e-12*1e15
 
 echo charge_gain_mv_fc = $&gain
 echo vint_v = $vint_event

@@ -234,8 +234,8 @@ if $probe_ends = 10
   let offset_bracket_mv = ($high - $low)*1e3
   let offset_held_mv = ($held_low + $held_high)/2*1e3
   let hold_gain = ($held_end_high - $held_end_low)/32m
-  * fC at the budget's charge gain, (C1/Cfb)/Cf = 16 mV/fC
-  let offset_fc = offset_mv/16
+  * fC at the budget's charge gain, (C1/Cfb)/Cf = 12.3 mV/fC
+  let offset_fc = offset_mv/12.31
   echo "offset_mv = $&offset_mv"
   echo "offset_bracket_mv = $&offset_bracket_mv"
   echo "offset_held_mv = $&offset_held_mv"
