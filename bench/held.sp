@@ -8,13 +8,13 @@
 .param vcall_move=0 vcall_move_time=1000u
 
 .include bench/stimulus.spice
-.param period={master_period}
 
 * Every event at R + 1 us. Data window 1 takes the integrator to the negative end, window 4
 * to the positive end, and windows 2, 3 and 5 carry judged packets.
 *   -230 fC, 4.5 fC, 1.5 fC, +367.5 fC, 4.5 fC
 * With 1 nA leaking since S1 opened, 2 us before the threshold window's release, and the
-* 3 fC calibration charge, the judged samples hold -198.5, -189 and +199 fC.
+* 3 fC calibration charge, the judged samples hold -198.5, -189 and +199 fC. Windows 2 and 5
+* follow a clipped window, so their thresholds also carry what that window leaves behind.
 .param load_low=-230f load_high=367.5f
 .param t1={r0 + 1.0u}
 Vload_low vq q1 pwl(0 0 {t1 + pitch} 0 {t1 + pitch + 1n} {load_low/cinj})
@@ -25,7 +25,6 @@ Vpacket5 q4 0 pwl(0 0 {t1 + 5*pitch} 0 {t1 + 5*pitch + 1n} {4.5f/cinj})
 Xsensor in 0 vq sensor cinj={cinj}
 
 .csparam load_low_fc={load_low*1e15}
-.csparam cal_time={cal_time}
 .csparam load_high_fc={load_high*1e15}
 
 .control
@@ -54,15 +53,6 @@ compose judged values 2 3 5
 * Cs - C2 as the latch rises, the decision, and the integrator's own charge gain from the
 * slope of vint under the 1 nA leakage over the last 2 us before the sample. Each measure
 * starts from a value no run can give, so one that failed is caught.
-* in the threshold window between R + 1 us and the calibration step
-let vint_threshold_slope = 1e3
-let vint_threshold_before = 1e3
-let t_threshold_slope = r0 + 1.0u
-let t_threshold_before = r0 + cal_time - 0.1u
-meas tran vint_threshold_slope find v(xdut.vint) at=$&t_threshold_slope
-meas tran vint_threshold_before find v(xdut.vint) at=$&t_threshold_before
-let threshold_slope = (vint_threshold_slope - vint_threshold_before) / ((t_threshold_before - t_threshold_slope) * 1e-9 * 1e15)
-
 let count = length(judged)
 let gaps = vector(count)
 let slopes = vector(count)
@@ -104,11 +94,11 @@ while j lt count
   let right[j] = valid_seen * (1 - abs(hit_seen - expect_hit))
   let j = j + 1
 end
-if missed > 0 or vint_threshold_slope > 100 or vint_threshold_before > 100
+if missed > 0
   echo "held: $&missed windows were not measured"
   quit 1
 end
-if vecmin(slopes) le 0 or threshold_slope le 0
+if vecmin(slopes) le 0
   echo "held: vint does not follow the leakage, no figures"
   quit 1
 end
@@ -142,11 +132,10 @@ while j lt count
   let vint_j = vint_sample[j]
   let gain_mv_fc = gain * 1e3
   let integrator_mv_fc = slopes[j] * 1e3
-  let loss_pct = (1 - slopes[j] / threshold_slope) * 100
   let gap_mv = gaps[j] * 1e3
   let error_j = errors[j]
   let right_j = right[j]
-  echo "held_window $&w packet_fc $&packet held_fc $&held_fc vint_v $&vint_j integrator_mv_fc $&integrator_mv_fc loss_pct $&loss_pct gain_mv_fc $&gain_mv_fc gap_mv $&gap_mv error_fc $&error_j right $&right_j"
+  echo "held_window $&w packet_fc $&packet held_fc $&held_fc vint_v $&vint_j integrator_mv_fc $&integrator_mv_fc gain_mv_fc $&gain_mv_fc gap_mv $&gap_mv error_fc $&error_j right $&right_j"
   let j = j + 1
 end
 
@@ -160,10 +149,6 @@ while j lt count
   let j = j + 1
 end
 let error_fc = errors[worst]
-
-* the integrator's largest loss of charge gain against the threshold window
-let gain_loss_pct = (1 - vecmin(slopes) / threshold_slope) * 100
-echo "gain_loss_pct = $&gain_loss_pct"
 let correct = mean(right) * count
 echo "correct = $&correct"
 echo "error_fc = $&error_fc"

@@ -43,7 +43,9 @@ C2_LEAKAGE = 0.375e-12         # 0.015 mV of droop over 40 us on 1 pF at ff_hot 
 SETTLING_TAU = 0.46e-6         # chain settling after an event (bench/leakage.sp, 0.11 fC at 3.0 us)
 SETTLING_TAU_TT = 0.39e-6      # the same at tt after the branch change (bench/leakage.sp, 0.065 fC)
 S1_RESIDUE = 0.009e-15         # S1 step left at the first release, ff_hot (bench/block/amps_tran.sp)
-INTEGRATOR_LOOP_GAIN = 10 ** (39.4 / 20)  # amplifying state at low frequency, ff_hot (bench/stability.sp)
+# Integrator's incremental gain from 180 to 200 fC against its gain near zero, ff at 1.7 V and 85 C
+# (make range at 699935f, records/range.txt): 1.6992 against 1.7253 mV/fC
+END_GAIN_LOSS = 1 - 1.6992 / 1.7253
 
 # Integrator under mismatch, small-signal figures at tt from the margins bench's device lines
 # (signoff sim signoff/donqs.toml margins --corner tt) and current spreads from its 24 samples
@@ -120,8 +122,10 @@ def mean_error():
         "C2 droop over 40 us": volts_to_fc(C2_LEAKAGE * HOLD / C_SAMPLE),
         # both windows are counted in clocks from release to sample, so the leakage they hold is equal
         "sensor leakage over unequal windows": SENSOR_LEAKAGE * WINDOW_LENGTH_DIFFERENCE * 1e15,
-        # a tenth of the loop gain lost between the threshold level and the event level
-        "integrator gain against its output level": SETTING * 1e15 / INTEGRATOR_LOOP_GAIN * 0.1,
+        # a window near the end of the range reads its packet and its own leakage with less gain
+        # than the threshold window, which sampled the calibration charge near vhold
+        "integrator gain near the end of its range": (SETTING + SENSOR_LEAKAGE * WINDOW) * 1e15
+        * END_GAIN_LOSS / (1 - END_GAIN_LOSS),
         "systematic comparator offset": volts_to_fc(COMPARATOR_SYSTEMATIC),
         "S1 injection left at the first release": S1_RESIDUE * 1e15,
     }

@@ -106,3 +106,13 @@ def test_noise_total_is_the_root_sum_of_its_terms_with_the_comparator():
     assert any(name.startswith("comparator") for name in terms)
     assert total == pytest.approx(math.sqrt(sum(value**2 for value in terms.values())))
     assert total >= max(terms.values())
+
+
+def test_end_of_range_term_follows_the_gain_loss(monkeypatch):
+    monkeypatch.setattr(budget, "END_GAIN_LOSS", 0.1)
+    terms, _ = budget.mean_error()
+    # 3.0 fC and 6.0 fC of leakage read 10% low: the threshold rises by 9 x (1 / 0.9 - 1)
+    assert terms["integrator gain near the end of its range"] == pytest.approx(1.0)
+    monkeypatch.setattr(budget, "END_GAIN_LOSS", 0.0)
+    terms, _ = budget.mean_error()
+    assert terms["integrator gain near the end of its range"] == 0.0
