@@ -57,12 +57,12 @@ BRANCH_SIGMA = 0.069           # relative sigma of the folded branch current, sa
 SEARCH_RESOLUTION = 0.05e-15   # bracket that the threshold search stops at (bench/threshold.py)
 
 # Spread bench at tt, seeds 1 to 24, with the drawn core extracted (signoff run signoff/donqs.toml
-# in the clean-clone CI run of commit 1b5fdb9, 2026-12-22). The
+# in the clean-clone CI run of commit 4967aad, 2026-12-24). The
 # analog crossing of each sample is 3.0 fC less its first trial's V(Cs) - V(C2) over the charge
 # gain, and the comparator's part is the decided threshold less that crossing.
-MEASURED_SIGMA = 0.150e-15
-MEASURED_ANALOG_SIGMA = 0.008e-15
-MEASURED_COMPARATOR_SIGMA = 0.149e-15
+MEASURED_SIGMA = 0.196e-15
+MEASURED_ANALOG_SIGMA = 0.009e-15
+MEASURED_COMPARATOR_SIGMA = 0.196e-15
 ANALOG_TERMS = (
     "injection mismatch of the C2 and Cs switches",
     "Ccal mismatch",
@@ -133,10 +133,10 @@ def mean_error():
 
 
 # Noise terms from the noise bench at tt (signoff run signoff/donqs.toml in the clean-clone CI run of
-# commit 1b5fdb9), at the worst data window (the first, 8 us from the threshold window's release)
-NOISE_QUAD = 0.1299e-15        # both amplifiers, amplifying state, through the quad difference
-NOISE_RESET = 0.0552e-15       # summing node's reset sample, (C1 + Cp)/Cfb to vamp, less the threshold window's
-NOISE_COMPARATOR = 0.0132e-15  # preamplifier over its band and the StrongARM's input pair, at Cs - C2
+# commit 4967aad), at the worst data window (the first, 8 us from the threshold window's release)
+NOISE_QUAD = 0.1413e-15        # both amplifiers, amplifying state, through the quad difference
+NOISE_RESET = 0.0712e-15       # summing node's reset sample, (C1 + Cp)/Cfb to vamp, less the threshold window's
+NOISE_COMPARATOR = 0.0172e-15  # preamplifier over its band and the StrongARM's input pair, at Cs - C2
 LEAKAGE_SHOT = math.sqrt(2 * 1.602176634e-19 * 1e-9 * WINDOW)
 
 

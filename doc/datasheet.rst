@@ -221,15 +221,16 @@ A typical start-up:
 
 A quiet sensor must give no hits, so reading hits over many master periods
 with no sensor activity checks the programmed threshold against noise and
-offset. By the noise estimate (0.166 fC at worst) and the threshold's spread,
-even the 1.5 fC setting lies more than six sigma above a quiet input. The
-model's records give the error rate 0.5 fC either side of the threshold
-(below).
+offset. The noise estimate (0.186 fC at worst, ff_hot) and the threshold's
+spread under mismatch (0.196 fC at tt) add to 0.27 fC rms, so the 1.5 fC
+setting, with its smallest mean error (+0.028 fC), lies about 5.6 sigma above
+a quiet input. The model's records give the error rate 0.5 fC either side of
+the threshold (below).
 
 Characteristics
 ---------------
 
-The figures come from the CI run of 138d578 on 2026-12-23, in which
+The figures come from the CI run of 4967aad on 2026-12-24, in which
 ``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
 The core (C2, Cs, Cd, their switches and the comparator) is its drawn
 layout, extracted with capacitance only, and the integrator, gain stage, bias
@@ -244,27 +245,30 @@ the ones marked as the project's.
 Parameter                                              Min       Typ            Max       Limit                 Bench
 =====================================================  ========  =============  ========  ====================  ==========
 0, 1.5 and 4.5 fC against 3.0 fC, decided right        3 of 3    3 of 3         3 of 3    3 of 3                decide
-Mean threshold error at the 1.5 fC setting (fC)        +0.025    +0.025         +0.043    within 0.4            threshold
-Mean threshold error at the 3.0 fC setting (fC)        +0.022    +0.025         +0.041    within 0.4            threshold
-Mean threshold error at the 20 fC setting (fC)         +0.016    +0.044         +0.065    within 0.4 (proj.)    leakage
-Threshold sigma under mismatch, 24 seeds (fC)                    0.150                    at most 0.45          spread
-Input-referred noise, estimate from .noise (fC rms)    0.120     0.142          0.166     at most 0.25          noise
-Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.001     0.003          0.003     at most 0.15          leakage
-The same at 1.5 fC (fC)                                0.001     0.001          0.001     0.15 (project)        leakage
-The same at 20 fC, window position out (fC)            0.005     0.007          0.013     0.15 (project)        leakage
-Event-time shift at the rule's edge, 10.1 MHz (fC)     0.028     0.045          0.061     0.15 (project)        registers
-Shift from a 10 mV supply step (fC)                    0.015     0.043          0.075     0.1 (project)         supply
-Shift from a 10 mV supply pulse (fC)                   0.032     0.032          0.054     0.1 (project)         supply
-Shift after +100, -100 or 20 fC (fC)                   0.014     0.031          0.031     0.1 (project)         history
-Supply power at the three corners (uW)                 311.5     339.5          370.7     at most 360 at tt     decide
+Mean threshold error at the 1.5 fC setting (fC)        +0.028    +0.035         +0.057    within 0.4            threshold
+Mean threshold error at the 3.0 fC setting (fC)        +0.029    +0.035         +0.057    within 0.4            threshold
+Mean threshold error at the 20 fC setting (fC)         +0.020    +0.036         +0.046    within 0.4 (proj.)    leakage
+Threshold sigma under mismatch, 24 seeds (fC)                    0.196                    at most 0.45          spread
+Input-referred noise, estimate from .noise (fC rms)    0.135     0.159          0.186     at most 0.25          noise
+Threshold shift, event 0 to 3 us after R, 3.0 fC (fC)  0.0004    0.0004         0.002     at most 0.15          leakage
+The same at 1.5 fC (fC)                                0.0004    0.0004         0.002     0.15 (project)        leakage
+The same at 20 fC, window position out (fC)            0.002     0.003          0.004     0.15 (project)        leakage
+Event-time shift at the rule's edge, 10.1 MHz (fC)     0.010     0.018          0.021     0.15 (project)        registers
+Shift from a 10 mV supply step (fC)                    0.013     0.052          0.086     0.1 (project)         supply
+Shift from a 10 mV supply pulse (fC)                   0.043     0.043          0.075     0.1 (project)         supply
+Shift after +100, -100 or 20 fC (fC)                   0.006     0.037          0.042     0.1 (project)         history
+Packets near both ends of the range, decided right     3 of 3    3 of 3         3 of 3    3 of 3 (project)      held
+Threshold error near both ends of the range (fC)       -0.070    +0.058         +0.064    within 0.4 (proj.)    held
+The same at 1.7 V and 85 C, tt and ff (fC)             +0.051                   +0.082    within 0.4 (proj.)    held
+Supply power at the three corners (uW)                 311.6     339.8          370.9     at most 360 at tt     decide
 0.95 and 1.05 of the 20 fC setting, decided right      2 of 2    2 of 2         2 of 2    2 of 2 (project)      top
 Register port checks at 10.1 MHz                       13 of 13  13 of 13       13 of 13  13 (project)          registers
 Calibration charge at 0.8 V against Ccal x step (fC)   -0.0001   -0.00002       -0.00002  within 0.4 (proj.)    cal_charge
-Integrator phase margin, worst state (deg)             65.4      77.6           78.7      at least 60           stability
+Integrator phase margin, worst state (deg)             67.2      79.6           80.9      at least 60           stability
 Gain stage phase margin, worst state (deg)             80.6      86.2           86.4      at least 60           stability
 First two data windows right after a cold start        1         1              1         1                     startup
 Comparator flip point, C2 and Cs held (mV)             +0.022    +0.042         +0.071    within 0.1 (proj.)    core_flip
-Model threshold against transistors (fC)               0.027     0.028          0.044     at most 0.2           model
+Model threshold against transistors (fC)               0.021     0.033          0.060     at most 0.2           model
 Sequencer testbench failures, reset unknowns                     0, 0                     0                     logic
 Sequencer routing and antenna violations                         0                        0                     flow
 Sequencer setup slack at 99 ns, 5% derate (ns)                   55.311                   at least 0            flow
@@ -275,6 +279,14 @@ Pins with activity from the gate-level run                       100%           
 Sequencer power at 10 MHz, typical (uW)                          18.8                     20 (project)          flow
 =====================================================  ========  =============  ========  ====================  ==========
 
+The held bench loads the integrator to -198.5 fC in data window 1 and to
++199 fC in data window 4 of one master period (events, 1 nA of leakage and the
+calibration charge together). It judges 4.5 and 1.5 fC at the negative end
+and 4.5 fC at the positive end against the 3.0 fC setting, which decide
+3 of 3 at tt and ff at 1.7 V and 85 C as well. Its threshold error takes the
+charge gain from the two windows at the negative end and scales it in each
+window by the integrator's own gain.
+
 Power is judged at tt only, and the ss_cold and ff_hot figures are given for
 information. It is measured over whole data windows of the channel's
 transient and includes 20 uW budgeted for the sequencer, whose routed netlist
@@ -284,12 +296,16 @@ every corner judges a 3.0 fC threshold. The top bench keeps the 0.8 V step,
 so it judges 20.05, 23.57 and 16.90 fC. The noise figure leaves out the shot
 noise of the sensor's 1 nA leakage (0.044 fC over both 6.0 us windows), which
 belongs to the sensor. The stretch targets are 0.3 fC of sigma, which is met,
-and 0.15 fC of noise, which is missed at ff_hot (0.166 fC).
+and 0.15 fC of noise, which is missed at tt (0.159 fC) and ff_hot (0.186 fC).
 
 .. image:: noise_corners.png
 
 Beyond the corners
 ------------------
+
+The crossings below were run with the integrator as it is now. The model,
+mismatch, ripple and waveform records were made with Cf at 0.5 pF, before the
+integrator's output swing was widened, and were not made again.
 
 The threshold over the setting range comes from the real-number model, with
 its parameters taken from block runs at each corner
@@ -304,28 +320,32 @@ threshold right at every corner.
 
 .. image:: threshold_transfer.png
 
-The shortest bench of each block and the decide bench were run at the
-crossings of the supply, temperature and passive ranges (records/crossings.txt,
-2026-12-22, commit a68eb97, core extracted, other blocks schematic). Every
-crossing decided 3 of 3, the noise stayed at or below 0.173 fC (ss_hot_lv),
-and the integrator's phase margin at or above 65.7 degrees (ss_cold_rc_low).
+The shortest bench of each block, the decide bench and the held bench were
+run at the crossings of the supply, temperature and passive ranges
+(records/crossings.txt, 2026-12-23, commit 699935f, core extracted, other
+blocks schematic). In the decide bench the integrator holds only that
+period's packets and leakage, at most about 130 fC, and every crossing
+decided 3 of 3. In the held bench it holds -198.5 to +199 fC, and every
+crossing decided 3 of 3 with the threshold within 0.087 fC of the setting
+(the Held column). The noise stayed at or below 0.187 fC (ff_hot_lv), and
+the integrator's phase margin at or above 67.6 degrees (ss_cold_rc_low).
 
-=================  =======  ======  ===========  ==========  ===========  ===========
-Crossing           Process  Supply  Temperature  Res, cap    Noise (fC)   Power (uW)
-=================  =======  ======  ===========  ==========  ===========  ===========
-ss_cold_hv         ss       1.9 V   -40 C        high        0.128        348.7
-ss_hot_lv          ss       1.7 V   85 C         high        0.173        314.2
-ff_cold_hv         ff       1.9 V   -40 C        low         0.127        367.6
-ff_hot_lv          ff       1.7 V   85 C         low         0.169        330.1
-ss_cold_rc_low     ss       1.7 V   -40 C        low         0.148        316.0
-ff_hot_rc_high     ff       1.9 V   85 C         high        0.157        366.0
-=================  =======  ======  ===========  ==========  ===========  ===========
+=================  =======  ======  ===========  ==========  ==========  ===========  ==========
+Crossing           Process  Supply  Temperature  Res, cap    Noise (fC)  Held (fC)    Power (uW)
+=================  =======  ======  ===========  ==========  ==========  ===========  ==========
+ss_cold_hv         ss       1.9 V   -40 C        high        0.134       +0.052       348.8
+ss_hot_lv          ss       1.7 V   85 C         high        0.177       +0.087       314.2
+ff_cold_hv         ff       1.9 V   -40 C        low         0.141       +0.043       367.9
+ff_hot_lv          ff       1.7 V   85 C         low         0.187       +0.051       330.4
+ss_cold_rc_low     ss       1.7 V   -40 C        low         0.145       +0.051       316.1
+ff_hot_rc_high     ff       1.9 V   85 C         high        0.174       -0.057       366.0
+=================  =======  ======  ===========  ==========  ==========  ===========  ==========
 
 The mismatch records run the spread bench's 3.0 fC search once for each seed,
 with the core extracted and the other blocks as schematics. They were made on
 commits 15ad5d4 and 81cae1b, before the channel took five data windows, the
-held vmid, the gain stage's new bias and the redrawn core, and were not made
-again.
+held vmid, the gain stage's new bias, the redrawn core and Cf at 0.65 pF, and
+were not made again.
 
 =======  ======  =========  ==========  ===========  ============
 Corner   Seeds   Mean (fC)  Sigma (fC)  Lowest (fC)  Highest (fC)
@@ -382,7 +402,7 @@ Routing to the core
 The comparator decides Cs against C2, so any charge that reaches one of them
 and not the other between the sample and the strobe moves the threshold.
 1 fF from a net with a full 1.8 V edge to C2 alone moves the flip point by
-about 1.8 mV, which is 0.11 fC at the 16 mV/fC charge gain at the comparator.
+about 1.8 mV, which is 0.15 fC at the 12.3 mV/fC charge gain at the comparator.
 The core's own drawing keeps the flip point within 0.1 mV. Routing around the
 core must keep to the following.
 
@@ -394,7 +414,7 @@ core must keep to the following.
   met3 tracks that cross the core.
 - A net that switches between the sample and the strobe (clk, latch,
   latch_b, hit, valid and the register port) must couple to C2 and Cs equally
-  within 0.05 fF, which holds its share of the threshold below 0.006 fC. Run
+  within 0.05 fF, which holds its share of the threshold below 0.008 fC. Run
   such nets outside the core, or shield them with vss.
 - Drive sthr and ssig with their own drivers' pairs and equal wire lengths,
   because their opening edges set the injection that the quad difference
@@ -405,6 +425,12 @@ core must keep to the following.
 Limitations
 -----------
 
+- The charge collected in one master period, events, sensor leakage and the
+  calibration charge together, must stay within plus or minus 200 fC. The
+  held bench checks decisions and the threshold there (see Characteristics),
+  and the other figures were measured with the integrator nearer the middle
+  of its range. Beyond it the integrator's gain falls, and a window reads its
+  packet low against the threshold.
 - An event is guaranteed only between R and R + cal_step of a data window
   (3.0 us of an 8.0 us window at the reset values). An event inside the
   threshold window moves that period's threshold. An event after R +

@@ -180,6 +180,89 @@ while S1 still holds the integrator in reset, so its channel charge costs no
 range. A small PMOS on ``in`` matches the junction of vhold's PMOS switch in
 the same way.
 
+**Range lost at 1.7 V and 85 C.** With Cf at 0.5 pF, plus and minus 200 fC
+moved vint 0.45 V either side of vhold at the low cap corner (2.25 mV/fC),
+from 0.40 to 1.30 V at 1.7 V. A DC sweep of the OTA with the bias block,
+vhold at vdd/2, gave an open-loop gain of 56 at vint = 0.40 V and 131 at
+1.30 V at ff, 1.7 V and 85 C, against 2287 at 0.85 V (tt at 1.7 V and 85 C:
+41 and 145). At the low end the NMOS output cascode left saturation, because
+the folding nodes sat at 0.34 V (0.135 V across the sinks' degeneration and
+0.1 V of margin on the sinks). At the high end the PMOS cascode did, because
+the 12/2 tops needed 0.3 V of Vdsat. The folding nodes had been set for
+vhold - 0.4 V at ss_cold, where the charge gain is 1.76 mV/fC and the devices
+are cold. A window near either end then read its packet and its own leakage
+with less gain than the threshold window, which sampled the calibration
+charge near vhold. The held bench (below) on the integrator of 595147f, at
+ff, 1.7 V and 85 C, decided 1 of 3 (the 4.5 fC packets at -198.5 and
++199 fC as no hit) with threshold errors of +1.75, +1.69 and +2.28 fC, and
+at tt, 1.7 V and 85 C it decided 3 of 3 with +0.78, +0.76 and +0.84 fC.
+``make range`` had run only at ss_cold and ff_hot at 1.9 V, the crossings
+ran decide with nothing else on the integrator, and the history bench holds
+at most about 150 fC, so no bench had looked there. The error budget's line
+for this assumed a tenth of the loop gain lost, 0.003 fC.
+
+The low end cannot be had from the OTA alone at 0.5 pF. The stack under vint
+is the sinks' degeneration, the sinks and the cascode, each near weak
+inversion at 85 C, and the sinks' margin is already what the margins rows
+need at ss_cold (88 mV nominal, 74.5 mV in the worst sample). We tried, by DC
+sweeps of the OTA and the noise and stability benches at the three corners:
+
+- the sinks' degeneration cut to 0.09 V with vbnc lowered to match. It gave
+  about 60 mV at the low end, not enough for 0.40 V, and the noise at tt rose
+  from 0.142 to 0.155 fC through the sinks' own noise.
+- top devices of 48/2. The upper swing reached 1.30 V, but four times the
+  gate area on the mirror node cut the reset-state phase margin at ss_cold
+  from 65.4 to 62.8 degrees.
+- Cf of 0.6 and 0.7 pF with tops of W/L 24. 0.6 pF left a gain of about 360
+  at the low end at ff, 1.7 V, 85 C. 0.7 pF gave a gain of 850 or more at
+  both ends in the DC sweep, with 0.165 fC of noise at tt.
+
+Cf is now 0.65 pF, which puts plus and minus 200 fC within 0.35 V of vhold
+(0.50 to 1.20 V at ff, 1.7 V, 85 C), and the tops are lvt 18/1 (W/L 18 with
+the gate area of 12/2, so the mirror pole stays where it was). rself is
+12.5 um long to share the remaining margin between the tops (76 mV) and the
+PMOS cascodes (79 mV) at ff_hot in the DC run. The OTA's gain at the two ends
+at ff, 1.7 V, 85 C is then 621 and 1035 against 1866 in the middle, and
+``make range`` gives 1.5% less incremental gain from 180 to 200 fC than near
+zero there. The held bench decides 3 of 3 at the three corners, at tt and ff
+at 1.7 V and 85 C and at the six crossings, with errors within 0.09 fC
+(records/crossings.txt at 699935f). The integrator's reset-state phase
+margin at ss_cold rose to 67.2 degrees. The price is noise: the gain stage's
+reset sample and the comparator reach the input 1.3 times larger, and the
+noise estimate is 0.159 fC at tt, so the 0.15 fC stretch row is now missed at
+tt as well as at ff_hot. The budget's line now takes the gain loss from the
+range record (0.138 fC at the worst corner).
+
+**Measuring the threshold in one master period.** A first held bench ran four
+master periods with the same two loads and interpolated between the 4.5 fC
+and 1.5 fC packets of the same window in two periods. It took 11 min of CPU
+at ff, 1.7 V, 85 C, too much for CI, where the five runs must fit beside the
+rest. A one-period bench that took each window's gain from Cs's slope under
+the 1 nA leakage read the gain 6.7% high even with every packet near vhold
+(15.85 against 14.85 mV/fC at tt): the gain stage's release leaves a slow
+ramp on vamp, and the floating C2 follows Cs by about 5% through the
+preamplifier in data windows. A step measure across the packet on Cs - C2
+still read 1 to 2% high. The bench now takes the chain's gain from windows
+2 and 3, whose packets differ and whose held charges differ by 9.5 fC, and
+scales it in each window by the integrator's own gain from vint's slope,
+which has no release ramp and agrees with the packet's step on vint within
+0.3%. With 4.5 fC loads in place of the large ones, on the integrator of
+595147f, it gives +0.029 to +0.030 fC at tt, where the threshold bench gave
++0.025 fC. Windows 2 and 5
+follow clipped windows, so their figures carry that history as well as the
+integrator's gain. At ff_hot, where the integrator loses little gain, window
+5 reads 0.05 fC below window 2. 0 fC is not judged near the ends, because a
+lower integrator gain can only raise the threshold, which the 4.5 fC packets
+judge, and 1.5 fC is judged once, at the negative end.
+
+**Time reversals with a 50 ns step limit.** With the held deck's step limit
+at 50 ns, 13% less CPU than at 20 ns, its run at ff, 1.7 V, 85 C on the new
+integrator printed "time reversal" in the Icarus shim at ten phase edges
+from 17.45 to 25.55 us, after the clipped window 1, and signoff took the run
+as giving no value. At 20 ns, the limit of the other channel decks, the five
+runs were clean, and the figures of the earlier runs at 50 ns were the same
+to 0.0003 fC.
+
 Gain stage
 ----------
 
@@ -571,6 +654,14 @@ sample (-0.00002 fC) and the channel's threshold is 3.0221 fC with and
 without the fault, so no row can catch it there. The fault run no longer
 repeats the whole model bench, which took about 6 minutes at the end of the
 CI run.
+
+**The model has no gain loss near its rails.** Its integrator is a straight
+line of the block run's gain, clipped at the rails of the large-packet runs,
+so it cannot show the range lost at ff, 1.7 V and 85 C, and no model run was
+made at that condition. With Cf at 0.65 pF the
+block runs give the model its new gain, and the model row holds (0.033,
+0.060 and 0.021 fC in the CI run of 4967aad). The range near its ends is
+judged on transistors only, by the held bench.
 
 Bias and drivers
 ----------------
@@ -1010,11 +1101,11 @@ records and the datasheet's plots.
    * - ``make flow``
      - the stock OpenROAD flow on the sequencer, with its slack, violations and power
    * - ``make crossings``
-     - each block's shortest bench and the decide bench at the crossings of the ranges, into records/crossings.txt
+     - each block's shortest bench, the decide bench and the held bench at the crossings of the ranges, into records/crossings.txt
    * - ``make mismatch``
      - the spread bench at ss_cold and ff_hot (24 samples) and at tt (72), one record a run, into records/mismatch_CORNER.txt
    * - ``make range``
-     - the integrator's output against charge over plus and minus 200 fC at ss_cold and ff_hot, into records/range.txt
+     - the integrator's output against charge over plus and minus 200 fC at ss_cold, ff_hot, ss_hot_lv and ff_hot_lv, into records/range.txt
    * - ``make model-transfer``, ``model-range``, ``model-train``, ``model-noise``
      - the model's records, each with its parameters from block runs at the corner, into records/model_*.txt
    * - ``make plots``
@@ -1038,8 +1129,9 @@ bench, which keeps the 0.8 V step, while the leakage bench sets its step for
 20 fC at the corner. Power is judged at tt only, and the ff_hot figure is
 given for information. The noise estimate does not include the shot noise of
 the sensor's 1 nA leakage, 0.044 fC over both 6.0 us windows, which belongs
-to the sensor. The noise stretch row is missed at ff_hot (0.166 fC), where the amplifiers'
-noise through the quad difference is 0.154 fC of it.
+to the sensor. The noise stretch row is missed at tt (0.159 fC) and ff_hot
+(0.186 fC), where the amplifiers' noise through the quad difference is 0.141
+and 0.168 fC of it.
 
 The 20 fC error row is the analog crossing of the window whose event equals
 the setting, V(Cs) - V(C2) over the charge gain measured in the same run,
@@ -1049,22 +1141,34 @@ without a decision search, so it leaves out the comparator's own offset
 (see the gain stage's notes), so the ff_hot error reads high rather than low.
 
 At the 20 fC setting the threshold also moves from window to window by
-0.083 fC at tt and 0.169 fC at ff_hot with every event at the same time,
-because the integrator's gain falls by about 1% near the bottom of its range
-after four 20 fC windows and the calibration charge. The 20 fC leakage row
+0.021 fC at tt and 0.033 fC at ff_hot with every event at the same time,
+because the integrator's gain falls a little as vint nears the bottom of its
+range after four 20 fC windows and the calibration charge. The 20 fC leakage row
 takes each window against the same window of a second period, so it judges
 the event time alone, and the leakage bench prints the window part as
 position_fc. The supply pulse is judged in its window, the two after it and
 data window 1 after the next threshold window, and the step in its window and
 data window 1 after the next threshold window.
 
-The 24 spread samples run from 2.78 to 3.37 fC around a mean of 3.06 fC, and
-their charge gain from 14.78 to 14.85 mV/fC. Nearly all of the spread is the
+The 24 spread samples run from 2.68 to 3.49 fC around a mean of 3.09 fC, and
+their charge gain from 11.37 to 11.43 mV/fC. Nearly all of the spread is the
 comparator's (see the error budget). The sigma was 0.128 fC in the CI run of
 ed82c6f, before the core was redrawn as a mirror with its quad cross-coupled,
-and a changed netlist gives every seed a different draw. The model's threshold
-is 2.996, 2.997 and 2.995 fC at tt, ss_cold and ff_hot, against 3.025, 3.041
-and 3.022 fC on transistors.
+and 0.150 fC in the CI run of 138d578, with Cf at 0.5 pF. The comparator's
+part, a voltage at Cs - C2, grows with Cf when it is referred to the input,
+and a changed netlist gives every seed a different draw. The model's
+threshold is 3.002, 2.997 and 3.008 fC at tt, ss_cold and ff_hot, against
+3.035, 3.057 and 3.029 fC on transistors.
+
+**Documents behind the circuit.** The commits that took Cf to 0.65 pF left
+the README's Results and the datasheet's Characteristics at the figures of
+the CI run of 138d578, made with Cf at 0.5 pF: a sigma of 0.150 fC and noise
+of 0.142, 0.120 and 0.166 fC, where the clean-clone CI run of a7051c7 gave
+0.196 fC and 0.159, 0.135 and 0.186 fC. The quiet-sensor paragraph's "more
+than six sigma" and the routing section's 16 mV/fC went with them. Both
+documents now take every row from the CI run of 4967aad, the quiet sensor's
+margin from its noise and sigma together (about 5.6 sigma at the 1.5 fC
+setting), and the crossings table from the crossings record of 699935f.
 
 A StrongARM strobed with ngspice's own step control can decide on the time
 step rather than on its inputs: on the core alone the flip point moved by
@@ -1091,13 +1195,13 @@ project, and signoff runs the row it names at every corner of that row.
      - Caught by
    * - s1_width_slip.patch
      - S1 drawn at w = 2.4 um instead of 24 um
-     - pm_integrator: 35.4 deg at ss_cold and below 60 deg at tt (68.5 deg at ff_hot)
+     - pm_integrator: 39.9 deg at ss_cold and 57.8 deg at tt (70.6 deg at ff_hot)
    * - pre_n_trunk_off_mirror.patch
      - pre_n's met4 trunk drawn at x = 7.5 um, half a micron off the mirror of pre_p's; DRC and LVS stay clean
      - core_flip on the extracted core: 0.188, 0.159 and 0.237 mV at tt, ss_cold and ff_hot against 0.1 mV
    * - cal_switch_no_pmos.patch
      - the calibration switch to vcalh left as a lone NMOS
-     - cal_charge: -1.23 fC at tt and -8.15 fC at ss_cold against 0.4 fC; at ff_hot the NMOS alone still delivers the charge (-0.00002 fC), so that corner does not catch it
+     - cal_charge: -1.22 fC at tt and -8.14 fC at ss_cold against 0.4 fC; at ff_hot the NMOS alone still delivers the charge (-0.00002 fC), so that corner does not catch it
    * - registers_at_once.patch
      - the active registers take the staged copy on every clock, so a write acts in the middle of a master period
      - logic_bench: 26 failed checks
@@ -1120,10 +1224,11 @@ project, and signoff runs the row it names at every corner of that row.
      - the synchroniser bypassed and the ``!rst_n`` gate terms back
      - logic_bench: 35 failed checks, first the reset test's release on an edge
 
-All nine channel faults and the core's were caught in the CI run of 138d578:
-s1_width_slip at 35.4 deg (ss_cold), cal_switch_no_pmos at -8.15 fC
+All nine channel faults and the core's were caught in the CI run of 4967aad:
+s1_width_slip at 39.9 deg (ss_cold), cal_switch_no_pmos at -8.14 fC
 (ss_cold), the logic slips with 6 to 35 failed checks as in the table, and
-pre_n_trunk_off_mirror on the core.
+pre_n_trunk_off_mirror on the core at 0.188, 0.159 and 0.237 mV. With Cf at
+0.5 pF, in the CI run of 138d578, s1_width_slip gave 35.4 deg at ss_cold.
 
 Drawn core
 ~~~~~~~~~~
@@ -1203,7 +1308,8 @@ simulations on the machine, so the figures are only a guide. The registers,
 cal_charge, logic and flow rows are newer: the CPU time of ``signoff sim`` at
 the corner on 2026-12-23 (the registers bench with the port's buffers taken
 out and its edges after rising clock edges, three corners at once; cal_charge
-and logic before the merge), and the flow's wall time with the fanout limit.
+and logic before the merge), the flow's wall time with the fanout limit, and
+the held bench's runs in the CI run of 4967aad.
 
 .. list-table::
    :header-rows: 1
@@ -1298,11 +1404,26 @@ and logic before the merge), and the flow's wall time with the fanout limit.
      - 4.0 min of wall time on 2 cores
      - (no corners)
      - (no corners)
+   * - held
+     - one master period with the integrator loaded to each end; at tt and ff at 1.7 V and 85 C, 1.5 and 1.4 min
+     - 1.6 min
+     - 1.3 min
+     - 1.7 min
    * - range
      - the integrator alone, 25 charge steps of up to 200 fC (records/records.toml, not in CI)
      - not run
      - 1.3 min (earlier channel)
      - not run
+
+The clean-clone CI run of 4967aad, on 2026-12-24 on the machine of the
+README's figure, took 25 min 15 s of wall time and 188.8 CPU-minutes, against
+24 min 37 s and 180.3 CPU-minutes for 138d578 on the same kind of machine.
+The held bench's five runs, 7.5 minutes, are most of the difference. The
+spread search ran 174 trials over its 24 samples. Clean-clone runs of
+595147f and of a7051c7 (the circuit and rows of 4967aad) on a machine of
+2026-12-23 that ran the channel about 2.5 times slower (decide at tt 212 s
+of CPU against 84 s) took 545.0 and 552.2 CPU-minutes, 75 min 31 s and
+74 min 40 s of wall time, and both ended SIGNOFF PASS.
 
 Error budget
 ~~~~~~~~~~~~
@@ -1310,52 +1431,53 @@ Error budget
 ``make budget`` prints the budget that splits the threshold error at the 3.0 fC
 setting. Its droop and settling inputs are the block and channel figures at
 tt named in budget/error_budget.py, on the schematic, and its noise inputs
-are the noise bench's terms at tt in the CI run of 1b5fdb9. Its
+are the noise bench's terms at tt in the CI run of 4967aad. Its
 comparator terms come from the drawn core extracted: the sigma from 50 seeds
 of the core's block bench at tt (records/comparator_offset.txt) and the
 systematic term from the flip-point row's worst corner (0.071 mV at ff_hot).
-Its spread figures are the CI run's, and the rest is computed from the sizes.
+Its spread figures are the CI run's, its end-of-range gain loss comes from
+the range record, and the rest is computed from the sizes.
 
 ::
 
    Threshold sigma under mismatch (tt)                fC
-   comparator offset (preamp and StrongARM)        0.156
-   injection mismatch of the C2 and Cs switches    0.005
+   comparator offset (preamp and StrongARM)        0.202
+   injection mismatch of the C2 and Cs switches    0.006
    Ccal mismatch                                   0.004
    integrator and gain-stage offsets (cancel)      0.000
    integrator settling, tail and branch currents   0.000
    search resolution (uniform over the bracket)    0.014
-   total, root sum of squares (limit 0.45)         0.156
+   total, root sum of squares (limit 0.45)         0.203
 
-   spread bench (tt, 24 seeds): 0.150 fC in all
-     analog crossing alone 0.008 fC, against 0.006 fC from the analog terms above
-     comparator's part 0.149 fC, against 0.156 fC from 50 seeds of the core alone
+   spread bench (tt, 24 seeds): 0.196 fC in all
+     analog crossing alone 0.009 fC, against 0.007 fC from the analog terms above
+     comparator's part 0.196 fC, against 0.202 fC from 50 seeds of the core alone
      not covered by the budget: 0.000 fC
 
    Mean threshold error (worst corner)                    fC
    settling of an event against the calibration step   0.004
    C2 droop over 40 us                                 0.001
    sensor leakage over unequal windows                 0.000
-   integrator gain against its output level            0.003
-   systematic comparator offset                        0.004
+   integrator gain near the end of its range           0.138
+   systematic comparator offset                        0.006
    S1 injection left at the first release              0.009
-   total, linear (limit 0.4)                           0.022
+   total, linear (limit 0.4)                           0.159
 
    Noise (tt, 10 pF)                                        fC rms
-   integrator and gain stage through the quad difference     0.130
-   gain stage reset sample, difference of the two releases   0.055
-   kT/C on C2 and Cs                                         0.006
-   comparator (preamplifier and StrongARM)                   0.013
-   total, root sum of squares (limit 0.25)                   0.142
+   integrator and gain stage through the quad difference     0.141
+   gain stage reset sample, difference of the two releases   0.071
+   kT/C on C2 and Cs                                         0.007
+   comparator (preamplifier and StrongARM)                   0.017
+   total, root sum of squares (limit 0.25)                   0.159
    shot noise of 1 nA of sensor leakage over both windows, beside the total: 0.044 fC
 
-   charge gain at the comparator: 16.0 mV/fC
+   charge gain at the comparator: 12.3 mV/fC
 
-The analog crossings of the spread run of 1b5fdb9 (3.0 fC less the first
-trial's V(Cs) - V(C2) over the charge gain) scatter by 0.008 fC, which the
-budget's analog terms cover (0.006 fC). The part between the crossing and the
-decision is 0.149 fC, and 50 seeds of the comparator alone give 0.156 fC
-(95% interval 0.130 to 0.194 fC at the budget's 16 mV/fC), so the budget now
+The analog crossings of the spread run of 4967aad (3.0 fC less the first
+trial's V(Cs) - V(C2) over the charge gain) scatter by 0.009 fC, against
+0.007 fC from the budget's analog terms. The part between the crossing and
+the decision is 0.196 fC, and 50 seeds of the comparator alone give 0.202 fC
+(95% interval 0.169 to 0.252 fC at the budget's 12.3 mV/fC), so the budget
 covers the spread. The 1.11 mV that the budget used before came from 10 seeds
 of an older netlist. The extracted core's comparator sigma (2.49 mV) is
 larger than the schematic core's (1.47 mV) on the same bench, and the cause
@@ -1366,6 +1488,13 @@ is read at the summing node, which also holds S2's kT/C, carried to vamp by
 (C1 + Cp)/Cfb with Cp of 125 to 137 fF, and weighted by the difference of the
 two releases, which cancels what is slower than their separation. The
 comparator's own noise is a term of its own.
+
+The end-of-range term takes the integrator's incremental gain from 180 to
+200 fC against its gain near zero at ff, 1.7 V and 85 C (records/range.txt,
+1.5% less). The threshold window samples the calibration charge near vhold,
+so a window at that end reads its packet and its 6 fC of leakage 1.5% low,
+0.138 fC in all. The held bench, whose windows also carry what the loading
+windows leave behind, measures within 0.09 fC there.
 
 Records
 ~~~~~~~
@@ -1380,7 +1509,7 @@ only the records use are in records/records.toml, outside signoff/, so that
 CI does not run them.
 
 ``make crossings`` runs stability, noise, the four block benches in
-bench/block/ and the decide bench at six corners. Each row of the
+bench/block/, the decide bench and the held bench at six corners. Each row of the
 specification is marked PASS or FAIL against its limit. A row limited to tt
 (power) and the stretch rows are marked INFO.
 
@@ -1448,22 +1577,23 @@ record gives vint against charge, the gain within 10 fC of zero and the worst
 deviation from the least-squares line. The model can take its gain curve from
 it.
 
-The records in records/ were made on 2026-12-22 with the drawn core
-extracted (capacitance only) and the other blocks as schematics. The
-crossings, ripple and model transfer records were made on the channel with
+The records in records/ were made with the drawn core extracted
+(capacitance only) and the other blocks as schematics. The crossings and
+range records were made on 2026-12-23 at 699935f, with Cf at 0.65 pF. The
+ripple and model transfer records were made on 2026-12-22 on the channel with
 five data windows, the held vmid, the gain stage's new bias and clamp and the
-vpre pull-up. The mismatch, range and other model records are older and were
-not made again; they describe the channel before those changes.
+vpre pull-up, and Cf at 0.5 pF. The mismatch and other model records are
+older and were not made again; they describe the channel before those
+changes.
 
-``make crossings`` (records/crossings.txt, commit a68eb97 with uncommitted
-changes to the README and datasheet only) found no failure. At all six
-crossings the decide bench got 3 of 3, noise stayed at or below 0.173 fC
-(ss_hot_lv) against the 0.25 fC row, and the integrator's phase margin stayed
-at or above 65.7 degrees (ss_cold_rc_low), so the 65 degree project target
-holds there too. The gain stage's margin was at least 79.7 degrees. Power,
-whose row applies at tt only, reached 367.6 uW at ff_cold_hv and 366.0 uW at
-ff_hot_rc_high. The noise stretch row is missed at ss_hot_lv (0.173 fC),
-ff_hot_lv (0.169 fC) and ff_hot_rc_high (0.157 fC).
+``make crossings`` (records/crossings.txt, commit 699935f) found no failure.
+At all six crossings the decide bench got 3 of 3 and the held bench 3 of 3
+with threshold errors within 0.087 fC (ss_hot_lv). Noise stayed at or below
+0.187 fC (ff_hot_lv) against the 0.25 fC row, and the integrator's phase
+margin at or above 67.6 degrees (ss_cold_rc_low). Power, whose row applies at
+tt only, reached 367.9 uW at ff_cold_hv and 366.0 uW at ff_hot_rc_high. The
+noise stretch row is missed at ss_hot_lv (0.177 fC), ff_hot_lv (0.187 fC)
+and ff_hot_rc_high (0.174 fC).
 
 ``make decisions`` (records/decisions.txt, commit 25eb4fb, the cross-coupled
 drawing) gives the same errors both ways to 0.0001 fC at every corner, and
@@ -1503,10 +1633,14 @@ of either set lies more than 3 sigma from its mean, so the tail shows no
 second outlier like the former seed 9; the highest of the 72, seed 40, lies
 2.5 sigma above their mean.
 
-``make range`` (records/range.txt) gives -1.762 mV/fC at vint near zero at
-ss_cold and -2.247 mV/fC at ff_hot. Over plus and minus 200 fC the integrator
-stays within 0.172 mV (0.098 fC) of a straight line at ss_cold and within
-1.29 mV (0.575 fC, 0.29% of full scale, at -200 fC) at ff_hot.
+``make range`` (records/range.txt, commit 699935f) gives -1.358 mV/fC at
+vint near zero at ss_cold, -1.728 mV/fC at ff_hot, -1.354 mV/fC at ss_hot_lv
+and -1.725 mV/fC at ff_hot_lv. Over plus and minus 200 fC the integrator
+stays within 0.022, 0.083, 0.250 and 0.391 fC of a straight line, the worst
+each time at +200 fC. At ff_hot_lv its incremental gain from 180 to 200 fC is
+1.5% below its gain near zero, and from -200 to -180 fC 0.7% below. The
+deviation from a line is not a threshold error, which depends on the
+incremental gain over one window (held bench).
 
 Records on the model
 ^^^^^^^^^^^^^^^^^^^^

@@ -13,7 +13,10 @@ extracted core and reading the benches that judge it, and E1, E3 and E5 were
 run again before the change. Cases F1 to F10 come from reading the sequencer,
 its testbenches, the model, the flow script and the datasheet as a chip
 integrator and a verification engineer would, with small Icarus runs, and
-F1, F3 to F6, F8 and F9 were run again before the change.
+F1, F3 to F6, F8 and F9 were run again before the change. Case G1 comes from
+running the channel at 1.7 V and 85 C and was run again before it was mended.
+Case G2 comes from comparing the documents with a whole-channel run, and the
+clean-clone CI run of a7051c7 gave its figures again before the change.
 Each row gives the failing case, its
 severity, what the design does about it, and the bench or run that exercises
 the case. "Open" means the covering run does not exist yet and the item is on
@@ -504,3 +507,15 @@ the pending list.
        drawn, routing near the core and limitations. The README and the
        design notes keep the rest.
      - ``make plots`` (doc/sequencer_timing.png from tb/diagram_tb.sv).
+   * - G1
+     - At ff, 1.7 V, 85 C, near either end of its range, the integrator lost
+       gain: 4.5 fC missed, errors +1.69 to +2.28 fC (run again).
+     - Serious
+     - Cf 0.65 pF, tops lvt 18/1.
+     - held rows at the three corners and at 1.7 V, 85 C.
+   * - G2
+     - Documents kept Cf 0.5 pF figures: sigma 0.150, noise 0.142/0.120/0.166
+       fC, against 0.196 and 0.159/0.135/0.186 fC.
+     - Medium
+     - Results, Characteristics, quiet-sensor margin, routing, crossings.
+     - CI run of 4967aad; crossings record of 699935f.

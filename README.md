@@ -8,9 +8,10 @@ on-chip calibration capacitor (Ccal = 25 fF), so the threshold charge is
 Ccal x (vcalh - vcall).
 
 The channel uses quad correlated sampling with randomly timed events. A charge
-integrator holds every packet until a master reset. A gain-of-eight stage
-behind a coupling capacitor is reset before every window, so it only sees what
-the integrator gained since its release. In the threshold window the
+integrator holds every packet until a master reset, up to plus or minus 200 fC
+of events, sensor leakage and calibration charge in one master period. A
+gain-of-eight stage behind a coupling capacitor is reset before every window,
+so it only sees what the integrator gained since its release. In the threshold window the
 calibration charge is injected and the result is stored on C2. In each data
 window the signal is stored on Cs after exactly the same time from release,
 and a comparator decides whether Cs lies above C2. Both windows integrate the
@@ -21,7 +22,7 @@ Fixed Target Experiments" (section III), with the windows counted by an
 on-chip sequencer.
 
 ```
-                 Ccal 25f        Cf 0.5p, S1 (mr)
+                 Ccal 25f       Cf 0.65p, S1 (mr)
  vcalh/vcall --TG--||--+     +------||------+
                        |     |              |
  sensor ---- in -------+-----+--(-)         |
@@ -43,7 +44,7 @@ on-chip sequencer.
 ## Results
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
-commit 138d578 on 2026-12-23, in which `signoff run signoff/donqs.toml` ran
+commit 4967aad on 2026-12-24, in which `signoff run signoff/donqs.toml` ran
 each bench at each corner and ended `SIGNOFF PASS`. The core (C2, Cs, Cd,
 their switches and the comparator) is its drawn layout, extracted with
 capacitance only. The integrator, gain stage, bias and phase drivers are
@@ -54,28 +55,32 @@ project's.
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Inputs of 0, 1.5 and 4.5 fC against 3.0 fC decided right | 3 of 3 | 3 | 3 | 3 | decide |
-| Mean threshold error at 1.5 fC | within 0.4 fC | +0.025 fC | +0.043 fC | +0.025 fC | threshold |
-| Mean threshold error at 3.0 fC | within 0.4 fC | +0.025 fC | +0.041 fC | +0.022 fC | threshold |
-| Mean threshold error at 20 fC (project row) | within 0.4 fC | +0.044 fC | +0.016 fC | +0.065 fC | leakage |
-| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.150 fC | (tt only) | (tt only) | spread |
-| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.142 fC | 0.120 fC | 0.166 fC | noise |
-| Threshold shift, 1 nA, event 0 to 3 us after release, 3.0 fC | at most 0.15 fC | 0.003 fC | 0.001 fC | 0.003 fC | leakage |
-| The same at 1.5 fC (project row) | at most 0.15 fC | 0.001 fC | 0.001 fC | 0.001 fC | leakage |
-| The same at 20 fC, window position taken out (project row) | at most 0.15 fC | 0.007 fC | 0.005 fC | 0.013 fC | leakage |
-| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.043 fC | 0.015 fC | 0.075 fC | supply |
-| Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.032 fC | 0.054 fC | 0.043 fC | supply |
-| Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.031 fC | 0.014 fC | 0.021 fC | history |
-| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.5 uW | (tt only) | (tt only) | decide |
-| Integrator phase margin, worst state | at least 60 deg | 77.6 deg | 65.4 deg | 78.7 deg | stability |
+| Mean threshold error at 1.5 fC | within 0.4 fC | +0.035 fC | +0.057 fC | +0.028 fC | threshold |
+| Mean threshold error at 3.0 fC | within 0.4 fC | +0.035 fC | +0.057 fC | +0.029 fC | threshold |
+| Mean threshold error at 20 fC (project row) | within 0.4 fC | +0.036 fC | +0.020 fC | +0.046 fC | leakage |
+| Threshold sigma under mismatch, 24 fixed seeds | at most 0.45 fC (stretch 0.3) | 0.196 fC | (tt only) | (tt only) | spread |
+| Input-referred noise, estimate from .noise | at most 0.25 fC (stretch 0.15) | 0.159 fC | 0.135 fC | 0.186 fC | noise |
+| Threshold shift, 1 nA, event 0 to 3 us after release, 3.0 fC | at most 0.15 fC | 0.0004 fC | 0.001 fC | 0.002 fC | leakage |
+| The same at 1.5 fC (project row) | at most 0.15 fC | 0.0004 fC | 0.001 fC | 0.002 fC | leakage |
+| The same at 20 fC, window position taken out (project row) | at most 0.15 fC | 0.003 fC | 0.002 fC | 0.004 fC | leakage |
+| Threshold shift from a 10 mV supply step at R + 1.5 us (project row) | at most 0.1 fC | 0.052 fC | 0.013 fC | 0.086 fC | supply |
+| Threshold shift from a 10 mV supply pulse inside a window (project row) | at most 0.1 fC | 0.043 fC | 0.075 fC | 0.049 fC | supply |
+| Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.037 fC | 0.006 fC | 0.042 fC | history |
+| 4.5, 1.5 and 4.5 fC decided right with -198.5, -189 and +199 fC on the integrator (project row) | 3 of 3 | 3 | 3 | 3 | held |
+| The same at 1.7 V and 85 C (project row) | 3 of 3 | 3 | (tt and ff only) | 3 | held |
+| Worst threshold error in those windows (project row) | within 0.4 fC | +0.058 fC | +0.064 fC | -0.070 fC | held |
+| The same at 1.7 V and 85 C (project row) | within 0.4 fC | +0.082 fC | (tt and ff only) | +0.051 fC | held |
+| Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.8 uW | (tt only) | (tt only) | decide |
+| Integrator phase margin, worst state | at least 60 deg | 79.6 deg | 67.2 deg | 80.9 deg | stability |
 | Gain stage phase margin, worst state | at least 60 deg | 86.2 deg | 80.6 deg | 86.4 deg | stability |
 | First two data windows right after a cold start | 1 | 1 | 1 | 1 | startup |
 | 0.95 and 1.05 of the threshold at the 20 fC setting decided right (project row) | 2 of 2 | 2 | 2 | 2 | top |
 | Register port at 10.1 MHz: read-backs, refused, phase edges of two periods and decisions at the written setting (project row) | 13 of 13 | 13 | 13 | 13 | registers |
-| Threshold shift, event at R against R + cal_step, at the register rule's edge and 10.1 MHz, 20 fC (project row) | at most 0.15 fC | 0.045 fC | 0.028 fC | 0.061 fC | registers |
+| Threshold shift, event at R against R + cal_step, at the register rule's edge and 10.1 MHz, 20 fC (project row) | at most 0.15 fC | 0.018 fC | 0.010 fC | 0.021 fC | registers |
 | Calibration charge at the 0.8 V step against Ccal x step (project row) | within 0.4 fC | -0.00002 fC | -0.0001 fC | -0.00003 fC | cal_charge |
-| Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 102.3 mV | 87.8 mV | 93.1 mV | margins |
-| The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 90.1 mV | 74.5 mV | 82.6 mV | margins |
-| Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.028 fC | 0.044 fC | 0.027 fC | model |
+| Smallest vds - vdsat of the OTA devices (project row) | at least 50 mV | 102.6 mV | 88.5 mV | 76.2 mV | margins |
+| The same, in every one of 24 fixed seeds (project row) | at least 50 mV | 90.1 mV | 74.6 mV | 65.0 mV | margins |
+| Model threshold against transistors at 3.0 fC | at most 0.2 fC | 0.033 fC | 0.060 fC | 0.021 fC | model |
 | Failed checks of the sequencer's testbench and reset test | 0 | 0 | (once) | (once) | logic |
 | Outputs unknown after reset, Icarus | 0 | 0 | (once) | (once) | logic |
 | Routing and antenna violations of the routed sequencer | 0 | 0 | (once) | (once) | flow |
@@ -89,8 +94,12 @@ project's.
 Typ and the corners are defined in the datasheet, which also gives every
 figure with its conditions. The model row compares the real-number model with
 the transistors, and the logic and flow rows run once, in Icarus and in the
-stock OpenROAD flow, which times its own slow and fast corners. The noise
-stretch row (0.15 fC) is missed at ff_hot and stays on the pending list.
+stock OpenROAD flow, which times its own slow and fast corners. The held rows
+load the integrator to within 2 fC of each end of its plus and minus 200 fC
+range in one master period and judge packets against the 3.0 fC setting
+there, at the three corners and at tt and ff at 1.7 V and 85 C. The noise
+stretch row (0.15 fC) is missed at tt and ff_hot and stays on the pending
+list.
 
 doc/datasheet.rst is the document to integrate Donqs from: pins, clock,
 reset and register timing with a timing diagram, the register map, how to
@@ -124,17 +133,17 @@ The Makefile's other targets run single benches, the records and the
 datasheet's plots, and the design notes describe them.
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
-commit 138d578 with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
+commit 4967aad with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
 default) and a read-only copy of shared/ beside it, on this 8-core machine,
-on 2026-12-23, with nothing else running, it ended `SIGNOFF PASS` for the core
+on 2026-12-24, with nothing else running, it ended `SIGNOFF PASS` for the core
 (both rows and its fault) and `SIGNOFF PASS` for the channel, every row and
-all nine of the channel's faults, and exited 0. It took 24 min 37 s of wall
-time and 180.3 minutes of CPU (10654 s of user and 162 s of system time under
+all nine of the channel's faults, and exited 0. It took 25 min 15 s of wall
+time and 188.8 minutes of CPU (11173 s of user and 154 s of system time under
 `/usr/bin/time -v`), inside the 30 minutes the project aims at and the 200
 CPU-minutes that keep a 2-core machine within two hours. The 24 spread
 samples are the largest part of it. Records and CI must not share the
-machine, because the threshold and spread commands have a 20 minute limit
-each.
+machine, because the threshold command has a 30 minute limit and the spread
+command a 20 minute limit for each run.
 
 signoff/pending lists what is not met yet, and `make test` prints it.
 
