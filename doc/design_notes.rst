@@ -204,8 +204,9 @@ for this assumed a tenth of the loop gain lost, 0.003 fC.
 The low end cannot be had from the OTA alone at 0.5 pF. The stack under vint
 is the sinks' degeneration, the sinks and the cascode, each near weak
 inversion at 85 C, and the sinks' margin is already what the margins rows
-need at ss_cold (88 mV nominal, 74.5 mV in the worst sample). We tried, by DC
-sweeps of the OTA and the noise and stability benches at the three corners:
+need at ss_cold (88 mV nominal, 74.5 mV in the worst sample). Three changes
+were run in DC sweeps of the OTA and in the noise and stability benches at the
+three corners:
 
 - the sinks' degeneration cut to 0.09 V with vbnc lowered to match. It gave
   about 60 mV at the low end, not enough for 0.40 V, and the noise at tt rose

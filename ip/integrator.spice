@@ -56,7 +56,8 @@ xpcas2 out cascode top2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 as=8.7 a
 * Self-biased cascode mirror load
 * The branch current through rself puts the cascode gates 0.14 V below the mirror gates, so
 * the split of the mirror's Vsg between the two devices follows the branch current and no
-* separate bias can drift apart from it.
+* separate bias can drift apart from it. l = 12.5 shares what is left at ff_hot between the
+* tops (76 mV of vds - vdsat) and the cascodes (79 mV) in the DC run.
 xrself mirror cascode vss sky130_fd_pr__res_high_po w=0.35 l=12.5
 * W/L of 18 for a low Vsg, so the output cascode stays saturated up to vint = 1.2 V at 1.7 V
 * and 85 C. l = 1 keeps the mirror node's gate area, and its pole, small.

@@ -11,15 +11,15 @@ The channel uses quad correlated sampling with randomly timed events. A charge
 integrator holds every packet until a master reset, up to plus or minus 200 fC
 of events, sensor leakage and calibration charge in one master period. A
 gain-of-eight stage behind a coupling capacitor is reset before every window,
-so it only sees what the integrator gained since its release. In the threshold window the
-calibration charge is injected and the result is stored on C2. In each data
-window the signal is stored on Cs after exactly the same time from release,
-and a comparator decides whether Cs lies above C2. Both windows integrate the
-same leakage and see the same reset injection, so both cancel, together with
-the amplifiers' offsets. The scheme is the one described in "Studies of the
-LBL CMOS Integrated Amplifier/Discriminator for Randomly Timed Inputs from
-Fixed Target Experiments" (section III), with the windows counted by an
-on-chip sequencer.
+so it only sees what the integrator gained since its release. In the threshold
+window the calibration charge is injected and the result is stored on C2. In
+each data window the signal is stored on Cs after exactly the same time from
+release, and a comparator decides whether Cs lies above C2. Both windows
+integrate the same leakage and see the same reset injection, so both cancel,
+together with the amplifiers' offsets. The scheme is the one described in
+"Studies of the LBL CMOS Integrated Amplifier/Discriminator for Randomly Timed
+Inputs from Fixed Target Experiments" (section III), with the windows counted
+by an on-chip sequencer.
 
 ```
                  Ccal 25f       Cf 0.65p, S1 (mr)
