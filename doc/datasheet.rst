@@ -258,8 +258,6 @@ Shift from a 10 mV supply step (fC)                    0.013     0.052          
 Shift from a 10 mV supply pulse (fC)                   0.043     0.043          0.075     0.1 (project)         supply
 Shift after +100, -100 or 20 fC (fC)                   0.006     0.037          0.042     0.1 (project)         history
 Packets near both ends of the range, decided right     3 of 3    3 of 3         3 of 3    3 of 3 (project)      held
-Threshold error near both ends of the range (fC)       -0.070    +0.058         +0.064    within 0.4 (proj.)    held
-The same at 1.7 V and 85 C, tt and ff (fC)             +0.051                   +0.082    within 0.4 (proj.)    held
 Supply power at the three corners (uW)                 311.6     339.8          370.9     at most 360 at tt     decide
 0.95 and 1.05 of the 20 fC setting, decided right      2 of 2    2 of 2         2 of 2    2 of 2 (project)      top
 Register port checks at 10.1 MHz                       13 of 13  13 of 13       13 of 13  13 (project)          registers
@@ -283,9 +281,7 @@ The held bench loads the integrator to -198.5 fC in data window 1 and to
 +199 fC in data window 4 of one master period (events, 1 nA of leakage and the
 calibration charge together). It judges 4.5 and 1.5 fC at the negative end
 and 4.5 fC at the positive end against the 3.0 fC setting, which decide
-3 of 3 at tt and ff at 1.7 V and 85 C as well. Its threshold error takes the
-charge gain from the two windows at the negative end and scales it in each
-window by the integrator's own gain.
+3 of 3 at tt and ff at 1.7 V and 85 C as well.
 
 Power is judged at tt only, and the ss_cold and ff_hot figures are given for
 information. It is measured over whole data windows of the channel's
@@ -326,20 +322,19 @@ run at the crossings of the supply, temperature and passive ranges
 blocks schematic). In the decide bench the integrator holds only that
 period's packets and leakage, at most about 130 fC, and every crossing
 decided 3 of 3. In the held bench it holds -198.5 to +199 fC, and every
-crossing decided 3 of 3 with the threshold within 0.087 fC of the setting
-(the Held column). The noise stayed at or below 0.187 fC (ff_hot_lv), and
-the integrator's phase margin at or above 67.6 degrees (ss_cold_rc_low).
+crossing decided 3 of 3. The noise stayed at or below 0.187 fC (ff_hot_lv),
+and the integrator's phase margin at or above 67.6 degrees (ss_cold_rc_low).
 
-=================  =======  ======  ===========  ==========  ==========  ===========  ==========
-Crossing           Process  Supply  Temperature  Res, cap    Noise (fC)  Held (fC)    Power (uW)
-=================  =======  ======  ===========  ==========  ==========  ===========  ==========
-ss_cold_hv         ss       1.9 V   -40 C        high        0.134       +0.052       348.8
-ss_hot_lv          ss       1.7 V   85 C         high        0.177       +0.087       314.2
-ff_cold_hv         ff       1.9 V   -40 C        low         0.141       +0.043       367.9
-ff_hot_lv          ff       1.7 V   85 C         low         0.187       +0.051       330.4
-ss_cold_rc_low     ss       1.7 V   -40 C        low         0.145       +0.051       316.1
-ff_hot_rc_high     ff       1.9 V   85 C         high        0.174       -0.057       366.0
-=================  =======  ======  ===========  ==========  ==========  ===========  ==========
+=================  =======  ======  ===========  ==========  ==========  ==========
+Crossing           Process  Supply  Temperature  Res, cap    Noise (fC)  Power (uW)
+=================  =======  ======  ===========  ==========  ==========  ==========
+ss_cold_hv         ss       1.9 V   -40 C        high        0.134       348.8
+ss_hot_lv          ss       1.7 V   85 C         high        0.177       314.2
+ff_cold_hv         ff       1.9 V   -40 C        low         0.141       367.9
+ff_hot_lv          ff       1.7 V   85 C         low         0.187       330.4
+ss_cold_rc_low     ss       1.7 V   -40 C        low         0.145       316.1
+ff_hot_rc_high     ff       1.9 V   85 C         high        0.174       366.0
+=================  =======  ======  ===========  ==========  ==========  ==========
 
 The mismatch records run the spread bench's 3.0 fC search once for each seed,
 with the core extracted and the other blocks as schematics. They were made on
@@ -427,10 +422,14 @@ Limitations
 
 - The charge collected in one master period, events, sensor leakage and the
   calibration charge together, must stay within plus or minus 200 fC. The
-  held bench checks decisions and the threshold there (see Characteristics),
-  and the other figures were measured with the integrator nearer the middle
-  of its range. Beyond it the integrator's gain falls, and a window reads its
-  packet low against the threshold.
+  held bench checks decisions there, and the other figures were measured
+  with the integrator nearer the middle of its range. Toward +200 fC the
+  integrator's gain falls (1.5% from 180 to 200 fC at ff, 1.7 V and 85 C in
+  the range record, records/range.txt, commit 699935f, core extracted, other
+  blocks schematic), so a window's threshold rises above the figures
+  measured nearer the middle of the range. Beyond the range the integrator's
+  gain falls further, and a window reads its packet low against the
+  threshold.
 - An event is guaranteed only between R and R + cal_step of a data window
   (3.0 us of an 8.0 us window at the reset values). An event inside the
   threshold window moves that period's threshold. An event after R +

@@ -1494,8 +1494,9 @@ The end-of-range term takes the integrator's incremental gain from 180 to
 200 fC against its gain near zero at ff, 1.7 V and 85 C (records/range.txt,
 1.5% less). The threshold window samples the calibration charge near vhold,
 so a window at that end reads its packet and its 6 fC of leakage 1.5% low,
-0.138 fC in all. The held bench, whose windows also carry what the loading
-windows leave behind, measures within 0.09 fC there.
+0.138 fC in all. The held bench's judged windows follow its clipped loading
+windows, whose history moves their thresholds, so its threshold error does
+not measure this term.
 
 Records
 ~~~~~~~

@@ -17,6 +17,8 @@ F1, F3 to F6, F8 and F9 were run again before the change. Case G1 comes from
 running the channel at 1.7 V and 85 C and was run again before it was mended.
 Case G2 comes from comparing the documents with a whole-channel run, and the
 clean-clone CI run of a7051c7 gave its figures again before the change.
+Case G3 comes from a whole-channel run with another loading history and was
+run again before the change.
 Each row gives the failing case, its
 severity, what the design does about it, and the bench or run that exercises
 the case. "Open" means the covering run does not exist yet and the item is on
@@ -519,3 +521,10 @@ the pending list.
      - Medium
      - Results, Characteristics, quiet-sensor margin, routing, crossings.
      - CI run of 4967aad; crossings record of 699935f.
+   * - G3
+     - Held-bench error given as the error near the ends; at +198 fC built by
+       ordinary packets, ff_hot_lv, the threshold was +0.195 fC off, against
+       +0.057 (run again).
+     - Medium
+     - Error rows withdrawn from the documents.
+     - Held deck, loads +130, 4.5, 4.5, 4.5 fC, core extracted (not kept).

@@ -68,8 +68,6 @@ project's.
 | Shift after +100, -100 and 20 fC at R + 3.0 us (project row) | at most 0.1 fC | 0.037 fC | 0.006 fC | 0.042 fC | history |
 | 4.5, 1.5 and 4.5 fC decided right with -198.5, -189 and +199 fC on the integrator (project row) | 3 of 3 | 3 | 3 | 3 | held |
 | The same at 1.7 V and 85 C (project row) | 3 of 3 | 3 | (tt and ff only) | 3 | held |
-| Worst threshold error in those windows (project row) | within 0.4 fC | +0.058 fC | +0.064 fC | -0.070 fC | held |
-| The same at 1.7 V and 85 C (project row) | within 0.4 fC | +0.082 fC | (tt and ff only) | +0.051 fC | held |
 | Supply power, with 20 uW budgeted for the sequencer | at most 360 uW at tt | 339.8 uW | (tt only) | (tt only) | decide |
 | Integrator phase margin, worst state | at least 60 deg | 79.6 deg | 67.2 deg | 80.9 deg | stability |
 | Gain stage phase margin, worst state | at least 60 deg | 86.2 deg | 80.6 deg | 86.4 deg | stability |
@@ -97,9 +95,11 @@ the transistors, and the logic and flow rows run once, in Icarus and in the
 stock OpenROAD flow, which times its own slow and fast corners. The held rows
 load the integrator to within 2 fC of each end of its plus and minus 200 fC
 range in one master period and judge packets against the 3.0 fC setting
-there, at the three corners and at tt and ff at 1.7 V and 85 C. The noise
-stretch row (0.15 fC) is missed at tt and ff_hot and stays on the pending
-list.
+there, at the three corners and at tt and ff at 1.7 V and 85 C. Their
+threshold-error rows are signed off too, but they judge only windows that
+follow the bench's own clipped loading windows, so no threshold error near
+the ends of the range is given here. The noise stretch row (0.15 fC) is
+missed at tt and ff_hot and stays on the pending list.
 
 doc/datasheet.rst is the document to integrate Donqs from: pins, clock,
 reset and register timing with a timing diagram, the register map, how to
