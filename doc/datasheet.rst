@@ -232,6 +232,7 @@ Characteristics
 
 The figures come from the CI run of 4967aad on 2026-12-24, in which
 ``signoff run`` ran each bench at each corner and ended ``SIGNOFF PASS``.
+The CI run of 14790dc, with documents changed only, gave the same figures.
 The core (C2, Cs, Cd, their switches and the comparator) is its drawn
 layout, extracted with capacitance only, and the integrator, gain stage, bias
 and phase drivers are schematics. The model row compares the real-number model

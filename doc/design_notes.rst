@@ -226,12 +226,14 @@ PMOS cascodes (79 mV) at ff_hot in the DC run. The OTA's gain at the two ends
 at ff, 1.7 V, 85 C is then 621 and 1035 against 1866 in the middle, and
 ``make range`` gives 1.5% less incremental gain from 180 to 200 fC than near
 zero there. The held bench decides 3 of 3 at the three corners, at tt and ff
-at 1.7 V and 85 C and at the six crossings, with errors within 0.09 fC
-(records/crossings.txt at 699935f). The integrator's reset-state phase
-margin at ss_cold rose to 67.2 degrees. The price is noise: the gain stage's
-reset sample and the comparator reach the input 1.3 times larger, and the
-noise estimate is 0.159 fC at tt, so the 0.15 fC stretch row is now missed at
-tt as well as at ff_hot. The budget's line now takes the gain loss from the
+at 1.7 V and 85 C and at the six crossings (records/crossings.txt at
+699935f). Its errors there, within 0.09 fC, hold for windows that follow its
+own clipped loading windows, not for a charge built up by ordinary packets
+(design review G3). The integrator's reset-state phase margin at ss_cold
+rose to 67.2 degrees. The price is noise: the gain stage's reset sample and
+the comparator reach the input 1.3 times larger, and the noise estimate is
+0.159 fC at tt, so the 0.15 fC stretch row is now missed at tt as well as at
+ff_hot. The budget's line now takes the gain loss from the
 range record (0.138 fC at the worst corner).
 
 **Measuring the threshold in one master period.** A first held bench ran four
@@ -1424,7 +1426,11 @@ spread search ran 174 trials over its 24 samples. Clean-clone runs of
 595147f and of a7051c7 (the circuit and rows of 4967aad) on a machine of
 2026-12-23 that ran the channel about 2.5 times slower (decide at tt 212 s
 of CPU against 84 s) took 545.0 and 552.2 CPU-minutes, 75 min 31 s and
-74 min 40 s of wall time, and both ended SIGNOFF PASS.
+74 min 40 s of wall time, and both ended SIGNOFF PASS. The clean-clone CI
+run of 14790dc, with documents changed only, took 25 min 53 s and
+194.4 CPU-minutes on the machine of 4967aad's run, with the same figures.
+The two runs of the same benches differ by 3% in CPU time, and the margin to
+the 200 CPU-minutes is now 5.6 minutes.
 
 Error budget
 ~~~~~~~~~~~~
@@ -1496,7 +1502,12 @@ The end-of-range term takes the integrator's incremental gain from 180 to
 so a window at that end reads its packet and its 6 fC of leakage 1.5% low,
 0.138 fC in all. The held bench's judged windows follow its clipped loading
 windows, whose history moves their thresholds, so its threshold error does
-not measure this term.
+not measure this term. One run with the charge built up by ordinary packets
+(+130 fC, then 4.5 fC in three windows) at ff, 1.7 V and 85 C, core extracted
+and the other blocks schematic, put the threshold at about +198 fC 0.195 fC
+high (design review G3). That is more than this term and the mean error near
+the middle of the range (+0.029 fC at ff_hot) together, so the term may be
+low by about 0.03 fC. The run was made once and its deck was not kept.
 
 Records
 ~~~~~~~
@@ -1589,8 +1600,9 @@ older and were not made again; they describe the channel before those
 changes.
 
 ``make crossings`` (records/crossings.txt, commit 699935f) found no failure.
-At all six crossings the decide bench got 3 of 3 and the held bench 3 of 3
-with threshold errors within 0.087 fC (ss_hot_lv). Noise stayed at or below
+At all six crossings the decide bench got 3 of 3 and the held bench 3 of 3,
+with its own threshold error within 0.087 fC (ss_hot_lv) in windows that
+follow its clipped loading windows. Noise stayed at or below
 0.187 fC (ff_hot_lv) against the 0.25 fC row, and the integrator's phase
 margin at or above 67.6 degrees (ss_cold_rc_low). Power, whose row applies at
 tt only, reached 367.9 uW at ff_cold_hv and 366.0 uW at ff_hot_rc_high. The

@@ -45,7 +45,9 @@ by an on-chip sequencer.
 
 Every figure below comes from the CI run of `.ci/run` on a clean clone of
 commit 4967aad on 2026-12-24, in which `signoff run signoff/donqs.toml` ran
-each bench at each corner and ended `SIGNOFF PASS`. The core (C2, Cs, Cd,
+each bench at each corner and ended `SIGNOFF PASS`. The CI run of 14790dc,
+whose changes from 4967aad are to documents only, gave the same figures.
+The core (C2, Cs, Cd,
 their switches and the comparator) is its drawn layout, extracted with
 capacitance only. The integrator, gain stage, bias and phase drivers are
 schematics, with the channel's estimated wire loads on vint, vamp, vmid and
@@ -133,14 +135,16 @@ The Makefile's other targets run single benches, the records and the
 datasheet's plots, and the design notes describe them.
 
 `.ci/run` installs what is missing and calls `make test`. On a clean clone of
-commit 4967aad with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
+commit 14790dc with an empty HOME, no FLOW_HOME set (so `.ci/run` took its
 default) and a read-only copy of shared/ beside it, on this 8-core machine,
 on 2026-12-24, with nothing else running, it ended `SIGNOFF PASS` for the core
 (both rows and its fault) and `SIGNOFF PASS` for the channel, every row and
-all nine of the channel's faults, and exited 0. It took 25 min 15 s of wall
-time and 188.8 minutes of CPU (11173 s of user and 154 s of system time under
+all nine of the channel's faults, and exited 0. It took 25 min 53 s of wall
+time and 194.4 minutes of CPU (11505 s of user and 159 s of system time under
 `/usr/bin/time -v`), inside the 30 minutes the project aims at and the 200
-CPU-minutes that keep a 2-core machine within two hours. The 24 spread
+CPU-minutes that keep a 2-core machine within two hours, with 5.6
+CPU-minutes to spare. The same benches took 188.8 CPU-minutes in the CI run
+of 4967aad on the same machine. The 24 spread
 samples are the largest part of it. Records and CI must not share the
 machine, because the threshold command has a 30 minute limit and the spread
 command a 20 minute limit for each run.
